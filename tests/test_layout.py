@@ -1,0 +1,96 @@
+import importlib.util
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+SCRIPT = REPO / "layout" / "mirror.py"
+GENERATOR = REPO / "layout" / "devices.tcl"
+DESIGN = REPO / "design" / "mirror_b.json"
+MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+
+
+def load_script():
+    spec = importlib.util.spec_from_file_location("mirror_layout", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run(design, tmp_path):
+    output = tmp_path / "out" / "mirror_b.gds"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(design), str(output), "--devices", str(tmp_path / "none")],
+                            capture_output=True, text=True, cwd=REPO, timeout=120)
+    return result, output
+
+
+# BAD DESIGN FILES
+
+def test_missing_design_fails(tmp_path):
+    result, output = run(tmp_path / "absent.json", tmp_path)
+    assert result.returncode == 1
+    assert "cannot read design" in result.stderr
+    assert not output.exists()
+
+
+def test_truncated_design_fails(tmp_path):
+    design = tmp_path / "truncated.json"
+    text = DESIGN.read_text()
+    design.write_text(text[: len(text) // 2])
+    result, output = run(design, tmp_path)
+    assert result.returncode == 1
+    assert "not valid JSON" in result.stderr
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda design: design["devices"][0].pop("w"), "'w' must be a positive number"),
+    (lambda design: design["devices"][0].update(fingers="20"), "'fingers' must be an integer"),
+    (lambda design: design["devices"][2].update(b="VSS"), "body on its gate net"),
+    (lambda design: design["devices"][2].update(fingers=15), "even finger count"),
+    (lambda design: design.pop("dummies"), "'dummies' must be an object"),
+])
+def test_garbled_design_fails(tmp_path, change, message):
+    content = json.loads(DESIGN.read_text())
+    change(content)
+    design = tmp_path / "garbled.json"
+    design.write_text(json.dumps(content))
+    result, output = run(design, tmp_path)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not output.exists()
+
+
+def test_missing_device_layouts_fail(tmp_path):
+    result, output = run(DESIGN, tmp_path)
+    assert result.returncode == 1
+    assert "devices.tcl" in result.stderr
+    assert not output.exists()
+
+
+@pytest.mark.parametrize("text, message", [(None, "cannot read design"), ('{"cell": "mirror_b", "devices": [', "not valid JSON")])
+def test_generator_rejects_bad_design(tmp_path, text, message):
+    design = tmp_path / "design.json"
+    if text is not None:
+        design.write_text(text)
+    environment = dict(os.environ, DESIGN=str(design), LAYOUT_DIR=str(tmp_path / "devices"))
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(GENERATOR)],
+                            capture_output=True, text=True, cwd=REPO, env=environment, stdin=subprocess.DEVNULL, timeout=120)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not (tmp_path / "devices").exists()
+
+
+# ARRAY PLAN
+
+@pytest.mark.parametrize("first, second, rows", [(20, 21, 2), (20, 21, 3), (16, 17, 4)])
+def test_plan_is_mirrored_and_complete(first, second, rows):
+    plan = load_script().plan_array(first, second, rows)
+    assert sum(order.count(0) for order in plan) == first
+    assert sum(order.count(1) for order in plan) == second
+    for order in plan:
+        assert order == order[::-1]

@@ -1,0 +1,65 @@
+import argparse
+from pathlib import Path
+
+import klayout.db as db
+
+from wilgm.kit import DEEP_NWELL, NWELL
+
+
+class PocketError(RuntimeError):
+    pass
+
+
+def _region(layout, top, pair):
+    index = layout.find_layer(*pair)
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def measure(gds_path, cell):
+    path = Path(gds_path)
+    if not path.is_file():
+        raise PocketError(f"GDS missing: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise PocketError(f"cannot read {path}: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise PocketError(f"cell {cell!r} not in {path}")
+
+    deep = _region(layout, top, DEEP_NWELL)
+    nwell = _region(layout, top, NWELL)
+    if deep.is_empty():
+        raise PocketError(f"cell {cell!r} has no deep n-well pocket")
+
+    # One pocket per merged deep n-well polygon, ordered by lower left corner
+    dbu = layout.dbu
+    pockets = []
+    for polygon in sorted(deep.each(), key=lambda item: (item.bbox().left, item.bbox().bottom)):
+        pwell = (db.Region(polygon) - nwell).merged()
+        if pwell.is_empty():
+            box = polygon.bbox().to_dtype(dbu)
+            raise PocketError(f"deep n-well at ({box.left:g}, {box.bottom:g}) um holds no p-well")
+        pockets.append((pwell.area() * dbu * dbu, pwell.perimeter() * dbu))
+    return pockets
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="p-well area and perimeter of each deep n-well pocket")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    options = parser.parse_args(argv)
+    try:
+        pockets = measure(options.gds, options.cell)
+    except PocketError as error:
+        parser.exit(1, f"error: {error}\n")
+    print("pocket area_um2 perimeter_um")
+    for number, (area, perimeter) in enumerate(pockets, 1):
+        print(f"{number} {area:.4f} {perimeter:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,45 @@
+# wilgm
+
+wilgm sizes current-mode sensor inputs on SKY130 at 1.8 V and ships the sized blocks as signed-off layouts. The first
+release is a 50 uA NMOS cascode current mirror in two variants. Block B has its cascode in a deep n-well pocket with the
+cascode's gate tied to its p-well; block A is the conventional mirror and is not built yet.
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine of the `chip` kind:
+
+| command | what it does |
+|---|---|
+| `make` | the main job: schematics, netlists (xschem), layouts (Magic and klayout.db), then `signoff run signoff/mirror.toml` |
+| `make test` | the tests (pytest) |
+
+`bash .ci/run` is what CI runs: it installs what is missing (Debian packages, a Python venv with the project), runs
+`make test`, builds netlists and layouts, runs the whole sign-off and prints `signoff/pending`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| xschem | schematics and netlists, with the kit's symbols |
+| Magic | device generators; extraction inside sign-off |
+| KLayout (klayout.db) | placement, wiring and layout measurements |
+| ngspice | every simulation, one thread a run |
+| netgen | LVS inside sign-off |
+| `signoff` | the project's sign-off |
+
+The kit is sky130A under `$PDK_ROOT` (default /opt/pdk). `signoff` is a tool the project needs and does not ship: it
+judges what the project builds. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing
+item is listed in `signoff/pending`, which holds every figure not met yet and every part of the plan not built yet.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| wilgm/ | Python package: schematic emitter, kit facts, pocket junction, layout measurement |
+| design/ | sizing of each block (one JSON file a block) |
+| xschem/ | schematics and symbols, generated from design/ |
+| layout/ | Magic Tcl device generation and the klayout.db placement and wiring script |
+| benches/ | command benches that sign-off runs on the extracted netlists |
+| signoff/ | mirror.toml, the locked mirror.limits.toml, pending |
+| doc/ | sizing notes, the design review table |
+| tests/ | pytest tests; tests/cases/ holds our inputs, tests/fixtures/ files taken from elsewhere, tests/faults/ planted faults |
