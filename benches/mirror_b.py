@@ -1,0 +1,210 @@
+import json
+import math
+import os
+import re
+import shutil
+import string
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from wilgm import junction, kit, pocket  # noqa: E402
+
+CELL = "mirror_b"
+GDS = ROOT / "build" / "gds" / "mirror_b.gds"
+DESIGN = ROOT / "design" / "mirror_b.json"
+TIED_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+BODY = "pocket_body"
+BENCH_NETS = {"IIN": "iin", "IOUT": "iout", "IBIAS": "ibias", "VDD": "vdd_dut", "VSS": "0"}
+FIGURES = {
+    "dc": ("vcas_v", "gain_b", "ibias_b_ua", "flat_b_pct", "ibody_250_b_ua"),
+    "ac": ("vcas_v", "bw_b_mhz"),
+    "rout": ("vcas_v", "rout_b_mohm", "vmin_b_v"),
+    "supply": ("vcas_v", "gsup_b_us"),
+}
+PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
+FAILURE = re.compile(r"^\s*(error\b|doanalyses:)|aborted|failed!", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+# INPUTS
+
+def conditions():
+    try:
+        setting = {key: os.environ["SIGNOFF_" + key] for key in ("DIR", "HEADER", "NETLIST", "PROCESS", "VDD", "TEMP")}
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set") from None
+    try:
+        vdd, temp = float(setting["VDD"]), float(setting["TEMP"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD {setting['VDD']!r} or SIGNOFF_TEMP {setting['TEMP']!r} is not a number") from None
+    if not (math.isfinite(vdd) and math.isfinite(temp) and vdd > 0):
+        raise BenchError(f"SIGNOFF_VDD {vdd} or SIGNOFF_TEMP {temp} is out of range")
+    if not Path(setting["DIR"]).is_dir():
+        raise BenchError(f"run folder {setting['DIR']} is missing")
+    if not Path(setting["HEADER"]).is_file():
+        raise BenchError(f"header {setting['HEADER']} is missing")
+    return setting, vdd, temp
+
+
+def bias_current():
+    try:
+        value = float(json.loads(DESIGN.read_text())["bias"]["ibias_ua"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{DESIGN.name}: no bias.ibias_ua ({error})") from None
+    if not (math.isfinite(value) and value > 0):
+        raise BenchError(f"{DESIGN.name}: bias.ibias_ua {value} is out of range")
+    return value
+
+
+# NETLIST
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_cell(path):
+    try:
+        lines = logical_lines(Path(path).read_text())
+    except OSError as error:
+        raise BenchError(f"netlist {path}: {error.strerror}") from None
+    starts = [index for index, line in enumerate(lines)
+              if line.lower().split()[:2] == [".subckt", CELL]]
+    if len(starts) != 1:
+        raise BenchError(f"netlist {path}: {len(starts)} subcircuits named {CELL}")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")]
+    if not ends:
+        raise BenchError(f"netlist {path}: {CELL} has no .ends")
+    ports = [word for word in lines[start].split()[2:] if "=" not in word]
+    if sorted(port.upper() for port in ports) != sorted(BENCH_NETS):
+        raise BenchError(f"netlist {path}: {CELL} has ports {' '.join(ports)}")
+    return lines, start, ends[0], ports
+
+
+def tied_fingers(lines, start, end, ports):
+    ground = next(port for port in ports if port.upper() == "VSS").lower()
+    fingers, bulks = [], set()
+    for index in range(start + 1, end):
+        words = lines[index].split()
+        if words[0][0].lower() not in "xm" or TIED_MODEL not in (word.lower() for word in words):
+            continue
+        if len(words) < 6 or words[5].lower() != TIED_MODEL:
+            raise BenchError(f"cannot read the terminals of {words[0]}")
+        if words[4].lower() != ground:
+            fingers.append(index)
+            bulks.add(words[4])
+    if len(bulks) != 1:
+        raise BenchError(f"expected one pocket net (bulk of {TIED_MODEL} not on VSS), found {sorted(bulks) or 'none'}")
+    return fingers, bulks.pop()
+
+
+def write_cell(path, lines, start, end, ports, fingers, pocket_net, capacitance=None):
+    if any(BODY in line.lower().split() for line in lines[start:end]):
+        raise BenchError(f"net name {BODY} is already used in {CELL}")
+    supply = next(port for port in ports if port.upper() == "VDD")
+    body = list(lines)
+    for index in fingers:
+        words = body[index].split()
+        words[4] = BODY
+        body[index] = " ".join(words)
+    added = [f"Vbody {pocket_net} {BODY} 0"]
+    if capacitance is not None:
+        added.append(f"Cpocket {pocket_net} {supply} {capacitance:.6e}")
+    body[end:end] = added
+    Path(path).write_text("\n".join(body) + "\n")
+
+
+# SIMULATION
+
+def read_figures(text, names, source):
+    figures = {}
+    for name in names:
+        values = [value for found, value in PRINTED.findall(text) if found == name]
+        if len(values) != 1:
+            raise BenchError(f"{source}: {name} printed {len(values)} times")
+        try:
+            figures[name] = float(values[0])
+        except ValueError:
+            raise BenchError(f"{source}: {name} = {values[0]} is not a number") from None
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"{source}: {name} = {values[0]}")
+    return figures
+
+
+def simulate(folder, deck, fields, names):
+    template = string.Template((ROOT / "benches" / f"{CELL}_{deck}.sp").read_text())
+    (folder / f"{deck}.sp").write_text(template.substitute(fields))
+    log = folder / f"{deck}.log"
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    text = log.read_text()
+    failure = FAILURE.search(text)
+    if result.returncode or failure:
+        reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
+        raise BenchError(f"ngspice failed in {log} ({reason})")
+    return read_figures(text, names, log)
+
+
+def run(bench):
+    setting, vdd, temp = conditions()
+    folder = Path(setting["DIR"])
+    lines, start, end, ports = read_cell(setting["NETLIST"])
+    fingers, pocket_net = tied_fingers(lines, start, end, ports)
+    pockets = pocket.measure(str(GDS), CELL)
+    if len(pockets) != 1:
+        raise BenchError(f"{GDS.name}: {len(pockets)} deep n-well pockets, expected one")
+    area, perimeter = pockets[0]
+    shutil.copy(kit.combined() / "spinit", folder / ".spiceinit")
+    fields = {"header": setting["HEADER"], "vdd": f"{vdd:g}", "ibias": f"{bias_current():g}u",
+              "nodes": " ".join(BENCH_NETS[port.upper()] for port in ports), "pocket": pocket_net.lower()}
+
+    # OPERATING POINT
+    # The junction's value depends on VCAS, so a first run without it finds the bias. Both runs draw the
+    # same mismatch from the header's seed, and the bench run must land on the same VCAS.
+    write_cell(folder / f"{CELL}_op.spice", lines, start, end, ports, fingers, pocket_net)
+    vcas = simulate(folder, "op", dict(fields, netlist=f"{CELL}_op.spice"), ("vcas_v",))["vcas_v"]
+
+    # BENCH WITH THE JUNCTION
+    capacitance = junction.pocket_capacitance(area, perimeter, reverse_v=vdd - vcas,
+                                              process=setting["PROCESS"], temp_c=temp)
+    write_cell(folder / f"{CELL}.spice", lines, start, end, ports, fingers, pocket_net, capacitance)
+    figures = simulate(folder, bench, dict(fields, netlist=f"{CELL}.spice"), FIGURES[bench])
+    if abs(figures["vcas_v"] - vcas) > 1e-4:
+        raise BenchError(f"VCAS moved from {vcas:.6f} V to {figures['vcas_v']:.6f} V between runs")
+    if bench != "dc":
+        del figures["vcas_v"]
+    figures["cpocket_ff"] = capacitance * 1e15
+    return figures
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if len(arguments) != 1 or arguments[0] not in FIGURES:
+        sys.exit(f"usage: mirror_b.py {'|'.join(FIGURES)}")
+    try:
+        figures = run(arguments[0])
+    except (BenchError, kit.KitError, pocket.PocketError, OSError, ValueError) as error:
+        sys.exit(f"mirror_b {arguments[0]}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,35 @@
+mirror_b dc bench
+.include $header
+.include $netlist
+
+* BENCH
+Xdut $nodes mirror_b
+Vdd vdd 0 $vdd
+Vdd_dut vdd vdd_dut 0
+Iin vdd nin 50u
+Viin nin iin 0
+Ibias vdd nbias $ibias
+Vibias nbias ibias 0
+Vout iout 0 0.9
+Cin iin 0 50f
+
+.control
+set num_threads=1
+
+* AT 50 UA
+op
+let vcas_v = v(xdut.$pocket)
+let gain_b = -i(vout)/i(viin)
+* The follower MF draws its current from VDD, so that is bias current too
+let ibias_b_ua = 1e6*(i(vibias) + i(vdd_dut))
+print vcas_v gain_b ibias_b_ua
+
+* INPUT RANGE
+* The sweep runs downwards so that its first point is exactly 250 uA
+dc Iin 250u 1u -1u
+let error_pct = 100*abs(-i(vout)/i(viin) - 1)
+let flat_b_pct = vecmax(error_pct)
+let ibody_250_b_ua = 1e6*i(v.xdut.vbody)[0]
+print flat_b_pct ibody_250_b_ua
+.endc
+.end

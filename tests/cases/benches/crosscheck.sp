@@ -1,0 +1,87 @@
+mirror_b cross-check of the block B benches
+.include header.spice
+.include mirror_b_pocket.spice
+
+* BENCH
+Xdut iin iout ibias vddblock vss mirror_b
+Vdd vdd 0 1.8
+Vblock vdd vddblock 0
+Vss vss 0 0
+Iin vdd iin 50u
+Ibias vdd ibias 5u
+Vout iout 0 0.9
+Cin iin 0 50f
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+let vcas = v(xdut.vcas)
+let gain = -i(vout)/50u
+* Bias current from the current balance at the block terminals
+let ibias_ua = 1e6*(i(vss) - i(vblock) - 50u + i(vout))
+print vcas gain ibias_ua
+
+* BODY CURRENT AT 250 UA FROM THE DEVICE JUNCTIONS
+alter iin dc=250u
+op
+let ibody_250_ua = 0
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_0.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_0.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_2.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_2.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_3.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_3.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_4.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_4.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_5.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_5.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_6.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_6.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_7.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_7.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_8.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_8.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_9.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_9.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_10.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_10.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_11.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_11.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_12.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_12.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_13.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_13.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_14.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_14.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_15.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_15.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let ibody_250_ua = 1e6*ibody_250_ua
+print ibody_250_ua
+alter iin dc=50u
+
+* INPUT RANGE ON A QUARTER MICROAMP GRID
+dc Iin 1u 250u 0.25u
+let input = 1u + 0.25u*vector(length(i(vout)))
+let flat_pct = 100*vecmax(abs(-i(vout)/input - 1))
+print flat_pct
+
+* OUTPUT ADMITTANCE AT 1 HZ
+alter vout ac=1
+ac lin 1 1 1
+let rout_mohm = 1e-6/real(-i(vout))
+print rout_mohm
+
+* COMPLIANCE ON A 0.2 MV GRID
+dc Vout 0.9 0.2 -0.2m
+let drawn = -i(vout)
+meas dc vmin_v when drawn=0.99*drawn[0] cross=1
+
+* BANDWIDTH ON A 100 KHZ GRID
+alter vout ac=0
+alter iin ac=1
+ac lin 1 1 1
+let low = abs(i(vout))
+set threshold = "$&low"
+ac lin 4001 100meg 500meg
+let gain = abs(i(vout))/$threshold
+meas ac bw_hz when gain=0.70710678 cross=1
+
+* SUPPLY AT 1 HZ AND 10 MHZ
+alter iin ac=0
+alter vdd ac=1
+ac lin 1 1 1
+let gsup_1hz_us = 1e6*abs(i(vout))
+print gsup_1hz_us
+ac lin 1 10meg 10meg
+let gsup_10mhz_us = 1e6*abs(i(vout))
+print gsup_10mhz_us
+.endc
+.end

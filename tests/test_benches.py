@@ -1,0 +1,178 @@
+import contextlib
+import importlib.util
+import io
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from wilgm import junction, kit
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases" / "benches"
+NETLIST = CASES / "mirror_b.spice"
+POCKET = (300.0, 70.0)  # um2, um; stands in for the drawn p-well
+TIED = " X VCAS sky130_fd_pr__nfet_01v8_lvt"
+
+
+def load_driver():
+    spec = importlib.util.spec_from_file_location("mirror_b_bench", REPO / "benches" / "mirror_b.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def write_header(path):
+    # Include the kit's tt files one by one, because ngspice takes seconds to read a .lib section
+    library = kit.model_library()
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", "tt"]:
+            inside = True
+        elif words[:2] == [".endl", "tt"]:
+            break
+        elif inside and words[:1] == [".param"]:
+            lines.append(line)
+        elif inside and words[:1] == [".include"]:
+            lines.append(f".include {library.parent / words[1]}")
+    assert inside and lines, f"no tt section in {library}"
+    path.write_text("\n".join(lines + [".temp 27"]) + "\n")
+    return path
+
+
+def prepare(monkeypatch, folder, netlist, vdd="1.8"):
+    folder.mkdir(parents=True, exist_ok=True)
+    driver = load_driver()
+    monkeypatch.setattr(driver.pocket, "measure", lambda gds, cell: [POCKET])
+    values = {"DIR": folder, "HEADER": write_header(folder / "header.spice"), "NETLIST": netlist,
+              "PROCESS": "tt", "VDD": vdd, "TEMP": "27", "SEED": ""}
+    for name, value in values.items():
+        monkeypatch.setenv("SIGNOFF_" + name, str(value))
+    return driver
+
+
+def bench_figures(driver, bench):
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        driver.main([bench])
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output.getvalue(), re.M)}
+
+
+def variant(folder, old, new, count=-1):
+    text = NETLIST.read_text()
+    assert old in text
+    path = folder / "variant.spice"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def failure(driver, bench="dc"):
+    with pytest.raises(SystemExit) as raised:
+        driver.main([bench])
+    assert raised.value.code not in (0, None)
+    return str(raised.value.code)
+
+
+# CROSS-CHECK AT TT_27
+
+@pytest.fixture(scope="module")
+def compared(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("benches")
+    with pytest.MonkeyPatch.context() as monkeypatch:
+        driver = prepare(monkeypatch, folder / "driver", NETLIST)
+        figures = {}
+        for bench in driver.FIGURES:
+            figures.update(bench_figures(driver, bench))
+
+    hand = folder / "hand"
+    hand.mkdir()
+    write_header(hand / "header.spice")
+    netlist = NETLIST.read_text().replace(".ends", f"Cpocket VCAS VDD {figures['cpocket_ff']}f\n.ends")
+    (hand / "mirror_b_pocket.spice").write_text(netlist)
+    shutil.copy(CASES / "crosscheck.sp", hand)
+    shutil.copy(kit.combined() / "spinit", hand / ".spiceinit")
+    run = subprocess.run(["ngspice", "-b", "crosscheck.sp"], cwd=hand, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)\s*$", run.stdout, re.M)}
+    return figures, values
+
+
+@pytest.mark.parametrize("figure, reference, scale, tolerance", [
+    ("vcas_v", "vcas", 1, 1e-4),
+    ("gain_b", "gain", 1, 2e-5),
+    ("ibias_b_ua", "ibias_ua", 1, 1e-3),
+    ("ibody_250_b_ua", "ibody_250_ua", 1, 2e-3),
+    ("flat_b_pct", "flat_pct", 1, 0.02),
+    ("rout_b_mohm", "rout_mohm", 1, 0.05),
+    ("vmin_b_v", "vmin_v", 1, 1e-3),
+    ("bw_b_mhz", "bw_hz", 1e-6, 0.5),
+])
+def test_figure_matches_hand_deck(compared, figure, reference, scale, tolerance):
+    figures, values = compared
+    assert reference in values, f"hand deck printed no {reference}"
+    assert figures[figure] == pytest.approx(values[reference] * scale, abs=tolerance)
+
+
+def test_supply_peak_matches_hand_deck(compared):
+    figures, values = compared
+    assert values["gsup_10mhz_us"] > values["gsup_1hz_us"]
+    assert figures["gsup_b_us"] == pytest.approx(values["gsup_10mhz_us"], rel=0.01)
+
+
+def test_pocket_capacitance_at_the_bias(compared):
+    figures, values = compared
+    expected = junction.pocket_capacitance(*POCKET, reverse_v=1.8 - values["vcas"], process="tt", temp_c=27)
+    assert figures["cpocket_ff"] == pytest.approx(expected * 1e15, rel=1e-4)
+
+
+# BAD INPUTS
+
+def test_missing_netlist(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, tmp_path / "absent.spice")
+    assert "netlist" in failure(driver)
+
+
+def test_no_pocket_net(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, variant(tmp_path, TIED, " X VSS sky130_fd_pr__nfet_01v8_lvt"))
+    assert "found none" in failure(driver, "ac")
+
+
+def test_two_pocket_nets(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, variant(tmp_path, TIED, " X X sky130_fd_pr__nfet_01v8_lvt", 1))
+    assert "pocket net" in failure(driver, "rout")
+
+
+def test_ngspice_failure(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, variant(tmp_path, ".ends", "Vshort VDD VSS 0\n.ends"))
+    assert "ngspice failed" in failure(driver, "supply")
+
+
+def test_garbled_supply(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, NETLIST, vdd="1.8V")
+    assert "SIGNOFF_VDD" in failure(driver)
+
+
+def test_two_pockets_in_layout(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, NETLIST)
+    monkeypatch.setattr(driver.pocket, "measure", lambda gds, cell: [POCKET, POCKET])
+    assert "pockets" in failure(driver)
+
+
+@pytest.mark.parametrize("text", ["gain_b = 1.0\n", "gain_b = 1.0\nvcas_v = 0.8\nvcas_v = 0.8\n",
+                                  "gain_b = 1.0\nvcas_v = nan\n", "gain_b = 1.0\nvcas_v = 8e-01V\n"])
+def test_missing_or_garbled_figure(text):
+    driver = load_driver()
+    with pytest.raises(driver.BenchError):
+        driver.read_figures(text, ("gain_b", "vcas_v"), "log")
+
+
+def test_exit_status(tmp_path):
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)}
+    run = subprocess.run([sys.executable, "benches/mirror_b.py", "dc"], cwd=REPO, env=environment,
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "is not set" in run.stderr
