@@ -48,6 +48,7 @@ def prepare(monkeypatch, folder, netlist, vdd="1.8"):
     folder.mkdir(parents=True, exist_ok=True)
     driver = load_driver()
     monkeypatch.setattr(driver.pocket, "measure", lambda gds, cell: [POCKET])
+    monkeypatch.setattr(driver, "DESIGN", CASES / "mirror_b.json")
     values = {"DIR": folder, "HEADER": write_header(folder / "header.spice"), "NETLIST": netlist,
               "PROCESS": "tt", "VDD": vdd, "TEMP": "27", "SEED": ""}
     for name, value in values.items():

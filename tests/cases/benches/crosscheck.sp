@@ -20,7 +20,7 @@ op
 let vcas = v(xdut.vcas)
 let gain = -i(vout)/50u
 * Bias current from the current balance at the block terminals
-let ibias_ua = 1e6*(i(vss) - i(vblock) - 50u + i(vout))
+let ibias_ua = 1e6*(i(vss) - 50u + i(vout))
 print vcas gain ibias_ua
 
 * BODY CURRENT AT 250 UA FROM THE DEVICE JUNCTIONS
