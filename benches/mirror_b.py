@@ -18,6 +18,9 @@ GDS = ROOT / "build" / "gds" / "mirror_b.gds"
 DESIGN = ROOT / "design" / "mirror_b.json"
 TIED_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 BODY = "pocket_body"
+NPN_MODEL = "sky130_fd_pr__npn_05v5_W1p00L1p00"
+NPN_EMITTER_UM2 = 1.0
+DC_BENCHES = ("dc", "rout")
 BENCH_NETS = {"IIN": "iin", "IOUT": "iout", "IBIAS": "ibias", "VDD": "vdd_dut", "VSS": "0"}
 FIGURES = {
     "dc": ("vcas_v", "gain_b", "ibias_b_ua", "flat_b_pct", "ibody_250_b_ua"),
@@ -114,7 +117,25 @@ def tied_fingers(lines, start, end, ports):
     return fingers, bulks.pop()
 
 
-def write_cell(path, lines, start, end, ports, fingers, pocket_net, capacitance=None):
+def emitter(lines, fingers, ports):
+    """Net and drawn area (um2) of the tied fingers' source side, the vertical NPN's emitter."""
+    output = next(port for port in ports if port.upper() == "IOUT").lower()
+    nets, area = set(), 0.0
+    for index in fingers:
+        words = lines[index].split()
+        sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        drain_side = words[1].lower() == output
+        net, key = (words[3], "as") if drain_side else (words[1], "ad")
+        if output not in (words[1].lower(), words[3].lower()) or key not in sizes:
+            raise BenchError(f"cannot find the source side of {words[0]}")
+        nets.add(net)
+        area += float(sizes[key])
+    if len(nets) != 1 or area <= 0:
+        raise BenchError(f"tied fingers have source nets {sorted(nets)} and area {area:g} um2")
+    return nets.pop(), area
+
+
+def write_cell(path, lines, start, end, ports, fingers, pocket_net, capacitance=None, npn=None):
     if any(BODY in line.lower().split() for line in lines[start:end]):
         raise BenchError(f"net name {BODY} is already used in {CELL}")
     supply = next(port for port in ports if port.upper() == "VDD")
@@ -126,6 +147,10 @@ def write_cell(path, lines, start, end, ports, fingers, pocket_net, capacitance=
     added = [f"Vbody {pocket_net} {BODY} 0"]
     if capacitance is not None:
         added.append(f"Cpocket {pocket_net} {supply} {capacitance:.6e}")
+    if npn is not None:
+        ground = next(port for port in ports if port.upper() == "VSS")
+        net, area = npn
+        added.append(f"Xnpn {supply} {pocket_net} {net} {ground} {NPN_MODEL} m={max(1, round(area / NPN_EMITTER_UM2))}")
     body[end:end] = added
     Path(path).write_text("\n".join(body) + "\n")
 
@@ -175,16 +200,23 @@ def run(bench):
     fields = {"header": setting["HEADER"], "vdd": f"{vdd:g}", "ibias": f"{bias_current():g}u",
               "nodes": " ".join(BENCH_NETS[port.upper()] for port in ports), "pocket": pocket_net.lower()}
 
+    # VERTICAL NPN
+    # M3's source, p-well and deep n-well form the kit's npn_05v5, which BSIM leaves out. The DC benches add
+    # it, scaled by emitter area, for its collector current into X. Its base diode is then counted twice,
+    # but that current is under 1 % of the BSIM source junction's. Its junction capacitances would count the
+    # pocket again, so the small-signal benches leave it out.
+    npn = emitter(lines, fingers, ports) if bench in DC_BENCHES else None
+
     # OPERATING POINT
     # The junction's value depends on VCAS, so a first run without it finds the bias. Both runs draw the
     # same mismatch from the header's seed, and the bench run must land on the same VCAS.
-    write_cell(folder / f"{CELL}_op.spice", lines, start, end, ports, fingers, pocket_net)
+    write_cell(folder / f"{CELL}_op.spice", lines, start, end, ports, fingers, pocket_net, npn=npn)
     vcas = simulate(folder, "op", dict(fields, netlist=f"{CELL}_op.spice"), ("vcas_v",))["vcas_v"]
 
     # BENCH WITH THE JUNCTION
     capacitance = junction.pocket_capacitance(area, perimeter, reverse_v=vdd - vcas,
                                               process=setting["PROCESS"], temp_c=temp)
-    write_cell(folder / f"{CELL}.spice", lines, start, end, ports, fingers, pocket_net, capacitance)
+    write_cell(folder / f"{CELL}.spice", lines, start, end, ports, fingers, pocket_net, capacitance, npn)
     figures = simulate(folder, bench, dict(fields, netlist=f"{CELL}.spice"), FIGURES[bench])
     if abs(figures["vcas_v"] - vcas) > 1e-4:
         raise BenchError(f"VCAS moved from {vcas:.6f} V to {figures['vcas_v']:.6f} V between runs")

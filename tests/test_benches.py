@@ -177,3 +177,24 @@ def test_exit_status(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "is not set" in run.stderr
+
+
+def test_npn_emitter_is_the_source_side():
+    driver = load_driver()
+    lines, start, end, ports = driver.read_cell(NETLIST)
+    fingers, _ = driver.tied_fingers(lines, start, end, ports)
+    net, area = driver.emitter(lines, fingers, ports)
+    assert net.upper() == "X"
+    assert area == pytest.approx(8 * 5.0 * 0.29)
+
+
+def test_npn_emitter_without_area(tmp_path):
+    driver = load_driver()
+    text = NETLIST.read_text().replace("XM3_0 IOUT VCAS X VCAS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=0.725",
+                                       "XM3_0 IOUT VCAS X VCAS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45")
+    path = tmp_path / "variant.spice"
+    path.write_text(text)
+    lines, start, end, ports = driver.read_cell(path)
+    fingers, _ = driver.tied_fingers(lines, start, end, ports)
+    with pytest.raises(driver.BenchError, match="source side of XM3_0"):
+        driver.emitter(lines, fingers, ports)
