@@ -26,12 +26,13 @@ the case that fails, its severity, the fix we made and what covers it now. Where
      - Body current at 250 uA or 125 C approaches IBIAS and starves VCAS.
      - high
      - VCAS is driven by an nfet_01v8_lvt source follower (MF) from VDD, so the body current is not taken from
-       IBIAS; ibody_250_b_ua is printed by the dc bench.
+       IBIAS. At 125 C and 250 uA it supplies up to 16.5 uA with VCAS down by 48 mV (doc/sizing_b.rst).
      - dc bench (ibody_250_b_ua, flat_b); sizer test not yet (``wilgm:sizer``).
    * - R3
      - Compliance taken as Vds2 + Vdsat3 + knee pushes Vds2 too low.
      - high
-     - Vds2 is set near 0.4 to 0.5 V by the bias branch; vmin_b is measured as the row defines it.
+     - vmin_b is measured as the row defines it. Vds2 sits at 0.35 to 0.37 V, because a higher VCAS turns on M3's
+       drain junction (R6); the finger ratio takes the larger Vds error.
      - vmin_b at all corners; prediction test not yet (``wilgm:prediction``).
    * - R4
      - Gain error predicted as a small-signal gain, while the rows measure a DC ratio.
@@ -47,7 +48,7 @@ the case that fails, its severity, the fix we made and what covers it now. Where
    * - R6
      - Junction conductance at node X lowers Rout at 85 C; M3's drain junction turns on as Vout falls.
      - medium
-     - VCAS is held near 0.75 to 0.85 V, so the drain junction stays off down to Vout = 0.5 V.
+     - VCAS is held at 0.74 to 0.85 V, so the drain junction stays off down to Vout = 0.5 V.
      - rout_b and vmin_b at the 85 C corners.
    * - R7
      - Deep n-well tables stopped at VBS = +0.5 V.
@@ -67,8 +68,8 @@ the case that fails, its severity, the fix we made and what covers it now. Where
    * - R10
      - M2 in triode at IIN = 250 uA.
      - medium
-     - Not fixed in this sizing (flat_b is a stretch row).
-     - flat_b printed by the dc bench.
+     - Not fixed in this sizing; flat_b is a stretch row and misses at 7.2 %.
+     - flat_b printed by the dc bench; listed as ``wilgm:stretch:flat_b``.
    * - R11
      - The kit's pw2dn diode gives a quantised DC current and corrupts the operating point.
      - high
@@ -76,17 +77,24 @@ the case that fails, its severity, the fix we made and what covers it now. Where
        is never instantiated.
      - tests/test_junction.py.
    * - S1
-     - The vertical NPN of M3's source, p-well and deep n-well carries current from VDD into node X.
+     - The vertical NPN of M3's source, p-well and deep n-well carries current from VDD into node X, which BSIM
+       leaves out, so a gain that passes could fail on silicon.
      - medium
-     - Simulated, see below.
-     - see below.
+     - The dc and rout benches add the kit's npn_05v5 (W1p00L1p00, m = 12 for M3's 11.6 um2 of source) from VDD to
+       X with its base on the pocket. On the extracted netlist at fs_85 it moves gain_b from 0.9981 to 0.9973. Its
+       base diode repeats part of the BSIM source junction, by under 1 %; its capacitances would count the pocket
+       twice, so ac and supply leave it out.
+     - gain_b, rout_b and vmin_b at every corner (``signoff run``).
    * - S2
      - A missing via between VDD and the pocket's n-well ring passes LVS, so the deep n-well can float.
      - medium
-     - Own layout check not built yet.
+     - Own layout check not built yet. The follower's drain puts a device on VDD in both netlists, but LVS still
+       cannot see the ring, which carries no device.
      - not yet (``wilgm:layout_check``).
    * - S3
      - Substrate bounce reaches Iout through gmb of M1 and M2, and no bench drives the substrate.
      - medium
-     - Bench not built yet.
+     - Bench not built yet. On block B's schematic at tt_27, with the nfet bulks moved to a driven substrate node,
+       |Iout| per volt of substrate is 0.69 uS at 1 kHz, 10.6 uS at 10 MHz and 100 uS at 100 MHz (a one-off
+       ngspice run), so the case holds.
      - not yet (``wilgm:bench_substrate``).

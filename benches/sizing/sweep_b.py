@@ -1,7 +1,8 @@
-"""Hand-sizing sweep of block B over the 15 corners: python3 benches/sizing/sweep_b.py [KEY=VALUE ...]"""
+"""Hand-sizing sweep of block B over the 15 corners, from design/mirror_b.json with KEY=VALUE changes."""
 
 import concurrent.futures
 import itertools
+import json
 import os
 import re
 import subprocess
@@ -13,7 +14,15 @@ HERE = Path(__file__).parent
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 85)
 FIGURES = ("gain", "vcas", "vx", "vg", "bw", "gsup", "rout", "vmin", "gain250", "ibody250")
-DEFAULTS = {"n1": 20, "n2": 21, "wb": 1.25, "lb": 1.3, "ib": "5u", "wf": 4, "wg": 4}
+DESIGN = HERE.parent.parent / "design" / "mirror_b.json"
+
+
+def design_values():
+    design = json.loads(DESIGN.read_text())
+    devices = {device["name"]: device for device in design["devices"]}
+    return {"n1": devices["M1"]["fingers"], "n2": devices["M2"]["fingers"], "wb": devices["MB"]["w"],
+            "lb": devices["MB"]["l"], "ib": f"{design['bias']['ibias_ua']}u", "wf": devices["MF"]["w"],
+            "wg": devices["MG"]["w"]}
 
 
 def run(values, process, temp, folder):
@@ -33,7 +42,7 @@ def run(values, process, temp, folder):
 
 
 def main(argv):
-    values = dict(DEFAULTS)
+    values = design_values()
     for item in argv:
         key, value = item.split("=")
         values[key] = value
