@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and a second review of the plan added cases S1 to S3. Each finding has
-the case that fails, its severity, the fix we made and what covers it now. Where nothing covers it yet, the row of
+Findings R1 to R11 come from the design review of the plan, and S1 to S3 from a second reading of it. Each finding
+has the case that fails, its severity, the fix we made and what covers it now. Where nothing covers it yet, the row of
 ``signoff/pending`` that lists it is named.
 
 .. list-table::
