@@ -1,22 +1,33 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
-PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(PYTHON)
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
+# Sign-off runs the benches as python3, which must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT PDK
 
 CELLS := mirror_b
 
-.PHONY: all netlist schematic layout signoff test clean
+.PHONY: all install netlist schematic layout signoff test clean
 
-all: netlist layout signoff
+all: signoff
+
+# PYTHON ENVIRONMENT
+install: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
 
 # SCHEMATICS
 schematic: $(CELLS:%=xschem/%.sch)
 
-xschem/%.sch xschem/%.sym: design/%.json wilgm/schematic.py
+xschem/%.sch xschem/%.sym: design/%.json wilgm/schematic.py | $(VENV)/installed
 	$(PYTHON) -m wilgm.schematic $<
 
 # NETLISTS
@@ -32,16 +43,16 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 # LAYOUT
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: design/%.json $(wildcard layout/*)
+build/gds/%.gds: design/%.json $(wildcard layout/*) | $(VENV)/installed
 	mkdir -p build/layout $(@D)
 	DESIGN=$< magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
-	$(KLAYOUT_PYTHON) layout/mirror.py $< $@
+	$(PYTHON) layout/mirror.py $< $@
 
 # SIGN-OFF
 signoff: netlist layout
 	signoff run signoff/mirror.toml
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 clean:

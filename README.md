@@ -13,8 +13,9 @@ Two commands do all the set-up on a fresh machine of the `chip` kind:
 | `make` | the main job: schematics, netlists (xschem), layouts (Magic and klayout.db), then `signoff run signoff/mirror.toml` |
 | `make test` | the tests (pytest) |
 
-`bash .ci/run` is what CI runs: it installs what is missing (Debian packages, a Python venv with the project), runs
-`make test`, builds netlists and layouts, runs the whole sign-off and prints `signoff/pending`.
+Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
+runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
+`make test` and `make`, and prints `signoff/pending`. On 2 cores it takes about 3 minutes.
 
 ## Tools
 
