@@ -90,7 +90,8 @@ Choices
   error) and the high end hot.
 - **Finger width.** Unit fingers of 2 um keep the kit's per-instance mismatch factor low (R8). A schematic Monte
   Carlo of 40 samples gives a sigma of 1.49 % (``signoff sim signoff/mirror.toml dc --schematic --corner tt_27``)
-  and the extracted one 1.20 % (below). The gap is larger than 40 samples explain, and its cause is not known yet.
+  and the extracted one 1.20 % (below). Their ratio of 1.24 lies inside the band of about 1.37 that two
+  independent 40-sample estimates leave at 95 %, so the runs do not tell the two apart.
 - **Supply.** The pocket junction (28 to 57 fF from VCAS to VDD over the corners) sees the follower's output
   impedance, so gsup_b stays near 0.3 uS, under the 0.5 uS target.
 
