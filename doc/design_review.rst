@@ -81,9 +81,11 @@ has the case that fails, its severity, the fix we made and what covers it now. W
        leaves out, so a gain that passes could fail on silicon.
      - medium
      - The dc and rout benches add the kit's npn_05v5 (W1p00L1p00, m = 12 for M3's 11.6 um2 of source) from VDD to
-       X with its base on the pocket. On the extracted netlist at fs_85 it moves gain_b from 0.9981 to 0.9973. Its
-       base diode repeats part of the BSIM source junction, by under 1 %; its capacitances would count the pocket
-       twice, so ac and supply leave it out.
+       X with its base on the pocket. On the extracted netlist at fs_85 it moves gain_b from 0.9981 (``signoff run``
+       before the NPN was added) to 0.9973 (``signoff sim signoff/mirror.toml dc --corner fs_85``). Its base diode
+       repeats part of the BSIM source junction: at Vbe = 0.43 V and fs_85 the kit model alone gives 1.2 nA of base
+       and 41 nA of collector current (a one-off ngspice run), against about 0.5 uA of body current. Its
+       capacitances would count the pocket twice, so ac and supply leave it out.
      - gain_b, rout_b and vmin_b at every corner (``signoff run``).
    * - S2
      - A missing via between VDD and the pocket's n-well ring passes LVS, so the deep n-well can float.

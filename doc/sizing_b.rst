@@ -77,23 +77,24 @@ Choices
 
 - **Tied device.** M3 is nfet_01v8_lvt, 80 um wide in 16 fingers, because its forward body current at 85 C is the
   central constraint (design review R1). Putting the sources on the inner strips only gives 11.6 um2 of source
-  diffusion instead of 23 um2 for separate fingers, which halves the junction current at a given Vgs3.
+  diffusion instead of 23 um2 for separate fingers, which halves the source junction's area at a given Vgs3.
 - **Bias branch.** VCAS = Vgs(MB) + Vgs(MG) - Vgs(MF). MG and MF run at the same current density, so VCAS follows
   Vgs(MB) and tracks the nfet corner as Vgs1 does. The follower supplies M3's body current from VDD, so the body
-  current no longer comes out of IBIAS (R2). A single 10 uA diode at VCAS was tried first and starved at 125 C and
-  250 uA, where the body current reaches 9 to 12 uA.
+  current no longer comes out of IBIAS (R2). A single 10 uA diode at VCAS was tried first, in one-off schematic
+  runs that are not kept, and starved at 125 C and 250 uA, where the body current reached 9 to 12 uA.
 - **Vds2.** X sits at 0.35 to 0.37 V over the 15 corners, below the 0.45 to 0.5 V first proposed. With VCAS near
-  0.95 V the compliance was 0.59 V at fs_85, because M3's drain junction to the p-well turns on as Vout falls
-  (R6). VCAS of 0.74 to 0.85 V keeps vmin_b under 0.43 V at every corner.
-- **Ratio.** The lower Vds2 leaves a systematic error of 3 to 5 % that the 21/20 finger ratio cancels. Over the
+  0.95 V the compliance was 0.59 V at fs_85 in a one-off schematic run (not kept), because M3's drain junction
+  to the p-well turns on as Vout falls (R6). VCAS of 0.74 to 0.85 V keeps vmin_b under 0.43 V at every corner.
+- **Ratio.** The lower Vds2 leaves a systematic error of about 4 to 6 % (the sweep's gain divided by 1.05) that
+  the 21/20 finger ratio cancels. Over the
   15 corners the gain then spans 0.993 to 1.011 on the schematic, the low end cold (no body current, largest Vds
   error) and the high end hot.
 - **Finger width.** Unit fingers of 2 um keep the kit's per-instance mismatch factor low (R8). A schematic Monte
   Carlo of 40 samples gives a sigma of 1.49 % (``signoff sim signoff/mirror.toml dc --schematic --corner tt_27``)
   and the extracted one 1.20 % (below). Their ratio of 1.24 lies inside the band of about 1.37 that two
   independent 40-sample estimates leave at 95 %, so the runs do not tell the two apart.
-- **Supply.** The pocket junction (28 to 57 fF from VCAS to VDD over the corners) sees the follower's output
-  impedance, so gsup_b stays near 0.3 uS, under the 0.5 uS target.
+- **Supply.** The pocket junction (28 to 57 fF from VCAS to VDD over the corners, cpocket_ff of the ac bench in
+  the run below) sees the follower's output impedance, so gsup_b stays under 0.3 uS, below the 0.5 uS target.
 
 Schematic sweep
 ---------------

@@ -89,6 +89,7 @@ def compared(tmp_path_factory):
         for bench in driver.FIGURES:
             figures.update(bench_figures(driver, bench))
 
+    # The hand deck leaves out the driver's NPN, whose collector current at tt_27 is under 1 nA
     hand = folder / "hand"
     hand.mkdir()
     write_header(hand / "header.spice")
@@ -198,3 +199,14 @@ def test_npn_emitter_without_area(tmp_path):
     fingers, _ = driver.tied_fingers(lines, start, end, ports)
     with pytest.raises(driver.BenchError, match="source side of XM3_0"):
         driver.emitter(lines, fingers, ports)
+
+
+def test_npn_only_in_dc_benches(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, NETLIST)
+    for bench, expected in (("rout", 1), ("ac", 0)):
+        bench_figures(driver, bench)
+        cell = (tmp_path / "mirror_b.spice").read_text()
+        lines = [line for line in cell.splitlines() if line.startswith("Xnpn")]
+        assert len(lines) == expected, bench
+        if expected:
+            assert lines[0].split() == ["Xnpn", "VDD", "VCAS", "X", "VSS", driver.NPN_MODEL, "m=12"]

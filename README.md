@@ -15,7 +15,7 @@ Two commands do all the set-up on a fresh machine of the `chip` kind:
 
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
-`make test` and `make`, and prints `signoff/pending`. On 2 cores it takes about 3 minutes.
+`make test` and `make`, and prints `signoff/pending`. On 2 cores it took 3 min 18 s (clean clone of commit 20fc91d).
 
 ## Tools
 
