@@ -23,7 +23,7 @@ NPN_EMITTER_UM2 = 1.0
 DC_BENCHES = ("dc", "rout")
 BENCH_NETS = {"IIN": "iin", "IOUT": "iout", "IBIAS": "ibias", "VDD": "vdd_dut", "VSS": "0"}
 FIGURES = {
-    "dc": ("vcas_v", "gain_b", "ibias_b_ua", "flat_b_pct", "ibody_250_b_ua"),
+    "dc": ("vcas_v", "gain_b", "ibias_b_ua", "flat_b_pct", "gain_1_b", "gain_250_b", "ibody_250_b_ua"),
     "ac": ("vcas_v", "bw_b_mhz"),
     "rout": ("vcas_v", "rout_b_mohm", "vmin_b_v"),
     "supply": ("vcas_v", "gsup_b_us"),

@@ -29,7 +29,10 @@ print vcas_v gain_b ibias_b_ua
 dc Iin 250u 1u -1u
 let error_pct = 100*abs(-i(vout)/i(viin) - 1)
 let flat_b_pct = vecmax(error_pct)
+let ratio = -i(vout)/i(viin)
+let gain_250_b = ratio[0]
+let gain_1_b = ratio[length(ratio) - 1]
 let ibody_250_b_ua = 1e6*i(v.xdut.vbody)[0]
-print flat_b_pct ibody_250_b_ua
+print flat_b_pct gain_1_b gain_250_b ibody_250_b_ua
 .endc
 .end

@@ -14,7 +14,12 @@ from wilgm import junction, kit
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "benches"
 NETLIST = CASES / "mirror_b.spice"
-POCKET = (300.0, 70.0)  # um2, um; stands in for the drawn p-well
+POCKET = (300.0, 70.0)  # um2, um; stands in for the drawn p-well, and typed again in crosscheck.sp
+CORNER = ("ss", 85)
+NPN = "Xnpn VDD VCAS X VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=12\n"
+DC_REFERENCES = ("vcas", "gain", "ibias_ua", "ibody_250_ua", "flat_pct", "gain_1", "gain_250", "cpocket_ff",
+                 "rout_mohm", "vmin_v")
+AC_REFERENCES = ("bw_hz", "gsup_1hz_us", "gsup_10mhz_us")
 TIED = " X VCAS sky130_fd_pr__nfet_01v8_lvt"
 
 
@@ -25,32 +30,32 @@ def load_driver():
     return module
 
 
-def write_header(path):
-    # Include the kit's tt files one by one, because ngspice takes seconds to read a .lib section
+def write_header(path, process="tt", temp=27):
+    # Include the kit's files one by one, because ngspice takes seconds to read a .lib section
     library = kit.model_library()
     lines, inside = [], False
     for line in library.read_text().splitlines():
         words = line.split()
-        if words[:2] == [".lib", "tt"]:
+        if words[:2] == [".lib", process]:
             inside = True
-        elif words[:2] == [".endl", "tt"]:
+        elif words[:2] == [".endl", process]:
             break
         elif inside and words[:1] == [".param"]:
             lines.append(line)
         elif inside and words[:1] == [".include"]:
             lines.append(f".include {library.parent / words[1]}")
-    assert inside and lines, f"no tt section in {library}"
-    path.write_text("\n".join(lines + [".temp 27"]) + "\n")
+    assert inside and lines, f"no {process} section in {library}"
+    path.write_text("\n".join(lines + [f".temp {temp}"]) + "\n")
     return path
 
 
-def prepare(monkeypatch, folder, netlist, vdd="1.8"):
+def prepare(monkeypatch, folder, netlist, vdd="1.8", process="tt", temp=27):
     folder.mkdir(parents=True, exist_ok=True)
     driver = load_driver()
     monkeypatch.setattr(driver.pocket, "measure", lambda gds, cell: [POCKET])
     monkeypatch.setattr(driver, "DESIGN", CASES / "mirror_b.json")
-    values = {"DIR": folder, "HEADER": write_header(folder / "header.spice"), "NETLIST": netlist,
-              "PROCESS": "tt", "VDD": vdd, "TEMP": "27", "SEED": ""}
+    values = {"DIR": folder, "HEADER": write_header(folder / "header.spice", process, temp), "NETLIST": netlist,
+              "PROCESS": process, "VDD": vdd, "TEMP": str(temp), "SEED": ""}
     for name, value in values.items():
         monkeypatch.setenv("SIGNOFF_" + name, str(value))
     return driver
@@ -78,29 +83,38 @@ def failure(driver, bench="dc"):
     return str(raised.value.code)
 
 
-# CROSS-CHECK AT TT_27
+# CROSS-CHECK AT SS_85
 
 @pytest.fixture(scope="module")
 def compared(tmp_path_factory):
+    # A corner away from pocket_capacitance's defaults (tt, 27 C), so a driver that stopped passing the
+    # process or the temperature would miss the hand deck's kit-diode capacitance
     folder = tmp_path_factory.mktemp("benches")
+    written = {}
     with pytest.MonkeyPatch.context() as monkeypatch:
-        driver = prepare(monkeypatch, folder / "driver", NETLIST)
+        driver = prepare(monkeypatch, folder / "driver", NETLIST, process=CORNER[0], temp=CORNER[1])
         figures = {}
         for bench in driver.FIGURES:
             figures.update(bench_figures(driver, bench))
+            written[bench] = {path.name: path.read_text() for path in (folder / "driver").glob("*.sp*")
+                              if path.name != "header.spice"}
 
-    # The hand deck leaves out the driver's NPN, whose collector current at tt_27 is under 1 nA
-    hand = folder / "hand"
-    hand.mkdir()
-    write_header(hand / "header.spice")
-    netlist = NETLIST.read_text().replace(".ends", f"Cpocket VCAS VDD {figures['cpocket_ff']}f\n.ends")
-    (hand / "mirror_b_pocket.spice").write_text(netlist)
-    shutil.copy(CASES / "crosscheck.sp", hand)
-    shutil.copy(kit.combined() / "spinit", hand / ".spiceinit")
-    run = subprocess.run(["ngspice", "-b", "crosscheck.sp"], cwd=hand, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    values = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)\s*$", run.stdout, re.M)}
-    return figures, values
+    # The hand deck sets its pocket capacitor from the kit diode. Like the driver, it adds the NPN for the
+    # DC figures only, so it runs twice.
+    values = {}
+    for name, added, kept in (("hand_dc", NPN, DC_REFERENCES), ("hand_ac", "", AC_REFERENCES)):
+        hand = folder / name
+        hand.mkdir()
+        write_header(hand / "header.spice", *CORNER)
+        netlist = NETLIST.read_text().replace(".ends", f"Cpocket VCAS VDD 1f\n{added}.ends")
+        (hand / "mirror_b_pocket.spice").write_text(netlist)
+        shutil.copy(CASES / "crosscheck.sp", hand)
+        shutil.copy(kit.combined() / "spinit", hand / ".spiceinit")
+        run = subprocess.run(["ngspice", "-b", "crosscheck.sp"], cwd=hand, capture_output=True, text=True)
+        assert run.returncode == 0, run.stdout + run.stderr
+        printed = dict(re.findall(r"^(\w+)\s+=\s+(\S+)\s*$", run.stdout, re.M))
+        values.update({key: float(printed[key]) for key in kept if key in printed})
+    return figures, values, written
 
 
 @pytest.mark.parametrize("figure, reference, scale, tolerance", [
@@ -109,26 +123,62 @@ def compared(tmp_path_factory):
     ("ibias_b_ua", "ibias_ua", 1, 1e-3),
     ("ibody_250_b_ua", "ibody_250_ua", 1, 2e-3),
     ("flat_b_pct", "flat_pct", 1, 0.02),
+    ("gain_1_b", "gain_1", 1, 1e-4),
+    ("gain_250_b", "gain_250", 1, 1e-4),
+    ("cpocket_ff", "cpocket_ff", 1, 0.01),
     ("rout_b_mohm", "rout_mohm", 1, 0.05),
     ("vmin_b_v", "vmin_v", 1, 1e-3),
     ("bw_b_mhz", "bw_hz", 1e-6, 0.5),
 ])
 def test_figure_matches_hand_deck(compared, figure, reference, scale, tolerance):
-    figures, values = compared
+    figures, values, _ = compared
     assert reference in values, f"hand deck printed no {reference}"
     assert figures[figure] == pytest.approx(values[reference] * scale, abs=tolerance)
 
 
 def test_supply_peak_matches_hand_deck(compared):
-    figures, values = compared
+    figures, values, _ = compared
     assert values["gsup_10mhz_us"] > values["gsup_1hz_us"]
     assert figures["gsup_b_us"] == pytest.approx(values["gsup_10mhz_us"], rel=0.01)
 
 
-def test_pocket_capacitance_at_the_bias(compared):
-    figures, values = compared
-    expected = junction.pocket_capacitance(*POCKET, reverse_v=1.8 - values["vcas"], process="tt", temp_c=27)
-    assert figures["cpocket_ff"] == pytest.approx(expected * 1e15, rel=1e-4)
+def test_default_corner_would_miss_the_kit_diode(compared):
+    _, values, _ = compared
+    typical = 1e15 * junction.pocket_capacitance(*POCKET, reverse_v=1.8 - values["vcas"])
+    assert abs(typical - values["cpocket_ff"]) > 10 * 0.01
+
+
+# POCKET JUNCTION IN EVERY BENCH
+
+def instances(text):
+    found, control = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*+":
+            continue
+        keyword = words[0].lower()
+        if keyword == ".control":
+            control = True
+        elif keyword == ".endc":
+            control = False
+        elif not control and not keyword.startswith("."):
+            found.append(words)
+    return found
+
+
+@pytest.mark.parametrize("bench", ["dc", "ac", "rout", "supply"])
+def test_bench_adds_one_pocket_capacitor_and_no_diode(compared, bench):
+    _, _, written = compared
+    files = written[bench]
+    assert {"mirror_b.spice", "mirror_b_op.spice", f"{bench}.sp"} <= set(files)
+    for name, text in files.items():
+        for words in instances(text):
+            assert words[0][0].lower() != "d", f"{name}: diode {words[0]}"
+            assert not any("pw2dn" in word.lower() or "diode" in word.lower() for word in words), \
+                f"{name}: {words[0]} uses a kit diode"
+    capacitors = [words for words in instances(files["mirror_b.spice"]) if words[0][0].lower() == "c"]
+    assert [words[:3] for words in capacitors] == [["Cpocket", "VCAS", "VDD"]]
+    assert not [words for words in instances(files["mirror_b_op.spice"]) if words[0][0].lower() == "c"]
 
 
 # BAD INPUTS

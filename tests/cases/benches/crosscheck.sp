@@ -12,6 +12,12 @@ Ibias vdd ibias 5u
 Vout iout 0 0.9
 Cin iin 0 50f
 
+* POCKET JUNCTION
+* The kit diode sits alone on its own source, so its quantised DC current stays out of the mirror.
+* Its .ac capacitance at the bias then sets the block's pocket capacitor.
+Vjunction dnw 0 0.9 ac 1
+Xjunction 0 dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=300 perim=70
+
 .control
 set num_threads=1
 
@@ -22,6 +28,15 @@ let gain = -i(vout)/50u
 * Bias current from the current balance at the block terminals
 let ibias_ua = 1e6*(i(vss) - 50u + i(vout))
 print vcas gain ibias_ua
+
+* POCKET CAPACITANCE AT THE BIAS
+let reverse = 1.8 - vcas
+alter vjunction dc = $&reverse
+ac lin 1 1meg 1meg
+let cpocket_ff = -1e15*imag(i(vjunction))/(2*pi*1e6)
+print cpocket_ff
+let cpocket = 1e-15*cpocket_ff
+alter c.xdut.cpocket = $&cpocket
 
 * BODY CURRENT AT 250 UA FROM THE DEVICE JUNCTIONS
 alter iin dc=250u
@@ -50,8 +65,11 @@ alter iin dc=50u
 * INPUT RANGE ON A QUARTER MICROAMP GRID
 dc Iin 1u 250u 0.25u
 let input = 1u + 0.25u*vector(length(i(vout)))
-let flat_pct = 100*vecmax(abs(-i(vout)/input - 1))
-print flat_pct
+let ratio = -i(vout)/input
+let flat_pct = 100*vecmax(abs(ratio - 1))
+let gain_1 = ratio[0]
+let gain_250 = ratio[length(ratio) - 1]
+print flat_pct gain_1 gain_250
 
 * OUTPUT ADMITTANCE AT 1 HZ
 alter vout ac=1
