@@ -62,12 +62,42 @@ def test_subcell_alone(tmp_path):
     assert measure(gds, "POCKET") == [pytest.approx((150.0, 50.0), abs=1e-6)]
 
 
-def test_open_pocket_is_whole_deep_nwell(tmp_path):
-    gds = write_gds(tmp_path / "open.gds", lambda layout, top: boxes(top, layout, DEEP_NWELL, (0, 0, 3, 4)))
-    assert measure(gds, "TOP") == [pytest.approx((12.0, 14.0), abs=1e-6)]
+def test_ring_flush_with_deep_nwell_edge(tmp_path):
+    def draw(layout, top):
+        boxes(top, layout, DEEP_NWELL, (0, 0, 20, 20))
+        boxes(top, layout, NWELL, (0, 0, 20, 3), (0, 13, 20, 20), (0, 0, 2.5, 20), (17.5, 0, 20, 20))
+    gds = write_gds(tmp_path / "flush.gds", draw)
+    assert measure(gds, "TOP") == [pytest.approx((150.0, 50.0), abs=1e-6)]
 
 
 # FAILING INPUTS
+
+def test_pocket_without_ring(tmp_path):
+    gds = write_gds(tmp_path / "open.gds", lambda layout, top: boxes(top, layout, DEEP_NWELL, (0, 0, 3, 4)))
+    with pytest.raises(PocketError, match="no closed n-well ring"):
+        measure(gds, "TOP")
+
+
+def test_ring_with_gap(tmp_path):
+    # right bar stops 0.5 um short of the top bar
+    def draw(layout, top):
+        boxes(top, layout, DEEP_NWELL, (0, 0, 20, 20))
+        boxes(top, layout, NWELL, (-1, -1, 21, 3), (-1, 13, 21, 21), (-1, -1, 2.5, 21), (17.5, -1, 21, 12.5))
+    gds = write_gds(tmp_path / "gap.gds", draw)
+    with pytest.raises(PocketError, match="no closed n-well ring"):
+        measure(gds, "TOP")
+
+
+def test_ring_inside_deep_nwell_edge(tmp_path):
+    # ring drawn 0.5 um inside the deep n-well, so a strip of p-well reaches its edge
+    def draw(layout, top):
+        boxes(top, layout, DEEP_NWELL, (0, 0, 20, 20))
+        boxes(top, layout, NWELL, (0.5, 0.5, 19.5, 3), (0.5, 13, 19.5, 19.5), (0.5, 0.5, 2.5, 19.5),
+              (17.5, 0.5, 19.5, 19.5))
+    gds = write_gds(tmp_path / "inside.gds", draw)
+    with pytest.raises(PocketError, match="no closed n-well ring"):
+        measure(gds, "TOP")
+
 
 def test_deep_nwell_covered_by_nwell(tmp_path):
     def draw(layout, top):

@@ -6,6 +6,9 @@ import klayout.db as db
 from wilgm.kit import DEEP_NWELL, NWELL
 
 
+EDGE_UM = 0.01  # width of the deep n-well edge that the ring must cover
+
+
 class PocketError(RuntimeError):
     pass
 
@@ -39,10 +42,17 @@ def measure(gds_path, cell):
     dbu = layout.dbu
     pockets = []
     for polygon in sorted(deep.each(), key=lambda item: (item.bbox().left, item.bbox().bottom)):
-        pwell = (db.Region(polygon) - nwell).merged()
+        box = polygon.bbox().to_dtype(dbu)
+        where = f"deep n-well at ({box.left:g}, {box.bottom:g}) um"
+
+        # Without a ring on its whole edge the p-well is not isolated, and its area would be the whole deep n-well
+        outline = db.Region(polygon)
+        edge = outline - outline.sized(-max(1, round(EDGE_UM / dbu)))
+        if not (edge - nwell).is_empty():
+            raise PocketError(f"{where} has no closed n-well ring along its edge")
+        pwell = (outline - nwell).merged()
         if pwell.is_empty():
-            box = polygon.bbox().to_dtype(dbu)
-            raise PocketError(f"deep n-well at ({box.left:g}, {box.bottom:g}) um holds no p-well")
+            raise PocketError(f"{where} holds no p-well")
         pockets.append((pwell.area() * dbu * dbu, pwell.perimeter() * dbu))
     return pockets
 
