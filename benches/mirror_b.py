@@ -203,8 +203,8 @@ def run(bench):
     # VERTICAL NPN
     # M3's source, p-well and deep n-well form the kit's npn_05v5, which BSIM leaves out. The DC benches add
     # it, scaled by emitter area, for its collector current into X. Its base diode is then counted twice,
-    # but that current is under 1 % of the BSIM source junction's. Its junction capacitances would count the
-    # pocket again, so the small-signal benches leave it out.
+    # but at fs_85 that current is 0.24 % of the BSIM source junction's (benches/sizing/npn_base.sp). Its
+    # junction capacitances would count the pocket again, so the small-signal benches leave it out.
     npn = emitter(lines, fingers, ports) if bench in DC_BENCHES else None
 
     # OPERATING POINT

@@ -1,9 +1,10 @@
 Design review
 =============
 
-Findings R1 to R11 come from the design review of the plan, and S1 to S3 from a second reading of it. Each finding
-has the case that fails, its severity, the fix we made and what covers it now. Where nothing covers it yet, the row of
-``signoff/pending`` that lists it is named.
+Findings R1 to R11 come from the design review of the plan, S1 to S3 from a second reading of it, and T1 to T5
+from a review of the plan and the work items that follow block B. Each finding has the case that fails, its
+severity, the fix we made and what covers it now. Where nothing covers it yet, the row of ``signoff/pending`` that
+lists it is named.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +16,10 @@ has the case that fails, its severity, the fix we made and what covers it now. W
      - fix
      - covered by
    * - R1
-     - Forward source-body current of the tied cascode takes current from Iout at 85 C (nfet_01v8 40/0.5 um: 2.6 uA at
-       tt_85, gain 0.927).
+     - Forward source-body current of the tied cascode takes current from Iout at 85 C. With M3 an nfet_01v8 of
+       40/0.5 um in 8 fingers, 50 uA and VCAS at 0.95 V, it is 1.68 uA at tt_85 (gain 0.946) and 2.86 uA at fs_85
+       (gain 0.918), against 0.25 and 0.49 uA for the nfet_01v8_lvt of 80/0.5 um in 16 fingers
+       (``python3 benches/sizing/tied_body.py``, M1 = M2 = 20/1 um, single strips).
      - high
      - M3 is nfet_01v8_lvt, 16 fingers of 5/0.5 um, with sources on the inner strips only; W2/W1 = 21/20 centres
        the gain between fs_m40 and sf_85.
@@ -26,8 +29,10 @@ has the case that fails, its severity, the fix we made and what covers it now. W
      - Body current at 250 uA or 125 C approaches IBIAS and starves VCAS.
      - high
      - VCAS is driven by an nfet_01v8_lvt source follower (MF) from VDD, so the body current is not taken from
-       IBIAS. At 125 C and 250 uA it supplies up to 16.5 uA with VCAS down by 48 mV (doc/sizing_b.rst).
-     - dc bench (ibody_250_b_ua, flat_b); sizer test not yet (``wilgm:sizer``).
+       IBIAS. At 125 C and 250 uA on the schematic it supplies 4.9 to 16.3 uA over the five processes (Block B
+       hand sizing, Schematic runs, from ``signoff sim signoff/mirror.toml dc --schematic --samples 0 --corner
+       tt_27,ss_27,ff_27,sf_27,fs_27 --at temp=125``).
+     - not yet (``wilgm:bench_body``); sizer test not yet (``wilgm:sizer``).
    * - R3
      - Compliance taken as Vds2 + Vdsat3 + knee pushes Vds2 too low.
      - high
@@ -44,7 +49,9 @@ has the case that fails, its severity, the fix we made and what covers it now. W
      - medium
      - Every block B bench adds the pw2dn junction capacitance at the drawn p-well's area and perimeter, from VCAS to
        VDD, at each corner's bias.
-     - tests/test_junction.py (capacitance against the kit diode's .ac value), bw_b and supply_b.
+     - tests/test_junction.py (capacitance against the kit diode's .ac value), tests/test_benches.py (every bench
+       adds the capacitor, and at ss_85 its value matches the kit diode's at the bench's own bias), bw_b and
+       supply_b.
    * - R6
      - Junction conductance at node X lowers Rout at 85 C; M3's drain junction turns on as Vout falls.
      - medium
@@ -68,14 +75,18 @@ has the case that fails, its severity, the fix we made and what covers it now. W
    * - R10
      - M2 in triode at IIN = 250 uA.
      - medium
-     - Not fixed in this sizing; flat_b is a stretch row and misses at 7.2 %.
-     - flat_b printed by the dc bench; listed as ``wilgm:stretch:flat_b``.
+     - Not fixed in this sizing; flat_b is a stretch row and misses at 7.21 % (sf_85, set by the 1 uA end,
+       gain_1_b 1.072); at fs_85 the 250 uA end sets it (gain_250_b 0.937, 6.33 %). Whether M2 is in triode at
+       250 uA has not been checked.
+     - flat_b, gain_1_b and gain_250_b printed by the dc bench; listed as ``wilgm:stretch:flat_b``.
    * - R11
      - The kit's pw2dn diode gives a quantised DC current and corrupts the operating point.
      - high
      - The benches add the junction as a linear capacitor computed from the kit's pw2dn parameters; the diode model
        is never instantiated.
-     - tests/test_junction.py.
+     - tests/test_junction.py (the computed capacitance against the kit diode's .ac value) and
+       ``test_bench_adds_one_pocket_capacitor_and_no_diode`` in tests/test_benches.py (each of the four benches
+       writes exactly one pocket capacitor and no diode instance into its netlists and deck).
    * - S1
      - The vertical NPN of M3's source, p-well and deep n-well carries current from VDD into node X, which BSIM
        leaves out, so a gain that passes could fail on silicon.
@@ -84,7 +95,8 @@ has the case that fails, its severity, the fix we made and what covers it now. W
        X with its base on the pocket. On the extracted netlist at fs_85 it moves gain_b from 0.9981 (``signoff run``
        before the NPN was added) to 0.9973 (``signoff sim signoff/mirror.toml dc --corner fs_85``). Its base diode
        repeats part of the BSIM source junction: at Vbe = 0.43 V and fs_85 the kit model alone gives 1.2 nA of base
-       and 41 nA of collector current (a one-off ngspice run), against about 0.5 uA of body current. Its
+       and 41 nA of collector current, against 0.51 uA of M3's BSIM body current at the same bias
+       (``python3 benches/sizing/ngspice_run.py benches/sizing/npn_base.sp ib_na ic_na ie_na ibody_na``). Its
        capacitances would count the pocket twice, so ac and supply leave it out.
      - gain_b, rout_b and vmin_b at every corner (``signoff run``).
    * - S2
@@ -97,6 +109,42 @@ has the case that fails, its severity, the fix we made and what covers it now. W
      - Substrate bounce reaches Iout through gmb of M1 and M2, and no bench drives the substrate.
      - medium
      - Bench not built yet. On block B's schematic at tt_27, with the nfet bulks moved to a driven substrate node,
-       |Iout| per volt of substrate is 0.69 uS at 1 kHz, 10.6 uS at 10 MHz and 100 uS at 100 MHz (a one-off
-       ngspice run), so the case holds.
+       |Iout| per volt of substrate is 0.68 uS at 1 kHz, 10.6 uS at 10 MHz and 100 uS at 100 MHz
+       (``build/venv/bin/python benches/sizing/substrate_b.py``), so the case holds.
      - not yet (``wilgm:bench_substrate``).
+   * - T1
+     - A [[bench]] split by block needs a second name (dc_a), which no locked row reads, so every block A row
+       finds no value at any corner.
+     - high
+     - One [[bench]] per locked name holds both cells (``cell = ["mirror_a", "mirror_b"]``), and one driver prints
+       both blocks' figures and bw_ratio in the same corner run.
+     - not yet (``wilgm:block_a``).
+   * - T2
+     - A layout check that takes every nfet with its bulk on its gate net for a tied device finds the array's
+       dummies (gate and bulk on VSS) outside any pocket, and fails on the clean block.
+     - high
+     - The tied devices are those the design file places in a pocket.
+     - not yet (``wilgm:layout_check``).
+   * - T3
+     - The sizer would spend the slack of the hand-sized block B (vmin_b 0.427 V, supply_b 0.278 uS), so a check
+       that ``make size`` equals design/mirror_b.json fails once the better design is kept; the wiring allowance
+       was to be read from build/signoff, which a clean clone lacks.
+     - high
+     - The sizer writes design/mirror_b.sized.json, which CI regenerates and compares; design/mirror_b.json is the
+       built design, chosen by a recorded comparison. Layout-derived inputs are committed figures with their run.
+     - not yet (``wilgm:sizer``).
+   * - T4
+     - A view that names its commit, or reads the values of the run that checks it, can never equal its rebuilt
+       copy.
+     - high
+     - Views are built before the run from a committed snapshot of values.csv and name the snapshot's hash; a
+       test after sign-off fails when the snapshot differs from the run's values.
+     - not yet (``wilgm:veriloga``, ``wilgm:datasheet``, ``wilgm:lef``).
+   * - T5
+     - A bias current counted at the IBIAS pin alone reads 4.5 uA and hides the follower's current from VDD and
+       the body current it supplies.
+     - medium
+     - The dc bench counts IBIAS plus the block's current from VDD (ibias_b_ua).
+     - block B: ibias_b at all 15 corners, and tests/test_benches.py, which holds ibias_b_ua to the current
+       balance at the block's terminals in a second deck. Block A: not yet (``wilgm:block_a``); the sizer's
+       constraint: not yet (``wilgm:sizer``).

@@ -96,10 +96,13 @@ Choices
 - **Supply.** The pocket junction (28 to 57 fF from VCAS to VDD over the corners, cpocket_ff of the ac bench in
   the run below) sees the follower's output impedance, so gsup_b stays under 0.3 uS, below the 0.5 uS target.
 
-Schematic sweep
----------------
+Schematic runs
+--------------
 
-From ``python3 benches/sizing/sweep_b.py`` (lumped devices, a fixed 100 fF pocket capacitance, all 15 corners):
+``python3 benches/sizing/sweep_b.py KEY=VALUE ...`` is the what-if tool the sizes were tried with: lumped devices, a
+fixed 100 fF pocket capacitance and no NPN, so its figures are not the benches'. The figures below come from the
+signed-off benches on the schematic netlist at all 15 corners, one command a bench,
+``signoff sim signoff/mirror.toml BENCH --schematic --samples 0`` with BENCH dc, ac, rout and supply:
 
 .. list-table::
    :header-rows: 1
@@ -107,37 +110,86 @@ From ``python3 benches/sizing/sweep_b.py`` (lumped devices, a fixed 100 fF pocke
    * - figure
      - worst
      - corner
-   * - gain, least
-     - 0.9926
+   * - gain_b, least
+     - 0.9925
      - fs_m40
-   * - gain, greatest
-     - 1.011
+   * - gain_b, greatest
+     - 1.0112
      - sf_85
-   * - vmin
-     - 0.4255 V
-     - fs_85
-   * - bandwidth
-     - 207 MHz
-     - fs_85
-   * - gsup
-     - 0.359 uS
+   * - gain_1_b (1 uA), greatest
+     - 1.0723
      - sf_85
-   * - Rout
-     - 4.10 MOhm
+   * - gain_250_b (250 uA), least
+     - 0.937
      - fs_85
-   * - Iout/Iin at 250 uA
-     - 0.940
+   * - bw_b
+     - 208.5 MHz
      - fs_85
+   * - rout_b
+     - 3.85 MOhm
+     - fs_85
+   * - vmin_b
+     - 0.428 V
+     - fs_85
+   * - supply_b
+     - 0.213 uS
+     - fs_85
+   * - ibias_b
+     - 14.04 uA
+     - fs_85
+   * - flat_b
+     - 7.23 %, 12 of 15 corners over 3 %
+     - sf_85
+   * - cpocket_ff
+     - 28.3 to 56.7 fF
+     -
 
-At 125 C and 250 uA on the schematic netlist (a one-off ngspice run at the five processes), the follower supplies
-up to 16.5 uA of body current and VCAS falls by at most 48 mV from its 50 uA value. The gain there is 0.84 at fs,
-because the body current is 6.6 % of Iout.
+125 C lies outside the specification's corners for these rows; it is the ``at`` of the stretch row ibody_b, whose
+bench is not built (``wilgm:bench_body``). On the schematic at 125 C, from
+``signoff sim signoff/mirror.toml dc --schematic --samples 0 --corner tt_27,ss_27,ff_27,sf_27,fs_27 --at temp=125``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - gain_b
+     - gain_250_b
+     - ibody_250_b_ua
+     - ibias_b_ua
+   * - tt
+     - 0.983
+     - 0.885
+     - 9.13
+     - 15.0
+   * - ss
+     - 0.965
+     - 0.852
+     - 13.9
+     - 15.9
+   * - ff
+     - 0.995
+     - 0.909
+     - 5.89
+     - 14.5
+   * - sf
+     - 1.001
+     - 0.916
+     - 4.95
+     - 14.3
+   * - fs
+     - 0.953
+     - 0.835
+     - 16.3
+     - 16.4
+
+The follower keeps VCAS at 0.72 to 0.78 V at 50 uA, but the body current itself is lost from Iout: at fs and
+250 uA it is 6.5 % of Iout, and gain_b would miss its 0.98 at fs and ss if 125 C were one of its corners.
 
 Extracted results
 -----------------
 
-From ``signoff run signoff/mirror.toml`` inside ``bash .ci/run`` on a clean clone of commit da4af93 (2 cores), on
-the extracted netlist at all 15 corners, with the pocket junction and, in the dc and rout benches, the vertical NPN:
+From ``make`` (``signoff run signoff/mirror.toml``) at commit 52cd109, on the extracted netlist at all 15
+corners, with the pocket junction and, in the dc and rout benches, the vertical NPN:
 
 .. list-table::
    :header-rows: 1
@@ -172,18 +224,29 @@ the extracted netlist at all 15 corners, with the pocket junction and, in the dc
      - fs_85
    * - ibias_b (stretch)
      - 15 uA
-     - 14.0 uA
+     - 14.04 uA
      - fs_85
    * - flat_b (stretch)
      - 3 %
-     - 7.2 %, missed
+     - 7.21 %, missed
      - sf_85
+   * - gain_1_b (1 uA), greatest
+     -
+     - 1.0721
+     - sf_85
+   * - gain_250_b (250 uA), least
+     -
+     - 0.937
+     - fs_85
    * - area_b (stretch)
      - 2500 um2
      - 800 um2
      -
 
 ibias_b counts IBIAS and the follower's current from VDD together. rout_b is under its 5 MOhm design target at
-fs_85, where the body junction's conductance at X adds to gds2 (R6), and above the 1 MOhm limit everywhere. flat_b misses because the finger ratio that
-centres the gain at 50 uA leaves +5 % at 1 uA, where the Vds error has gone, and because M2 nears triode at
-250 uA (R10).
+fs_85, where the body junction's conductance at X adds to gds2 (R6), and above the 1 MOhm limit everywhere.
+
+flat_b is the greatest |Iout/Iin - 1| from 1 to 250 uA, and misses at two ends. The 21/20 finger ratio that
+centres the gain at 50 uA leaves 1.023 (fs_m40) to 1.072 (sf_85) at 1 uA, where the Vds error has gone; this end
+sets flat_b at sf_85. At 250 uA the gain is 0.973 to 0.975 at -40 C, where the body current is under 1 nA, and
+falls to 0.937 at fs_85, where the body current is 3.7 uA; this end sets fs_85's 6.33 %.

@@ -4,7 +4,7 @@
 .temp {temp}
 
 * BENCH
-vdd vdd 0 1.8 ac 0
+vdd vdd 0 {vdd} ac 0
 iin vdd iin 50u ac 0
 cin iin 0 50f
 ibias vdd vg {{ib}}

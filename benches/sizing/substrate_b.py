@@ -17,7 +17,7 @@ GDS = ROOT / "build" / "gds" / f"{CELL}.gds"
 SUBSTRATE = "SUB"
 VDD = 1.8
 PROCESS, TEMP = "tt", 27
-FREQUENCIES = (("y_1k", 1e3), ("y_10meg", 1e7), ("y_100meg", 1e8))
+FREQUENCIES = (("iout_1k_us", 1e3), ("iout_10meg_us", 1e7), ("iout_100meg_us", 1e8))
 
 DECK = """\
 block B substrate what-if
@@ -46,7 +46,7 @@ print vcas_v
 
 AC = """\
 ac dec 20 1e3 1e9
-let y = 1e6*abs(i(vout))
+let iout_us = 1e6*abs(i(vout))
 {measures}
 print {names}"""
 
@@ -121,7 +121,7 @@ def main():
         junction_cell = cell[:end] + [f"Cpocket {pocket_net} {supply} {capacitance:.6e}"] + cell[end:]
 
         # SUBSTRATE DRIVE
-        measures = "\n".join(f"meas ac {name} find y at={frequency:g}" for name, frequency in FREQUENCIES)
+        measures = "\n".join(f"meas ac {name} find iout_us at={frequency:g}" for name, frequency in FREQUENCIES)
         names = " ".join(name for name, _ in FREQUENCIES)
         analysis = AC.format(measures=measures, names=names)
         files = {f"{CELL}_sub.spice": "\n".join(junction_cell) + "\n"}

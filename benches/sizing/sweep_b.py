@@ -1,20 +1,31 @@
-"""Hand-sizing sweep of block B over the 15 corners, from design/mirror_b.json with KEY=VALUE changes."""
+"""What-if sweep of block B over the specification's corners, from design/mirror_b.json with KEY=VALUE changes.
+
+Not a bench: lumped devices (m=), a fixed 100 fF pocket capacitance, no NPN, and bandwidth and compliance
+defined more loosely than the signed-off benches. Use it to try sizes; take figures from signoff sim.
+"""
 
 import concurrent.futures
-import itertools
 import json
 import os
 import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).parent
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-TEMPERATURES = (-40, 27, 85)
+ROOT = HERE.parent.parent
 FIGURES = ("gain", "vcas", "vx", "vg", "bw", "gsup", "rout", "vmin", "gain250", "ibody250")
-DESIGN = HERE.parent.parent / "design" / "mirror_b.json"
+DESIGN = ROOT / "design" / "mirror_b.json"
+LIMITS = ROOT / "signoff" / "mirror.limits.toml"
+
+
+def corners():
+    found = tomllib.loads(LIMITS.read_text()).get("corner", [])
+    if not found:
+        raise SystemExit(f"{LIMITS}: no [[corner]]")
+    return [(corner["name"], corner["process"], corner["vdd"], corner["temp"]) for corner in found]
 
 
 def design_values():
@@ -25,10 +36,10 @@ def design_values():
             "wg": devices["MG"]["w"]}
 
 
-def run(values, process, temp, folder):
+def run(values, name, process, vdd, temp, folder):
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    deck = (HERE / "probe_b.sp").read_text().format(models=models, process=process, temp=temp, **values)
-    run_folder = Path(folder) / f"{process}_{temp}"
+    deck = (HERE / "probe_b.sp").read_text().format(models=models, process=process, vdd=vdd, temp=temp, **values)
+    run_folder = Path(folder) / name
     run_folder.mkdir()
     (run_folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (run_folder / "probe.sp").write_text(deck)
@@ -37,8 +48,8 @@ def run(values, process, temp, folder):
              if name in FIGURES}
     missing = [name for name in FIGURES if name not in found]
     if result.returncode or missing:
-        raise RuntimeError(f"{process}_{temp}: ngspice failed or left out {missing}")
-    return f"{process}_{temp}", found
+        raise RuntimeError(f"{name}: ngspice failed or left out {missing}")
+    return name, found
 
 
 def main(argv):
@@ -46,9 +57,8 @@ def main(argv):
     for item in argv:
         key, value = item.split("=")
         values[key] = value
-    corners = list(itertools.product(PROCESSES, TEMPERATURES))
     with tempfile.TemporaryDirectory() as folder, concurrent.futures.ThreadPoolExecutor(2) as pool:
-        results = dict(pool.map(lambda corner: run(values, *corner, folder), corners))
+        results = dict(pool.map(lambda corner: run(values, *corner, folder), corners()))
     print(" ".join(f"{key}={value}" for key, value in values.items()))
     print("corner     " + " ".join(f"{name:>9}" for name in FIGURES))
     for corner, found in results.items():
