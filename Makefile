@@ -11,9 +11,9 @@ export PDK_ROOT PDK
 
 CELLS := mirror_b
 
-.PHONY: all install netlist schematic layout signoff test clean
+.PHONY: all install tables netlist schematic layout signoff test clean
 
-all: signoff
+all: tables signoff
 
 # PYTHON ENVIRONMENT
 install: $(VENV)/installed
@@ -22,6 +22,16 @@ $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
 	$(PYTHON) -m pip install -q -e ".[test]"
+	touch $@
+
+# DEVICE TABLES
+# sweeps every corner, then holds two corners to a second simulation and draws the charts
+tables: build/tables/built | $(VENV)/installed
+	$(PYTHON) -m wilgm.tablecheck
+	$(PYTHON) -m wilgm.charts
+
+build/tables/built: wilgm/sweep.py wilgm/tables.py wilgm/raw.py signoff/mirror.limits.toml | $(VENV)/installed
+	$(PYTHON) -m wilgm.sweep
 	touch $@
 
 # SCHEMATICS

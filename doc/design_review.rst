@@ -60,8 +60,11 @@ lists it is named.
    * - R7
      - Deep n-well tables stopped at VBS = +0.5 V.
      - medium
-     - Tables not built yet.
-     - not yet (``wilgm:tables``).
+     - Tables of nfet_01v8 and nfet_01v8_lvt run to VBS = +0.7 V, and the reader accepts -0.6 to +0.7 V for a
+       device in a pocket (Device tables, Deep n-well).
+     - tests/test_tables.py (test_pocket_reaches_the_tied_device_bias and the pocket edges of
+       test_just_past_each_edge_fails); the body current at VBS = 0.5 V against a body-lead ammeter in
+       ``python -m wilgm.tablecheck``.
    * - R8
      - Narrow fingers raise the kit's per-instance mismatch.
      - medium

@@ -1,0 +1,233 @@
+import json
+import math
+import zipfile
+from pathlib import Path
+
+import numpy
+
+FORMAT = "wilgm device table 1"
+KIT = "sky130A"
+ROOT = Path("build/tables")
+MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
+POLARITY = {"nfet_01v8": "n", "nfet_01v8_lvt": "n", "pfet_01v8": "p"}
+
+# FINGER GEOMETRY
+# Magic's generator draws 0.29 um diffusion strips. An inner finger owns half of each shared strip, an outer
+# finger (or a single one) a whole strip; perimeters include the gate edge, as extracted.
+STRIP = 0.29
+GEOMETRY = ("inner", "outer")
+
+
+def junction(width, geometry):
+    """Area (um2) and perimeter (um) of one source or drain of a finger."""
+    if geometry == "inner":
+        return width * STRIP / 2, width + STRIP
+    if geometry == "outer":
+        return width * STRIP, 2 * (width + STRIP)
+    raise TableError(f"geometry {geometry!r} is neither inner nor outer")
+
+
+# QUANTITIES
+AXES = ("vbs", "vgs", "vds")
+UNITS = {
+    "w": "um", "l": "um", "vbs": "V", "vgs": "V", "vds": "V",
+    "id": "A", "gm": "S", "gmb": "S", "gds": "S",
+    "cgs": "F", "cgd": "F", "cgb": "F", "cdb": "F", "csb": "F", "isb": "A",
+}
+INTRINSIC = ("id", "gm", "gmb", "gds", "cgs", "cgd", "cgb")  # shape (w, l, vbs, vgs, vds)
+JUNCTION = ("cdb", "csb", "isb")  # shape (w, l, geometry, vbs, vgs, vds)
+DERIVED = ("gm_id", "gmb_gm")
+LOGARITHMIC = ("id", "gm", "gmb", "gds", "isb")
+
+# WELLS
+# Both n models share their card inside and outside deep n-well; the pocket lets the body rise above the source.
+WELLS = {"substrate": (None, 0.0), "pocket": (-0.6, 0.7)}
+
+
+class TableError(Exception):
+    pass
+
+
+def path(model, corner, kit=KIT, root=ROOT):
+    return Path(root) / kit / model / f"{corner}.npz"
+
+
+def load(model, corner, kit=KIT, root=ROOT):
+    file = path(model, corner, kit, root)
+    if not file.is_file():
+        raise TableError(f"no table {file} (kit {kit}, model {model}, corner {corner}); run make tables")
+    table = Table(file)
+    if (table.kit, table.model, table.corner) != (kit, model, corner):
+        raise TableError(f"{file} holds {table.kit} {table.model} {table.corner}")
+    return table
+
+
+class Table:
+    def __init__(self, file):
+        self.file = Path(file)
+        try:
+            with numpy.load(self.file, allow_pickle=False) as archive:
+                arrays = {name: archive[name] for name in archive.files}
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
+            raise TableError(f"{self.file}: garbled ({error})") from None
+        self._check(arrays)
+
+    # CHECKS
+    def _check(self, arrays):
+        def fail(reason):
+            raise TableError(f"{self.file}: {reason}")
+
+        if "meta" not in arrays:
+            fail("no meta record")
+        try:
+            meta = json.loads(str(arrays.pop("meta")))
+        except json.JSONDecodeError as error:
+            fail(f"meta record garbled ({error})")
+        if meta.get("format") != FORMAT:
+            fail(f"format {meta.get('format')!r}, expected {FORMAT!r}")
+        for key in ("kit", "model", "process", "temp", "corner", "units", "lbins", "geometry"):
+            if key not in meta:
+                fail(f"meta record lacks {key}")
+        if meta["model"] not in MODELS:
+            fail(f"model {meta['model']!r} unknown")
+        if meta["geometry"] != list(GEOMETRY):
+            fail(f"geometry {meta['geometry']}, expected {list(GEOMETRY)}")
+        for name, unit in UNITS.items():
+            if meta["units"].get(name) != unit:
+                fail(f"{name} in {meta['units'].get(name)!r}, expected {unit!r}")
+
+        # AXES
+        for name in ("w", "l") + AXES:
+            axis = arrays.get(name)
+            if axis is None or axis.ndim != 1 or axis.size < 1:
+                fail(f"axis {name} missing or not a list")
+            if not numpy.all(numpy.isfinite(axis)) or numpy.any(numpy.diff(axis) <= 0):
+                fail(f"axis {name} not strictly increasing")
+        for name in AXES:
+            if arrays[name].size < 2:
+                fail(f"axis {name} has fewer than two points")
+        bins = numpy.asarray(meta["lbins"], dtype=float)
+        if bins.ndim != 2 or bins.shape[1] != 2 or numpy.any(bins[:, 1] <= bins[:, 0]):
+            fail("L bins garbled")
+        for length in arrays["l"]:
+            if self._bin(bins, length) is None:
+                fail(f"L {length:g} um lies in no bin of the model")
+
+        # QUANTITIES
+        axes = [arrays[name].size for name in AXES]
+        shape = [arrays["w"].size, arrays["l"].size]
+        for name in INTRINSIC + JUNCTION:
+            values = arrays.get(name)
+            expected = tuple(shape + ([len(GEOMETRY)] if name in JUNCTION else []) + axes)
+            if values is None:
+                fail(f"quantity {name} missing")
+            if values.shape != expected:
+                fail(f"{name} has shape {values.shape}, expected {expected}")
+            if not numpy.all(numpy.isfinite(values)):
+                fail(f"{name} holds values that are not finite")
+
+        self.meta = meta
+        self.kit, self.model, self.corner = meta["kit"], meta["model"], meta["corner"]
+        self.polarity = POLARITY[self.model]
+        self.bins = bins
+        self.widths = arrays["w"]
+        self.lengths = arrays["l"]
+        self.axes = {name: arrays[name] for name in AXES}
+        self.values = {name: arrays[name] for name in INTRINSIC + JUNCTION}
+
+    @staticmethod
+    def _bin(bins, length):
+        for index, (low, high) in enumerate(bins):
+            if low - 1e-9 <= length < high - 1e-9:
+                return index
+        return None
+
+    # LOOKUP
+    def lookup(self, quantity, w, l, vgs, vds, vbs, source="inner", drain="inner", well="substrate"):
+        """A quantity of one finger; pfet voltages and currents are mirrored (VSG, VSD, VSB, source to drain)."""
+        if quantity == "gm_id":
+            return self.lookup("gm", w, l, vgs, vds, vbs, source, drain, well) / \
+                self.lookup("id", w, l, vgs, vds, vbs, source, drain, well)
+        if quantity == "gmb_gm":
+            return self.lookup("gmb", w, l, vgs, vds, vbs, source, drain, well) / \
+                self.lookup("gm", w, l, vgs, vds, vbs, source, drain, well)
+        if quantity not in self.values:
+            raise TableError(f"quantity {quantity!r} unknown; tables hold {', '.join(INTRINSIC + JUNCTION + DERIVED)}")
+        if well not in WELLS:
+            raise TableError(f"well {well!r} is neither substrate nor pocket")
+        if well == "pocket" and self.polarity != "n":
+            raise TableError(f"{self.model} has no deep n-well pocket")
+
+        # WIDTH
+        matches = numpy.flatnonzero(numpy.abs(self.widths - w) < 1e-6)
+        if matches.size != 1:
+            raise TableError(f"{self.model}: finger width {w:g} um not swept; widths "
+                             f"{', '.join(f'{value:g}' for value in self.widths)} um")
+        width = matches[0]
+
+        # LENGTH, within its bin
+        bin_index = self._bin(self.bins, l)
+        if bin_index is None:
+            raise TableError(f"{self.model}: L {l:g} um lies in no bin of the model")
+        inside = [index for index, length in enumerate(self.lengths) if self._bin(self.bins, length) == bin_index]
+        low, high = self.bins[bin_index]
+        if not inside or not self.lengths[inside[0]] - 1e-9 <= l <= self.lengths[inside[-1]] + 1e-9:
+            raise TableError(f"{self.model}: L {l:g} um off the grid of its bin [{low:g}, {high:g}) um")
+        position = numpy.searchsorted(self.lengths[inside], l - 1e-9)
+        if position < len(inside) and abs(self.lengths[inside[position]] - l) < 1e-9:
+            lengths = [(inside[position], 1.0)]
+        else:
+            first, second = inside[position - 1], inside[position]
+            # power law in L: ID, gm and the gate capacitances each go with a power of L
+            fraction = math.log(l / self.lengths[first]) / math.log(self.lengths[second] / self.lengths[first])
+            lengths = [(first, 1 - fraction), (second, fraction)]
+
+        # BIAS
+        vbs_low, vbs_high = WELLS[well]
+        point = numpy.broadcast_arrays(*(numpy.asarray(value, dtype=float) for value in (vbs, vgs, vds)))
+        if numpy.any(point[0] > vbs_high + 1e-9) or (vbs_low is not None and numpy.any(point[0] < vbs_low - 1e-9)):
+            raise TableError(f"{self.model}: VBS outside the {well} range")
+        brackets = [self._bracket(name, values) for name, values in zip(AXES, point)]
+
+        array = self.values[quantity]
+        if quantity in JUNCTION:
+            side = drain if quantity == "cdb" else source
+            if side not in GEOMETRY:
+                raise TableError(f"geometry {side!r} is neither inner nor outer")
+            array = array[:, :, GEOMETRY.index(side)]
+        per_length = []
+        for length, length_weight in lengths:
+            block = array[width, length]
+            corners = []
+            for corner in range(8):
+                weight = 1.0
+                index = []
+                for axis, (lower, fraction) in enumerate(brackets):
+                    upper = corner >> axis & 1
+                    weight = weight * (fraction if upper else 1 - fraction)
+                    index.append(lower + upper)
+                corners.append((weight, block[tuple(index)]))
+            per_length.append((length_weight, self._combine(quantity in LOGARITHMIC, corners)))
+        return self._combine(True, per_length)
+
+    def _bracket(self, name, values):
+        axis = self.axes[name]
+        if numpy.any(values < axis[0] - 1e-9) or numpy.any(values > axis[-1] + 1e-9):
+            raise TableError(f"{self.model}: {name.upper()} off the grid [{axis[0]:g}, {axis[-1]:g}] V")
+        lower = numpy.clip(numpy.searchsorted(axis, values, side="right") - 1, 0, axis.size - 2)
+        fraction = numpy.clip((values - axis[lower]) / (axis[lower + 1] - axis[lower]), 0.0, 1.0)
+        return lower, fraction
+
+    @staticmethod
+    def _combine(logarithmic, corners):
+        weights = numpy.array([numpy.broadcast_to(weight, numpy.shape(value)) for weight, value in corners])
+        values = numpy.array([value for _, value in corners])
+        linear = numpy.sum(weights * values, axis=0)
+        if not logarithmic:
+            return linear[()]
+        # exponential in VGS and VBS below threshold, a power of L; the logarithm where the sign allows
+        same_sign = numpy.all(values > 0, axis=0) | numpy.all(values < 0, axis=0)
+        with numpy.errstate(divide="ignore", invalid="ignore"):
+            geometric = numpy.sign(values[0]) * numpy.exp(numpy.sum(weights * numpy.log(numpy.abs(values)), axis=0))
+        # [()] gives a scalar for a scalar bias
+        return numpy.where(same_sign, geometric, linear)[()]
