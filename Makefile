@@ -11,9 +11,9 @@ export PDK_ROOT PDK
 
 CELLS := mirror_b
 
-.PHONY: all install tables netlist schematic layout signoff test clean
+.PHONY: all install tables analysis netlist schematic layout signoff test clean
 
-all: tables signoff
+all: tables analysis signoff
 
 # PYTHON ENVIRONMENT
 install: $(VENV)/installed
@@ -33,6 +33,13 @@ tables: build/tables/built | $(VENV)/installed
 build/tables/built: wilgm/sweep.py wilgm/tables.py wilgm/raw.py signoff/mirror.limits.toml | $(VENV)/installed
 	$(PYTHON) -m wilgm.sweep
 	touch $@
+
+# SMALL-SIGNAL MODEL
+# parameter sets from benches/analysis/parameters.py, held to ngspice's .ac
+ANALYSIS_SETS := $(addprefix tests/cases/analysis/,block_a.toml block_b.toml near_pole.toml)
+
+analysis: | $(VENV)/installed
+	$(PYTHON) -m wilgm.analysis --compare $(ANALYSIS_SETS)
 
 # SCHEMATICS
 schematic: $(CELLS:%=xschem/%.sch)

@@ -51,12 +51,16 @@ lists it is named.
        VDD, at each corner's bias.
      - tests/test_junction.py (capacitance against the kit diode's .ac value), tests/test_benches.py (every bench
        adds the capacitor, and at ss_85 its value matches the kit diode's at the bench's own bias), bw_b and
-       supply_b.
+       supply_b. In the small-signal model, C_B holds the same junction: tests/test_analysis.py
+       (test_pocket_capacitance_is_the_kit_junction_at_the_bias, test_netlist_holds_the_junction_and_the_pocket,
+       test_pocket_capacitance_moves_the_response).
    * - R6
      - Junction conductance at node X lowers Rout at 85 C; M3's drain junction turns on as Vout falls.
      - medium
      - VCAS is held at 0.74 to 0.85 V, so the drain junction stays off down to Vout = 0.5 V.
-     - rout_b and vmin_b at the 85 C corners.
+     - rout_b and vmin_b at the 85 C corners. In the small-signal model, g_j from X to the body:
+       tests/test_analysis.py (test_output_resistance_by_hand, test_junction_conductance_lowers_rout,
+       test_netlist_holds_the_junction_and_the_pocket).
    * - R7
      - Deep n-well tables stopped at VBS = +0.5 V.
      - medium

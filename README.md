@@ -10,7 +10,7 @@ Two commands do all the set-up on a fresh machine of the `chip` kind:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: device tables (`make tables`), schematics, netlists (xschem), layouts (Magic and klayout.db), then `signoff run signoff/mirror.toml` |
+| `make` | the main job: device tables (`make tables`), the small-signal model against ngspice (`make analysis`), schematics, netlists (xschem), layouts (Magic and klayout.db), then `signoff run signoff/mirror.toml` |
 | `make test` | the tests (pytest) |
 
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
@@ -36,11 +36,11 @@ item is listed in `signoff/pending`, which holds every figure not met yet and ev
 
 | path | contents |
 |---|---|
-| wilgm/ | Python package: device tables (sweep, reader, check, charts), schematic emitter, kit facts, pocket junction, layout measurement |
+| wilgm/ | Python package: device tables (sweep, reader, check, charts), small-signal model, schematic emitter, kit facts, pocket junction, layout measurement |
 | design/ | sizing of each block (one JSON file a block) |
 | xschem/ | schematics and symbols, generated from design/ |
 | layout/ | Magic Tcl device generation and the klayout.db placement and wiring script |
 | benches/ | command benches that sign-off runs on the extracted netlists |
 | signoff/ | mirror.toml, the locked mirror.limits.toml, pending |
-| doc/ | sizing notes, device tables, the design review table |
+| doc/ | sizing notes, device tables, the small-signal model, the design review table |
 | tests/ | pytest tests; tests/cases/ holds our inputs, tests/fixtures/ files taken from elsewhere, tests/faults/ planted faults |
