@@ -11,7 +11,7 @@ export PDK_ROOT PDK
 
 CELLS := mirror_b
 
-.PHONY: all install tables analysis netlist schematic layout signoff test clean
+.PHONY: all install tables analysis netlist schematic layout signoff mc test clean
 
 all: tables analysis signoff
 
@@ -68,6 +68,16 @@ build/gds/%.gds: design/%.json $(wildcard layout/*) | $(VENV)/installed
 # SIGN-OFF
 signoff: netlist layout
 	signoff run signoff/mirror.toml
+
+# MONTE CARLO
+# 500 fixed-seed mismatch samples of the dc bench on the extracted block at tt_27; CI runs the rows' 40
+MC_SAMPLES := 500
+
+# sim exits 1 when a row misses (flat_b, a stretch row, does at tt_27), so every sample's log is read instead
+mc: netlist layout | $(VENV)/installed
+	signoff sim signoff/mirror.toml dc --corner tt_27 --samples $(MC_SAMPLES) --out build/mc; \
+	  status=$$?; [ $$status -le 1 ] || exit $$status
+	$(PYTHON) -m wilgm.montecarlo build/mc/spec/dc --samples $(MC_SAMPLES) --out build/mc
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

@@ -20,14 +20,23 @@ TIED_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
 BODY = "pocket_body"
 NPN_MODEL = "sky130_fd_pr__npn_05v5_W1p00L1p00"
 NPN_EMITTER_UM2 = 1.0
-DC_BENCHES = ("dc", "rout")
+DC_BENCHES = ("dc", "rout", "body")
 BENCH_NETS = {"IIN": "iin", "IOUT": "iout", "IBIAS": "ibias", "VDD": "vdd_dut", "VSS": "0"}
 FIGURES = {
     "dc": ("vcas_v", "gain_b", "ibias_b_ua", "flat_b_pct", "gain_1_b", "gain_250_b", "ibody_250_b_ua"),
     "ac": ("vcas_v", "bw_b_mhz"),
     "rout": ("vcas_v", "rout_b_mohm", "vmin_b_v"),
     "supply": ("vcas_v", "gsup_b_us"),
+    "step": ("vcas_v", "settle_b_ns", "initial_b_ua", "final_b_ua"),
+    "body": ("vcas_v", "vx_v", "ibody_b_ua", "ibody_250_b_ua", "vcas_250_v", "vx_250_v"),
+    "ripple": ("vcas_v", "ripple_b_ua", "vdd_ripple_mv"),
 }
+# STEP TIMING
+# The step starts at 2 ns and the settling is read where the 1 % error last crosses, interpolated between
+# points at most 5 ps apart; a run ten times finer moves it by well under 0.1 ns (tests/test_benches.py).
+STEP = {"start": 2e-9, "step": 5e-12, "stop": 40e-9}
+CELLS = "sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"  # under the kit's libs.ref
+CLOCK_V = None  # the clock swings over VDD; tests hold it at 0
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
 FAILURE = re.compile(r"^\s*(error\b|doanalyses:)|aborted|failed!", re.I | re.M)
 
@@ -199,6 +208,11 @@ def run(bench):
     shutil.copy(kit.combined() / "spinit", folder / ".spiceinit")
     fields = {"header": setting["HEADER"], "vdd": f"{vdd:g}", "ibias": f"{bias_current():g}u",
               "nodes": " ".join(BENCH_NETS[port.upper()] for port in ports), "pocket": pocket_net.lower()}
+    fields.update({name: f"{value:g}" for name, value in STEP.items()})
+    cells = kit.root() / "libs.ref" / CELLS
+    if not cells.is_file():
+        raise BenchError(f"standard cells missing: {cells}")
+    fields.update(cells=str(cells), clock=f"{vdd if CLOCK_V is None else CLOCK_V:g}")
 
     # VERTICAL NPN
     # M3's source, p-well and deep n-well form the kit's npn_05v5, which BSIM leaves out. The DC benches add
@@ -206,6 +220,7 @@ def run(bench):
     # but at fs_85 that current is 0.24 % of the BSIM source junction's (benches/sizing/npn_base.sp). Its
     # junction capacitances would count the pocket again, so the small-signal benches leave it out.
     npn = emitter(lines, fingers, ports) if bench in DC_BENCHES else None
+    fields["source"] = emitter(lines, fingers, ports)[0].lower()
 
     # OPERATING POINT
     # The junction's value depends on VCAS, so a first run without it finds the bias. Both runs draw the
@@ -220,7 +235,7 @@ def run(bench):
     figures = simulate(folder, bench, dict(fields, netlist=f"{CELL}.spice"), FIGURES[bench])
     if abs(figures["vcas_v"] - vcas) > 1e-4:
         raise BenchError(f"VCAS moved from {vcas:.6f} V to {figures['vcas_v']:.6f} V between runs")
-    if bench != "dc":
+    if bench not in ("dc", "body"):
         del figures["vcas_v"]
     figures["cpocket_ff"] = capacitance * 1e15
     return figures

@@ -32,7 +32,9 @@ lists it is named.
        IBIAS. At 125 C and 250 uA on the schematic it supplies 4.9 to 16.3 uA over the five processes (Block B
        hand sizing, Schematic runs, from ``signoff sim signoff/mirror.toml dc --schematic --samples 0 --corner
        tt_27,ss_27,ff_27,sf_27,fs_27 --at temp=125``).
-     - not yet (``wilgm:bench_body``); sizer test not yet (``wilgm:sizer``).
+     - body bench at 125 C on the extracted netlist: ibody_b (stretch row, missed at 2.57 uA at fs, listed in
+       ``signoff/pending``) and ibody_250_b_ua (4.9 to 16.2 uA); tests/test_benches.py holds the bench's body
+       current to the tied fingers simulated alone. Sizer test not yet (``wilgm:sizer``).
    * - R3
      - Compliance taken as Vds2 + Vdsat3 + knee pushes Vds2 too low.
      - high

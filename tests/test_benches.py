@@ -166,7 +166,7 @@ def instances(text):
     return found
 
 
-@pytest.mark.parametrize("bench", ["dc", "ac", "rout", "supply"])
+@pytest.mark.parametrize("bench", ["dc", "ac", "rout", "supply", "step", "body"])
 def test_bench_adds_one_pocket_capacitor_and_no_diode(compared, bench):
     _, _, written = compared
     files = written[bench]
@@ -179,6 +179,71 @@ def test_bench_adds_one_pocket_capacitor_and_no_diode(compared, bench):
     capacitors = [words for words in instances(files["mirror_b.spice"]) if words[0][0].lower() == "c"]
     assert [words[:3] for words in capacitors] == [["Cpocket", "VCAS", "VDD"]]
     assert not [words for words in instances(files["mirror_b_op.spice"]) if words[0][0].lower() == "c"]
+
+
+# STEP AND BODY
+
+def test_settling_is_resolved_by_the_time_step(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, NETLIST)
+    coarse = bench_figures(driver, "step")
+    monkeypatch.setitem(driver.STEP, "step", driver.STEP["step"] / 10)
+    fine = bench_figures(driver, "step")
+    assert coarse["settle_b_ns"] == pytest.approx(fine["settle_b_ns"], abs=0.1)
+    assert 0.5 < coarse["settle_b_ns"] < 10
+    # 25 and 175 uA, less the mirror's gain error
+    assert coarse["initial_b_ua"] == pytest.approx(25, rel=0.05)
+    assert coarse["final_b_ua"] == pytest.approx(175, rel=0.05)
+
+
+def test_ripple_comes_from_the_switching_logic(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, NETLIST)
+    switching = bench_figures(driver, "ripple")
+    monkeypatch.setattr(driver, "CLOCK_V", 0.0)
+    still = bench_figures(driver, "ripple")
+    assert switching["vdd_ripple_mv"] > 10
+    assert still["vdd_ripple_mv"] < 0.01 * switching["vdd_ripple_mv"]
+    assert still["ripple_b_ua"] < 0.01 * switching["ripple_b_ua"]
+    deck = (tmp_path / "ripple.sp").read_text()
+    assert ".include " + str(kit.root() / "libs.ref" / driver.CELLS) in deck
+    assert len([line for line in deck.splitlines() if line.startswith("Xinv") and line.endswith("inv_4")]) == 8
+
+
+def test_ripple_comes_through_the_pocket(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, NETLIST, process="fs", temp=85)
+    coupled = bench_figures(driver, "ripple")
+    monkeypatch.setattr(driver.junction, "pocket_capacitance", lambda *arguments, **keywords: 1e-18)
+    alone = bench_figures(driver, "ripple")
+    assert alone["vdd_ripple_mv"] == pytest.approx(coupled["vdd_ripple_mv"], rel=0.1)
+    assert alone["ripple_b_ua"] < 0.1 * coupled["ripple_b_ua"]
+
+
+def test_ripple_matches_its_waveform(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, NETLIST)
+    figures = bench_figures(driver, "ripple")
+    rows = [[float(field) for field in line.split()] for line in (tmp_path / "ripple.txt").read_text().splitlines()]
+    window = [current for time, current in rows if 25e-9 <= time <= 65e-9]
+    assert len(window) > 1000
+    assert figures["ripple_b_ua"] == pytest.approx(1e6 * (max(window) - min(window)), rel=0.01)
+
+
+def test_body_current_matches_the_fingers_alone(compared, tmp_path):
+    # the tied fingers of the netlist on their own, at the bench's VCAS and X, with one ammeter in the bulk
+    figures, _, _ = compared
+    fingers = [line for line in NETLIST.read_text().splitlines() if line.startswith("XM3_")]
+    assert len(fingers) == 16 and all(TIED in line for line in fingers)
+    lines = [f"vg vcas 0 {figures['vcas_v']}", f"vs x 0 {figures['vx_v']}", "vd iout 0 0.9", "vb vcas body 0"]
+    lines += [line.replace(TIED, " X body sky130_fd_pr__nfet_01v8_lvt") for line in fingers]
+    write_header(tmp_path / "header.spice", *CORNER)
+    deck = ["body of the tied fingers", ".include header.spice"] + lines + [
+        ".control", "set num_threads=1", "op", "let ibody_ua = 1e6*i(vb)", "print ibody_ua", ".endc", ".end"]
+    (tmp_path / "body.sp").write_text("\n".join(deck) + "\n")
+    shutil.copy(kit.combined() / "spinit", tmp_path / ".spiceinit")
+    run = subprocess.run(["ngspice", "-b", "body.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    alone = float(re.search(r"^ibody_ua = (\S+)$", run.stdout, re.M).group(1))
+    assert figures["ibody_b_ua"] > 0
+    assert figures["ibody_b_ua"] == pytest.approx(alone, rel=0.01)
+    assert figures["ibody_250_b_ua"] > figures["ibody_b_ua"]
 
 
 # BAD INPUTS

@@ -1,0 +1,106 @@
+Block B: step, body-current and ripple benches, and make mc
+===========================================================
+
+Three benches join dc, ac, rout and supply. Each is a [[bench]] of signoff/mirror.toml that runs
+``benches/mirror_b.py`` on the extracted netlist at every corner, with the pocket capacitor and, for the DC ones,
+the vertical NPN, as the others do. They hold block B only, so settle_a and ripple_a wait for block A
+(``wilgm:bench_step``, ``wilgm:bench_ripple``). The figures below come from
+``signoff sim signoff/mirror.toml step body ripple`` on the extracted netlist of this commit's layout.
+
+Conditions
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - stimulus
+     - figure
+   * - step
+     - IIN from 25 to 175 uA in 100 ps at 2 ns, 50 fF on IIN, IOUT at 0.9 V; transient to 40 ns with steps of at
+       most 5 ps
+     - settle_b_ns, from the start of the step to the last time the error against the final Iout crosses 1 %
+   * - body
+     - IIN at 50 uA, then at 250 uA; the row runs it at 125 C
+     - ibody_b_ua, ibody_250_b_ua: the current in one 0 V source in series with the bulks of the tied fingers,
+       which the driver finds by their terminals
+   * - ripple
+     - eight sky130_fd_sc_hd__inv_4 from the kit's cell netlist, each loaded with 50 fF and clocked at 100 MHz, on
+       the block's VDD; VDD comes from 1.8 V through 0.3 ohm and 3 nH (a 2 mm bond wire, a package lead and a
+       board trace) with 2 pF of decoupling on the die
+     - ripple_b_ua: peak-to-peak Iout from 25 to 65 ns, eight clock edges after the start-up has settled
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - range over 15 corners
+     - worst
+   * - settle_b
+     - at most 10 ns (stretch)
+     - 1.35 to 1.94 ns
+     - fs_85
+   * - ibody_b, 125 C
+     - at most 0.5 uA (stretch)
+     - 0.73 to 2.57 uA
+     - fs, missed at every corner
+   * - ibody_250_b_ua, 125 C (own figure)
+     - none
+     - 4.9 to 16.2 uA
+     - fs
+   * - ripple_b
+     - none (stretch)
+     - 7.7 to 16.5 uA, with 27 to 41 mV peak-to-peak on VDD
+     - fs_85
+
+The body current at 125 C is set by the tie itself. The gate-to-bulk connection holds M3's source junction
+forward biased at its VGS, about 0.4 V, and 16 fingers of 5 um nfet_01v8_lvt carry it. The follower supplies it,
+so IBIAS is not starved (design review R2), but the row misses and is listed as ``wilgm:stretch:ibody_b``. The ripple
+comes through the pocket junction, which couples each VDD edge onto VCAS. On the frozen schematic netlist at fs_85,
+with the tests' 300 um2 pocket, it is 20.7 uA with the junction's capacitance and 0.45 uA with it removed
+(tests/test_benches.py, test_ripple_comes_through_the_pocket). It also depends on the supply model above, which
+the specification does not give.
+
+Checks
+------
+
+tests/test_benches.py runs each bench on the frozen schematic netlist:
+
+- settle_b_ns with a ten times finer time step moves by 0.0005 ns at tt_27 (the test allows 0.1 ns), and the
+  current before and after the step is 25 and 175 uA within 5 %.
+- ibody_b_ua at ss_85 matches the 16 tied fingers simulated alone at the bench's VCAS and X within 1 %.
+- ripple_b_ua matches the peak-to-peak of the bench's own waveform within 1 %, falls to zero with the clock
+  held low, and falls below a tenth without the pocket junction's capacitance.
+
+Monte Carlo, 500 samples
+------------------------
+
+``make mc`` runs the dc bench on the extracted block at tt_27 with 500 fixed-seed mismatch samples
+(``signoff sim signoff/mirror.toml dc --corner tt_27 --samples 500``) and reads each sample's gain with
+``python -m wilgm.montecarlo``, which writes a histogram to build/mc/gain_b.png. On this machine it took 2 min 50 s
+on 6 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - mean gain_b
+     - 1.00512
+   * - sigma of gain_b
+     - 0.01335 (95 % interval 0.01257 to 0.01424); the row's limit is 0.02
+   * - worst sample
+     - 1.04111 (sample 210)
+
+signoff's own sigma of the same 500 samples is 0.01335371, the same figure. CI keeps running the row's 40 samples.
+
+Not built
+---------
+
+- The substrate bench (review case S3) needs the substrate node separated from VSS in the extraction
+  (``wilgm:bench_substrate``).
+- The forward-term comparison needs the sizer's predicted body current (``wilgm:forward_term``).
