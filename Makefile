@@ -11,9 +11,9 @@ export PDK_ROOT PDK
 
 CELLS := mirror_b
 
-.PHONY: all install tables analysis netlist schematic layout signoff mc test clean
+.PHONY: all install tables analysis netlist schematic layout signoff substrate mc test clean
 
-all: tables analysis signoff
+all: tables analysis signoff substrate
 
 # PYTHON ENVIRONMENT
 install: $(VENV)/installed
@@ -58,16 +58,29 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	test -s $@
 
 # LAYOUT
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/substrate/%.spice)
 
 build/gds/%.gds: design/%.json $(wildcard layout/*) | $(VENV)/installed
 	mkdir -p build/layout $(@D)
 	DESIGN=$< magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
 	$(PYTHON) layout/mirror.py $< $@
 
+# SUBSTRATE EXTRACTION
+# the substrate bench's own netlist: substrate taps outside the deep n-well without contacts, extracted flat
+build/substrate/%.spice: build/gds/%.gds layout/substrate.py layout/substrate.tcl | $(VENV)/installed
+	$(PYTHON) layout/substrate.py $< build/substrate/$*.gds $*
+	GDS=$(CURDIR)/build/substrate/$*.gds CELL=$* OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  layout/substrate.tcl < /dev/null
+	test -s $@
+
 # SIGN-OFF
 signoff: netlist layout
 	signoff run signoff/mirror.toml
+
+# SUBSTRATE BENCH
+# outside signoff, whose benches must read its own extraction, where the ring joins substrate and VSS
+substrate: layout | $(VENV)/installed
+	$(PYTHON) benches/outside.py substrate --netlist build/substrate/mirror_b.spice
 
 # MONTE CARLO
 # 500 fixed-seed mismatch samples of the dc bench on the extracted block at tt_27; CI runs the rows' 40

@@ -30,6 +30,7 @@ FIGURES = {
     "step": ("vcas_v", "settle_b_ns", "initial_b_ua", "final_b_ua"),
     "body": ("vcas_v", "vx_v", "ibody_b_ua", "ibody_250_b_ua", "vcas_250_v", "vx_250_v"),
     "ripple": ("vcas_v", "ripple_b_ua", "vdd_ripple_mv"),
+    "substrate": ("vcas_v", "sub_1meg_b_us", "sub_10meg_b_us", "sub_100meg_b_us", "sub_1g_b_us"),
 }
 # STEP TIMING
 # The step starts at 2 ns and the settling is read where the 1 % error last crosses, interpolated between
@@ -37,6 +38,9 @@ FIGURES = {
 STEP = {"start": 2e-9, "step": 5e-12, "stop": 40e-9}
 CELLS = "sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"  # under the kit's libs.ref
 CLOCK_V = None  # the clock swings over VDD; tests hold it at 0
+# The ring's 224 contacts in parallel give well under 1 ohm; the substrate's spreading resistance from under the
+# devices to the ring sets the figure. With the ac source on the substrate it only loads the source.
+RING_OHM = 10.0
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
 FAILURE = re.compile(r"^\s*(error\b|doanalyses:)|aborted|failed!", re.I | re.M)
 
@@ -90,7 +94,7 @@ def logical_lines(text):
     return lines
 
 
-def read_cell(path):
+def read_cell(path, extra=()):
     try:
         lines = logical_lines(Path(path).read_text())
     except OSError as error:
@@ -104,13 +108,13 @@ def read_cell(path):
     if not ends:
         raise BenchError(f"netlist {path}: {CELL} has no .ends")
     ports = [word for word in lines[start].split()[2:] if "=" not in word]
-    if sorted(port.upper() for port in ports) != sorted(BENCH_NETS):
+    if sorted(port.upper() for port in ports) != sorted(list(BENCH_NETS) + list(extra)):
         raise BenchError(f"netlist {path}: {CELL} has ports {' '.join(ports)}")
     return lines, start, ends[0], ports
 
 
 def tied_fingers(lines, start, end, ports):
-    ground = next(port for port in ports if port.upper() == "VSS").lower()
+    substrate = {port.lower() for port in ports if port.upper() in ("VSS", "SUB")}
     fingers, bulks = [], set()
     for index in range(start + 1, end):
         words = lines[index].split()
@@ -118,7 +122,7 @@ def tied_fingers(lines, start, end, ports):
             continue
         if len(words) < 6 or words[5].lower() != TIED_MODEL:
             raise BenchError(f"cannot read the terminals of {words[0]}")
-        if words[4].lower() != ground:
+        if words[4].lower() not in substrate:
             fingers.append(index)
             bulks.add(words[4])
     if len(bulks) != 1:
@@ -164,6 +168,35 @@ def write_cell(path, lines, start, end, ports, fingers, pocket_net, capacitance=
     Path(path).write_text("\n".join(body) + "\n")
 
 
+def substrate_cell(path, target):
+    """The flat extraction as cell mirror_b with the substrate as port SUB: the net under M1, the diode."""
+    try:
+        lines = logical_lines(Path(path).read_text())
+    except OSError as error:
+        raise BenchError(f"substrate netlist {path}: {error.strerror} (make layout)") from None
+    headers = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    if len(headers) != 1:
+        raise BenchError(f"substrate netlist {path}: {len(headers)} subcircuits, expected one")
+    header = lines[headers[0]].split()
+    ports = header[2:]
+    if sorted(port.upper() for port in ports) != sorted(BENCH_NETS):
+        raise BenchError(f"substrate netlist {path}: ports {' '.join(ports)}")
+    # Magic writes either diffusion first
+    bulks = {line.split()[4] for line in lines if line[:1] in "Xx" and len(line.split()) > 5
+             and line.split()[2].upper() == "IIN" and "IIN" in (line.split()[1].upper(), line.split()[3].upper())}
+    if len(bulks) != 1:
+        raise BenchError(f"substrate netlist {path}: the diode's fingers have bulks {sorted(bulks) or 'none'}")
+    substrate = bulks.pop()
+    if substrate.upper() in BENCH_NETS:
+        raise BenchError(f"substrate netlist {path}: the substrate is still port {substrate}")
+    if any(word == "SUB" for line in lines for word in line.split()):
+        raise BenchError(f"substrate netlist {path}: net name SUB is already used")
+    renamed = [" ".join("SUB" if word == substrate else word for word in line.split()) for line in lines]
+    renamed[headers[0]] = " ".join([".subckt", CELL] + ports + ["SUB"])
+    Path(target).write_text("\n".join(renamed) + "\n")
+    return target
+
+
 # SIMULATION
 
 def read_figures(text, names, source):
@@ -199,7 +232,12 @@ def simulate(folder, deck, fields, names):
 def run(bench):
     setting, vdd, temp = conditions()
     folder = Path(setting["DIR"])
-    lines, start, end, ports = read_cell(setting["NETLIST"])
+    nets, op_nets, extra = BENCH_NETS, BENCH_NETS, ()
+    if bench == "substrate":
+        # a flat extraction with the substrate apart from VSS (make layout), run by benches/outside.py
+        setting["NETLIST"] = substrate_cell(setting["NETLIST"], folder / f"{CELL}_substrate_source.spice")
+        nets, op_nets, extra = dict(BENCH_NETS, SUB="sub"), dict(BENCH_NETS, SUB="0"), ("SUB",)
+    lines, start, end, ports = read_cell(setting["NETLIST"], extra)
     fingers, pocket_net = tied_fingers(lines, start, end, ports)
     pockets = pocket.measure(str(GDS), CELL)
     if len(pockets) != 1:
@@ -207,7 +245,7 @@ def run(bench):
     area, perimeter = pockets[0]
     shutil.copy(kit.combined() / "spinit", folder / ".spiceinit")
     fields = {"header": setting["HEADER"], "vdd": f"{vdd:g}", "ibias": f"{bias_current():g}u",
-              "nodes": " ".join(BENCH_NETS[port.upper()] for port in ports), "pocket": pocket_net.lower()}
+              "nodes": " ".join(nets[port.upper()] for port in ports), "pocket": pocket_net.lower()}
     fields.update({name: f"{value:g}" for name, value in STEP.items()})
     cells = kit.root() / "libs.ref" / CELLS
     if not cells.is_file():
@@ -226,12 +264,19 @@ def run(bench):
     # The junction's value depends on VCAS, so a first run without it finds the bias. Both runs draw the
     # same mismatch from the header's seed, and the bench run must land on the same VCAS.
     write_cell(folder / f"{CELL}_op.spice", lines, start, end, ports, fingers, pocket_net, npn=npn)
-    vcas = simulate(folder, "op", dict(fields, netlist=f"{CELL}_op.spice"), ("vcas_v",))["vcas_v"]
+    op_nodes = " ".join(op_nets[port.upper()] for port in ports)
+    vcas = simulate(folder, "op", dict(fields, netlist=f"{CELL}_op.spice", nodes=op_nodes), ("vcas_v",))["vcas_v"]
 
     # BENCH WITH THE JUNCTION
     capacitance = junction.pocket_capacitance(area, perimeter, reverse_v=vdd - vcas,
                                               process=setting["PROCESS"], temp_c=temp)
     write_cell(folder / f"{CELL}.spice", lines, start, end, ports, fingers, pocket_net, capacitance, npn)
+    if bench == "substrate":
+        deep = pocket.deep_nwell(str(GDS), CELL)
+        if len(deep) != 1:
+            raise BenchError(f"{GDS.name}: {len(deep)} deep n-wells, expected one")
+        fields["cdnw"] = f"{junction.pocket_capacitance(*deep[0], reverse_v=vdd, process=setting['PROCESS'], temp_c=temp, model=junction.SUBSTRATE_MODEL):.6e}"
+        fields["ring"] = f"{RING_OHM:g}"
     figures = simulate(folder, bench, dict(fields, netlist=f"{CELL}.spice"), FIGURES[bench])
     if abs(figures["vcas_v"] - vcas) > 1e-4:
         raise BenchError(f"VCAS moved from {vcas:.6f} V to {figures['vcas_v']:.6f} V between runs")

@@ -98,9 +98,41 @@ on 6 cores.
 
 signoff's own sigma of the same 500 samples is 0.01335371, the same figure. CI keeps running the row's 40 samples.
 
+Substrate
+---------
+
+signoff's extraction joins the substrate to VSS through the guard ring, so no bench of signoff can drive it. The
+substrate bench therefore has a netlist of its own. ``layout/substrate.py`` removes the 224 licon contacts of the
+p-taps outside the deep n-well from a copy of the GDS, and ``layout/substrate.tcl`` extracts that copy flat with
+Magic, capacitance included (both run in ``make layout``). The substrate is then a node of its own under every
+nfet outside the pocket. The bench ties it to VSS through 10 ohm, for the ring's contacts and the substrate's
+spreading resistance to them, adds the deep n-well's ps2dn junction to VDD at the drawn area (160.8 um2) and
+perimeter (52.7 um), and drives it with 1 V ac.
+
+``make substrate`` runs it at the 15 corners outside signoff (``benches/outside.py``, with a header of the
+process section and the temperature only), so signoff does not judge these figures (``wilgm:bench_substrate``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - frequency
+     - abs(Iout) per volt of substrate, 15 corners
+   * - 1 MHz
+     - 1.32 to 1.35 uS
+   * - 10 MHz
+     - 11.5 to 11.7 uS
+   * - 100 MHz
+     - 110 to 115 uS
+   * - 1 GHz
+     - 198 (sf_85) to 272 uS (fs_m40)
+
+Above 1 MHz the figure grows with frequency, so the coupling is capacitive, through the junctions and wiring
+between the substrate and IIN and X. tests/test_benches.py holds the extracted figures at 10 and 100 MHz to the
+frozen schematic with its bulks moved to a driven node within 30 %. Magic's extraction already holds 24.5 fF from
+VDD to the substrate, which the ps2dn junction (38 fF at tt_27) counts again; with the substrate driven by an
+ideal source, neither capacitor changes Iout.
+
 Not built
 ---------
 
-- The substrate bench (review case S3) needs the substrate node separated from VSS in the extraction
-  (``wilgm:bench_substrate``).
 - The forward-term comparison needs the sizer's predicted body current (``wilgm:forward_term``).

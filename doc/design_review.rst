@@ -117,10 +117,13 @@ lists it is named.
    * - S3
      - Substrate bounce reaches Iout through gmb of M1 and M2, and no bench drives the substrate.
      - medium
-     - Bench not built yet. On block B's schematic at tt_27, with the nfet bulks moved to a driven substrate node,
-       |Iout| per volt of substrate is 0.68 uS at 1 kHz, 10.6 uS at 10 MHz and 100 uS at 100 MHz
-       (``build/venv/bin/python benches/sizing/substrate_b.py``), so the case holds.
-     - not yet (``wilgm:bench_substrate``).
+     - Block B's substrate bench runs on a flat extraction whose substrate taps have no contacts, so the substrate
+       is its own node, with the deep n-well's ps2dn junction and 10 ohm from the ring to VSS. |Iout| per volt of
+       substrate is 1.32 to 1.35 uS at 1 MHz, 11.5 to 11.7 uS at 10 MHz, 110 to 115 uS at 100 MHz and 198 to
+       272 uS at 1 GHz over the 15 corners (``make substrate``). It runs outside signoff, whose benches must read
+       signoff's own extraction.
+     - tests/test_benches.py (the extraction against the schematic with its bulks moved, within 30 % at 10 and
+       100 MHz); the limit and signoff's judgement not yet (``wilgm:bench_substrate``).
    * - T1
      - A [[bench]] split by block needs a second name (dc_a), which no locked row reads, so every block A row
        finds no value at any corner.

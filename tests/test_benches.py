@@ -94,7 +94,8 @@ def compared(tmp_path_factory):
     with pytest.MonkeyPatch.context() as monkeypatch:
         driver = prepare(monkeypatch, folder / "driver", NETLIST, process=CORNER[0], temp=CORNER[1])
         figures = {}
-        for bench in driver.FIGURES:
+        # the substrate bench reads a flat extraction, not this netlist; its own tests below run it
+        for bench in (name for name in driver.FIGURES if name != "substrate"):
             figures.update(bench_figures(driver, bench))
             written[bench] = {path.name: path.read_text() for path in (folder / "driver").glob("*.sp*")
                               if path.name != "header.spice"}
@@ -244,6 +245,69 @@ def test_body_current_matches_the_fingers_alone(compared, tmp_path):
     assert figures["ibody_b_ua"] > 0
     assert figures["ibody_b_ua"] == pytest.approx(alone, rel=0.01)
     assert figures["ibody_250_b_ua"] > figures["ibody_b_ua"]
+
+
+# SUBSTRATE
+
+SUBSTRATE = CASES / "mirror_b_substrate.spice"
+DEEP_NWELL = (160.8482, 52.74)  # um2, um; the drawn deep n-well of the frozen layout
+SUBSTRATE_FIGURES = ("sub_1meg_b_us", "sub_10meg_b_us", "sub_100meg_b_us", "sub_1g_b_us")
+
+
+def substrate_figures(monkeypatch, folder, netlist):
+    driver = prepare(monkeypatch, folder, netlist)
+    monkeypatch.setattr(driver.pocket, "deep_nwell", lambda gds, cell: [DEEP_NWELL])
+    return driver, bench_figures(driver, "substrate")
+
+
+def schematic_with_substrate(folder):
+    # the frozen schematic with every bulk on VSS moved to its own net, as the flat extraction has it
+    lines = []
+    for line in NETLIST.read_text().splitlines():
+        words = line.split()
+        if line.startswith("X") and len(words) > 5 and words[4] == "VSS":
+            words[4] = "substrate"
+            line = " ".join(words)
+        lines.append(line)
+    path = folder / "schematic_substrate.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_substrate_figures_rise_with_frequency(monkeypatch, tmp_path):
+    driver, figures = substrate_figures(monkeypatch, tmp_path, SUBSTRATE)
+    values = [figures[name] for name in SUBSTRATE_FIGURES]
+    assert all(value > 0 for value in values)
+    assert values == sorted(values)
+    deck = (tmp_path / "substrate.sp").read_text()
+    expected = junction.pocket_capacitance(*DEEP_NWELL, 1.8, "tt", 27.0, model=junction.SUBSTRATE_MODEL)
+    assert f"Cdnw sub vdd_dut {expected:.6e}" in deck
+    assert "Xdut 0 vdd_dut iin ibias iout sub mirror_b" in deck
+
+
+def test_substrate_figures_match_the_schematic(monkeypatch, tmp_path):
+    # a second simulation: the schematic has no wiring capacitance, which is a tenth of the coupling
+    _, extracted = substrate_figures(monkeypatch, tmp_path / "extracted", SUBSTRATE)
+    _, schematic = substrate_figures(monkeypatch, tmp_path / "schematic", schematic_with_substrate(tmp_path))
+    for name in ("sub_10meg_b_us", "sub_100meg_b_us"):
+        assert extracted[name] == pytest.approx(schematic[name], rel=0.3)
+
+
+def test_substrate_still_on_vss_fails(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, NETLIST)
+    assert "still port VSS" in failure(driver, "substrate")
+
+
+def test_substrate_netlist_missing_fails(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, tmp_path / "absent.spice")
+    assert "make layout" in failure(driver, "substrate")
+
+
+def test_substrate_net_name_taken_fails(monkeypatch, tmp_path):
+    path = tmp_path / "taken.spice"
+    path.write_text(SUBSTRATE.read_text().replace("\nC0 ", "\nC0 SUB VSS 1f\nC00 ", 1))
+    driver = prepare(monkeypatch, tmp_path, path)
+    assert "SUB is already used" in failure(driver, "substrate")
 
 
 # BAD INPUTS

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from wilgm import kit
-from wilgm.junction import MODEL, parameters, pocket_capacitance
+from wilgm.junction import MODEL, SUBSTRATE_MODEL, parameters, pocket_capacitance
 from wilgm.kit import KitError
 
 AREA = 300.0
@@ -22,12 +22,12 @@ POINTS = [("tt", 0.9, 27.0), ("tt", 0.3, 27.0), ("tt", 0.9, 125.0), ("ss", 0.9, 
 
 # KIT DIODE REFERENCE
 
-def kit_capacitance(folder, process, biases, temperatures):
+def kit_capacitance(folder, process, biases, temperatures, model=MODEL):
     # Capacitance only, from the .ac current, because the diode's DC current is quantised in ngspice
     lines = [f"pw2dn junction capacitance, {process}", f".lib {kit.model_library()} {process}"]
     for index, bias in enumerate(biases):
         lines += [f"vbias{index} dnw{index} 0 dc {bias} ac 1",
-                  f"xjunction{index} 0 dnw{index} {MODEL} area={AREA} perim={PERIMETER}"]
+                  f"xjunction{index} 0 dnw{index} {model} area={AREA} perim={PERIMETER}"]
     lines += [".control", "set num_threads=1"]
     for temperature in temperatures:
         lines += [f"option temp={temperature}", "ac lin 1 1meg 1meg"]
@@ -57,6 +57,14 @@ def test_matches_kit_diode(reference, point):
     process, bias, temperature = point
     computed = pocket_capacitance(AREA, PERIMETER, bias, process, temperature)
     assert computed == pytest.approx(reference[point], rel=TOLERANCE, abs=0)
+
+
+def test_substrate_junction_matches_kit_diode(tmp_path):
+    # ps2dn: deep n-well at VDD over the substrate, the substrate bench's capacitor
+    expected = kit_capacitance(tmp_path, "tt", [1.8], [27.0], SUBSTRATE_MODEL)[("tt", 1.8, 27.0)]
+    computed = pocket_capacitance(AREA, PERIMETER, 1.8, "tt", 27.0, model=SUBSTRATE_MODEL)
+    assert computed == pytest.approx(expected, rel=TOLERANCE, abs=0)
+    assert computed != pytest.approx(pocket_capacitance(AREA, PERIMETER, 1.8, "tt", 27.0), rel=0.1, abs=0)
 
 
 def test_kit_diode_value(reference):

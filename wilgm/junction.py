@@ -8,6 +8,7 @@ import re
 from wilgm.kit import KIT, KitError, model_library
 
 MODEL = "sky130_fd_pr__model__parasitic__diode_pw2dn"
+SUBSTRATE_MODEL = "sky130_fd_pr__model__parasitic__diode_ps2dn"  # deep n-well to substrate
 REQUIRED = ("cj", "mj", "pb", "cjsw", "mjsw", "php", "tlevc", "cta", "ctp", "tpb", "tphp")
 DEFAULTS = {"fc": 0.5, "fcs": 0.5, "tm1": 0.0, "tm2": 0.0, "tnom": 27.0}
 OVERLAP = ("lm", "lp", "wm", "wp")
@@ -83,11 +84,11 @@ def _read_deck(path, stamp, subckt):
     return params, body
 
 
-def _deck(path):
+def _deck(path, model=MODEL):
     if not path.is_file():
         raise KitError(f"model file missing: {path}")
     stat = path.stat()
-    return _read_deck(path, (stat.st_mtime_ns, stat.st_size), MODEL)
+    return _read_deck(path, (stat.st_mtime_ns, stat.st_size), model)
 
 
 def _section(library, process):
@@ -155,10 +156,10 @@ class _Scope:
 
 # MODEL CARD
 
-def _model_card(body):
+def _model_card(body, model=MODEL):
     instance = [fragments[0][1].split() for fragments in body if fragments[0][1][0] in "dD"]
     if len(instance) != 1 or len(instance[0]) < 4:
-        raise KitError(f"{MODEL}: expected one diode line, found {len(instance)}")
+        raise KitError(f"{model}: expected one diode line, found {len(instance)}")
     name = instance[0][3].lower()
     for fragments in body:
         where, line = fragments[0]
@@ -167,25 +168,25 @@ def _model_card(body):
             if words[2].lower() != "d":
                 raise KitError(f"{where}: model {name!r} is not a diode")
             return _assignments(fragments, 3)
-    raise KitError(f"{MODEL}: no .model card named {name!r}")
+    raise KitError(f"{model}: no .model card named {name!r}")
 
 
-def parameters(process="tt", kit=KIT):
+def parameters(process="tt", kit=KIT, model=MODEL):
     library = model_library(kit)
     section, includes = _section(library, process)
     definitions, body = {}, []
     for path in includes:
-        params, found = _deck(path)
+        params, found = _deck(path, model)
         definitions.update(params)
         body = body or found
     definitions.update(section)
     if not body:
-        raise KitError(f"{MODEL} not found in the {process!r} section of {library}")
+        raise KitError(f"{model} not found in the {process!r} section of {library}")
     scope = _Scope(definitions)
     if scope("mc_pr_switch", library.name) != 0:
         raise KitError(f"process {process!r} draws random parameters, which is not handled")
 
-    card = _model_card(body)
+    card = _model_card(body, model)
     if "tref" in card and "tnom" not in card:
         card["tnom"] = card["tref"]
     values = dict(DEFAULTS)
@@ -194,15 +195,15 @@ def parameters(process="tt", kit=KIT):
             values[name] = _evaluate(card[name][0], scope, card[name][1])
     missing = [name for name in REQUIRED if name not in card]
     if missing:
-        raise KitError(f"{MODEL} ({process}) gives no {', '.join(missing)}")
+        raise KitError(f"{model} ({process}) gives no {', '.join(missing)}")
     if any(values.get(name, 0.0) for name in OVERLAP):
-        raise KitError(f"{MODEL} ({process}) has level 3 overlap capacitance, which is not handled")
+        raise KitError(f"{model} ({process}) has level 3 overlap capacitance, which is not handled")
     return values
 
 
 # CAPACITANCE
 
-def pocket_capacitance(area_um2, perimeter_um, reverse_v, process="tt", temp_c=27.0, kit=KIT):
+def pocket_capacitance(area_um2, perimeter_um, reverse_v, process="tt", temp_c=27.0, kit=KIT, model=MODEL):
     for name, value in (("area", area_um2), ("perimeter", perimeter_um),
                         ("reverse bias", reverse_v), ("temperature", temp_c)):
         if not math.isfinite(value):
@@ -210,9 +211,10 @@ def pocket_capacitance(area_um2, perimeter_um, reverse_v, process="tt", temp_c=2
     if area_um2 < 0 or perimeter_um < 0:
         raise ValueError(f"area and perimeter must not be negative ({area_um2}, {perimeter_um})")
 
-    model = parameters(process, kit)
+    name = model
+    model = parameters(process, kit, name)
     if model["tlevc"] != 1:
-        raise KitError(f"{MODEL} uses tlevc={model['tlevc']:g}, only tlevc=1 is handled")
+        raise KitError(f"{name} uses tlevc={model['tlevc']:g}, only tlevc=1 is handled")
 
     # Kit cards fold the um scaling into CJ and CJSW, so area is in um2 and perimeter in um
     rise = temp_c - REFERENCE_C

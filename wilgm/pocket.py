@@ -57,6 +57,27 @@ def measure(gds_path, cell):
     return pockets
 
 
+def deep_nwell(gds_path, cell):
+    """Area (um2) and perimeter (um) of each merged deep n-well, ordered by lower left corner."""
+    path = Path(gds_path)
+    if not path.is_file():
+        raise PocketError(f"GDS missing: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise PocketError(f"cannot read {path}: {error}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise PocketError(f"cell {cell!r} not in {path}")
+    deep = _region(layout, top, DEEP_NWELL)
+    if deep.is_empty():
+        raise PocketError(f"cell {cell!r} has no deep n-well")
+    dbu = layout.dbu
+    polygons = sorted(deep.each(), key=lambda item: (item.bbox().left, item.bbox().bottom))
+    return [(polygon.area() * dbu * dbu, polygon.perimeter() * dbu) for polygon in polygons]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="p-well area and perimeter of each deep n-well pocket")
     parser.add_argument("gds")

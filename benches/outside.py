@@ -1,0 +1,86 @@
+# Runs a bench of benches/mirror_b.py at every corner of the specification without signoff, for the substrate
+# bench, whose netlist is not signoff's extraction (doc/benches_b.rst).
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from wilgm import kit  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "mirror.limits.toml"
+PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+def corners(limits=LIMITS):
+    try:
+        specification = tomllib.loads(Path(limits).read_text())
+        found = [(corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"]))
+                 for corner in specification["corner"]]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SystemExit(f"outside: {limits}: {error}") from None
+    if not found:
+        raise SystemExit(f"outside: {limits}: no corners")
+    return found
+
+
+def run(bench, name, process, vdd, temp, netlist, out):
+    folder = Path(out) / bench / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f".lib {kit.model_library()} {process}\n.temp {temp:g}\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_PROCESS=process, SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_SEED="",
+                       SIGNOFF_CORNER=name)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "mirror_b.py"), bench], cwd=ROOT,
+                            capture_output=True, text=True, env=environment, timeout=600)
+    if result.returncode:
+        raise SystemExit(f"outside: {bench} at {name}: {result.stderr.strip() or result.stdout.strip()}")
+    figures = {key: float(value) for key, value in PRINTED.findall(result.stdout)}
+    if not figures:
+        raise SystemExit(f"outside: {bench} at {name} printed no figure")
+    return figures
+
+
+def summary(results):
+    """Least and greatest of each figure over the corners, as (figure, least, its corner, greatest, its corner)."""
+    names = sorted({key for figures in results.values() for key in figures})
+    rows = []
+    for key in names:
+        values = [(figures[key], corner) for corner, figures in results.items() if key in figures]
+        if len(values) != len(results):
+            raise SystemExit(f"outside: {key} missing at some corners")
+        least = min(values, key=lambda item: item[0])
+        greatest = max(values, key=lambda item: item[0])
+        rows.append((key, least[0], least[1], greatest[0], greatest[1]))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="a bench at every corner, outside signoff")
+    parser.add_argument("bench")
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--out", default=str(ROOT / "build" / "outside"))
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    arguments = parser.parse_args(argv)
+    found = corners()
+    with concurrent.futures.ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
+        figures = list(pool.map(lambda corner: run(arguments.bench, *corner, arguments.netlist, arguments.out),
+                                found))
+    results = {}
+    for (name, _, _, _), values in zip(found, figures):
+        results[name] = values
+        print(f"{arguments.bench} {name}: " + ", ".join(f"{key}={value:g}" for key, value in values.items()))
+    for key, least, where_least, greatest, where_greatest in summary(results):
+        print(f"{arguments.bench}: {key} from {least:g} ({where_least}) to {greatest:g} ({where_greatest}) "
+              f"over {len(results)} corners")
+
+
+if __name__ == "__main__":
+    main()

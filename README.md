@@ -10,11 +10,11 @@ Two commands do all the set-up on a fresh machine of the `chip` kind:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: device tables (`make tables`), the small-signal model against ngspice (`make analysis`), schematics, netlists (xschem), layouts (Magic and klayout.db), then `signoff run signoff/mirror.toml` |
+| `make` | the main job: device tables (`make tables`), the small-signal model against ngspice (`make analysis`), schematics, netlists (xschem), layouts (Magic and klayout.db), `signoff run signoff/mirror.toml`, then the substrate bench (`make substrate`) |
 | `make test` | the tests (pytest) |
 
-`make tables` (device tables, doc/tables.rst) and `make analysis` (small-signal model, doc/analysis.rst) are parts of
-`make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.rst) is not, and CI does not run it.
+`make tables` (device tables, doc/tables.rst), `make analysis` (small-signal model, doc/analysis.rst) and
+`make substrate` (the substrate bench, which runs outside signoff, doc/benches_b.rst) are parts of `make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.rst) is not, and CI does not run it.
 
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
