@@ -1,3 +1,4 @@
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from wilgm.pocket import PocketError, measure
+from wilgm.pocket import PocketError, deep_nwell, measure
 
 DEEP_NWELL = (64, 18)
 NWELL = (64, 20)
@@ -155,3 +156,61 @@ def test_command_line_missing_cell(tmp_path):
     run = subprocess.run([sys.executable, "-m", "wilgm.pocket", str(gds), "NOCELL"],
                          cwd=REPO, capture_output=True, text=True)
     assert run.returncode != 0 and "NOCELL" in run.stderr and not run.stdout
+
+
+# DEEP N-WELL OUTLINE
+
+def test_deep_nwell_outline_by_hand(tmp_path):
+    path = write_gds(tmp_path / "pocket.gds", ring_pocket)
+    assert deep_nwell(path, "TOP") == [pytest.approx((400.0, 80.0))]
+
+
+def test_deep_nwell_missing_fails(tmp_path):
+    path = write_gds(tmp_path / "empty.gds", lambda layout, cell: boxes(cell, layout, NWELL, (0, 0, 1, 1)))
+    with pytest.raises(PocketError):
+        deep_nwell(path, "TOP")
+    with pytest.raises(PocketError):
+        deep_nwell(tmp_path / "absent.gds", "TOP")
+
+
+# SUBSTRATE CONTACTS
+
+TAP, PSDM, LICON = (65, 44), (94, 20), (66, 44)
+
+
+def substrate_layout(outside=True):
+    def draw(layout, cell):
+        ring_pocket(layout, cell)
+        # a p-tap with its contact inside the pocket, which stays
+        boxes(cell, layout, TAP, (5, 5, 6, 6))
+        boxes(cell, layout, PSDM, (4.9, 4.9, 6.1, 6.1))
+        boxes(cell, layout, LICON, (5.4, 5.4, 5.57, 5.57))
+        if outside:
+            # a p-tap with two contacts in the substrate, which go
+            boxes(cell, layout, TAP, (30, 0, 32, 1))
+            boxes(cell, layout, PSDM, (29.9, -0.1, 32.1, 1.1))
+            boxes(cell, layout, LICON, (30.4, 0.4, 30.57, 0.57), (31.4, 0.4, 31.57, 0.57))
+    return draw
+
+
+def load_substrate():
+    spec = importlib.util.spec_from_file_location("substrate", REPO / "layout" / "substrate.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_substrate_contacts_are_cut_outside_the_pocket_only(tmp_path):
+    source = write_gds(tmp_path / "source.gds", substrate_layout())
+    target = tmp_path / "cut.gds"
+    assert load_substrate().cut_substrate_contacts(source, target, "TOP") == 2
+    layout = db.Layout()
+    layout.read(str(target))
+    contacts = [shape.dbox for shape in layout.top_cell().shapes(layout.find_layer(*LICON)).each()]
+    assert len(contacts) == 1 and contacts[0].center().x == pytest.approx(5.485)
+
+
+def test_no_substrate_contact_fails(tmp_path):
+    source = write_gds(tmp_path / "source.gds", substrate_layout(outside=False))
+    with pytest.raises(ValueError):
+        load_substrate().cut_substrate_contacts(source, tmp_path / "cut.gds", "TOP")
