@@ -4,8 +4,8 @@ Block B: step, body-current and ripple benches, and make mc
 Three benches join dc, ac, rout and supply. Each is a [[bench]] of signoff/mirror.toml that runs
 ``benches/mirror_b.py`` on the extracted netlist at every corner, with the pocket capacitor and, for the DC ones,
 the vertical NPN, as the others do. They hold block B only, so settle_a and ripple_a wait for block A
-(``wilgm:bench_step``, ``wilgm:bench_ripple``). The figures below come from
-``signoff sim signoff/mirror.toml step body ripple`` on the extracted netlist of this commit's layout.
+(``wilgm:bench_step``, ``wilgm:bench_ripple``). The figures below come from ``make`` (``signoff run``) on the
+extracted netlist of the layout with its ports at the edge (Block B layout).
 
 Conditions
 ----------
@@ -42,7 +42,7 @@ Results
      - worst
    * - settle_b
      - at most 10 ns (stretch)
-     - 1.35 to 1.94 ns
+     - 1.35 to 1.95 ns
      - fs_85
    * - ibody_b, 125 C
      - at most 0.5 uA (stretch)
@@ -54,7 +54,7 @@ Results
      - fs
    * - ripple_b
      - none (stretch)
-     - 7.7 to 16.5 uA, with 27 to 41 mV peak-to-peak on VDD
+     - 7.8 to 16.6 uA, with 27 to 41 mV peak-to-peak on VDD
      - fs_85
 
 The body current at 125 C is set by the tie itself. The gate-to-bulk connection holds M3's source junction

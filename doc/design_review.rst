@@ -111,9 +111,10 @@ lists it is named.
    * - S2
      - A missing via between VDD and the pocket's n-well ring passes LVS, so the deep n-well can float.
      - medium
-     - Own layout check not built yet. The follower's drain puts a device on VDD in both netlists, but LVS still
-       cannot see the ring, which carries no device.
-     - not yet (``wilgm:layout_check``).
+     - VDD leaves the block at its east edge on the bias track, and reaches the n-well ring only through the via
+       at the track's end. ``make layout-check`` traces the VDD pin's metal through contacts and vias to every
+       pocket's n-well ring (Block B layout, Ports).
+     - the planted fault ``ring_via`` (``signoff run``); tests/test_layoutcheck.py, the VDD trace one via short.
    * - S3
      - Substrate bounce reaches Iout through gmb of M1 and M2, and no bench drives the substrate.
      - medium
@@ -135,8 +136,9 @@ lists it is named.
      - A layout check that takes every nfet with its bulk on its gate net for a tied device finds the array's
        dummies (gate and bulk on VSS) outside any pocket, and fails on the clean block.
      - high
-     - The tied devices are those the design file places in a pocket.
-     - not yet (``wilgm:layout_check``).
+     - The tied devices are those the design file places in a pocket, found by finger count, size and flavour.
+     - tests/test_layoutcheck.py, test_clean_block_with_its_dummy_passes; ``make layout-check`` on block B, whose
+       array has dummies with gate and bulk on VSS.
    * - T3
      - The sizer would spend the slack of the hand-sized block B (vmin_b 0.427 V, supply_b 0.278 uS), so a check
        that ``make size`` equals design/mirror_b.json fails once the better design is kept; the wiring allowance

@@ -53,6 +53,8 @@ NWELL_OUTSIDE_DNWELL = 0.45  # nwell.5a asks for 0.4
 REGION_GAP = 1.2
 SPINE_PITCH = 0.8
 GUARD_MARGIN = 0.7
+PORT_STUB = 0.5  # ports reach this far past the guard ring
+PIN_LENGTH = 0.3
 ROW_CHOICES = (2, 3, 4)
 PLACES = ("array", "pocket", "bias")
 SUPPLY = "VDD"
@@ -732,24 +734,44 @@ def build(design, manifest, device_dir, rows):
     if tied["g"] not in labels:
         raise DesignError(f"tied gate net {tied['g']} reaches no bias device")
 
-    # LABELS
-    labels[gate] = canvas.open_spot("met1", gate_x, min(gate_ys), gate_x, max(gate_ys))
-    labels[output] = canvas.open_spot("met1", output_x, max(output_ys), output_x, pocket["straps"][output])
+    # PORTS AT THE EDGE
+    # Each port leaves on met2 over the ring's met1, VSS on met1 from the ring itself. VDD reaches the pocket's
+    # n-well ring only through the bias track's via, which the layout check traces (review case S2).
+    west, east, south = ring_box.left - PORT_STUB, ring_box.right + PORT_STUB, ring_box.bottom - PORT_STUB
     drain_y = pocket["straps"][tied["d"]]
-    labels[tied["d"]] = canvas.open_spot("met2", strap_left, drain_y, strap_right, drain_y)
-    supply_y = pocket["ntap"].top - TAP_WIDTH / 2
-    labels[SUPPLY] = canvas.open_spot("met1", pocket["ntap"].left, supply_y, pocket["ntap"].right, supply_y)
-    ground_y = ring_box.bottom + TAP_WIDTH / 2
-    labels[GROUND] = canvas.open_spot("met1", ring_box.left, ground_y, ring_box.right, ground_y)
+    gate_y = array["rows"][0]["lines"][gate][0]
+    pins = {}
     for port in design["ports"]:
-        if port not in labels:
-            raise DesignError(f"port {port} is on no drawn net")
-    for net, (metal, x, y) in labels.items():
-        if net in design["ports"]:
-            canvas.square(PIN_LAYER[metal], x, y, 0.14)
-            canvas.text(PIN_LAYER[metal], net, x, y)
-        elif net in (tied["g"], output):
-            canvas.text(LABEL_LAYER[metal], net, x, y)
+        if port == gate:
+            canvas.hwire("met2", west, gate_x, gate_y, VIA_PAD)
+            pins[port] = ("met2", west, gate_y, VIA_PAD, "west")
+        elif port == tied["d"]:
+            canvas.hwire("met2", west, strap_left, drain_y, STRAP_WIDTH)
+            pins[port] = ("met2", west, drain_y, STRAP_WIDTH, "west")
+        elif port == GROUND:
+            middle = snap((ring_box.left + ring_box.right) / 2)
+            canvas.vwire("met1", middle, south, ring_box.bottom + TAP_WIDTH, VIA_PAD)
+            pins[port] = ("met1", middle, south, VIA_PAD, "south")
+        elif bias and port in bias["tracks"] and port != tied["g"]:
+            y = bias["tracks"][port]
+            canvas.hwire("met2", max(bias["spans"][port]), east, y, VIA_PAD)
+            pins[port] = ("met2", east, y, VIA_PAD, "east")
+        else:
+            raise DesignError(f"port {port} has no way to the edge")
+    for net, (metal, x, y, width, side) in pins.items():
+        if side == "west":
+            box = canvas.rect(PIN_LAYER[metal], x, y - width / 2, x + PIN_LENGTH, y + width / 2)
+        elif side == "east":
+            box = canvas.rect(PIN_LAYER[metal], x - PIN_LENGTH, y - width / 2, x, y + width / 2)
+        else:
+            box = canvas.rect(PIN_LAYER[metal], x - width / 2, y, x + width / 2, y + PIN_LENGTH)
+        canvas.text(PIN_LAYER[metal], net, box.center().x, box.center().y)
+
+    # LABELS of the inner nets that the benches probe
+    labels[output] = canvas.open_spot("met1", output_x, max(output_ys), output_x, pocket["straps"][output])
+    for net in (tied["g"], output):
+        metal, x, y = labels[net]
+        canvas.text(LABEL_LAYER[metal], net, x, y)
 
     return layout, top, {
         "rows": rows,
@@ -757,6 +779,8 @@ def build(design, manifest, device_dir, rows):
         "pocket": pocket,
         "array": array,
         "bias": bias,
+        "ring": ring_box,
+        "pins": pins,
     }
 
 

@@ -1,0 +1,83 @@
+Block B layout: ports, the own layout check and the LEF
+========================================================
+
+RC extraction and LVS do not see a missing guard ring, a tied device outside its pocket, or a deep n-well that floats
+because one via to VDD is missing (design review S2). ``make layout-check`` runs ``python -m wilgm.layoutcheck`` on
+each block's GDS with its design file, and fails when any of these does not hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - what must hold
+   * - guard ring
+     - One p-tap in the substrate forms a closed ring round every transistor. li and metal 1 cover the ring, and
+       its licon and mcon contacts leave no gap: one contact left out fails.
+   * - pockets
+     - Every device that the design file places in a pocket (not any nfet whose gate is its bulk, which would also
+       match the array's dummies, design review T2) has its finger count, size and flavour in the layout, inside one
+       deep n-well whose n-well ring is closed along its edge. Its diffusion keeps the kit's 0.34 um from that
+       ring, and the pocket holds no other gate and no diffusion but the device's and its p-tap.
+   * - supply
+     - The VDD pin's metal, traced through mcon, licon and via1 with KLayout's netlist extraction, reaches the n-well
+       ring of every pocket.
+   * - ports
+     - Every port of the design has a labelled pin shape on metal, on the block's edge and outside the guard ring.
+
+Ports
+-----
+
+Each port leaves the guard ring on metal 2, crossing the ring's metal 1, and ends in a pin at the block's edge. VSS
+comes off the ring itself on metal 1. VDD reaches the pocket's n-well ring only through the via at the end of the
+bias track, which is the via that the supply check traces.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - side
+     - metal
+     - from
+   * - IIN
+     - west
+     - met2
+     - the top array row's gate track
+   * - IOUT
+     - west
+     - met2
+     - the cascode's drain strap in the pocket
+   * - IBIAS
+     - east
+     - met2
+     - the bias track
+   * - VDD
+     - east
+     - met2
+     - the bias track that feeds MF and the pocket's n-well ring
+   * - VSS
+     - south
+     - met1
+     - the guard ring
+
+With the ports at the edge the block measures 36.17 by 22.96 um (830.3 um2, ``make``; it was 799.8 um2). drc, lvs
+and pex pass, and every binding row of block B holds at all 15 corners on the extracted netlist.
+
+Cases and faults
+----------------
+
+tests/test_layoutcheck.py draws a small block of its own (tests/cases/layoutcheck/blocks.py): a substrate device
+and a dummy inside a guard ring, and two tied fingers in a pocket fed from VDD on metal 2. The clean block passes,
+dummy included. Each of these fails with its own message: a ring with one contact left out, a ring with one side
+open, a pocket 0.34 um too small, no deep n-well, the VDD trace one via short, a foreign gate in the pocket, a pin
+inside the ring, a third tied finger outside the pocket, and a garbled, truncated or missing GDS.
+
+Three planted faults of signoff/mirror.toml run the check on the real block: the guard ring left out
+(``guard_ring``), the pocket's deep n-well left out (``pocket_removed``), and the via between the VDD track and the
+n-well ring left out (``ring_via``).
+
+LEF
+---
+
+``make lef`` writes build/lef/mirror_b.lef with Magic's ``lef write -hide`` from the GDS, whose pin labels become
+the ports. lef/mirror_b.lef is the committed copy; the [[rebuilt]] entry holds it equal to the one just built, and
+signoff's lef check holds it to the layout.

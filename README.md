@@ -10,11 +10,12 @@ Two commands do all the set-up on a fresh machine of the `chip` kind:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: device tables (`make tables`), the small-signal model against ngspice (`make analysis`), schematics, netlists (xschem), layouts (Magic and klayout.db), `signoff run signoff/mirror.toml`, then the substrate bench (`make substrate`) |
+| `make` | the main job: device tables, the small-signal model against ngspice, schematics, netlists (xschem), layouts (Magic and klayout.db), the own layout check, the LEF, `signoff run signoff/mirror.toml`, then the substrate bench |
 | `make test` | the tests (pytest) |
 
 `make tables` (device tables, doc/tables.rst), `make analysis` (small-signal model, doc/analysis.rst) and
-`make substrate` (the substrate bench, which runs outside signoff, doc/benches_b.rst) are parts of `make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.rst) is not, and CI does not run it.
+`make substrate` (the substrate bench, which runs outside signoff, doc/benches_b.rst), `make layout-check` (the own
+layout check, doc/layout.rst) and `make lef` are parts of `make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.rst) is not, and CI does not run it.
 
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
@@ -39,10 +40,11 @@ item is listed in `signoff/pending`, which holds every figure not met yet and ev
 
 | path | contents |
 |---|---|
-| wilgm/ | Python package: device tables (sweep, reader, check, charts), small-signal model, schematic emitter, kit facts, pocket junction, layout measurement |
+| wilgm/ | Python package: device tables (sweep, reader, check, charts), small-signal model, own layout check, schematic emitter, kit facts, pocket junction, layout measurement |
 | design/ | sizing of each block (one JSON file a block) |
 | xschem/ | schematics and symbols, generated from design/ |
-| layout/ | Magic Tcl device generation and the klayout.db placement and wiring script |
+| layout/ | Magic Tcl device generation, the klayout.db placement and wiring script, the substrate extraction and the LEF writer |
+| lef/ | the committed LEF of each block, held equal to the rebuilt one |
 | benches/ | command benches that sign-off runs on the extracted netlists |
 | signoff/ | mirror.toml, the locked mirror.limits.toml, pending |
 | doc/ | sizing notes, device tables, the small-signal model, the design review table |
