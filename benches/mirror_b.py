@@ -26,7 +26,7 @@ FIGURES = {
     "dc": ("vcas_v", "gain_b", "ibias_b_ua", "flat_b_pct", "gain_1_b", "gain_250_b", "ibody_250_b_ua"),
     "ac": ("vcas_v", "bw_b_mhz"),
     "rout": ("vcas_v", "rout_b_mohm", "vmin_b_v"),
-    "supply": ("vcas_v", "gsup_b_us"),
+    "supply": ("vcas_v", "gsup_b_us", "gsup_dc_b_us"),
     "step": ("vcas_v", "settle_b_ns", "initial_b_ua", "final_b_ua"),
     "body": ("vcas_v", "vx_v", "ibody_b_ua", "ibody_250_b_ua", "vcas_250_v", "vx_250_v"),
     "ripple": ("vcas_v", "ripple_b_ua", "vdd_ripple_mv"),

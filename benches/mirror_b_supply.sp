@@ -23,6 +23,7 @@ print vcas_v
 ac dec 100 1 10meg
 let coupling = abs(i(vout))
 let gsup_b_us = 1e6*vecmax(coupling)
-print gsup_b_us
+let gsup_dc_b_us = 1e6*coupling[0]
+print gsup_b_us gsup_dc_b_us
 .endc
 .end

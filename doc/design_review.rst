@@ -153,7 +153,9 @@ lists it is named.
      - high
      - Views are built before the run from a committed snapshot of values.csv and name the snapshot's hash; a
        test after sign-off fails when the snapshot differs from the run's values.
-     - not yet (``wilgm:veriloga``, ``wilgm:datasheet``, ``wilgm:lef``).
+     - ``make views-check`` after sign-off (``python -m wilgm.views snapshot``, tested in tests/test_views.py);
+       the model card names views/values.csv by its sha256, and [[rebuilt]] holds it and the LEF to the rebuilt
+       ones. The datasheet not yet (``wilgm:datasheet``).
    * - T5
      - A bias current counted at the IBIAS pin alone reads 4.5 uA and hides the follower's current from VDD and
        the body current it supplies.

@@ -15,7 +15,8 @@ Two commands do all the set-up on a fresh machine of the `chip` kind:
 
 `make tables` (device tables, doc/tables.rst), `make analysis` (small-signal model, doc/analysis.rst) and
 `make substrate` (the substrate bench, which runs outside signoff, doc/benches_b.rst), `make layout-check` (the own
-layout check, doc/layout.rst) and `make lef` are parts of `make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.rst) is not, and CI does not run it.
+layout check, doc/layout.rst), `make lef` and `make views` with `make views-check` (the Verilog-A model, doc/views.rst) are
+parts of `make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.rst) is not, and CI does not run it.
 
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
@@ -45,6 +46,8 @@ item is listed in `signoff/pending`, which holds every figure not met yet and ev
 | xschem/ | schematics and symbols, generated from design/ |
 | layout/ | Magic Tcl device generation, the klayout.db placement and wiring script, the substrate extraction and the LEF writer |
 | lef/ | the committed LEF of each block, held equal to the rebuilt one |
+| veriloga/ | Verilog-A models of the blocks, compiled by OpenVAF |
+| views/ | the snapshot of signoff's values.csv and the model cards written from it |
 | benches/ | command benches that sign-off runs on the extracted netlists |
 | signoff/ | mirror.toml, the locked mirror.limits.toml, pending |
 | doc/ | sizing notes, device tables, the small-signal model, the design review table |
