@@ -11,7 +11,7 @@ export PDK_ROOT PDK
 
 CELLS := mirror_b
 
-.PHONY: all install tables analysis netlist schematic layout layout-check lef views views-check signoff substrate mc test clean
+.PHONY: all install tables analysis netlist schematic layout layout-check lef views views-check datasheet-plots signoff substrate mc test clean
 
 all: tables analysis layout-check signoff views-check substrate
 
@@ -83,7 +83,7 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 # VIEWS
 # The Verilog-A model's card comes from views/values.csv, a snapshot of signoff's spec/values.csv that is renewed
 # with the change that moves it; views-check holds the snapshot to the run and the model to the extracted block.
-views: $(CELLS:%=build/veriloga/%.osdi) build/views/mirror_b.model.spice
+views: $(CELLS:%=build/veriloga/%.osdi) build/views/mirror_b.model.spice build/views/datasheet_mirror_b.rst
 
 build/veriloga/%.osdi: veriloga/%.va
 	mkdir -p $(@D)
@@ -93,9 +93,18 @@ build/views/mirror_b.model.spice: views/values.csv design/mirror_b.json tests/ca
   wilgm/views.py | $(VENV)/installed
 	$(PYTHON) -m wilgm.views parameters --out $@
 
+build/views/datasheet_mirror_b.rst: views/values.csv design/mirror_b.json signoff/mirror.limits.toml \
+  signoff/mirror.toml wilgm/datasheet.py | $(VENV)/installed
+	$(PYTHON) -m wilgm.datasheet text --out $@
+
 views-check: views | $(VENV)/installed
 	$(PYTHON) -m wilgm.views snapshot
 	$(PYTHON) -m wilgm.views model
+	$(PYTHON) -m wilgm.datasheet stamps
+
+# the datasheet's plots, from the sign-off run's extracted netlists; run with each new snapshot and commit them
+datasheet-plots: | $(VENV)/installed
+	$(PYTHON) -m wilgm.datasheet plots
 
 # SUBSTRATE EXTRACTION
 # the substrate bench's own netlist: substrate taps outside the deep n-well without contacts, extracted flat

@@ -154,8 +154,8 @@ lists it is named.
      - Views are built before the run from a committed snapshot of values.csv and name the snapshot's hash; a
        test after sign-off fails when the snapshot differs from the run's values.
      - ``make views-check`` after sign-off (``python -m wilgm.views snapshot``, tested in tests/test_views.py);
-       the model card names views/values.csv by its sha256, and [[rebuilt]] holds it and the LEF to the rebuilt
-       ones. The datasheet not yet (``wilgm:datasheet``).
+       the model card and the datasheet name views/values.csv by its sha256, and [[rebuilt]] holds them and the
+       LEF to the rebuilt ones; the datasheet's plots carry the hash, which ``make views-check`` compares.
    * - T5
      - A bias current counted at the IBIAS pin alone reads 4.5 uA and hides the follower's current from VDD and
        the body current it supplies.

@@ -84,7 +84,14 @@ The model's Rout is 3 % low because the knee's own slope at 0.9 V adds to 1/rout
 model and holds each of its figures to a hand calculation from its parameters, and tests the snapshot reader and
 comparison.
 
-Not built
+Datasheet
 ---------
 
-The datasheet (``wilgm:datasheet``) and block A's model wait; block A is not built.
+doc/datasheet_mirror_b.rst is written by ``python -m wilgm.datasheet text`` (in ``make views``) from the same
+snapshot, the specification's rows of block B (signoff/mirror.limits.toml and the own rows of signoff/mirror.toml)
+and the design's ports; [[rebuilt]] holds it to the rebuilt one. Its worst value of a row is the one nearest to
+its limit, or past it; for a row without a limit, the greatest. The plots are made after a sign-off run by
+``make datasheet-plots`` from that run's extracted netlists and mismatch samples, carry the snapshot's sha256 in
+their title and PNG metadata, and ``make views-check`` fails when a committed plot is of another snapshot.
+
+Block A's model and datasheet wait for block A.
