@@ -133,6 +133,6 @@ Not covered
   (``signoff sim signoff/mirror.toml ac --schematic --samples 0 --corner tt_27``), 5 % above the model's 224.1 MHz.
   The prediction test will hold the model to transistor-level ngspice at twelve sizing points.
 - Wiring capacitance of the layout is not in the parameter sets.
-- lcapy was tried for the nodal solve, but it took 64 s for block A's Iout/Iin alone (lcapy 1.26,
-  ``python3 benches/analysis/lcapy_probe.py``, which also times the other three solves). The model solves the same
-  equations in sympy in under a second, so lcapy is not used.
+- lcapy was tried for the nodal solve. lcapy 1.26 took 64 s for block A's Iout/Iin and 141 s for its Rout, and
+  did not finish block B's two in 300 s each (``python3 benches/analysis/lcapy_probe.py``, one core). The model
+  solves the same equations in sympy in under a second, so lcapy is not used.
