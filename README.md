@@ -20,7 +20,8 @@ parts of `make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.
 
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
-`make test` and `make`, and prints `signoff/pending`. On 2 cores it took 3 min 18 s (clean clone of commit 20fc91d).
+`make test`, `make tables` and `make`, and prints `signoff/pending`. On 2 cores it took 12 min 18 s (clean clone of
+commit 3e91e8e): install 22 s, tests 2 min 10 s, device tables 4 min 38 s, the rest of `make` 5 min 8 s.
 
 ## Tools
 
