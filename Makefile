@@ -26,11 +26,15 @@ $(VENV)/installed: pyproject.toml
 
 # DEVICE TABLES
 # sweeps every corner, then holds two corners to a second simulation and draws the charts
-tables: build/tables/built | $(VENV)/installed
+tables: build/tables/checked
+
+build/tables/checked: build/tables/built wilgm/tablecheck.py wilgm/charts.py signoff/pending | $(VENV)/installed
 	$(PYTHON) -m wilgm.tablecheck
 	$(PYTHON) -m wilgm.charts
+	touch $@
 
-build/tables/built: wilgm/sweep.py wilgm/tables.py wilgm/raw.py signoff/mirror.limits.toml | $(VENV)/installed
+build/tables/built: wilgm/sweep.py wilgm/tables.py wilgm/raw.py wilgm/ngspice.py signoff/mirror.limits.toml \
+  | $(VENV)/installed
 	$(PYTHON) -m wilgm.sweep
 	touch $@
 

@@ -2,16 +2,14 @@ import json
 import math
 import os
 import re
-import shutil
 import string
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from wilgm import junction, kit, pocket  # noqa: E402
+from wilgm import junction, kit, ngspice, pocket  # noqa: E402
 
 CELL = "mirror_b"
 GDS = ROOT / "build" / "gds" / "mirror_b.gds"
@@ -38,11 +36,10 @@ FIGURES = {
 STEP = {"start": 2e-9, "step": 5e-12, "stop": 40e-9}
 CELLS = "sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"  # under the kit's libs.ref
 CLOCK_V = None  # the clock swings over VDD; tests hold it at 0
-# The ring's 224 contacts in parallel give well under 1 ohm; the substrate's spreading resistance from under the
-# devices to the ring sets the figure. With the ac source on the substrate it only loads the source.
+# The ring's 224 contacts sit in parallel, so the substrate's spreading resistance from under the devices to the
+# ring would set this; 10 ohm is taken, not measured. With the ac source on the substrate it only loads the source.
 RING_OHM = 10.0
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
-FAILURE = re.compile(r"^\s*(error\b|doanalyses:)|aborted|failed!", re.I | re.M)
 
 
 class BenchError(Exception):
@@ -81,22 +78,9 @@ def bias_current():
 
 # NETLIST
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def read_cell(path, extra=()):
     try:
-        lines = logical_lines(Path(path).read_text())
+        lines = ngspice.logical_lines(Path(path).read_text())
     except OSError as error:
         raise BenchError(f"netlist {path}: {error.strerror}") from None
     starts = [index for index, line in enumerate(lines)
@@ -171,7 +155,7 @@ def write_cell(path, lines, start, end, ports, fingers, pocket_net, capacitance=
 def substrate_cell(path, target):
     """The flat extraction as cell mirror_b with the substrate as port SUB: the net under M1, the diode."""
     try:
-        lines = logical_lines(Path(path).read_text())
+        lines = ngspice.logical_lines(Path(path).read_text())
     except OSError as error:
         raise BenchError(f"substrate netlist {path}: {error.strerror} (make layout)") from None
     headers = [index for index, line in enumerate(lines) if line.lower().startswith(".subckt")]
@@ -216,16 +200,11 @@ def read_figures(text, names, source):
 
 def simulate(folder, deck, fields, names):
     template = string.Template((ROOT / "benches" / f"{CELL}_{deck}.sp").read_text())
-    (folder / f"{deck}.sp").write_text(template.substitute(fields))
     log = folder / f"{deck}.log"
-    with log.open("w") as output:
-        result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = log.read_text()
-    failure = FAILURE.search(text)
-    if result.returncode or failure:
-        reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
-        raise BenchError(f"ngspice failed in {log} ({reason})")
+    try:
+        text = ngspice.run(folder, f"{deck}.sp", template.substitute(fields))
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error).splitlines()[0]) from None
     return read_figures(text, names, log)
 
 
@@ -243,22 +222,23 @@ def run(bench):
     if len(pockets) != 1:
         raise BenchError(f"{GDS.name}: {len(pockets)} deep n-well pockets, expected one")
     area, perimeter = pockets[0]
-    shutil.copy(kit.combined() / "spinit", folder / ".spiceinit")
     fields = {"header": setting["HEADER"], "vdd": f"{vdd:g}", "ibias": f"{bias_current():g}u",
               "nodes": " ".join(nets[port.upper()] for port in ports), "pocket": pocket_net.lower()}
     fields.update({name: f"{value:g}" for name, value in STEP.items()})
-    cells = kit.root() / "libs.ref" / CELLS
-    if not cells.is_file():
-        raise BenchError(f"standard cells missing: {cells}")
-    fields.update(cells=str(cells), clock=f"{vdd if CLOCK_V is None else CLOCK_V:g}")
+    if bench == "ripple":
+        cells = kit.root() / "libs.ref" / CELLS
+        if not cells.is_file():
+            raise BenchError(f"standard cells missing: {cells}")
+        fields.update(cells=str(cells), clock=f"{vdd if CLOCK_V is None else CLOCK_V:g}")
 
     # VERTICAL NPN
     # M3's source, p-well and deep n-well form the kit's npn_05v5, which BSIM leaves out. The DC benches add
     # it, scaled by emitter area, for its collector current into X. Its base diode is then counted twice,
     # but at fs_85 that current is 0.24 % of the BSIM source junction's (benches/sizing/npn_base.sp). Its
     # junction capacitances would count the pocket again, so the small-signal benches leave it out.
-    npn = emitter(lines, fingers, ports) if bench in DC_BENCHES else None
-    fields["source"] = emitter(lines, fingers, ports)[0].lower()
+    source = emitter(lines, fingers, ports)
+    npn = source if bench in DC_BENCHES else None
+    fields["source"] = source[0].lower()
 
     # OPERATING POINT
     # The junction's value depends on VCAS, so a first run without it finds the bias. Both runs draw the

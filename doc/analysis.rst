@@ -60,7 +60,7 @@ which writes tests/cases/analysis/block_b.toml).
 c_pocket is the kit's pw2dn junction capacitance at the drawn pocket's area and perimeter and at VDD - VCAS, from
 ``wilgm.junction`` (design review R5 and R11). g_j is the source junction conductance of M3, forward biased by the
 tie (R6). c_in takes M1's diode capacitance from its charge derivatives (Cgg + Cgd + Cdg + Cdd), because in
-saturation the drain charge follows the gate and a reciprocal Cgs + Cgb + Cdb would put 82 fF too much on IIN.
+saturation the drain charge follows the gate, which a reciprocal Cgs + Cgb + Cdb would overstate.
 
 Transfer function
 -----------------
@@ -110,8 +110,8 @@ The full model keeps every element above. Its figures, from ``make analysis``:
      - 106.1, 265.2, 646.4
 
 With block B's values the cancellation does not hold. The zero at 280.8 MHz is 28 % from the nearest pole in the
-complex plane, because Cgd2, the coupling from VCAS to the held output (c_gd3 + c_db3) and the output conductances
-each move the pair apart. The near_pole set adds 175 fF from VCAS to ground, as a bypass capacitor would. That puts
+complex plane (from the printed zero and poles), so the elements that Section 3.3 leaves out move the pair apart;
+in the reduced model above they coincide. The near_pole set adds 175 fF from VCAS to ground, as a bypass capacitor would. That puts
 the zero within 0.1 % of a pole and raises the bandwidth from 224.1 to 233.2 MHz. Rout is ro2 + ro3 + (gm3 + gmb3)
 ro2 ro3 for block A. In block B the junction conductance at X lowers it, through g_j and R_B to ground.
 
@@ -128,7 +128,7 @@ Checks
 Not covered
 -----------
 
-- The capacitances are reciprocal except M1's diode. M2's drain-to-gate transcapacitance (Cdg, about -69 fF) and
+- The capacitances are reciprocal except M1's diode. M2's drain-to-gate transcapacitance (Cdg) and
   M3's drain-to-source one are left out. The schematic's ac bench gives 235.5 MHz for block B at tt_27
   (``signoff sim signoff/mirror.toml ac --schematic --samples 0 --corner tt_27``), 5 % above the model's 224.1 MHz.
   The prediction test will hold the model to transistor-level ngspice at twelve sizing points.

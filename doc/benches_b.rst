@@ -60,9 +60,9 @@ Results
 The body current at 125 C is set by the tie itself. The gate-to-bulk connection holds M3's source junction
 forward biased at its VGS, about 0.4 V, and 16 fingers of 5 um nfet_01v8_lvt carry it. The follower supplies it,
 so IBIAS is not starved (design review R2), but the row misses and is listed as ``wilgm:stretch:ibody_b``. The ripple
-comes through the pocket junction, which couples each VDD edge onto VCAS. On the frozen schematic netlist at fs_85,
-with the tests' 300 um2 pocket, it is 20.7 uA with the junction's capacitance and 0.45 uA with it removed
-(tests/test_benches.py, test_ripple_comes_through_the_pocket). It also depends on the supply model above, which
+comes through the pocket junction, which couples each VDD edge onto VCAS: on the frozen schematic netlist at fs_85
+it falls below a tenth when the junction's capacitance is removed (tests/test_benches.py,
+test_ripple_comes_through_the_pocket). It also depends on the supply model above, which
 the specification does not give.
 
 Checks
@@ -70,8 +70,8 @@ Checks
 
 tests/test_benches.py runs each bench on the frozen schematic netlist:
 
-- settle_b_ns with a ten times finer time step moves by 0.0005 ns at tt_27 (the test allows 0.1 ns), and the
-  current before and after the step is 25 and 175 uA within 5 %.
+- settle_b_ns with a ten times finer time step stays within 0.1 ns of the bench's at tt_27, and the current before
+  and after the step is 25 and 175 uA within 5 %.
 - ibody_b_ua at ss_85 matches the 16 tied fingers simulated alone at the bench's VCAS and X within 1 %.
 - ripple_b_ua matches the peak-to-peak of the bench's own waveform within 1 %, falls to zero with the clock
   held low, and falls below a tenth without the pocket junction's capacitance.
@@ -129,7 +129,8 @@ process section and the temperature only), so signoff does not judge these figur
 Above 1 MHz the figure grows with frequency, so the coupling is capacitive, through the junctions and wiring
 between the substrate and IIN and X. tests/test_benches.py holds the extracted figures at 10 and 100 MHz to the
 frozen schematic with its bulks moved to a driven node within 30 %. Magic's extraction already holds 24.5 fF from
-VDD to the substrate, which the ps2dn junction (38 fF at tt_27) counts again; with the substrate driven by an
+VDD to the substrate, which the ps2dn junction (38 fF at tt_27) counts again (both from the tt_27 run folder of
+``make substrate``, build/outside/substrate/tt_27); with the substrate driven by an
 ideal source, neither capacitor changes Iout.
 
 Not built

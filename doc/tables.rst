@@ -42,8 +42,11 @@ single 2 um finger).
 
 The tables hold the model's intrinsic operating-point values. The kit's cells add a source and a drain diffusion
 resistance of 0.14/W squares, which the extracted netlist keeps because Magic writes no ``nrs`` or ``nrd``. At the
-check points it lowers gm, gmb and gds at the terminals by 0.2 to 0.6 %, and it adds Cgs gmb Rs to the terminal Cgb
-(0.011 fF for a 2/1 um pfet_01v8 at fs_125, 2.8 % of its Cgb).
+check points (``python -m wilgm.tablecheck``) gm, gmb and gds at the terminals are 0.2 to 0.6 % lower. By hand,
+the terminal values are the intrinsic ones over 1 + (gm + gmb + gds) Rs, and for the 2/1 um pfet_01v8 at tt_27
+(Rs = 0.07 squares of 1670 ohm, 117 ohm) that is (23.3 + 5.4 + 0.07) uS x 117 ohm = 0.34 %, the gap the check
+shows. The same resistance adds Cgs gmb Rs = 10.4 fF x 9.43 uS x 117 ohm = 0.011 fF to the terminal Cgb of that
+pfet at fs_125, the 2.8 % by which its table Cgb misses.
 
 Grid
 ----
@@ -77,7 +80,7 @@ Its body current is the inner finger's scaled by the ratio of the two sweeps, be
 source resistance lowers the internal VBS and so the current moves with VGS.
 
 On this machine ``taskset -c 0,1 python -m wilgm.sweep`` took 278 s on 2 workers, and 84 s on 8 (``make``). The
-files take 1.1 GB.
+files take 1.1 GB (``du -sh build/tables``).
 
 Deep n-well
 -----------
@@ -152,8 +155,7 @@ worst errors of that run, over both corners and the three models:
 
 The 0.2 to 0.6 % in the conductances is the diffusion resistance above, and so is the Cgb miss. A swapped gm and
 gmb, a factor of two or a sign flip lies far beyond 2 %, and the unit tests show that doctored copies of the tables
-fail. The interpolation error is largest for nfet_01v8_lvt, whose current changes little between L = 0.5 and 0.75
-um. The sizer should keep L on the swept lengths.
+fail. The interpolation error is largest for nfet_01v8_lvt. The sizer should keep L on the swept lengths.
 
 Charts
 ------

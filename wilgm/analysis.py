@@ -2,10 +2,6 @@ import argparse
 import cmath
 import functools
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -13,6 +9,8 @@ from pathlib import Path
 
 import numpy
 import sympy
+
+from wilgm import ngspice
 
 # ELEMENTS
 # conductances in S, capacitances in F, r_b in ohm
@@ -46,7 +44,6 @@ S = sympy.Symbol("s")
 START, STOP, PER_DECADE = 1e3, 5e9, 20
 MAGNITUDE_TOLERANCE = 0.01
 PHASE_TOLERANCE = 1.0  # degrees
-FAILURE = re.compile(r"^\s*(error\b|doanalyses:)|aborted|failed!|singular matrix", re.I | re.M)
 
 
 class AnalysisError(Exception):
@@ -246,18 +243,11 @@ def spice_netlist(parameters):
 
 def ngspice_ac(parameters):
     with tempfile.TemporaryDirectory(prefix="wilgm_analysis_") as folder:
-        (Path(folder) / "model.sp").write_text(spice_netlist(parameters))
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        # a linear circuit, so no kit set-up
         try:
-            result = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True,
-                                    timeout=120, env=environment)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise AnalysisError(f"{parameters.name}: ngspice did not run ({error})") from None
-        text = result.stdout + result.stderr
-        failure = FAILURE.search(text)
-        if result.returncode or failure:
-            reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
-            raise AnalysisError(f"{parameters.name}: ngspice failed ({reason})\n{text[-1500:]}")
+            ngspice.run(folder, "model.sp", spice_netlist(parameters), timeout=120, spinit=False)
+        except ngspice.NgspiceError as error:
+            raise AnalysisError(f"{parameters.name}: {error}") from None
         try:
             text = (Path(folder) / "ac.txt").read_text()
         except OSError:

@@ -1,16 +1,14 @@
 import argparse
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 import tomllib
 from pathlib import Path
 
 from wilgm import kit as kit_facts
+from wilgm import ngspice
 from wilgm.views import ViewError, digest, read_snapshot
 
 CELL = "mirror_b"
@@ -181,15 +179,13 @@ def sweep(cell, corner, analyses, outputs):
     cell = Path(cell).resolve()
     if not cell.is_file():
         raise DatasheetError(f"{cell} missing (make, which runs signoff)")
+    deck = SWEEPS.format(library=kit_facts.model_library(), process=process, temp=temperature, cell=cell,
+                         analyses=analyses)
     with tempfile.TemporaryDirectory(prefix="wilgm_datasheet_") as folder:
-        shutil.copy(kit_facts.combined() / "spinit", Path(folder) / ".spiceinit")
-        deck = SWEEPS.format(library=kit_facts.model_library(), process=process, temp=temperature, cell=cell,
-                             analyses=analyses)
-        (Path(folder) / "deck.sp").write_text(deck)
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        if result.returncode or re.search(r"^\s*error\b", result.stdout + result.stderr, re.I | re.M):
-            raise DatasheetError(f"{corner}: ngspice failed\n{(result.stdout + result.stderr)[-1500:]}")
+        try:
+            ngspice.run(folder, "deck.sp", deck, timeout=600)
+        except ngspice.NgspiceError as error:
+            raise DatasheetError(f"{corner}: {error}") from None
         data = {}
         for name in outputs:
             try:

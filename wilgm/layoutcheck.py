@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from wilgm import pocket
+
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
@@ -26,18 +28,10 @@ class LayoutCheckError(Exception):
 
 # INPUT
 def read(gds_path, cell_name):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise LayoutCheckError(f"GDS missing: {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutCheckError(f"cannot read {path}: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LayoutCheckError(f"cell {cell_name!r} not in {path}")
-    return layout, cell
+        return pocket.read_top(gds_path, cell_name)
+    except pocket.PocketError as error:
+        raise LayoutCheckError(str(error)) from None
 
 
 def design_facts(design_path):
@@ -124,8 +118,7 @@ def pockets(shapes, tied, failures):
     wells = []
     for polygon in deep.each():
         outline = db.Region(polygon)
-        edge = outline - outline.sized(-shapes.um(0.01))
-        if not (edge - nwell).is_empty():
+        if not pocket.ring_closed(outline, nwell, shapes.dbu):
             failures.append(f"pocket at {polygon.bbox().to_dtype(shapes.dbu)}: the n-well ring along the deep n-well "
                             "edge is not closed")
             continue
@@ -225,7 +218,7 @@ def ports_at_edge(shapes, ports, hull, failures):
                 if name != port:
                     continue
                 for polygon in shapes(pin).each():
-                    if polygon.inside(position) or polygon.bbox().contains(position):
+                    if polygon.inside(position):
                         found.append((metal, polygon.bbox().to_dtype(shapes.dbu), polygon))
         if not found:
             failures.append(f"ports: {port} has no labelled pin shape")

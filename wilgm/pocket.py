@@ -20,7 +20,7 @@ def _region(layout, top, pair):
     return db.Region(top.begin_shapes_rec(index)).merged()
 
 
-def measure(gds_path, cell):
+def read_top(gds_path, cell):
     path = Path(gds_path)
     if not path.is_file():
         raise PocketError(f"GDS missing: {path}")
@@ -32,6 +32,17 @@ def measure(gds_path, cell):
     top = layout.cell(cell)
     if top is None:
         raise PocketError(f"cell {cell!r} not in {path}")
+    return layout, top
+
+
+def ring_closed(outline, nwell, dbu):
+    """Whether n-well covers the whole edge of a deep n-well outline."""
+    edge = outline - outline.sized(-max(1, round(EDGE_UM / dbu)))
+    return (edge - nwell).is_empty()
+
+
+def measure(gds_path, cell):
+    layout, top = read_top(gds_path, cell)
 
     deep = _region(layout, top, DEEP_NWELL)
     nwell = _region(layout, top, NWELL)
@@ -47,8 +58,7 @@ def measure(gds_path, cell):
 
         # Without a ring on its whole edge the p-well is not isolated, and its area would be the whole deep n-well
         outline = db.Region(polygon)
-        edge = outline - outline.sized(-max(1, round(EDGE_UM / dbu)))
-        if not (edge - nwell).is_empty():
+        if not ring_closed(outline, nwell, dbu):
             raise PocketError(f"{where} has no closed n-well ring along its edge")
         pwell = (outline - nwell).merged()
         if pwell.is_empty():
@@ -59,17 +69,7 @@ def measure(gds_path, cell):
 
 def deep_nwell(gds_path, cell):
     """Area (um2) and perimeter (um) of each merged deep n-well, ordered by lower left corner."""
-    path = Path(gds_path)
-    if not path.is_file():
-        raise PocketError(f"GDS missing: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise PocketError(f"cannot read {path}: {error}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise PocketError(f"cell {cell!r} not in {path}")
+    layout, top = read_top(gds_path, cell)
     deep = _region(layout, top, DEEP_NWELL)
     if deep.is_empty():
         raise PocketError(f"cell {cell!r} has no deep n-well")

@@ -4,7 +4,6 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 import tomllib
@@ -13,6 +12,7 @@ from pathlib import Path
 import numpy
 
 from wilgm import kit as kit_facts
+from wilgm import ngspice
 from wilgm import raw
 from wilgm.tables import (FORMAT, GEOMETRY, INTRINSIC, JUNCTION, KIT, MODELS, POLARITY, ROOT, UNITS, TableError,
                           junction)
@@ -35,7 +35,6 @@ CARDS = {"nfet_01v8": "nshort_model", "nfet_01v8_lvt": "nlowvt_model", "pfet_01v
 SAVED = ("id", "gm", "gmbs", "gds", "cgs", "cgd", "cgb", "cdb", "csb", "cgso", "cgdo", "cgbo", "capbd", "capbs",
          "ibs")
 JUNCTION_SAVED = ("capbd", "capbs", "ibs")
-FAILURE = re.compile(r"^\s*(error\b|doanalyses:)|aborted|failed!|singular matrix", re.I | re.M)
 TIMEOUT = 900
 
 
@@ -158,21 +157,11 @@ def run(polarity, process, temperature, out, kit=KIT):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     library = kit_facts.model_library(kit)
-    shutil.copy(kit_facts.combined(kit) / "spinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck(polarity, process, temperature, library))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     started = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT, env=environment)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SweepError(f"{corner} {polarity}: ngspice did not run ({error})") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(log)
-    failure = FAILURE.search(log)
-    if result.returncode or failure:
-        reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
-        raise SweepError(f"{corner} {polarity}: ngspice failed ({reason}); see {folder}/ngspice.out")
+        ngspice.run(folder, "deck.sp", deck(polarity, process, temperature, library), timeout=TIMEOUT, kit=kit)
+    except ngspice.NgspiceError as error:
+        raise SweepError(f"{corner} {polarity}: {error}") from None
     seconds = time.monotonic() - started
     files = assemble(folder, polarity, process, temperature, out, kit)
     shutil.rmtree(folder)

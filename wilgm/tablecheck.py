@@ -3,13 +3,12 @@ import concurrent.futures
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 from wilgm import kit as kit_facts
+from wilgm import ngspice
 from wilgm.tables import GEOMETRY, KIT, MODELS, POLARITY, ROOT, TableError, junction, load
 
 CORNERS = ("tt_27", "fs_125")
@@ -33,7 +32,6 @@ PENDING = Path("signoff/pending")
 # (corner, model, quantity) beyond tolerance, each with its row in signoff/pending
 LISTED = {("fs_125", "pfet_01v8", "cgb"): "wilgm:miss:table_pfet_cgb"}
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
-FAILURE = re.compile(r"^\s*(error\b|doanalyses:)|aborted|failed!|singular matrix", re.I | re.M)
 
 
 class CheckError(Exception):
@@ -135,19 +133,10 @@ def deck(process, temperature, library):
 def simulate(process, temperature, kit=KIT):
     library = kit_facts.model_library(kit)
     with tempfile.TemporaryDirectory(prefix="wilgm_tablecheck_") as folder:
-        shutil.copy(kit_facts.combined(kit) / "spinit", Path(folder) / ".spiceinit")
-        (Path(folder) / "deck.sp").write_text(deck(process, temperature, library))
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                    timeout=300, env=environment)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise CheckError(f"{process} {temperature}: ngspice did not run ({error})") from None
-    text = result.stdout + result.stderr
-    failure = FAILURE.search(text)
-    if result.returncode or failure:
-        reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
-        raise CheckError(f"{process} {temperature}: ngspice failed ({reason})\n{text[-1500:]}")
+            text = ngspice.run(folder, "deck.sp", deck(process, temperature, library), timeout=300, kit=kit)
+        except ngspice.NgspiceError as error:
+            raise CheckError(f"{process} {temperature}: {error}") from None
     figures = {}
     for name, value in PRINTED.findall(text):
         if name in figures:

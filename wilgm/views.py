@@ -4,16 +4,14 @@ import hashlib
 import io
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 import tomllib
 from pathlib import Path
 
 from wilgm import kit as kit_facts
+from wilgm import ngspice
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNER = "tt_27"
@@ -30,7 +28,6 @@ FIGURES = {
 }
 MODEL = "mirror_b_va"
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
-FAILURE = re.compile(r"^\s*(error\b|doanalyses:)|aborted|failed!|singular matrix", re.I | re.M)
 # model against the extracted block at tt_27
 TOLERANCE = {"gain": 0.002, "bandwidth_mhz": 0.05, "rout_mohm": 0.05, "iout_045_ua": 0.005, "gsup_1meg_us": 0.1}
 # the DC figures from the cell of the DC benches (with the vertical NPN), the others from the small-signal one
@@ -155,21 +152,13 @@ print gsup_1meg_us
 
 def simulate(label, include, instance, osdi="", kit=kit_facts.KIT):
     library = kit_facts.model_library(kit)
+    deck = DECK.format(label=label, osdi=osdi, library=library, process=PROCESS, temp=TEMP, include=include,
+                       instance=instance)
     with tempfile.TemporaryDirectory(prefix="wilgm_views_") as folder:
-        shutil.copy(kit_facts.combined(kit) / "spinit", Path(folder) / ".spiceinit")
-        deck = DECK.format(label=label, osdi=osdi, library=library, process=PROCESS, temp=TEMP, include=include,
-                           instance=instance)
-        (Path(folder) / "deck.sp").write_text(deck)
         try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                    timeout=600, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise ViewError(f"{label}: ngspice did not run ({error})") from None
-    text = result.stdout + result.stderr
-    failure = FAILURE.search(text)
-    if result.returncode or failure:
-        reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
-        raise ViewError(f"{label}: ngspice failed ({reason})\n{text[-1500:]}")
+            text = ngspice.run(folder, "deck.sp", deck, timeout=600, kit=kit)
+        except ngspice.NgspiceError as error:
+            raise ViewError(f"{label}: {error}") from None
     figures = {}
     for name in TOLERANCE:
         found = [value for key, value in PRINTED.findall(text) if key == name]

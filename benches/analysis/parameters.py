@@ -96,7 +96,7 @@ def capacitance(totals, group, name):
 
 def diode(totals):
     """M1 with gate and drain joined: the drain charge follows the gate (Cdg), which a reciprocal Cgs, Cgb and
-    Cdb would miss by a third of Cgg in saturation."""
+    Cdb would miss."""
     intrinsic = sum(totals["M1", name] for name in ("cgg", "cgd", "cdg", "cdd"))
     return intrinsic + totals["M1", "cgso"] + totals["M1", "cgbo"] + totals["M1", "capbd"]
 

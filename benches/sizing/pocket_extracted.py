@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from wilgm import pocket  # noqa: E402
+from wilgm.ngspice import logical_lines  # noqa: E402
 
 CELL = "mirror_b"
 NETLIST = ROOT / "build" / "signoff" / "mirror" / "netlists" / f"{CELL}.spice"
@@ -53,19 +54,6 @@ class ProbeError(Exception):
 
 
 # EXTRACTED NETLIST
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def value(text):
     match = NUMBER.match(text.lower())

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from wilgm import junction, pocket  # noqa: E402
 from wilgm.kit import KitError  # noqa: E402
+from wilgm.ngspice import logical_lines  # noqa: E402
 
 CELL = "mirror_b"
 NETLIST = ROOT / "build" / "netlist" / f"{CELL}.spice"
@@ -49,19 +50,6 @@ ac dec 20 1e3 1e9
 let iout_us = 1e6*abs(i(vout))
 {measures}
 print {names}"""
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def split_substrate(path):

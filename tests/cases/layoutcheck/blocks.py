@@ -29,15 +29,14 @@ class Drawing:
     def text(self, layer, name, x, y):
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DText(name, db.DTrans(x, y)))
 
-    def contact(self, x, y, skip=()):
-        if (round(x, 3), round(y, 3)) in skip:
-            return
+    def contact(self, x, y):
         half = CONTACT / 2
         for layer in ("licon", "mcon"):
             self.box(layer, x - half, y - half, x + half, y + half)
 
-    def ring(self, x1, y1, x2, y2, implant, skip=(), open_side=False):
-        """Tap ring with its outer edge on the box, with contacts, li and met1 all round."""
+    def ring(self, x1, y1, x2, y2, implant, gap=None, open_side=False):
+        """Tap ring with its outer edge on the box, with contacts, li and met1 all round; gap is the index of a
+        contact of the bottom side that is not drawn, open_side leaves the bottom side out."""
         sides = [(x1, y1, x2, y1 + TAP), (x1, y2 - TAP, x2, y2), (x1, y1, x1 + TAP, y2), (x2 - TAP, y1, x2, y2)]
         if open_side:
             sides = sides[1:]
@@ -49,13 +48,14 @@ class Drawing:
         count = round((x2 - x1 - TAP) / PITCH)
         for index in range(count + 1):
             x = x1 + TAP / 2 + index * (x2 - x1 - TAP) / count
-            for y in ((y2 - TAP / 2,) if open_side else (y1 + TAP / 2, y2 - TAP / 2)):
-                self.contact(x, y, skip)
+            self.contact(x, y2 - TAP / 2)
+            if not open_side and index != gap:
+                self.contact(x, y1 + TAP / 2)
         count = round((y2 - y1 - TAP) / PITCH)
         for index in range(1, count):
             y = y1 + TAP / 2 + index * (y2 - y1 - TAP) / count
             for x in (x1 + TAP / 2, x2 - TAP / 2):
-                self.contact(x, y, skip)
+                self.contact(x, y)
 
     def transistor(self, x, y, w, l, lvt=False):
         """One finger: diffusion 0.5 um past the gate each side, poly 0.2 um past the diffusion."""
@@ -76,8 +76,7 @@ def block(fault=None):
     drawing = Drawing()
 
     # GUARD RING, 30 x 20 um
-    skip = {(round(0.205 + 12 * 29.59 / 59, 3), 0.205)} if fault == "ring_contact" else ()
-    drawing.ring(0, 0, 30, 20, "psdm", skip, open_side=fault == "ring_open")
+    drawing.ring(0, 0, 30, 20, "psdm", gap=12 if fault == "ring_contact" else None, open_side=fault == "ring_open")
 
     # SUBSTRATE DEVICE AND DUMMY
     drawing.transistor(4, 6, 2, 1)
