@@ -11,9 +11,9 @@ export PDK_ROOT PDK
 
 CELLS := mirror_b
 
-.PHONY: all install tables analysis netlist schematic layout layout-check lef views views-check datasheet-plots signoff substrate mc test clean
+.PHONY: all install tables size size-check analysis netlist schematic layout layout-check lef views views-check datasheet-plots signoff substrate mc test clean
 
-all: tables analysis layout-check signoff views-check substrate
+all: tables size-check analysis layout-check signoff views-check substrate
 
 # PYTHON ENVIRONMENT
 install: $(VENV)/installed
@@ -33,10 +33,22 @@ build/tables/checked: build/tables/built wilgm/tablecheck.py wilgm/charts.py sig
 	$(PYTHON) -m wilgm.charts
 	touch $@
 
-build/tables/built: wilgm/sweep.py wilgm/tables.py wilgm/raw.py wilgm/ngspice.py signoff/mirror.limits.toml \
-  | $(VENV)/installed
+build/tables/built: wilgm/sweep.py wilgm/tables.py wilgm/npn.py wilgm/raw.py wilgm/ngspice.py \
+  signoff/mirror.limits.toml | $(VENV)/installed
 	$(PYTHON) -m wilgm.sweep
+	$(PYTHON) -m wilgm.npn
 	touch $@
+
+# SIZER
+# block B from the specification, the tables and design/sizer_b.toml; design/mirror_b.json stays the built design
+SIZER_INPUTS := wilgm/sizer.py wilgm/analysis.py wilgm/mismatch.py wilgm/junction.py design/sizer_b.toml \
+  signoff/mirror.limits.toml
+
+size: build/tables/built $(SIZER_INPUTS) | $(VENV)/installed
+	$(PYTHON) -m wilgm.sizer
+
+size-check: build/tables/built $(SIZER_INPUTS) | $(VENV)/installed
+	$(PYTHON) -m wilgm.sizer --check
 
 # SMALL-SIGNAL MODEL
 # parameter sets from benches/analysis/parameters.py, held to ngspice's .ac
@@ -137,7 +149,8 @@ mc: netlist layout | $(VENV)/installed
 	  status=$$?; [ $$status -le 1 ] || exit $$status
 	$(PYTHON) -m wilgm.montecarlo build/mc/spec/dc --samples $(MC_SAMPLES) --out build/mc
 
-test: $(VENV)/installed
+# the sizer's tests read the device tables
+test: build/tables/built | $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -221,6 +221,80 @@ class Model:
         return math.sqrt(low * high)
 
 
+# NUMERIC
+# The same element list stamped with numbers, for the sizer, which needs thousands of responses.
+UNKNOWN = ("in", "x", "b")
+
+
+@functools.cache
+def _stamps(tied):
+    stamps = []
+    for kind, name, nodes, element in circuit(tied):
+        names = sorted(symbol.name for symbol in element.free_symbols)
+        stamps.append((kind, nodes, names, sympy.lambdify([SYMBOLS[key] for key in names], element, "math")))
+    return stamps
+
+
+def numeric(values, tied, s, drive="input", inject=None):
+    """Current into IOUT at each complex frequency s, with 1 A into IIN (input), IOUT at 1 V (output), or the
+    currents of inject ({node: admittance array}) driven into the unknown nodes with IOUT held at 0 V."""
+    s = numpy.atleast_1d(numpy.asarray(s, dtype=complex))
+    held = {"0": 0.0, "out": 1.0 if drive == "output" else 0.0}
+    matrix = numpy.zeros((s.size, 3, 3), dtype=complex)
+    vector = numpy.zeros((s.size, 3), dtype=complex)
+    out_row = numpy.zeros((s.size, 3), dtype=complex)
+    out_constant = numpy.zeros(s.size, dtype=complex)
+
+    def add(node, coefficients):
+        """current leaving node, as {node: admittance}"""
+        for other, admittance in coefficients.items():
+            if node in UNKNOWN:
+                row = UNKNOWN.index(node)
+                if other in UNKNOWN:
+                    matrix[:, row, UNKNOWN.index(other)] += admittance
+                else:
+                    vector[:, row] -= admittance * held[other]
+            elif node == "out":
+                if other in UNKNOWN:
+                    out_row[:, UNKNOWN.index(other)] += admittance
+                else:
+                    out_constant[:] += admittance * held[other]
+
+    for kind, nodes, names, function in _stamps(tied):
+        if nodes[0] == nodes[1]:
+            continue
+        number = function(*(values[key] for key in names))
+        admittance = number * s if kind == "C" else numpy.full(s.size, number, dtype=complex)
+        if kind in "GC":
+            add(nodes[0], {nodes[0]: admittance, nodes[1]: -admittance})
+            add(nodes[1], {nodes[1]: admittance, nodes[0]: -admittance})
+        elif nodes[2] != nodes[3]:
+            add(nodes[0], {nodes[2]: admittance, nodes[3]: -admittance})
+            add(nodes[1], {nodes[2]: -admittance, nodes[3]: admittance})
+    if drive == "input":
+        vector[:, 0] += 1
+    for node, admittance in (inject or {}).items():
+        vector[:, UNKNOWN.index(node)] += admittance
+    solution = numpy.linalg.solve(matrix, vector[..., None])[..., 0]
+    return numpy.sum(out_row * solution, axis=1) + out_constant
+
+
+def numeric_bandwidth(values, tied, low=1e5, high=1e11):
+    """First frequency where |Iout/Iin| falls 3 dB below its DC value, in Hz."""
+    target = abs(numeric(values, tied, 0.0)[0]) / math.sqrt(2)
+    frequencies = numpy.logspace(math.log10(low), math.log10(high), 241)
+    magnitude = numpy.abs(numeric(values, tied, 2j * math.pi * frequencies))
+    below = numpy.flatnonzero(magnitude < target)
+    if below.size == 0 or below[0] == 0:
+        raise AnalysisError(f"no -3 dB point between {low:g} and {high:g} Hz")
+    # a finer grid inside the bracket, then the crossing in log frequency
+    fine = numpy.geomspace(frequencies[below[0] - 1], frequencies[below[0]], 201)
+    magnitude = numpy.abs(numeric(values, tied, 2j * math.pi * fine))
+    index = int(numpy.flatnonzero(magnitude < target)[0])
+    fraction = (magnitude[index - 1] - target) / (magnitude[index - 1] - magnitude[index])
+    return float(fine[index - 1] * (fine[index] / fine[index - 1]) ** fraction)
+
+
 # NGSPICE
 def spice_netlist(parameters):
     values = parameters.substitutions()

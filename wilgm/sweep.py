@@ -32,7 +32,7 @@ JUNCTION_VGS = 0.9
 CARDS = {"nfet_01v8": "nshort_model", "nfet_01v8_lvt": "nlowvt_model", "pfet_01v8": "pshort_model"}
 
 # ngspice operating-point parameters of the inner BSIM4 instance
-SAVED = ("id", "gm", "gmbs", "gds", "cgs", "cgd", "cgb", "cdb", "csb", "cgso", "cgdo", "cgbo", "capbd", "capbs",
+SAVED = ("id", "gm", "gmbs", "gds", "cgs", "cgd", "cgb", "cds", "cdb", "csb", "cgso", "cgdo", "cgbo", "capbd", "capbs",
          "ibs")
 JUNCTION_SAVED = ("capbd", "capbs", "ibs")
 TIMEOUT = 900
@@ -217,6 +217,7 @@ def assemble(folder, polarity, process, temperature, out, kit):
             table["cgs"][where] = -found["cgs"] + found["cgso"]
             table["cgd"][where] = -found["cgd"] + found["cgdo"]
             table["cgb"][where] = -found["cgb"] + found["cgbo"]
+            table["cds"][where] = -found["cds"]
             table["cdb"][where] = -found["cdb"] + found["capbd"]
             table["csb"][where] = -found["csb"] + found["capbs"]
             table["isb"][where] = found["ibs"]

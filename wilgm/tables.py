@@ -4,8 +4,9 @@ import zipfile
 from pathlib import Path
 
 import numpy
+from scipy import ndimage
 
-FORMAT = "wilgm device table 1"
+FORMAT = "wilgm device table 2"
 KIT = "sky130A"
 ROOT = Path("build/tables")
 MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
@@ -32,9 +33,11 @@ AXES = ("vbs", "vgs", "vds")
 UNITS = {
     "w": "um", "l": "um", "vbs": "V", "vgs": "V", "vds": "V",
     "id": "A", "gm": "S", "gmb": "S", "gds": "S",
-    "cgs": "F", "cgd": "F", "cgb": "F", "cdb": "F", "csb": "F", "isb": "A",
+    "cgs": "F", "cgd": "F", "cgb": "F", "cds": "F", "cdb": "F", "csb": "F", "isb": "A",
 }
-INTRINSIC = ("id", "gm", "gmb", "gds", "cgs", "cgd", "cgb")  # shape (w, l, vbs, vgs, vds)
+# cds is the drain charge's change with the source voltage, negative in saturation; a diode-connected finger
+# loads its node with cgs + cgb + cdb + cds
+INTRINSIC = ("id", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cds")  # shape (w, l, vbs, vgs, vds)
 JUNCTION = ("cdb", "csb", "isb")  # shape (w, l, geometry, vbs, vgs, vds)
 DERIVED = ("gm_id", "gmb_gm")
 LOGARITHMIC = ("id", "gm", "gmb", "gds", "isb")
@@ -133,7 +136,12 @@ class Table:
         self.widths = arrays["w"]
         self.lengths = arrays["l"]
         self.axes = {name: arrays[name] for name in AXES}
+        self.steps = {}
+        for name, axis in self.axes.items():
+            spacing = numpy.diff(axis)
+            self.steps[name] = float(spacing[0]) if numpy.allclose(spacing, spacing[0], rtol=0, atol=1e-9) else None
         self.values = {name: arrays[name] for name in INTRINSIC + JUNCTION}
+        self._fingers = {}
 
     @staticmethod
     def _bin(bins, length):
@@ -145,89 +153,143 @@ class Table:
     # LOOKUP
     def lookup(self, quantity, w, l, vgs, vds, vbs, source="inner", drain="inner", well="substrate"):
         """A quantity of one finger; pfet voltages and currents are mirrored (VSG, VSD, VSB, source to drain)."""
-        if quantity == "gm_id":
-            return self.lookup("gm", w, l, vgs, vds, vbs, source, drain, well) / \
-                self.lookup("id", w, l, vgs, vds, vbs, source, drain, well)
-        if quantity == "gmb_gm":
-            return self.lookup("gmb", w, l, vgs, vds, vbs, source, drain, well) / \
-                self.lookup("gm", w, l, vgs, vds, vbs, source, drain, well)
-        if quantity not in self.values:
-            raise TableError(f"quantity {quantity!r} unknown; tables hold {', '.join(INTRINSIC + JUNCTION + DERIVED)}")
-        if well not in WELLS:
-            raise TableError(f"well {well!r} is neither substrate nor pocket")
-        if well == "pocket" and self.polarity != "n":
-            raise TableError(f"{self.model} has no deep n-well pocket")
+        return self.finger(w, l).lookup(quantity, vgs, vds, vbs, source, drain, well)
 
-        # WIDTH
-        matches = numpy.flatnonzero(numpy.abs(self.widths - w) < 1e-6)
+    def finger(self, w, l):
+        """One finger size, sliced once, for repeated lookups."""
+        key = (round(float(w), 6), round(float(l), 6))
+        if key not in self._fingers:
+            self._fingers[key] = Finger(self, w, l)
+        return self._fingers[key]
+
+
+
+class Finger:
+    """Lookups of one finger size in one table: W exact, L within its bin, bias trilinear."""
+
+    def __init__(self, table, w, l):
+        self.table = table
+        self.model = table.model
+        matches = numpy.flatnonzero(numpy.abs(table.widths - w) < 1e-6)
         if matches.size != 1:
-            raise TableError(f"{self.model}: finger width {w:g} um not swept; widths "
-                             f"{', '.join(f'{value:g}' for value in self.widths)} um")
-        width = matches[0]
+            raise TableError(f"{table.model}: finger width {w:g} um not swept; widths "
+                             f"{', '.join(f'{value:g}' for value in table.widths)} um")
+        self.width = matches[0]
 
         # LENGTH, within its bin
-        bin_index = self._bin(self.bins, l)
+        bin_index = table._bin(table.bins, l)
         if bin_index is None:
-            raise TableError(f"{self.model}: L {l:g} um lies in no bin of the model")
-        inside = [index for index, length in enumerate(self.lengths) if self._bin(self.bins, length) == bin_index]
-        low, high = self.bins[bin_index]
-        if not inside or not self.lengths[inside[0]] - 1e-9 <= l <= self.lengths[inside[-1]] + 1e-9:
-            raise TableError(f"{self.model}: L {l:g} um off the grid of its bin [{low:g}, {high:g}) um")
-        position = numpy.searchsorted(self.lengths[inside], l - 1e-9)
-        if position < len(inside) and abs(self.lengths[inside[position]] - l) < 1e-9:
-            lengths = [(inside[position], 1.0)]
+            raise TableError(f"{table.model}: L {l:g} um lies in no bin of the model")
+        inside = [index for index, length in enumerate(table.lengths) if table._bin(table.bins, length) == bin_index]
+        low, high = table.bins[bin_index]
+        if not inside or not table.lengths[inside[0]] - 1e-9 <= l <= table.lengths[inside[-1]] + 1e-9:
+            raise TableError(f"{table.model}: L {l:g} um off the grid of its bin [{low:g}, {high:g}) um")
+        position = numpy.searchsorted(table.lengths[inside], l - 1e-9)
+        if position < len(inside) and abs(table.lengths[inside[position]] - l) < 1e-9:
+            self.lengths = [(inside[position], 1.0)]
         else:
             first, second = inside[position - 1], inside[position]
             # power law in L: ID, gm and the gate capacitances each go with a power of L
-            fraction = math.log(l / self.lengths[first]) / math.log(self.lengths[second] / self.lengths[first])
-            lengths = [(first, 1 - fraction), (second, fraction)]
+            fraction = math.log(l / table.lengths[first]) / math.log(table.lengths[second] / table.lengths[first])
+            self.lengths = [(first, 1 - fraction), (second, fraction)]
+        self._cache = {}
+
+    def lookup(self, quantity, vgs, vds, vbs, source="inner", drain="inner", well="substrate"):
+        table = self.table
+        if quantity == "gm_id":
+            return self.lookup("gm", vgs, vds, vbs, source, drain, well) / \
+                self.lookup("id", vgs, vds, vbs, source, drain, well)
+        if quantity == "gmb_gm":
+            return self.lookup("gmb", vgs, vds, vbs, source, drain, well) / \
+                self.lookup("gm", vgs, vds, vbs, source, drain, well)
+        if quantity not in table.values:
+            raise TableError(f"quantity {quantity!r} unknown; tables hold {', '.join(INTRINSIC + JUNCTION + DERIVED)}")
+        if well not in WELLS:
+            raise TableError(f"well {well!r} is neither substrate nor pocket")
+        if well == "pocket" and table.polarity != "n":
+            raise TableError(f"{table.model} has no deep n-well pocket")
 
         # BIAS
         vbs_low, vbs_high = WELLS[well]
         point = numpy.broadcast_arrays(*(numpy.asarray(value, dtype=float) for value in (vbs, vgs, vds)))
-        if numpy.any(point[0] > vbs_high + 1e-9) or (vbs_low is not None and numpy.any(point[0] < vbs_low - 1e-9)):
-            raise TableError(f"{self.model}: VBS outside the {well} range")
-        brackets = [self._bracket(name, values) for name, values in zip(AXES, point)]
+        if point[0].max() > vbs_high + 1e-9 or (vbs_low is not None and point[0].min() < vbs_low - 1e-9):
+            raise TableError(f"{table.model}: VBS outside the {well} range")
+        brackets = [_bracket(table, name, values) for name, values in zip(AXES, point)]
 
-        array = self.values[quantity]
         if quantity in JUNCTION:
             side = drain if quantity == "cdb" else source
             if side not in GEOMETRY:
                 raise TableError(f"geometry {side!r} is neither inner nor outer")
-            array = array[:, :, GEOMETRY.index(side)]
+        else:
+            side = None
+        logarithmic = quantity in LOGARITHMIC
+        coordinates = numpy.array([lower + fraction for lower, fraction in brackets]).reshape(3, -1)
+        cells = tuple(lower.reshape(-1) for lower, _ in brackets)
         per_length = []
-        for length, length_weight in lengths:
-            block = array[width, length]
-            corners = []
-            for corner in range(8):
-                weight = 1.0
-                index = []
-                for axis, (lower, fraction) in enumerate(brackets):
-                    upper = corner >> axis & 1
-                    weight = weight * (fraction if upper else 1 - fraction)
-                    index.append(lower + upper)
-                corners.append((weight, block[tuple(index)]))
-            per_length.append((length_weight, self._combine(quantity in LOGARITHMIC, corners)))
-        return self._combine(True, per_length)
+        for length, length_weight in self.lengths:
+            grids = self._grids(quantity, side, length)
+            linear = None
+            if logarithmic:
+                positive, negative = grids["positive"][cells], grids["negative"][cells]
+                magnitude = numpy.exp(ndimage.map_coordinates(grids["log"], coordinates, order=1, mode="nearest"))
+                value = numpy.where(positive, magnitude, -magnitude)
+                mixed = ~(positive | negative)
+                if numpy.any(mixed):
+                    linear = ndimage.map_coordinates(grids["linear"], coordinates, order=1, mode="nearest")
+                    value = numpy.where(mixed, linear, value)
+            else:
+                value = ndimage.map_coordinates(grids["linear"], coordinates, order=1, mode="nearest")
+            per_length.append((length_weight, value.reshape(point[0].shape)))
+        if len(per_length) == 1:
+            return per_length[0][1][()]
+        return _combine(True, per_length)
 
-    def _bracket(self, name, values):
-        axis = self.axes[name]
-        if numpy.any(values < axis[0] - 1e-9) or numpy.any(values > axis[-1] + 1e-9):
-            raise TableError(f"{self.model}: {name.upper()} off the grid [{axis[0]:g}, {axis[-1]:g}] V")
-        lower = numpy.clip(numpy.searchsorted(axis, values, side="right") - 1, 0, axis.size - 2)
-        fraction = numpy.clip((values - axis[lower]) / (axis[lower + 1] - axis[lower]), 0.0, 1.0)
+    def _grids(self, quantity, side, length):
+        key = (quantity, side, length)
+        if key not in self._cache:
+            array = self.table.values[quantity]
+            if side is not None:
+                array = array[:, :, GEOMETRY.index(side)]
+            block = numpy.asarray(array[self.width, length], dtype=float)
+            grids = {"linear": block}
+            if quantity in LOGARITHMIC:
+                # a cell takes the logarithm only where its eight corners share a sign
+                corners = [block[a:block.shape[0] - 1 + a, b:block.shape[1] - 1 + b, c:block.shape[2] - 1 + c]
+                           for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+                grids["positive"] = numpy.all([corner > 0 for corner in corners], axis=0)
+                grids["negative"] = numpy.all([corner < 0 for corner in corners], axis=0)
+                with numpy.errstate(divide="ignore"):
+                    grids["log"] = numpy.log(numpy.where(block != 0, numpy.abs(block), 1e-300))
+            self._cache[key] = grids
+        return self._cache[key]
+
+
+def _bracket(table, name, values):
+    axis = table.axes[name]
+    low, high = axis[0], axis[-1]
+    if values.min() < low - 1e-9 or values.max() > high + 1e-9:
+        raise TableError(f"{table.model}: {name.upper()} off the grid [{low:g}, {high:g}] V")
+    step = table.steps[name]
+    if step:
+        # uniform axis
+        position = (values - low) / step
+        lower = numpy.minimum(numpy.maximum(numpy.floor(position + 1e-9), 0), axis.size - 2).astype(int)
+        fraction = numpy.minimum(numpy.maximum(position - lower, 0.0), 1.0)
         return lower, fraction
+    lower = numpy.minimum(numpy.maximum(numpy.searchsorted(axis, values, side="right") - 1, 0), axis.size - 2)
+    fraction = numpy.minimum(numpy.maximum((values - axis[lower]) / (axis[lower + 1] - axis[lower]), 0.0), 1.0)
+    return lower, fraction
 
-    @staticmethod
-    def _combine(logarithmic, corners):
-        weights = numpy.array([numpy.broadcast_to(weight, numpy.shape(value)) for weight, value in corners])
-        values = numpy.array([value for _, value in corners])
-        linear = numpy.sum(weights * values, axis=0)
-        if not logarithmic:
-            return linear[()]
-        # exponential in VGS and VBS below threshold, a power of L; the logarithm where the sign allows
-        same_sign = numpy.all(values > 0, axis=0) | numpy.all(values < 0, axis=0)
-        with numpy.errstate(divide="ignore", invalid="ignore"):
-            geometric = numpy.sign(values[0]) * numpy.exp(numpy.sum(weights * numpy.log(numpy.abs(values)), axis=0))
-        # [()] gives a scalar for a scalar bias
-        return numpy.where(same_sign, geometric, linear)[()]
+
+def _combine(logarithmic, corners):
+    weights = numpy.array([numpy.broadcast_to(weight, numpy.shape(value)) for weight, value in corners])
+    values = numpy.array([value for _, value in corners])
+    linear = numpy.sum(weights * values, axis=0)
+    if not logarithmic:
+        return linear[()]
+    # exponential in VGS and VBS below threshold, a power of L; the logarithm where the sign allows
+    same_sign = numpy.all(values > 0, axis=0) | numpy.all(values < 0, axis=0)
+    with numpy.errstate(divide="ignore", invalid="ignore"):
+        geometric = numpy.sign(values[0]) * numpy.exp(numpy.sum(weights * numpy.log(numpy.abs(values)), axis=0))
+    # [()] gives a scalar for a scalar bias
+    return numpy.where(same_sign, geometric, linear)[()]

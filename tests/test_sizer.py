@@ -1,0 +1,339 @@
+import copy
+import csv
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from wilgm import mismatch, ngspice, sizer, tables
+from wilgm.kit import model_library
+
+REPO = Path(__file__).resolve().parents[1]
+HAND = json.loads((REPO / "tests" / "cases" / "sizer" / "hand_b.json").read_text())
+LIMITS = REPO / "signoff" / "mirror.limits.toml"
+SETTINGS = REPO / "design" / "sizer_b.toml"
+VALUES = REPO / "views" / "values.csv"
+
+
+@pytest.fixture(scope="module")
+def evaluator():
+    return sizer.Evaluator(LIMITS, SETTINGS, root=REPO / "build" / "tables")
+
+
+def rows_named(evaluator, name):
+    return [row for row in evaluator.rows if row["name"] == name]
+
+
+def signed_off(row, corner):
+    """The hand-sized block's extracted figure from the snapshot of signoff's values."""
+    with VALUES.open() as file:
+        for entry in csv.DictReader(file):
+            if entry["row"] == row and entry["where"] == corner:
+                return float(entry["value"])
+    raise AssertionError(f"{row} at {corner} not in {VALUES}")
+
+
+# INPUTS
+
+def test_garbled_limits_fail(tmp_path):
+    bad = tmp_path / "limits.toml"
+    bad.write_text("[[corner]\nname = \n")
+    with pytest.raises(sizer.SizerError, match="garbled"):
+        sizer.specification(bad)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(sizer.SizerError, match="No such file"):
+        sizer.specification(tmp_path / "none.toml")
+
+
+def test_binding_row_the_sizer_cannot_predict_fails(tmp_path):
+    text = LIMITS.read_text().replace('figure = "ac.bw_b_mhz"', 'figure = "ac.phase_b_deg"')
+    changed = tmp_path / "limits.toml"
+    changed.write_text(text)
+    with pytest.raises(sizer.SizerError, match="bw_b reads ac.phase_b_deg"):
+        sizer.specification(changed)
+
+
+def test_limit_that_is_not_a_number_fails(tmp_path):
+    text = LIMITS.read_text().replace('cell = "mirror_b"\nmin = 150', 'cell = "mirror_b"\nmin = "150"')
+    changed = tmp_path / "limits.toml"
+    changed.write_text(text)
+    with pytest.raises(sizer.SizerError, match="bw_b min"):
+        sizer.specification(changed)
+
+
+def test_limits_are_read_not_retyped(evaluator):
+    bandwidth = rows_named(evaluator, "bw_b")[0]
+    assert bandwidth["min"] == 150 and bandwidth["kind"] == "binding"
+    assert rows_named(evaluator, "flat_b")[0]["kind"] == "stretch"
+    assert len(evaluator.corners) == 15
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(sizer.SizerError, match="nokit"):
+        sizer.Evaluator(LIMITS, SETTINGS, kit="nokit", root=REPO / "build" / "tables")
+
+
+def test_garbled_settings_fail(tmp_path):
+    bad = tmp_path / "settings.toml"
+    bad.write_text("[search\n")
+    with pytest.raises(sizer.SizerError, match="garbled"):
+        sizer.settings(bad)
+
+
+def test_target_on_unknown_row_fails(tmp_path, evaluator):
+    setting = dict(evaluator.setting, target=[{"row": "bw_z", "min": 1.0}])
+    with pytest.raises(sizer.SizerError, match="bw_z"):
+        sizer.targets(setting, evaluator.rows)
+
+
+def test_command_line_unknown_kit_fails():
+    result = subprocess.run([sys.executable, "-m", "wilgm.sizer", "--kit", "nokit", "--evaluate",
+                             str(REPO / "tests" / "cases" / "sizer" / "hand_b.json")],
+                            cwd=REPO, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0 and "nokit" in result.stderr
+
+
+# LIMITS
+
+CASES = [("gain_b", "min", 0.98), ("gain_b", "max", 1.02), ("gain_sigma_b", "max", 0.02), ("bw_b", "min", 150),
+         ("rout_b", "min", 1), ("vmin_b", "max", 0.5), ("supply_b", "max", 2)]
+
+
+@pytest.mark.parametrize("name, bound, limit", CASES)
+def test_just_past_each_limit(evaluator, name, bound, limit):
+    row = rows_named(evaluator, name)[0]
+    assert row[bound] == limit
+    figure = row["figure"]
+    past = limit * (0.999 if bound == "min" else 1.001)
+    inside = limit * (1.001 if bound == "min" else 0.999)
+    for value, missed in ((past, True), (inside, False)):
+        entries = evaluator.violations(HAND, {"tt_27": {figure: value}})
+        found = [excess for entry_row, _, _, excess, entry_bound in entries
+                 if entry_row["name"] == name and entry_bound == bound]
+        assert found and (found[0] > 0) == missed
+
+
+def worst(evaluator, per_corner, name, bound):
+    for row, corner, value, excess, entry_bound in sizer.binding_report(evaluator, HAND, per_corner):
+        if row["name"] == name and entry_bound == bound:
+            return corner, value
+    raise AssertionError(f"{name} {bound} not reported")
+
+
+@pytest.mark.parametrize("first, second", [(0.99, 1.01), (1.01, 0.99)])
+def test_worst_corner_in_both_orders(evaluator, first, second):
+    per_corner = {"tt_27": {"gain_b": first}, "fs_85": {"gain_b": second}}
+    low = "tt_27" if first < second else "fs_85"
+    high = "fs_85" if low == "tt_27" else "tt_27"
+    assert worst(evaluator, per_corner, "gain_b", "min") == (low, min(first, second))
+    assert worst(evaluator, per_corner, "gain_b", "max") == (high, max(first, second))
+
+
+@pytest.mark.parametrize("first, second", [(160.0, 190.0), (190.0, 160.0)])
+def test_worst_bandwidth_in_both_orders(evaluator, first, second, monkeypatch):
+    per_corner = {"tt_27": {"bw_b_mhz": first, "gain_b": 1.0}, "fs_85": {"bw_b_mhz": second, "gain_b": 1.0}}
+    monkeypatch.setattr(evaluator, "figures", lambda design, corners=None, early=False: per_corner)
+    monkeypatch.setattr(evaluator, "targets", [])
+    cost, _ = sizer.score(evaluator, HAND)
+    assert cost == pytest.approx(-160.0 + evaluator.setting["objective"]["mhz_per_um2"] *
+                                 sizer.area(HAND, evaluator.setting["layout"]))
+    assert worst(evaluator, per_corner, "bw_b", "min")[1] == 160.0
+
+
+def test_binding_miss_costs_more_than_any_feasible_design(evaluator, monkeypatch):
+    missed = {"tt_27": {"bw_b_mhz": 149.0, "gain_b": 1.0}}
+    monkeypatch.setattr(evaluator, "figures", lambda design, corners=None, early=False: missed)
+    assert sizer.score(evaluator, HAND)[0] >= 1e4
+
+
+# THE HAND-SIZED BLOCK AGAINST ITS SIGN-OFF
+
+@pytest.fixture(scope="module")
+def hand(evaluator):
+    return evaluator.figures(HAND, ("tt_27", "fs_85", "fs_m40", "sf_85"))
+
+
+@pytest.mark.parametrize("row, figure, corner, tolerance", [
+    ("gain_b", "gain_b", "fs_m40", 0.003), ("gain_b", "gain_b", "sf_85", 0.003),
+    ("bw_b", "bw_b_mhz", "fs_85", 0.10), ("rout_b", "rout_b_mohm", "fs_85", 0.10),
+    ("vmin_b", "vmin_b_v", "fs_85", 0.06), ("supply_b", "gsup_b_us", "fs_85", 0.10),
+])
+def test_prediction_against_signed_off_block(hand, row, figure, corner, tolerance):
+    # views/values.csv holds signoff run's figures of the extracted hand-sized block
+    assert hand[corner][figure] == pytest.approx(signed_off(row, corner), rel=tolerance)
+
+
+def test_bias_current_counts_the_follower_and_the_npn(evaluator, hand):
+    """T5: IBIAS, the follower's current and the collector current from VDD, as the dc bench counts them."""
+    corner = evaluator.corners["fs_85"]
+    point = sizer.operating_point(HAND, corner, 50e-6, 0.9, HAND["bias"]["ibias_ua"] * 1e-6)
+    expected = HAND["bias"]["ibias_ua"] + (point["follower"][0] + point["collector"][0]) * 1e6
+    assert hand["fs_85"]["ibias_b_ua"] == pytest.approx(expected, rel=1e-9)
+    assert hand["fs_85"]["ibias_b_ua"] > 2.5 * HAND["bias"]["ibias_ua"]
+    assert hand["fs_85"]["ibias_b_ua"] == pytest.approx(signed_off("ibias_b", "fs_85"), rel=0.01)
+
+
+# DESIGN REVIEW CASES
+
+def test_r2_bias_branch_supplies_the_body_current_at_250_ua_and_125_c(evaluator, hand):
+    figures = hand["fs_85"]
+    assert figures["ibody_250_b_ua"] > 3 * figures["ibody_b_ua"] > 0
+    assert 0 < figures["vcas_shift_250_v"] < 0.05
+    limit = evaluator.setting["conditions"]["vcas_shift_v"]
+    for value, missed in ((limit * 1.002, True), (limit * 0.998, False)):
+        entries = evaluator.violations(HAND, {"fs_85": dict(figures, vcas_shift_250_v=value)})
+        excess = [entry[3] for entry in entries if entry[0]["name"].startswith("vcas_shift_250")]
+        assert (excess[0] > 0) == missed
+        assert entries[[entry[0]["name"] for entry in entries].index("vcas_shift_250 (R2)")][0]["kind"] == "binding"
+
+
+def test_r2_weak_follower_misses(evaluator):
+    """Half the follower's current: VCAS moves further when the body current rises."""
+    weak = copy.deepcopy(HAND)
+    for device in weak["devices"]:
+        if device["name"] in ("MF", "MS"):
+            device["fingers"] = 1
+    corner = evaluator.body["fs"]
+    strong = [sizer.operating_point(design, corner, numpy.array([50e-6, 250e-6]), 0.9, 4.5e-6)["vcas"]
+              for design in (HAND, weak)]
+    assert abs(strong[1][1] - strong[1][0]) > abs(strong[0][1] - strong[0][0])
+
+
+def spice_deck(design, process, temp, vout_sweep=False):
+    """The design's schematic as the benches see it at DC: one instance a finger, the NPN on X."""
+    lines = [f"sizer check {process} {temp}", f".lib {model_library()} {process}", f".temp {temp}"]
+    for device in design["devices"]:
+        source, drain = sizer.geometry(device)
+        area_s, perimeter_s = tables.junction(device["w"], source)
+        area_d, perimeter_d = tables.junction(device["w"], drain)
+        nodes = [device[key].lower() for key in ("d", "g", "s", "b")]
+        nodes = ["0" if node == "vss" else node for node in nodes]
+        for index in range(device["fingers"]):
+            lines.append(f"x{device['name'].lower()}_{index} {' '.join(nodes)} sky130_fd_pr__{device['model']} "
+                         f"w={device['w']:g} l={device['l']:g} nf=1 as={area_s:.6g} ad={area_d:.6g} "
+                         f"ps={perimeter_s:.6g} pd={perimeter_d:.6g}")
+    for index in range(sizer.npn_count(design)):
+        lines.append(f"xq{index} vdd vcas x 0 sky130_fd_pr__npn_05v5_W1p00L1p00")
+    lines += ["vdd vdd 0 1.8", "iin vdd iin 50u", f"ibias vdd ibias {design['bias']['ibias_ua']:g}u",
+              "vout iout 0 0.9", ".control", "set num_threads=1"]
+    if vout_sweep:
+        lines += ["dc vout 0.9 0.2 -0.0025", "let iout = -i(vout)", "wrdata sweep.txt iout"]
+    else:
+        lines += ["op", "print -i(vout)/50u"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def test_r3_compliance_against_ngspice(evaluator, tmp_path):
+    """Compliance as the row defines it, the lowest Vout keeping Iout within 1 % of its 0.9 V value."""
+    ngspice.run(tmp_path, "deck.sp", spice_deck(HAND, "fs", 85, vout_sweep=True))
+    data = numpy.loadtxt(tmp_path / "sweep.txt")
+    vout, iout = data[:, 0], data[:, 1]
+    outside = numpy.flatnonzero(numpy.abs(iout / iout[0] - 1) > 0.01)
+    simulated = vout[outside[0]]
+    predicted = evaluator.figures(HAND, ("fs_85",))["fs_85"]["vmin_b_v"]
+    assert predicted == pytest.approx(simulated, rel=0.05)
+    # the knee where M3 leaves saturation, not where M2 does
+    assert 0.3 < simulated < 0.5
+
+
+def test_r4_gain_is_the_dc_ratio_against_ngspice(evaluator, tmp_path):
+    """Equal fingers leave the Vds error uncorrected, a gain error of several percent."""
+    equal = copy.deepcopy(HAND)
+    for device in equal["devices"]:
+        if device["name"] == "M2":
+            device["fingers"] = 20
+    output = ngspice.run(tmp_path, "deck.sp", spice_deck(equal, "tt", 27))
+    simulated = float(output.split("-i(vout)/50u =")[1].split()[0])
+    predicted = evaluator.figures(equal, ("tt_27",))["tt_27"]["gain_b"]
+    assert simulated < 0.97
+    assert predicted - 1 == pytest.approx(simulated - 1, rel=0.10)
+
+
+def test_r8_narrow_fingers_raise_the_mismatch():
+    wide, narrow = (mismatch.vth_sigma("nfet_01v8", width, 1.0) for width in (2.0, 1.0))
+    # the kit's factors (0.035*7/w + 0.965) and (0.001*56/(w*l) + 0.999) on top of 1/sqrt(WL)
+    assert narrow / wide == pytest.approx(math.sqrt(2) * (0.245 + 0.965) / (0.1225 + 0.965) * (0.056 + 0.999) /
+                                          (0.028 + 0.999), rel=1e-6)
+    assert wide == pytest.approx(3.356e-3 / math.sqrt(2) * (0.064 + 0.992) * (0.1225 + 0.965) * (0.028 + 0.999),
+                                 rel=1e-6)
+
+
+def test_r8_sigma_against_the_monte_carlo(hand):
+    # make mc, 500 samples of the dc bench at tt_27 on the extracted hand-sized block: sigma 0.01335
+    assert hand["tt_27"]["sigma_b"] == pytest.approx(0.01335, rel=0.08)
+
+
+def test_r9_longer_length_costs_bandwidth(evaluator):
+    longer = copy.deepcopy(HAND)
+    for device in longer["devices"]:
+        if device["name"] in ("M1", "M2"):
+            device["l"] = 1.5
+    short, long = (evaluator.figures(design, ("tt_27",))["tt_27"] for design in (HAND, longer))
+    assert long["bw_b_mhz"] < 0.8 * short["bw_b_mhz"]
+    # and the objective sees it
+    assert sizer.score(evaluator, longer, ("tt_27",))[0] > sizer.score(evaluator, HAND, ("tt_27",))[0]
+
+
+def test_r10_m2_saturation_at_250_ua_is_weighed(evaluator, hand):
+    figures = hand["fs_85"]
+    assert "m2_margin_250_v" in figures
+    for value, missed in ((-0.001, True), (0.001, False)):
+        entries = evaluator.violations(HAND, {"fs_85": dict(figures, m2_margin_250_v=value)})
+        found = [entry for entry in entries if entry[0]["name"].startswith("m2_saturated_250")]
+        assert (found[0][3] > 0) == missed and found[0][0]["kind"] == "stretch"
+
+
+def test_t3_sized_file_is_apart_from_the_built_design():
+    assert sizer.OUT == Path("design/mirror_b.sized.json")
+    assert sizer.OUT != Path("design/mirror_b.json")
+
+
+def test_t3_check_fails_on_a_changed_file(tmp_path):
+    text = (REPO / "design" / "mirror_b.sized.json").read_text()
+    committed = tmp_path / "sized.json"
+    committed.write_text(text)
+    sizer.same(committed, text)
+    changed = text.replace('"ibias_ua": ', '"ibias_ua": 1', 1)
+    with pytest.raises(sizer.SizerError, match="differs"):
+        sizer.same(committed, changed)
+    with pytest.raises(sizer.SizerError, match="No such file"):
+        sizer.same(tmp_path / "none.json", text)
+
+
+# LAYOUT FIGURES
+
+def test_pocket_geometry_of_the_hand_layout(evaluator):
+    # p-well of the hand-sized layout, build/gds/mirror_b.layout.json at 955ef9a
+    area, perimeter = sizer.pocket_geometry(HAND["devices"][2], evaluator.setting["layout"])
+    assert (area, perimeter) == (pytest.approx(108.555, abs=0.01), pytest.approx(44.1, abs=0.01))
+
+
+def test_area_estimate_of_the_hand_layout(evaluator):
+    assert sizer.area(HAND, evaluator.setting["layout"]) == pytest.approx(830.28, rel=0.001)
+
+
+# SMALL-SIGNAL ELEMENTS
+
+def test_elements_against_the_schematic_operating_point(evaluator):
+    """The tables' elements at the sizer's bias against ngspice's own operating point of the hand-sized
+    schematic (tests/cases/analysis/block_b.toml), with the wiring left out."""
+    from wilgm import analysis
+    reference = analysis.load(REPO / "tests" / "cases" / "analysis" / "block_b.toml").values
+    setting = copy.deepcopy(evaluator.setting)
+    setting["wiring"]["ff"] = {name: 0.0 for name in setting["wiring"]["ff"]}
+    corner = evaluator.corners["tt_27"]
+    point = sizer.operating_point(HAND, corner, 50e-6, 0.9, HAND["bias"]["ibias_ua"] * 1e-6)
+    values, _ = sizer.small_signal(HAND, corner, point, setting)
+    assert float(point["vcas"][0]) == pytest.approx(0.790279, abs=0.003)
+    for name, value in values.items():
+        # the schematic draws the follower's and the sink's fingers with whole strips, the sizer shares
+        # them as the layout does
+        tolerance = 0.06 if name == "c_vcas" else 0.03
+        assert value == pytest.approx(reference[name], rel=tolerance, abs=1e-18), name

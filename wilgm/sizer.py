@@ -1,0 +1,860 @@
+import argparse
+import copy
+import json
+import math
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy
+from scipy import optimize
+
+from wilgm import analysis, junction, mismatch, npn, tables
+from wilgm.kit import KitError
+from wilgm.sweep import corner_name
+
+LIMITS = Path("signoff/mirror.limits.toml")
+SETTINGS = Path("design/sizer_b.toml")
+OUT = Path("design/mirror_b.sized.json")
+COMMAND = "make size (python -m wilgm.sizer)"
+KIT = tables.KIT
+PORTS = ["IIN", "IOUT", "IBIAS", "VDD", "VSS"]
+NFET = "nfet_01v8"
+FOLLOWER = "nfet_01v8_lvt"
+STRIP = tables.STRIP
+FIGURES = ("gain_b", "sigma_b", "bw_b_mhz", "rout_b_mohm", "vmin_b_v", "gsup_b_us", "ibias_b_ua", "flat_b_pct",
+           "area_um2", "ibody_b_ua")
+# the row's figure as the sizer names it; a sigma row reads sigma_b
+ROW_FIGURES = {"dc.gain_b": "gain_b", "ac.bw_b_mhz": "bw_b_mhz", "rout.rout_b_mohm": "rout_b_mohm",
+               "rout.vmin_b_v": "vmin_b_v", "supply.gsup_b_us": "gsup_b_us", "dc.ibias_b_ua": "ibias_b_ua",
+               "dc.flat_b_pct": "flat_b_pct", "mirror_b.area_um2": "area_um2", "body.ibody_b_ua": "ibody_b_ua"}
+NEWTON_STEP = 0.05  # V
+NEWTON_TOLERANCE = 1e-7  # V
+DERIVATIVE_STEP = 1e-4  # V
+COMPLIANCE_STEP = 0.005  # V
+M2_MARGIN_SCALE = 0.1  # V, to weigh a saturation shortfall as a relative excess
+# the corners that bound the hand-sized block's rows first, then the rest of the hottest and coldest
+SCREENING = ("fs_85", "sf_85", "fs_m40", "ss_85", "ss_m40", "ff_85", "ff_m40", "sf_m40", "tt_85", "tt_m40")
+
+
+class SizerError(Exception):
+    pass
+
+
+class Infeasible(SizerError):
+    pass
+
+
+# SPECIFICATION
+def specification(limits=LIMITS, cell="mirror_b"):
+    try:
+        document = tomllib.loads(Path(limits).read_text())
+    except OSError as error:
+        raise SizerError(f"{limits}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizerError(f"{limits}: garbled ({error})") from None
+    corners = []
+    for entry in document.get("corner", []):
+        try:
+            corners.append((entry["name"], entry["process"], int(entry["temp"]), float(entry["vdd"])))
+        except (KeyError, TypeError, ValueError):
+            raise SizerError(f"{limits}: corner without name, process, temp or vdd: {entry}") from None
+    if not corners:
+        raise SizerError(f"{limits}: no corners")
+    rows = []
+    for entry in document.get("spec", []):
+        if entry.get("cell") != cell:
+            continue
+        name, figure = entry.get("name"), entry.get("figure")
+        if not isinstance(name, str) or not isinstance(figure, str):
+            raise SizerError(f"{limits}: a row without name or figure: {entry}")
+        predicted = "sigma_b" if entry.get("statistic") == "sigma" else ROW_FIGURES.get(figure)
+        for bound in ("min", "max"):
+            if bound in entry and (isinstance(entry[bound], bool) or not isinstance(entry[bound], (int, float))):
+                raise SizerError(f"{limits}: {name} {bound} = {entry[bound]!r} is not a number")
+        rows.append({"name": name, "figure": predicted, "min": entry.get("min"), "max": entry.get("max"),
+                     "stretch": bool(entry.get("stretch", False)),
+                     "kind": "stretch" if entry.get("stretch", False) else "binding"})
+        if predicted is None and not rows[-1]["stretch"]:
+            raise SizerError(f"{limits}: binding row {name} reads {figure}, which the sizer cannot predict")
+    if not any(not row["stretch"] for row in rows):
+        raise SizerError(f"{limits}: no binding rows for {cell}")
+    return corners, rows
+
+
+def settings(path=SETTINGS):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise SizerError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizerError(f"{path}: garbled ({error})") from None
+
+
+def targets(setting, rows):
+    """The plan's design targets, soft, each on a row's figure."""
+    found = []
+    by_name = {row["name"]: row for row in rows}
+    for entry in setting.get("target", []):
+        row = by_name.get(entry.get("row"))
+        if row is None or row["figure"] is None:
+            raise SizerError(f"target on row {entry.get('row')!r}, which is not a predicted row of the cell")
+        corners = entry.get("corners", "all")
+        if corners != "all" and not (isinstance(corners, list) and all(isinstance(name, str) for name in corners)):
+            raise SizerError(f"target on {row['name']}: corners must be \"all\" or a list of names")
+        found.append({"name": f"{row['name']} target", "figure": row["figure"], "min": entry.get("min"),
+                      "max": entry.get("max"), "corners": corners, "stretch": True, "kind": "target"})
+    return found
+
+
+# CORNER
+class Corner:
+    def __init__(self, name, process, temp, vdd, kit=KIT, root=tables.ROOT):
+        self.name, self.process, self.temp, self.vdd, self.kit = name, process, temp, vdd, kit
+        table_corner = corner_name(process, temp)
+        try:
+            self.tables = {model: tables.load(model, table_corner, kit, root) for model in (NFET, FOLLOWER)}
+            self.npn = npn.load(table_corner, kit, root)
+        except (tables.TableError, npn.NpnError) as error:
+            raise SizerError(str(error)) from None
+        self.bias = {}
+
+    def finger(self, device):
+        try:
+            return self.tables[device["model"]].finger(device["w"], device["l"])
+        except KeyError:
+            raise SizerError(f"{device['name']}: model {device['model']} has no table") from None
+        except tables.TableError as error:
+            raise SizerError(f"{device['name']}: {error}") from None
+
+
+# DEVICES
+def geometry(device):
+    """Source and drain of each finger: array fingers stand alone, multi-finger devices share their strips."""
+    if device.get("place") == "array":
+        return "outer", "outer"
+    return "inner", "inner"
+
+
+def total(corner, device, quantity, vgs, vds, vbs, well="substrate"):
+    finger = corner.finger(device)
+    count = device["fingers"]
+    source, drain = geometry(device)
+    try:
+        if quantity == "cdb" and device.get("place") != "array" and count > 1:
+            # the two end strips are whole
+            inner = finger.lookup("cdb", vgs, vds, vbs, drain="inner", well=well)
+            outer = finger.lookup("cdb", vgs, vds, vbs, drain="outer", well=well)
+            return (count - 2) * inner + 2 * outer
+        return count * finger.lookup(quantity, vgs, vds, vbs, source=source, drain=drain, well=well)
+    except tables.TableError as error:
+        raise SizerError(f"{device['name']} at {corner.name}: {error}") from None
+
+
+def source_area(device):
+    """Drawn source diffusion of a shared-strip device (um2): half of each inner strip a finger."""
+    area, _ = tables.junction(device["w"], "inner")
+    return device["fingers"] * area
+
+
+def pocket_geometry(device, layout):
+    x = device["fingers"] * (device["l"] + layout["strip_um"]) + layout["strip_um"] + 2 * layout["pwell_end_um"]
+    y = device["w"] + 2 * layout["pwell_side_um"]
+    return x * y, 2 * (x + y)
+
+
+def footprint(device, layout):
+    side = device["w"] + layout["footprint_side_um"]
+    if device.get("place") == "array":
+        return device["fingers"] * (device["l"] + 2 * layout["strip_um"]) * side
+    return (device["fingers"] * (device["l"] + layout["strip_um"]) + layout["strip_um"]) * side
+
+
+def area(design, layout):
+    devices = list(design["devices"])
+    first = devices[0]
+    dummy = dict(first, name="DUMMY", fingers=layout["dummies"], place="array")
+    return layout["area_factor"] * sum(footprint(device, layout) for device in devices + [dummy])
+
+
+# ROOTS
+def root(function, low, high, points=41, what="root"):
+    """The first sign change of a vectorised function on [low, high], refined by Brent's method."""
+    grid = numpy.linspace(low, high, points)
+    values = numpy.asarray(function(grid), dtype=float)
+    change = numpy.flatnonzero(numpy.sign(values[:-1]) * numpy.sign(values[1:]) <= 0)
+    if change.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise Infeasible(f"no {what} between {low:.3f} and {high:.3f} V")
+    index = change[0]
+    if values[index] == 0:
+        return float(grid[index])
+    return optimize.brentq(lambda value: float(function(value)), grid[index], grid[index + 1], xtol=1e-9)
+
+
+def newton(residual, start, what):
+    """Damped Newton on points of shape (N, 2), each its own system; the Jacobian by forward differences."""
+    point = numpy.array(start, dtype=float)
+    count = point.shape[0]
+    step = numpy.eye(2) * DERIVATIVE_STEP
+    for _ in range(40):
+        stacked = numpy.concatenate([point, point + step[0], point + step[1]])
+        values = residual(stacked)
+        base, first, second = values[:count], values[count:2 * count], values[2 * count:]
+        jacobian = numpy.stack([(first - base) / DERIVATIVE_STEP, (second - base) / DERIVATIVE_STEP], axis=2)
+        try:
+            change = numpy.linalg.solve(jacobian, -base[..., None])[..., 0]
+        except numpy.linalg.LinAlgError:
+            raise Infeasible(f"{what}: singular Jacobian") from None
+        largest = numpy.max(numpy.abs(change), axis=1, keepdims=True)
+        change = change * numpy.minimum(1.0, NEWTON_STEP / numpy.maximum(largest, 1e-30))
+        point = point + change
+        if numpy.all(numpy.abs(change) < NEWTON_TOLERANCE):
+            return point
+    raise Infeasible(f"{what}: no convergence")
+
+
+# OPERATING POINT
+def devices(design):
+    return {device["name"]: device for device in design["devices"]}
+
+
+def bias_nodes(design, corner, ibias):
+    parts = devices(design)
+    diode, shift = parts["MB"], parts["MG"]
+    vb = root(lambda v: numpy.log(total(corner, diode, "id", v, v, 0.0) / ibias), 0.1, 1.5, what="VB")
+    vi = root(lambda v: numpy.log(numpy.maximum(total(corner, shift, "id", v - vb, v - vb, -vb), 1e-30) / ibias),
+              vb + 0.05, corner.vdd, what="IBIAS node")
+    return vb, vi
+
+
+def bisect(function, low, high, what, iterations=30):
+    """Vectorised bisection of an increasing function on per-point brackets."""
+    low, high = numpy.array(low, dtype=float), numpy.array(high, dtype=float)
+    if numpy.any(function(low) > 0) or numpy.any(function(high) < 0):
+        raise Infeasible(f"no {what} inside its bracket")
+    for _ in range(iterations):
+        middle = (low + high) / 2
+        above = function(middle) > 0
+        high = numpy.where(above, middle, high)
+        low = numpy.where(above, low, middle)
+    return (low + high) / 2
+
+
+def input_voltage(design, corner, iin):
+    first = devices(design)["M1"]
+    iin = numpy.asarray(iin, dtype=float)
+    return bisect(lambda v: numpy.log(total(corner, first, "id", v, v, 0.0) / iin),
+                  numpy.full(iin.shape, 0.1), numpy.full(iin.shape, 1.6), "VGS1")
+
+
+def npn_count(design):
+    return max(1, round(source_area(devices(design)["M3"])))
+
+
+def branch(design, corner, vgs1, vout, vb, vi, vcas_x):
+    """Node currents at X and VCAS for points (VCAS, X), and the parts that make them."""
+    parts = devices(design)
+    output, tied = parts["M2"], parts["M3"]
+    sink, follower = parts["MS"], parts["MF"]
+    vcas, x = vcas_x[:, 0], vcas_x[:, 1]
+    vout = numpy.broadcast_to(vout, vcas.shape)
+    vgs1 = numpy.broadcast_to(vgs1, vcas.shape)
+    vgs3 = vcas - x
+    if numpy.any(vgs3 > tables.WELLS["pocket"][1]) or numpy.any(x < 0.0) or numpy.any(vout - x < 0):
+        raise Infeasible("X outside the tables' range")
+    id2 = total(corner, output, "id", vgs1, x, 0.0)
+    id3 = total(corner, tied, "id", vgs3, vout - x, vgs3, well="pocket")
+    source = total(corner, tied, "isb", vgs3, vout - x, vgs3, well="pocket")
+    # the drain junction as the source one seen from the drain, channel off
+    vbd = numpy.clip(vcas - vout, -0.6, 0.7)
+    drain = tied["fingers"] * corner.finger(tied).lookup("isb", 0.0, 0.0, vbd, source="inner", well="pocket")
+    count = npn_count(design)
+    collector = count * corner.npn.collector(numpy.clip(vgs3, 0.0, 0.8))
+    base = count * corner.npn.base(numpy.clip(vgs3, 0.0, 0.8))
+    supplied = total(corner, follower, "id", vi - vcas, corner.vdd - vcas, -vcas)
+    sunk = total(corner, sink, "id", vb, vcas, 0.0)
+    at_x = id2 - id3 - source - collector - base
+    at_vcas = supplied - sunk - source - drain - base
+    return {"at_x": at_x, "at_vcas": at_vcas, "id2": id2, "id3": id3, "source": source, "drain": drain,
+            "collector": collector, "base": base, "follower": supplied, "sink": sunk}
+
+
+def operating_point(design, corner, iin, vout, ibias):
+    """Node voltages and currents for arrays of IIN and Vout (A, V) of equal length."""
+    iin = numpy.atleast_1d(numpy.asarray(iin, dtype=float))
+    vout = numpy.broadcast_to(numpy.asarray(vout, dtype=float), iin.shape).copy()
+    key = (json.dumps(design["devices"], sort_keys=True), corner.name, ibias)
+    if key not in corner.bias:
+        corner.bias[key] = bias_nodes(design, corner, ibias)
+    vb, vi = corner.bias[key]
+    vgs1 = input_voltage(design, corner, iin)
+
+    # START: no body current, VCAS from the follower alone, X from M2 and M3 alone
+    parts = devices(design)
+    follower, sink, tied, output = parts["MF"], parts["MS"], parts["M3"], parts["M2"]
+    vcas0 = root(lambda v: total(corner, follower, "id", vi - v, corner.vdd - v, -v)
+                 - total(corner, sink, "id", vb, v, 0.0), 0.05, min(vi - 0.05, 1.15), what="VCAS")
+    low = numpy.full(iin.shape, max(0.002, vcas0 - tables.WELLS["pocket"][1] + 0.002))
+    high = numpy.minimum(vcas0 - 0.01, vout - 0.002)
+    if numpy.any(high <= low):
+        raise Infeasible(f"VCAS {vcas0:.3f} V leaves no room for X at {corner.name}")
+    x0 = bisect(lambda x: numpy.log(total(corner, output, "id", vgs1, x, 0.0) /
+                                    total(corner, tied, "id", vcas0 - x, vout - x, vcas0 - x, well="pocket")),
+                low, high, "X", iterations=20)
+
+    def residual(points):
+        repeat = points.shape[0] // iin.size
+        found = branch(design, corner, numpy.tile(vgs1, repeat), numpy.tile(vout, repeat), vb, vi, points)
+        return numpy.stack([found["at_x"], found["at_vcas"]], axis=1)
+
+    start = numpy.stack([numpy.full(iin.shape, vcas0), x0], axis=1)
+    solution = newton(residual, start, f"operating point at {corner.name}")
+    found = branch(design, corner, vgs1, vout, vb, vi, solution)
+    found.update(vgs1=vgs1, vcas=solution[:, 0], x=solution[:, 1], vout=vout, iin=iin, vb=vb, vi=vi,
+                 iout=found["id3"] - found["drain"])
+    return found
+
+
+# SMALL-SIGNAL MODEL
+def small_signal(design, corner, point, setting):
+    """Element values of wilgm.analysis at a single operating point, with the wiring and the pocket."""
+    parts = devices(design)
+    first, output, tied = parts["M1"], parts["M2"], parts["M3"]
+    follower, sink = parts["MF"], parts["MS"]
+    vgs1, x, vcas, vout = (float(point[key][0]) for key in ("vgs1", "x", "vcas", "vout"))
+    vb, vi = point["vb"], point["vi"]
+    vgs3 = vcas - x
+
+    def at(device, quantity, vgs, vds, vbs, well="substrate"):
+        return float(total(corner, device, quantity, vgs, vds, vbs, well))
+
+    def m1(quantity):
+        return at(first, quantity, vgs1, vgs1, 0.0)
+
+    def m2(quantity):
+        return at(output, quantity, vgs1, x, 0.0)
+
+    def m3(quantity):
+        return at(tied, quantity, vgs3, vout - x, vgs3, "pocket")
+
+    def mf(quantity):
+        return at(follower, quantity, vi - vcas, corner.vdd - vcas, -vcas)
+
+    def ms(quantity):
+        return at(sink, quantity, vb, vcas, 0.0)
+
+    # junction conductance of the tied source, at fixed VGS and VDS
+    step = 2e-3
+    g_j = (at(tied, "isb", vgs3, vout - x, vgs3 + step, "pocket") -
+           at(tied, "isb", vgs3, vout - x, vgs3 - step, "pocket")) / (2 * step)
+
+    wiring = wiring_capacitance(design, setting)
+    layout = setting["layout"]
+    pwell_area, pwell_perimeter = pocket_geometry(tied, layout)
+    try:
+        c_pocket = junction.pocket_capacitance(pwell_area, pwell_perimeter, corner.vdd - vcas, corner.process,
+                                               corner.temp, corner.kit)
+    except (junction.JunctionError, KitError) as error:
+        raise SizerError(f"pocket junction at {corner.name}: {error}") from None
+    bypass = 0.0
+    if "MC" in parts:
+        capacitor = parts["MC"]
+        bypass = sum(at(capacitor, name, vcas, 0.0, 0.0) for name in ("cgs", "cgd", "cgb"))
+    values = {
+        "gm1": m1("gm"), "gds1": m1("gds"),
+        "c_in": m1("cgs") + m1("cgb") + m1("cdb") + m1("cds") + m2("cgs") + m2("cgb") + wiring["in"],
+        "c_load": setting["conditions"]["load_ff"] * 1e-15,
+        "c_gd2": m2("cgd") + wiring["in_x"],
+        "gm2": m2("gm"), "gds2": m2("gds"), "c_x": m2("cdb") + wiring["x"],
+        "gm3": m3("gm"), "gmb3": m3("gmb"), "gds3": m3("gds"),
+        "c_gs3": m3("cgs") + wiring["x_vcas"], "c_sb3": m3("csb"), "c_gd3": m3("cgd") + wiring["iout_vcas"],
+        "c_db3": m3("cdb"), "g_j": max(g_j, 0.0),
+        "r_b": 1 / (mf("gm") + mf("gmb") + mf("gds") + ms("gds")),
+        "c_pocket": c_pocket,
+        "c_vcas": mf("cgs") + mf("csb") + ms("cdb") + ms("cgd") + wiring["vcas"] + bypass,
+    }
+    supply = {"b": (c_pocket + wiring["vcas_vdd"], mf("gds")), "x": (wiring["x_vdd"], 0.0),
+              "in": (wiring["in_vdd"], 0.0)}
+    return values, supply
+
+
+def wiring_capacitance(design, setting):
+    """Farads between the model's nodes, scaled from the hand-sized layout."""
+    reference = setting["wiring"]
+    layout = setting["layout"]
+    parts = devices(design)
+    array = sum(footprint(parts[name], layout) for name in ("M1", "M2"))
+    array += footprint(dict(parts["M1"], fingers=layout["dummies"]), layout)
+    scale_array = math.sqrt(array / reference["array_um2"])
+    tied = parts["M3"]
+    scale_gate = tied["w"] * tied["fingers"] / reference["gate_width_um"]
+    scale_pwell = pocket_geometry(tied, layout)[0] / reference["pwell_um2"]
+    ff = reference["ff"]
+    return {name: value * 1e-15 for name, value in {
+        "in": scale_array * (ff["in_vss"] + ff["in_vcas"] + ff["in_other"]) + ff["in_vdd"],
+        "in_x": scale_array * ff["in_x"],
+        "in_vdd": ff["in_vdd"],
+        "x": scale_array * (ff["x_vss"] + ff["x_iout"]) + ff["x_vdd"],
+        "x_vdd": ff["x_vdd"],
+        "x_vcas": scale_gate * ff["x_vcas"],
+        "iout_vcas": scale_gate * ff["iout_vcas"],
+        "vcas": scale_pwell * ff["vcas_vdd"] + ff["vcas_other"],
+        "vcas_vdd": scale_pwell * ff["vcas_vdd"],
+    }.items()}
+
+
+def supply_coupling(values, supply, frequencies):
+    """|dIout/dVDD| in S at each frequency: VDD drives the nodes through the given capacitance and conductance."""
+    s = 2j * math.pi * numpy.asarray(frequencies, dtype=float)
+    inject = {node: capacitance * s + conductance for node, (capacitance, conductance) in supply.items()}
+    return numpy.abs(analysis.numeric(values, True, s, drive="supply", inject=inject))
+
+
+# FIGURES
+def predict(design, corner, setting, body_corner=None, violated=None):
+    """Every predicted figure of one corner; body_corner is the same process at the body temperature. With
+    violated, a function of the figures so far, the prediction stops at the first binding row missed."""
+    conditions = setting["conditions"]
+    iin = conditions["iin_ua"] * 1e-6
+    vout = conditions["vout_v"]
+    ibias = design["bias"]["ibias_ua"] * 1e-6
+    figures = {}
+
+    def stop():
+        return violated is not None and violated(figures)
+
+    # DC
+    span = numpy.array(sorted(set(conditions["range_ua"]) | {conditions["iin_ua"]})) * 1e-6
+    sweep = operating_point(design, corner, span, vout, ibias)
+    nominal = int(numpy.argmin(numpy.abs(span - iin)))
+    ratio = sweep["iout"] / span
+    figures["gain_b"] = float(ratio[nominal])
+    figures["vcas_v"] = float(sweep["vcas"][nominal])
+    figures["vx_v"] = float(sweep["x"][nominal])
+    figures["ibody_50_b_ua"] = float(sweep["source"][nominal] + sweep["drain"][nominal]) * 1e6
+    figures["ibias_b_ua"] = (ibias + float(sweep["follower"][nominal] + sweep["collector"][nominal])) * 1e6
+    figures["flat_b_pct"] = float(numpy.max(numpy.abs(ratio - 1)) * 100)
+    figures["gain_1_b"], figures["gain_250_b"] = float(ratio[0]), float(ratio[-1])
+    output = devices(design)["M2"]
+    gm = float(total(corner, output, "gm", sweep["vgs1"][-1], sweep["x"][-1], 0.0))
+    # M2's Vds over the square law's saturation voltage 2 ID/gm, at the top of the range
+    figures["m2_margin_250_v"] = float(sweep["x"][-1] - 2 * sweep["id2"][-1] / gm)
+    point = {key: (value[nominal:nominal + 1] if isinstance(value, numpy.ndarray) else value)
+             for key, value in sweep.items()}
+
+    # MISMATCH
+    figures["sigma_b"] = sigma(design, corner, point)
+    if stop():
+        return figures
+
+    # SMALL SIGNAL
+    values, supply = small_signal(design, corner, point, setting)
+    try:
+        figures["bw_b_mhz"] = analysis.numeric_bandwidth(values, True) / 1e6
+        figures["rout_b_mohm"] = 1 / float(analysis.numeric(values, True, 0.0, drive="output")[0].real) / 1e6
+    except (analysis.AnalysisError, numpy.linalg.LinAlgError) as error:
+        raise Infeasible(f"small-signal model at {corner.name}: {error}") from None
+    frequencies = numpy.concatenate([[0.0], numpy.logspace(3, math.log10(conditions["supply_mhz"] * 1e6), 41)])
+    figures["gsup_b_us"] = float(numpy.max(supply_coupling(values, supply, frequencies))) * 1e6
+    figures["cpocket_ff"] = values["c_pocket"] * 1e15
+    if stop():
+        return figures
+
+    # COMPLIANCE
+    figures["vmin_b_v"] = compliance(design, corner, iin, vout, ibias, float(point["iout"][0]),
+                                     figures["vcas_v"])
+    if stop():
+        return figures
+
+    # BODY CURRENT AT 125 C
+    if body_corner is not None:
+        hot = operating_point(design, body_corner, numpy.array([iin, span.max()]), vout, ibias)
+        figures["ibody_b_ua"] = float(hot["source"][0] + hot["drain"][0]) * 1e6
+        figures["ibody_250_b_ua"] = float(hot["source"][1] + hot["drain"][1]) * 1e6
+        figures["vcas_shift_250_v"] = float(abs(hot["vcas"][1] - hot["vcas"][0]))
+    return figures
+
+
+def compliance(design, corner, iin, vout, ibias, reference, vcas):
+    """Lowest Vout keeping Iout within 1 % of its value at the bench's Vout, scanning down in 5 mV steps to
+    where M3's body would pass the tables' 0.7 V over X."""
+    lowest = max(0.15, vcas - tables.WELLS["pocket"][1] + 0.03)
+    outputs = numpy.round(numpy.arange(vout, lowest - 1e-9, -COMPLIANCE_STEP), 6)
+    currents = operating_point(design, corner, numpy.full(outputs.size, iin), outputs, ibias)["iout"]
+    error = numpy.abs(currents / reference - 1) - 0.01
+    outside = numpy.flatnonzero(error > 0)
+    if outside.size == 0:
+        return float(outputs[-1])
+    index = outside[0]
+    if index == 0:
+        raise Infeasible(f"Iout at {vout} V is not its own reference at {corner.name}")
+    # linear between the last point inside and the first outside
+    fraction = -error[index - 1] / (error[index] - error[index - 1])
+    return float(outputs[index - 1] + fraction * (outputs[index] - outputs[index - 1]))
+
+
+def sigma(design, corner, point):
+    """Iout/Iin from each finger's own threshold draw: M1 and M2 through gm/ID, M3 through M2's Vds."""
+    parts = devices(design)
+    vgs1, x = float(point["vgs1"][0]), float(point["x"][0])
+    total_variance = 0.0
+    for name in ("M1", "M2"):
+        device = parts[name]
+        vds = vgs1 if name == "M1" else x
+        ratio = float(total(corner, device, "gm", vgs1, vds, 0.0) / total(corner, device, "id", vgs1, vds, 0.0))
+        total_variance += (ratio * mismatch_vth(device)) ** 2 / device["fingers"]
+    output = parts["M2"]
+    slope = float(total(corner, output, "gds", vgs1, x, 0.0) / total(corner, output, "id", vgs1, x, 0.0))
+    total_variance += (slope * mismatch_vth(parts["M3"])) ** 2 / parts["M3"]["fingers"]
+    return math.sqrt(total_variance)
+
+
+def mismatch_vth(device):
+    try:
+        return mismatch.vth_sigma(device["model"], device["w"], device["l"])
+    except (mismatch.MismatchError, KitError) as error:
+        raise SizerError(str(error)) from None
+
+
+# DESIGN
+def build(choice):
+    """A design file's text from the search's choice."""
+    devices_list = [
+        {"name": "M1", "model": NFET, "w": choice["array_w"], "l": choice["array_l"], "fingers": choice["n1"],
+         "d": "IIN", "g": "IIN", "s": "VSS", "b": "VSS", "place": "array"},
+        {"name": "M2", "model": NFET, "w": choice["array_w"], "l": choice["array_l"], "fingers": choice["n2"],
+         "d": "X", "g": "IIN", "s": "VSS", "b": "VSS", "place": "array"},
+        {"name": "M3", "model": choice["tied_model"], "w": choice["tied_w"], "l": choice["tied_l"],
+         "fingers": choice["n3"], "d": "IOUT", "g": "VCAS", "s": "X", "b": "VCAS", "place": "pocket",
+         "strips": "shared"},
+        {"name": "MB", "model": NFET, "w": choice["bias_w"], "l": choice["bias_l"], "fingers": 1,
+         "d": "VB", "g": "VB", "s": "VSS", "b": "VSS", "place": "bias"},
+        {"name": "MS", "model": NFET, "w": choice["bias_w"], "l": choice["bias_l"], "fingers": choice["k"],
+         "d": "VCAS", "g": "VB", "s": "VSS", "b": "VSS", "place": "bias"},
+        {"name": "MG", "model": FOLLOWER, "w": choice["follower_w"], "l": choice["follower_l"], "fingers": 1,
+         "d": "IBIAS", "g": "IBIAS", "s": "VB", "b": "VSS", "place": "bias"},
+        {"name": "MF", "model": FOLLOWER, "w": choice["follower_w"], "l": choice["follower_l"],
+         "fingers": choice["k"], "d": "VDD", "g": "IBIAS", "s": "VCAS", "b": "VSS", "place": "bias"},
+    ]
+    if choice["nc"]:
+        bypass = choice["bypass"]
+        devices_list.append({"name": "MC", "model": bypass["model"], "w": bypass["w"], "l": bypass["l"],
+                             "fingers": choice["nc"], "d": "VSS", "g": "VCAS", "s": "VSS", "b": "VSS",
+                             "place": "bias"})
+    return {"cell": "mirror_b", "method": COMMAND, "ports": PORTS,
+            "bias": {"iin_ua": 50, "ibias_ua": round(choice["ibias_ua"], 4), "vout_v": 0.9},
+            "devices": devices_list,
+            "dummies": {"model": NFET, "w": choice["array_w"], "l": choice["array_l"], "per_end": 1, "net": "VSS"}}
+
+
+# EVALUATION
+class Evaluator:
+    def __init__(self, limits=LIMITS, setting_path=SETTINGS, kit=KIT, root=tables.ROOT):
+        self.corner_list, self.rows = specification(limits)
+        self.setting = settings(setting_path)
+        self.targets = targets(self.setting, self.rows)
+        self.kit, self.root = kit, root
+        body = self.setting["conditions"]["body_temp"]
+        self.corners = {name: Corner(name, process, temp, vdd, kit, root)
+                        for name, process, temp, vdd in self.corner_list}
+        self.body = {}
+        for name, process, temp, vdd in self.corner_list:
+            if process not in self.body:
+                self.body[process] = Corner(f"{process}_{body}", process, body, vdd, kit, root)
+        self.cache = {}
+
+    def figures(self, design, corners=None, early=False):
+        """Figures at every corner (or those named), or Infeasible naming the corner that could not be solved.
+        Early, the corners run in the screening order and stop at the first binding row missed."""
+        key = json.dumps(design, sort_keys=True) + str(corners) + str(early)
+        if key not in self.cache:
+            result = {}
+            order = [name for name in self.corners if corners is None or name in corners]
+            if early:
+                order.sort(key=lambda name: SCREENING.index(name) if name in SCREENING else len(SCREENING))
+            try:
+                for name in order:
+                    corner = self.corners[name]
+                    hot = self.body[corner.process] if corner.name == self.hot_corner(corner.process) else None
+
+                    def violated(figures, name=name):
+                        return any(excess > 0 and row["kind"] == "binding"
+                                   for row, _, _, excess, _ in self.violations(design, {name: figures}))
+                    result[name] = predict(design, corner, self.setting, hot, violated if early else None)
+                    if early and violated(result[name]):
+                        break
+                self.cache[key] = result
+            except Infeasible as error:
+                self.cache[key] = error
+        found = self.cache[key]
+        if isinstance(found, Infeasible):
+            raise found
+        return found
+
+    def hot_corner(self, process):
+        """The corner of each process at which the 125 C figures are taken: its hottest."""
+        candidates = [(temp, name) for name, found, temp, _ in self.corner_list if found == process]
+        return max(candidates)[1]
+
+    def violations(self, design, per_corner):
+        """(row, corner, figure, relative excess) of every limit, binding and stretch, and the design's own ones."""
+        entries = []
+        design_area = area(design, self.setting["layout"])
+        for row in self.rows:
+            if row["figure"] is None:
+                continue
+            for corner, figures in per_corner.items():
+                value = design_area if row["figure"] == "area_um2" else figures.get(row["figure"])
+                if value is None:
+                    continue
+                for bound, sense in (("min", -1), ("max", 1)):
+                    limit = row[bound]
+                    if limit is None:
+                        continue
+                    excess = sense * (value - limit) / abs(limit)
+                    entries.append((row, corner, value, excess, bound))
+        for target in self.targets:
+            for corner, figures in per_corner.items():
+                if target["corners"] != "all" and corner not in target["corners"]:
+                    continue
+                value = design_area if target["figure"] == "area_um2" else figures.get(target["figure"])
+                if value is None:
+                    continue
+                for bound, sense in (("min", -1), ("max", 1)):
+                    if target[bound] is not None:
+                        entries.append((target, corner, value, sense * (value - target[bound]) / abs(target[bound]),
+                                        bound))
+        conditions = self.setting["conditions"]
+        for corner, figures in per_corner.items():
+            if "vcas_shift_250_v" in figures:
+                own = {"name": "vcas_shift_250 (R2)", "stretch": False, "kind": "binding",
+                       "figure": "vcas_shift_250_v", "max": conditions["vcas_shift_v"], "min": None}
+                value = figures["vcas_shift_250_v"]
+                entries.append((own, corner, value, (value - own["max"]) / own["max"], "max"))
+            if "m2_margin_250_v" in figures:
+                own = {"name": "m2_saturated_250 (R10)", "stretch": True, "kind": "stretch",
+                       "figure": "m2_margin_250_v", "min": 0.0, "max": None}
+                value = figures["m2_margin_250_v"]
+                entries.append((own, corner, value, -value / M2_MARGIN_SCALE, "min"))
+        return entries
+
+
+def score(evaluator, design, corners=None):
+    """Cost to minimise, and the figures; an infeasible design costs more than any feasible one."""
+    objective = evaluator.setting["objective"]
+    try:
+        per_corner = evaluator.figures(design, corners, early=True)
+    except Infeasible:
+        return 1e6, None
+    worst = {}
+    for row, _, _, excess, bound in evaluator.violations(design, per_corner):
+        key = (row["name"], bound, row["kind"])
+        worst[key] = max(worst.get(key, 0.0), excess)
+    binding = sum(excess for (_, _, kind), excess in worst.items() if kind == "binding")
+    if binding > 0:
+        return 1e4 * (1 + binding), per_corner
+    weight = {"stretch": objective["mhz_per_stretch"], "target": objective["mhz_per_target"]}
+    soft = sum(weight[kind] * excess for (_, _, kind), excess in worst.items() if kind != "binding")
+    worst_bandwidth = min(figures["bw_b_mhz"] for figures in per_corner.values())
+    cost = -worst_bandwidth + objective["mhz_per_um2"] * area(design, evaluator.setting["layout"]) + soft
+    return cost, per_corner
+
+
+# SEARCH
+def choices(search):
+    """Integer bounds of the global search, and the decoder from integers to a choice."""
+    array_fingers = search["array_fingers"]
+    ratio_extra = search["ratio_extra"]
+    tied_fingers = search["tied_fingers"]
+    ibias_low, ibias_high = search["ibias_ua"]
+    ibias_steps = round((ibias_high - ibias_low) / search["ibias_step_ua"])
+    bounds = [
+        (0, len(search["array_widths"]) - 1), (0, len(search["array_lengths"]) - 1),
+        tuple(array_fingers), tuple(ratio_extra),
+        (0, len(search["tied_models"]) - 1), (0, len(search["tied_widths"]) - 1),
+        (0, len(search["tied_lengths"]) - 1), (tied_fingers[0] // 2, tied_fingers[1] // 2),
+        (0, len(search["bias_widths"]) - 1), (0, len(search["bias_lengths"]) - 1), tuple(search["bias_ratio"]),
+        (0, len(search["follower_widths"]) - 1), tuple(search["bypass_fingers"]), (0, ibias_steps),
+    ]
+
+    def decode(vector):
+        index = [int(round(value)) for value in vector]
+        return {
+            "array_w": search["array_widths"][index[0]], "array_l": search["array_lengths"][index[1]],
+            "n1": index[2], "n2": index[2] + index[3],
+            "tied_model": search["tied_models"][index[4]], "tied_w": search["tied_widths"][index[5]],
+            "tied_l": search["tied_lengths"][index[6]], "n3": 2 * index[7],
+            "bias_w": search["bias_widths"][index[8]], "bias_l": search["bias_lengths"][index[9]], "k": index[10],
+            "follower_w": search["follower_widths"][index[11]], "follower_l": search["follower_length"],
+            "nc": index[12], "bypass": search["bypass"],
+            "ibias_ua": ibias_low + index[13] * search["ibias_step_ua"],
+        }
+    return bounds, decode
+
+
+def bias_length_range(length, kit=KIT):
+    """MB's length may move within its model bin, between the table's lengths."""
+    table_lengths = [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]
+    bins = [(0.15, 0.18), (0.18, 0.25), (0.25, 0.5), (0.5, 1.0), (1.0, 2.0), (2.0, 4.0), (4.0, 8.0)]
+    for low, high in bins:
+        if low - 1e-9 <= length < high - 1e-9:
+            inside = [value for value in table_lengths if low - 1e-9 <= value < high - 1e-9]
+            return inside[0], inside[-1]
+    raise SizerError(f"MB length {length} in no bin")
+
+
+def size(evaluator, log=sys.stdout, maxiter=12, popsize=6):
+    search = evaluator.setting["search"]
+    bounds, decode = choices(search)
+
+    # GLOBAL: discrete choices at the hottest and coldest corners of the two skewed processes and tt
+    screening = screening_corners(evaluator)
+    started = time.monotonic()
+
+    def cost(vector):
+        return score(evaluator, build(decode(vector)), screening)[0]
+
+    result = optimize.differential_evolution(
+        cost, bounds, integrality=[True] * len(bounds), seed=search["seed"], maxiter=maxiter, popsize=popsize,
+        polish=False, tol=0, updating="immediate", workers=1, init="sobol")
+    choice = decode(result.x)
+    print(f"size: global search {result.nfev} designs, {time.monotonic() - started:.1f} s, "
+          f"cost {result.fun:.3f} at the screening corners", file=log)
+
+    # LOCAL: IBIAS and MB's length, continuous, at the screening corners and any other corner that binds
+    low, high = bias_length_range(choice["bias_l"])
+    ibias_low, ibias_high = search["ibias_ua"]
+    corners = screening
+    for _ in range(3):
+        def local(vector, corners=corners):
+            trial = dict(choice, ibias_ua=round(float(vector[0]), 3), bias_l=round(float(vector[1]), 3))
+            return score(evaluator, build(trial), corners)[0]
+
+        start = numpy.array([choice["ibias_ua"], choice["bias_l"]])
+        refined = optimize.minimize(local, start, method="Nelder-Mead",
+                                    bounds=[(ibias_low, ibias_high), (low, high)],
+                                    options={"xatol": 1e-3, "fatol": 1e-3, "maxfev": 40,
+                                             "initial_simplex": [start, start + [0.25, 0], start + [0, 0.05 * high]]})
+        best = dict(choice, ibias_ua=round(float(refined.x[0]), 3), bias_l=round(float(refined.x[1]), 3))
+        if local(refined.x) > local(start):
+            best = choice
+        print(f"size: local refinement {refined.nfev} designs at {len(corners)} corners, "
+              f"{time.monotonic() - started:.1f} s", file=log)
+
+        # every corner
+        per_corner = evaluator.figures(build(best))
+        binding = {corner for row, corner, _, excess, _ in evaluator.violations(build(best), per_corner)
+                   if excess > 0 and row["kind"] == "binding"}
+        if not binding - set(corners):
+            break
+        corners = tuple(sorted(set(corners) | binding))
+    return build(best)
+
+
+def screening_corners(evaluator):
+    return tuple(name for name in SCREENING if name in evaluator.corners)
+
+
+# REPORT
+def binding_report(evaluator, design, per_corner):
+    """(row, corner, figure, excess, bound) at each row's worst corner for each of its bounds."""
+    worst = {}
+    for entry in evaluator.violations(design, per_corner):
+        row, _, _, excess, bound = entry
+        key = (row["name"], bound)
+        if key not in worst or excess > worst[key][3]:
+            worst[key] = entry
+    return [worst[key] for key in sorted(worst)]
+
+
+def document(evaluator, design, per_corner, seconds):
+    rows = []
+    for row, corner, value, excess, bound in binding_report(evaluator, design, per_corner):
+        rows.append({"row": row["name"], "bound": bound, "limit": row[bound], "kind": row["kind"],
+                     "corner": corner, "predicted": significant(value), "met": bool(excess <= 0)})
+    return {
+        "generated": f"generated by {COMMAND} from signoff/mirror.limits.toml, design/sizer_b.toml and the device "
+                     f"tables; do not edit",
+        "design": design,
+        "area_estimate_um2": significant(area(design, evaluator.setting["layout"])),
+        "npn_count": npn_count(design),
+        "rows": rows,
+        "predicted": {corner: {name: significant(value) for name, value in sorted(figures.items())}
+                      for corner, figures in per_corner.items()},
+    }
+
+
+def significant(value, digits=4):
+    if value == 0 or not math.isfinite(value):
+        return value
+    return float(f"{value:.{digits}g}")
+
+
+def explain(evaluator, design, per_corner, out=sys.stdout):
+    for row, corner, value, excess, bound in binding_report(evaluator, design, per_corner):
+        state = "met" if excess <= 0 else ("MISSED" if row["kind"] == "binding" else f"missed ({row['kind']})")
+        print(f"  {row['name']:<24} {bound} {row[bound]:<8g} {value:>10.4g} at {corner:<7} {state}", file=out)
+
+
+def same(path, text):
+    try:
+        committed = Path(path).read_text()
+    except OSError as error:
+        raise SizerError(f"{path}: {error.strerror}") from None
+    if committed != text:
+        lines = [(number, old, new) for number, (old, new) in
+                 enumerate(zip(committed.splitlines(), text.splitlines()), 1) if old != new]
+        where = f", first at line {lines[0][0]}" if lines else ""
+        raise SizerError(f"{path} differs from what make size writes now{where}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wilgm.sizer", description="size block B from the tables")
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--settings", default=str(SETTINGS))
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--kit", default=KIT)
+    parser.add_argument("--tables", default=str(tables.ROOT))
+    parser.add_argument("--evaluate", help="predict the figures of this design file instead of sizing")
+    parser.add_argument("--check", action="store_true", help="size, and fail unless --out holds the same")
+    arguments = parser.parse_args(argv)
+
+    started = time.monotonic()
+    try:
+        evaluator = Evaluator(arguments.limits, arguments.settings, arguments.kit, arguments.tables)
+        if arguments.evaluate:
+            design = json.loads(Path(arguments.evaluate).read_text())
+            # a sized file holds its design
+            design = design.get("design", design)
+        else:
+            design = size(evaluator)
+        per_corner = evaluator.figures(design)
+    except Infeasible as error:
+        sys.exit(f"size: infeasible: {error}")
+    except (SizerError, OSError, KeyError, ValueError) as error:
+        sys.exit(f"size: {error}")
+    seconds = time.monotonic() - started
+    explain(evaluator, design, per_corner)
+    entries = evaluator.violations(design, per_corner)
+    missed = [entry for entry in entries if entry[0]["kind"] == "binding" and entry[3] > 0]
+    if missed and not arguments.evaluate:
+        row, corner, value, excess, bound = max(missed, key=lambda entry: entry[3])
+        sys.exit(f"size: infeasible: {row['name']} binds at {corner}, best {value:.4g} ({bound} {row[bound]:g})")
+    text = json.dumps(document(evaluator, design, per_corner, seconds), indent=1) + "\n"
+    print(f"size: {seconds:.1f} s")
+    if arguments.evaluate:
+        return
+    if arguments.check:
+        try:
+            same(arguments.out, text)
+        except SizerError as error:
+            sys.exit(f"size: {error}")
+        print(f"size: {arguments.out} regenerated exactly")
+        return
+    Path(arguments.out).write_text(text)
+    print(f"size: wrote {arguments.out}")
+
+
+if __name__ == "__main__":
+    main()
