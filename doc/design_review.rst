@@ -23,8 +23,9 @@ lists it is named.
      - high
      - M3 is nfet_01v8_lvt, 16 fingers of 5/0.5 um, with sources on the inner strips only; W2/W1 = 21/20 centres
        the gain between fs_m40 and sf_85.
-     - gain_b at all 15 corners on the extracted netlist (``signoff run``); sizer test not yet
-       (``wilgm:sizer``).
+     - gain_b at all 15 corners on the extracted netlist (``signoff run``). The sizer takes the body current
+       out of Iout and predicts gain_b within 0.3 % of the signed-off figure at fs_m40 and sf_85
+       (tests/test_sizer.py, test_prediction_against_signed_off_block).
    * - R2
      - Body current at 250 uA or 125 C approaches IBIAS and starves VCAS.
      - high
@@ -34,18 +35,24 @@ lists it is named.
        tt_27,ss_27,ff_27,sf_27,fs_27 --at temp=125``).
      - body bench at 125 C on the extracted netlist: ibody_b (stretch row, missed at 2.57 uA at fs, listed in
        ``signoff/pending``) and ibody_250_b_ua (4.9 to 16.2 uA); tests/test_benches.py holds the bench's body
-       current to the tied fingers simulated alone. Sizer test not yet (``wilgm:sizer``).
+       current to the tied fingers simulated alone. The sizer holds VCAS within 50 mV of its 50 uA value at
+       250 uA and 125 C as a binding constraint (tests/test_sizer.py,
+       test_r2_bias_branch_supplies_the_body_current_at_250_ua_and_125_c and test_r2_weak_follower_misses).
    * - R3
      - Compliance taken as Vds2 + Vdsat3 + knee pushes Vds2 too low.
      - high
      - vmin_b is measured as the row defines it. Vds2 sits at 0.35 to 0.37 V, because a higher VCAS turns on M3's
        drain junction (R6); the finger ratio takes the larger Vds error.
-     - vmin_b at all corners; prediction test not yet (``wilgm:prediction``).
+     - vmin_b at all corners. The sizer solves Iout down from 0.9 V to the first point 1 % off, within 5 % of
+       an ngspice sweep of the hand-sized schematic at fs_85 (tests/test_sizer.py,
+       test_r3_compliance_against_ngspice); the prediction test not yet (``wilgm:prediction``).
    * - R4
      - Gain error predicted as a small-signal gain, while the rows measure a DC ratio.
      - high
-     - Hand sizing used DC operating points only.
-     - not yet (``wilgm:prediction``).
+     - Hand sizing used DC operating points only; the sizer takes Iout/IIN from the DC operating point with
+       the body and NPN currents taken out.
+     - tests/test_sizer.py, test_r4_gain_is_the_dc_ratio_against_ngspice (a 20/20 array, gain error within
+       10 % of ngspice's at tt_27); the prediction test not yet (``wilgm:prediction``).
    * - R5
      - Pocket junction modelled with the wrong kit diode, and missing from most benches.
      - medium
@@ -74,20 +81,26 @@ lists it is named.
    * - R8
      - Narrow fingers raise the kit's per-instance mismatch.
      - medium
-     - Unit fingers of 2 um; the schematic draws every finger as its own instance, as the layout does.
-     - gain_sigma_b on the extracted netlist.
+     - Unit fingers of 2 um; the schematic draws every finger as its own instance, as the layout does. The
+       sizer takes each finger's threshold sigma from the kit's delvto expression at the drawn W and L.
+     - gain_sigma_b on the extracted netlist; tests/test_sizer.py (test_r8_narrow_fingers_raise_the_mismatch
+       against the kit's factors by hand, test_r8_sigma_against_the_monte_carlo against ``make mc``).
    * - R9
      - A longer L to cancel the Vds error costs bandwidth.
      - medium
-     - L stays 1 um for M1 and M2; the error is cancelled by the finger ratio.
-     - bw_b.
+     - L stays 1 um for M1 and M2; the error is cancelled by the finger ratio. The sizer's cost is the worst
+       corner's bandwidth, so a longer L pays for itself only through the rows it helps.
+     - bw_b; tests/test_sizer.py, test_r9_longer_length_costs_bandwidth.
    * - R10
      - M2 in triode at IIN = 250 uA.
      - medium
      - Not fixed in this sizing; flat_b is a stretch row and misses at 7.21 % (sf_85, set by the 1 uA end,
        gain_1_b 1.072); at fs_85 the 250 uA end sets it (gain_250_b 0.937, 6.33 %). Whether M2 is in triode at
        250 uA has not been checked.
-     - flat_b, gain_1_b and gain_250_b printed by the dc bench; listed as ``wilgm:stretch:flat_b``.
+     - flat_b, gain_1_b and gain_250_b printed by the dc bench; listed as ``wilgm:stretch:flat_b``. The
+       sizer compares M2's Vds at 250 uA with 2 ID/gm and weighs a shortfall as a stretch row: the hand-sized
+       block falls 6 mV short at ss_85 by that measure (tests/test_sizer.py,
+       test_r10_m2_saturation_at_250_ua_is_weighed).
    * - R11
      - The kit's pw2dn diode gives a quantised DC current and corrupts the operating point.
      - high
@@ -146,7 +159,9 @@ lists it is named.
      - high
      - The sizer writes design/mirror_b.sized.json, which CI regenerates and compares; design/mirror_b.json is the
        built design, chosen by a recorded comparison. Layout-derived inputs are committed figures with their run.
-     - not yet (``wilgm:sizer``).
+     - tests/test_sizer.py, test_t3_sized_file_is_apart_from_the_built_design and
+       test_t3_check_fails_on_a_changed_file; ``make size-check`` in ``make``; the wiring figures in
+       design/sizer_b.toml name their run.
    * - T4
      - A view that names its commit, or reads the values of the run that checks it, can never equal its rebuilt
        copy.
@@ -162,5 +177,6 @@ lists it is named.
      - medium
      - The dc bench counts IBIAS plus the block's current from VDD (ibias_b_ua).
      - block B: ibias_b at all 15 corners, and tests/test_benches.py, which holds ibias_b_ua to the current
-       balance at the block's terminals in a second deck. Block A: not yet (``wilgm:block_a``); the sizer's
-       constraint: not yet (``wilgm:sizer``).
+       balance at the block's terminals in a second deck. Block A: not yet (``wilgm:block_a``). The sizer counts
+       IBIAS, MF's current and the NPN's collector current (tests/test_sizer.py,
+       test_bias_current_counts_the_follower_and_the_npn, within 1 % of the signed-off ibias_b at fs_85).

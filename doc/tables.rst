@@ -27,6 +27,10 @@ VSD and VSB, and its currents flow from source to drain.
    * - cgs, cgd, cgb
      - F
      - intrinsic ``-cgs``, ``-cgd``, ``-cgb`` plus the overlap terms ``cgso``, ``cgdo``, ``cgbo``
+   * - cds
+     - F
+     - intrinsic ``-cds``, the drain charge's change with the source voltage, negative in saturation; a
+       diode-connected finger loads its node with cgs + cgb + cdb + cds
    * - cdb, csb
      - F
      - intrinsic ``-cdb``, ``-csb`` plus the junction ``capbd``, ``capbs``
@@ -89,6 +93,17 @@ The kit has no separate card for a device in deep n-well. nfet_01v8 and nfet_01v
 models with the p-well as their fourth terminal, so one table serves both. What changes is the range of VBS that
 the reader accepts. In the substrate VBS stays at or below 0 V. In a pocket it runs from -0.6 V to +0.7 V, because
 the tied cascode's body sits at its gate and reaches 0.5 V and above when cold or at 250 uA (design review, R7).
+
+NPN
+---
+
+``python -m wilgm.npn`` (part of ``make tables``) sweeps the kit's vertical NPN, npn_05v5_W1p00L1p00, at every
+corner: Vbe from 0 to 0.8 V in 10 mV steps with the collector 1 V above the base, as M3's source, p-well and deep
+n-well see it. It stores the collector and base current of one instance in build/tables/sky130A/npn_05v5/, and
+``wilgm.npn.load(corner)`` interpolates them on their logarithm. The model depends on the resistor corner only,
+and every process section of the kit's library takes the nominal one, so the five processes give the same currents.
+Below about 0.4 V the stored currents are mostly ngspice's gmin current across the reverse-biased collector
+junction (a few pA), which the sign-off benches carry too.
 
 Reader
 ------

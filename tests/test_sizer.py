@@ -163,10 +163,14 @@ def hand(evaluator):
     ("gain_b", "gain_b", "fs_m40", 0.003), ("gain_b", "gain_b", "sf_85", 0.003),
     ("bw_b", "bw_b_mhz", "fs_85", 0.10), ("rout_b", "rout_b_mohm", "fs_85", 0.10),
     ("vmin_b", "vmin_b_v", "fs_85", 0.06), ("supply_b", "gsup_b_us", "fs_85", 0.10),
+    ("flat_b", "flat_b_pct", "sf_85", 0.10), ("flat_b", "flat_b_pct", "fs_85", 0.20),
+    ("ibody_b", "ibody_b_ua", "fs_85", 0.05), ("ibody_b", "ibody_b_ua", "sf_85", 0.10),
 ])
 def test_prediction_against_signed_off_block(hand, row, figure, corner, tolerance):
-    # views/values.csv holds signoff run's figures of the extracted hand-sized block
-    assert hand[corner][figure] == pytest.approx(signed_off(row, corner), rel=tolerance)
+    # views/values.csv holds signoff run's figures of the extracted hand-sized block; the body bench runs at
+    # 125 C, which the sizer takes at each process's hottest corner
+    where = f"{corner} temp=125" if row == "ibody_b" else corner
+    assert hand[corner][figure] == pytest.approx(signed_off(row, where), rel=tolerance)
 
 
 def test_bias_current_counts_the_follower_and_the_npn(evaluator, hand):
@@ -337,3 +341,22 @@ def test_elements_against_the_schematic_operating_point(evaluator):
         # them as the layout does
         tolerance = 0.06 if name == "c_vcas" else 0.03
         assert value == pytest.approx(reference[name], rel=tolerance, abs=1e-18), name
+
+
+# INFEASIBLE SPECIFICATION
+
+def test_infeasible_specification_names_the_row_that_binds(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace('cell = "mirror_b"\nmin = 150', 'cell = "mirror_b"\nmin = 1500'))
+    # a short search: one generation of 42 designs
+    setting = tmp_path / "settings.toml"
+    setting.write_text(SETTINGS.read_text().replace("generations = 12", "generations = 1")
+                       .replace("population = 6", "population = 3"))
+    out = tmp_path / "sized.json"
+    result = subprocess.run([sys.executable, "-m", "wilgm.sizer", "--limits", str(limits), "--settings", str(setting),
+                             "--out", str(out), "--tables", str(REPO / "build" / "tables")],
+                            cwd=REPO, capture_output=True, text=True, timeout=600)
+    assert result.returncode != 0
+    assert result.stderr.startswith("size: infeasible: ")
+    assert "bw_b binds at" in result.stderr and "(min 1500)" in result.stderr
+    assert not out.exists()

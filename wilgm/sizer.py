@@ -481,7 +481,22 @@ def compliance(design, corner, iin, vout, ibias, reference, vcas):
     where M3's body would pass the tables' 0.7 V over X."""
     lowest = max(0.15, vcas - tables.WELLS["pocket"][1] + 0.03)
     outputs = numpy.round(numpy.arange(vout, lowest - 1e-9, -COMPLIANCE_STEP), 6)
-    currents = operating_point(design, corner, numpy.full(outputs.size, iin), outputs, ibias)["iout"]
+    try:
+        currents = operating_point(design, corner, numpy.full(outputs.size, iin), outputs, ibias)["iout"]
+    except Infeasible:
+        # down in 50 mV pieces to the first that has no operating point; the figure is then at most the
+        # last point solved
+        currents = numpy.array([])
+        for start in range(0, outputs.size, 10):
+            piece = outputs[start:start + 10]
+            try:
+                found = operating_point(design, corner, numpy.full(piece.size, iin), piece, ibias)["iout"]
+            except Infeasible:
+                break
+            currents = numpy.concatenate([currents, found])
+        if currents.size == 0:
+            raise
+        outputs = outputs[:currents.size]
     error = numpy.abs(currents / reference - 1) - 0.01
     outside = numpy.flatnonzero(error > 0)
     if outside.size == 0:
@@ -704,7 +719,7 @@ def bias_length_range(length, kit=KIT):
     raise SizerError(f"MB length {length} in no bin")
 
 
-def size(evaluator, log=sys.stdout, maxiter=12, popsize=6):
+def size(evaluator, log=sys.stdout):
     search = evaluator.setting["search"]
     bounds, decode = choices(search)
 
@@ -716,7 +731,8 @@ def size(evaluator, log=sys.stdout, maxiter=12, popsize=6):
         return score(evaluator, build(decode(vector)), screening)[0]
 
     result = optimize.differential_evolution(
-        cost, bounds, integrality=[True] * len(bounds), seed=search["seed"], maxiter=maxiter, popsize=popsize,
+        cost, bounds, integrality=[True] * len(bounds), seed=search["seed"], maxiter=search["generations"],
+        popsize=search["population"],
         polish=False, tol=0, updating="immediate", workers=1, init="sobol")
     choice = decode(result.x)
     print(f"size: global search {result.nfev} designs, {time.monotonic() - started:.1f} s, "
@@ -831,7 +847,7 @@ def main(argv=None):
             design = size(evaluator)
         per_corner = evaluator.figures(design)
     except Infeasible as error:
-        sys.exit(f"size: infeasible: {error}")
+        sys.exit(f"size: infeasible: the best design found has no operating point ({error})")
     except (SizerError, OSError, KeyError, ValueError) as error:
         sys.exit(f"size: {error}")
     seconds = time.monotonic() - started
@@ -839,8 +855,14 @@ def main(argv=None):
     entries = evaluator.violations(design, per_corner)
     missed = [entry for entry in entries if entry[0]["kind"] == "binding" and entry[3] > 0]
     if missed and not arguments.evaluate:
-        row, corner, value, excess, bound = max(missed, key=lambda entry: entry[3])
-        sys.exit(f"size: infeasible: {row['name']} binds at {corner}, best {value:.4g} ({bound} {row[bound]:g})")
+        worst = {}
+        for entry in missed:
+            key = (entry[0]["name"], entry[4])
+            if key not in worst or entry[3] > worst[key][3]:
+                worst[key] = entry
+        reasons = [f"{row['name']} binds at {corner}, best {value:.4g} ({bound} {row[bound]:g})"
+                   for row, corner, value, excess, bound in sorted(worst.values(), key=lambda entry: -entry[3])]
+        sys.exit("size: infeasible: " + "; ".join(reasons))
     text = json.dumps(document(evaluator, design, per_corner, seconds), indent=1) + "\n"
     print(f"size: {seconds:.1f} s")
     if arguments.evaluate:

@@ -10,10 +10,11 @@ Two commands do all the set-up on a fresh machine of the `chip` kind:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: device tables, the small-signal model against ngspice, schematics, netlists (xschem), layouts (Magic and klayout.db), the own layout check, the LEF, `signoff run signoff/mirror.toml`, then the substrate bench |
-| `make test` | the tests (pytest) |
+| `make` | the main job: device tables, the sizer's check that design/mirror_b.sized.json is what it writes now, the small-signal model against ngspice, schematics, netlists (xschem), layouts (Magic and klayout.db), the own layout check, the LEF, `signoff run signoff/mirror.toml`, then the substrate bench |
+| `make test` | the tests (pytest), after the device tables that the sizer's tests read |
 
-`make tables` (device tables, doc/tables.rst), `make analysis` (small-signal model, doc/analysis.rst) and
+`make tables` (device tables, doc/tables.rst), `make size-check` (the sizer, doc/sizer.rst; `make size` writes
+design/mirror_b.sized.json), `make analysis` (small-signal model, doc/analysis.rst) and
 `make substrate` (the substrate bench, which runs outside signoff, doc/benches_b.rst), `make layout-check` (the own
 layout check, doc/layout.rst), `make lef` and `make views` with `make views-check` (the Verilog-A model, doc/views.rst) are
 parts of `make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.rst) is not, and CI does not run it.
@@ -42,8 +43,8 @@ item is listed in `signoff/pending`, which holds every figure not met yet and ev
 
 | path | contents |
 |---|---|
-| wilgm/ | Python package: device tables (sweep, reader, check, charts), small-signal model, own layout check, schematic emitter, kit facts, pocket junction, layout measurement |
-| design/ | sizing of each block (one JSON file a block) |
+| wilgm/ | Python package: device tables (sweep, reader, check, charts, NPN), sizer, kit mismatch, small-signal model, own layout check, schematic emitter, kit facts, pocket junction, layout measurement |
+| design/ | the built design of each block (one JSON file a block), the sizer's inputs (sizer_b.toml) and its output (mirror_b.sized.json) |
 | xschem/ | schematics and symbols, generated from design/ |
 | layout/ | Magic Tcl device generation, the klayout.db placement and wiring script, the substrate extraction and the LEF writer |
 | lef/ | the committed LEF of each block, held equal to the rebuilt one |
