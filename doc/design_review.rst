@@ -84,7 +84,7 @@ lists it is named.
      - Unit fingers of 2 um; the schematic draws every finger as its own instance, as the layout does. The
        sizer takes each finger's threshold sigma from the kit's delvto expression at the drawn W and L.
      - gain_sigma_b on the extracted netlist; tests/test_sizer.py (test_r8_narrow_fingers_raise_the_mismatch
-       against the kit's factors by hand, test_r8_sigma_against_the_monte_carlo against ``make mc``).
+       against a hand calculation from the kit's factors, test_r8_sigma_against_the_monte_carlo against ``make mc``).
    * - R9
      - A longer L to cancel the Vds error costs bandwidth.
      - medium

@@ -75,26 +75,32 @@ compared with the square law's 2 ID/gm (R10).
 Search
 ------
 
-A fixed-seed differential evolution of scipy (12 generations of 84 designs) chooses the discrete sizes: the unit
+A fixed-seed differential evolution of scipy (20 generations of 84 designs) chooses the discrete sizes: the unit
 finger W and L of M1 and M2, their finger counts, the tied device's flavour, W, L and finger count, MB's W and L,
 the ratio of MS to MB and of MF to MG, MG and MF's W, the number of 5/4 um nfet_01v8 fingers of a bypass
 capacitor on VCAS and IBIAS in 0.5 uA steps. The search sees the ten corners of the screening list
-(``wilgm.sizer.SCREENING``) and stops a design at the first binding row it misses. Nelder-Mead then refines IBIAS
+(``wilgm.sizer.SCREENING``, the hottest and coldest corner of each process and tt_27) and stops a design at the first binding row it misses. Nelder-Mead then refines IBIAS
 and MB's L inside its model bin, and every corner is checked. A corner that binds outside the screening list joins
 it and the refinement runs again.
 
-A design that misses a binding row is never chosen. Among the others the sizer maximises the worst corner's bandwidth in
-MHz, less 0.01 MHz a um2 of area, less 5 MHz for each unit of relative excess of a stretch row or of R10, and 50 MHz
-for each unit of a design target missed. The targets are the plan's budgets: gain 0.985 to 1.015 at every corner,
-sigma 1.5 % at tt_27 (2 % with three times the 11 % uncertainty of a 40-sample sigma kept free), 250 MHz at tt_27,
-Rout 5 Mohm, vmin 0.45 V, supply 0.5 uS, bias current 10 uA and area 1500 um2. A longer L of M1 and M2 cuts the
-Vds error but costs bandwidth, which the cost sees directly (R9). An unreachable specification ends with
-``size: infeasible:`` and every binding row missed, each with its best figure and worst corner.
+A design that misses a binding row is never chosen. Among the others the sizer maximises the worst corner's
+bandwidth in MHz, less 0.01 MHz a um2 of area, less 20 MHz for each unit of a stretch row's excess relative to its
+limit (R10's shortfall counts in units of 0.1 V), and less 50 MHz for each unit of a design target's excess
+relative to the room between the target and the limit. The targets are the plan's budgets: gain 0.985 to 1.015 at
+every corner, sigma 1.5 % at tt_27 (2 % with three times the 11 % uncertainty of a 40-sample sigma kept free),
+250 MHz at tt_27, Rout 5 Mohm, vmin 0.45 V, supply 0.5 uS, bias current 10 uA and area 1500 um2. A longer L of M1
+and M2 cuts the Vds error but costs bandwidth, which the cost sees directly (R9). An unreachable specification
+ends with ``size: infeasible:`` and every binding row missed, each with its best figure and worst corner.
+
+The weights were set by sizing with them. In a one-off run with 5 MHz for a unit of stretch excess
+(``python -m wilgm.sizer`` with mhz_per_stretch = 5, not kept) the sizer bought bandwidth with flat_b (16.98 % at
+ss_85) and left M2 193 mV short of saturation at 250 uA; at 20 MHz flat_b stays near the hand-sized block's.
+Thirty generations gave the same design as twenty at both weights (two more one-off runs, not kept).
 
 Result
 ------
 
-From ``make size`` at 22fbb87 (75.2 s on one core of this machine, ``taskset -c 0 python -m wilgm.sizer``):
+From ``make size`` (154.5 s on one core of this machine, ``taskset -c 4 python -m wilgm.sizer``):
 
 .. list-table::
    :header-rows: 1
@@ -105,15 +111,15 @@ From ``make size`` at 22fbb87 (75.2 s on one core of this machine, ``taskset -c 
      - hand-sized
    * - M1, M2
      - nfet_01v8
+     - 30 and 32 x 2 / 0.75
      - 20 and 21 x 2 / 1
-     - the same
    * - M3
      - nfet_01v8_lvt
-     - 14 x 5 / 0.35
+     - 18 x 5 / 0.35
      - 16 x 5 / 0.5
    * - MB, MS
      - nfet_01v8
-     - 1 and 2 x 1.125 / 1.5
+     - 1 and 2 x 1.125 / 0.501
      - 1 and 2 x 1.125 / 1.3
    * - MG, MF
      - nfet_01v8_lvt
@@ -121,17 +127,17 @@ From ``make size`` at 22fbb87 (75.2 s on one core of this machine, ``taskset -c 
      - the same
    * - MC
      - nfet_01v8, gate on VCAS
-     - 9 x 5 / 4
+     - 12 x 5 / 4
      - none
    * - IBIAS
      -
-     - 3.159 uA
+     - 2.547 uA
      - 4.5 uA
 
-The sizer kept the hand-sized array, shortened the tied device and added a bypass capacitor of about 1.5 pF on VCAS,
-which lowers the bias node's impedance, the R_B of the model. Worst corner of every row, predicted by the sizer for
-its design and for the hand-sized one, beside the hand-sized block's extracted figure from signoff run at cb40d2b
-(views/values.csv):
+The sizer shortened M1, M2 and M3, widened the array to keep the mismatch and M2's saturation at 250 uA, and
+added a bypass capacitor of about 2 pF on VCAS, which lowers the bias node's impedance, the R_B of the model. Worst
+corner of every row, predicted by the sizer for its design and for the hand-sized one, beside the hand-sized
+block's extracted figure from signoff run at cb40d2b (views/values.csv):
 
 .. list-table::
    :header-rows: 1
@@ -143,65 +149,65 @@ its design and for the hand-sized one, beside the hand-sized block's extracted f
      - hand-sized, signed off
    * - gain_b, least
      - 0.98
-     - 0.9867 (fs_m40)
+     - 0.996 (fs_m40)
      - 0.9917 (fs_m40)
      - 0.9923 (fs_m40)
    * - gain_b, greatest
      - 1.02
-     - 1.005 (sf_85)
+     - 1.015 (sf_85)
      - 1.010 (sf_85)
      - 1.011 (sf_85)
    * - gain_sigma_b
      - 0.02
-     - 0.0135 (tt_27), 0.0159 (ff_m40)
+     - 0.0153 (tt_27), 0.0176 (sf_m40)
      - 0.0135 (tt_27), 0.0159 (ff_m40)
      - 0.0120 (tt_27, 40 samples)
    * - bw_b
      - 150 MHz
-     - 198.9 (ss_85)
+     - 192.2 (ss_85)
      - 176.7 (fs_85)
      - 187.3 (fs_85)
    * - rout_b
      - 1 Mohm
-     - 3.06 (fs_85)
+     - 2.99 (fs_85)
      - 3.97 (fs_85)
      - 3.85 (fs_85)
    * - vmin_b
      - 0.5 V
-     - 0.409 (fs_85)
+     - 0.372 (fs_85)
      - 0.440 (fs_85)
      - 0.427 (fs_85)
    * - supply_b
      - 2 uS
-     - 0.264 (fs_85)
+     - 0.342 (fs_85)
      - 0.275 (fs_85)
      - 0.277 (fs_85)
    * - ibias_b (stretch)
      - 15 uA
-     - 10.0 (fs_85)
+     - 8.14 (fs_85)
      - 14.0 (fs_85)
      - 14.0 (fs_85)
    * - flat_b (stretch)
      - 3 %
-     - 9.95 (fs_85), missed
+     - 7.86 (sf_85), missed
      - 7.27 (fs_85), missed
      - 7.21 (sf_85), missed
    * - ibody_b (stretch)
      - 0.5 uA
-     - 2.48 (fs), missed
+     - 2.40 (fs), missed
      - 2.58 (fs), missed
      - 2.57 (fs), missed
    * - area_b (stretch)
      - 2500 um2
-     - 1382, estimated
+     - 1746, estimated
      - 830, estimated
      - 830.3
 
-No binding row binds the sized design: the nearest are gain_b at fs_m40 (0.9867) and the R2 condition (VCAS moves
-48.3 mV of its 50 mV at fs and 125 C). The bias current sits on its 10 uA target, and the tt_27 bandwidth of
-222.9 MHz misses the 250 MHz target. flat_b is worse than the hand-sized block's, because the cost weighs stretch rows
-lightly and the lower IBIAS starves the 250 uA end (gain_250_b 0.901 at fs_85). The sized design has not been built;
-design/mirror_b.json stays the hand-sized block and ``wilgm:sizer_block_b`` stays in signoff/pending until it is.
+No binding row binds the sized design. The nearest are gain_b at sf_85 (1.015, on its target), the R2 condition
+(VCAS moves 48.6 mV of its 50 mV at fs and 125 C) and M2's saturation at 250 uA (0.1 mV to spare at ss_85 by the
+square law's measure). It misses the 250 MHz target at tt_27 (218.1 MHz), the 5 Mohm target at fs_85, the 1.5 %
+sigma target (1.53 %) and the 1500 um2 area target. The sized design has not been built: design/mirror_b.json
+stays the hand-sized block and ``wilgm:sizer_block_b`` stays in signoff/pending until it is.
 
 Accuracy
 --------

@@ -46,7 +46,7 @@ single 2 um finger).
 
 The tables hold the model's intrinsic operating-point values. The kit's cells add a source and a drain diffusion
 resistance of 0.14/W squares, which the extracted netlist keeps because Magic writes no ``nrs`` or ``nrd``. At the
-check points (``python -m wilgm.tablecheck``) gm, gmb and gds at the terminals are 0.2 to 0.6 % lower. By hand,
+check points (``python -m wilgm.tablecheck``) gm, gmb and gds at the terminals are 0.2 to 0.6 % lower. In a hand calculation,
 the terminal values are the intrinsic ones over 1 + (gm + gmb + gds) Rs, and for the 2/1 um pfet_01v8 at tt_27
 (Rs = 0.07 squares of 1670 ohm, 117 ohm) that is (23.3 + 5.4 + 0.07) uS x 117 ohm = 0.34 %, the gap the check
 shows. The same resistance adds Cgs gmb Rs = 10.4 fF x 9.43 uS x 117 ohm = 0.011 fF to the terminal Cgb of that

@@ -5,7 +5,6 @@ import os
 import shutil
 import sys
 import time
-import zipfile
 from pathlib import Path
 
 import numpy
@@ -13,6 +12,7 @@ import numpy
 from wilgm import kit as kit_facts
 from wilgm import ngspice
 from wilgm import raw
+from wilgm.tables import read_archive
 from wilgm.sweep import LIMITS, SweepError, axis, corner_name, corners
 
 FORMAT = "wilgm npn table 1"
@@ -110,26 +110,13 @@ def load(corner, kit=KIT, root=ROOT):
 class Table:
     def __init__(self, file):
         self.file = Path(file)
-        try:
-            with numpy.load(self.file, allow_pickle=False) as archive:
-                arrays = {name: archive[name] for name in archive.files}
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
-            raise NpnError(f"{self.file}: garbled ({error})") from None
-        self._check(arrays)
+        self._check(*read_archive(self.file, NpnError))
 
     # CHECKS
-    def _check(self, arrays):
+    def _check(self, arrays, meta):
         def fail(reason):
             raise NpnError(f"{self.file}: {reason}")
 
-        if "meta" not in arrays:
-            fail("no meta record")
-        try:
-            meta = json.loads(str(arrays["meta"]))
-        except json.JSONDecodeError as error:
-            fail(f"meta record garbled ({error})")
-        if not isinstance(meta, dict):
-            fail("meta record is not a record")
         if meta.get("format") != FORMAT:
             fail(f"format {meta.get('format')!r}, expected {FORMAT!r}")
         for key in ("kit", "process", "temp", "corner", "vcb", "units"):

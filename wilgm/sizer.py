@@ -1,5 +1,4 @@
 import argparse
-import copy
 import json
 import math
 import sys
@@ -20,11 +19,9 @@ OUT = Path("design/mirror_b.sized.json")
 COMMAND = "make size (python -m wilgm.sizer)"
 KIT = tables.KIT
 PORTS = ["IIN", "IOUT", "IBIAS", "VDD", "VSS"]
+DESIGN_KEYS = ("cell", "method", "ports", "bias", "devices", "dummies")
 NFET = "nfet_01v8"
 FOLLOWER = "nfet_01v8_lvt"
-STRIP = tables.STRIP
-FIGURES = ("gain_b", "sigma_b", "bw_b_mhz", "rout_b_mohm", "vmin_b_v", "gsup_b_us", "ibias_b_ua", "flat_b_pct",
-           "area_um2", "ibody_b_ua")
 # the row's figure as the sizer names it; a sigma row reads sigma_b
 ROW_FIGURES = {"dc.gain_b": "gain_b", "ac.bw_b_mhz": "bw_b_mhz", "rout.rout_b_mohm": "rout_b_mohm",
                "rout.vmin_b_v": "vmin_b_v", "supply.gsup_b_us": "gsup_b_us", "dc.ibias_b_ua": "ibias_b_ua",
@@ -34,8 +31,9 @@ NEWTON_TOLERANCE = 1e-7  # V
 DERIVATIVE_STEP = 1e-4  # V
 COMPLIANCE_STEP = 0.005  # V
 M2_MARGIN_SCALE = 0.1  # V, to weigh a saturation shortfall as a relative excess
-# the corners that bound the hand-sized block's rows first, then the rest of the hottest and coldest
-SCREENING = ("fs_85", "sf_85", "fs_m40", "ss_85", "ss_m40", "ff_85", "ff_m40", "sf_m40", "tt_85", "tt_m40")
+# the corners that bound the hand-sized block's rows first, then the rest of the hottest and coldest, then
+# tt_27, where targets apply
+SCREENING = ("fs_85", "sf_85", "fs_m40", "ss_85", "ss_m40", "ff_85", "ff_m40", "sf_m40", "tt_85", "tt_m40", "tt_27")
 
 
 class SizerError(Exception):
@@ -103,8 +101,17 @@ def targets(setting, rows):
         corners = entry.get("corners", "all")
         if corners != "all" and not (isinstance(corners, list) and all(isinstance(name, str) for name in corners)):
             raise SizerError(f"target on {row['name']}: corners must be \"all\" or a list of names")
+        room = {}
+        for bound in ("min", "max"):
+            value = entry.get(bound)
+            if value is None:
+                continue
+            if row[bound] is None or not (value > row[bound] if bound == "min" else value < row[bound]):
+                raise SizerError(f"target {bound} {value} on {row['name']} does not lie inside its limit")
+            room[bound] = abs(row[bound] - value)
         found.append({"name": f"{row['name']} target", "figure": row["figure"], "min": entry.get("min"),
-                      "max": entry.get("max"), "corners": corners, "stretch": True, "kind": "target"})
+                      "max": entry.get("max"), "corners": corners, "stretch": True, "kind": "target",
+                      "room": room})
     return found
 
 
@@ -149,7 +156,8 @@ def total(corner, device, quantity, vgs, vds, vbs, well="substrate"):
             return (count - 2) * inner + 2 * outer
         return count * finger.lookup(quantity, vgs, vds, vbs, source=source, drain=drain, well=well)
     except tables.TableError as error:
-        raise SizerError(f"{device['name']} at {corner.name}: {error}") from None
+        # a bias off the tables' grid, which this design reaches
+        raise Infeasible(f"{device['name']} at {corner.name}: {error}") from None
 
 
 def source_area(device):
@@ -638,8 +646,9 @@ class Evaluator:
                     continue
                 for bound, sense in (("min", -1), ("max", 1)):
                     if target[bound] is not None:
-                        entries.append((target, corner, value, sense * (value - target[bound]) / abs(target[bound]),
-                                        bound))
+                        # in units of the room between the target and the limit
+                        entries.append((target, corner, value,
+                                        sense * (value - target[bound]) / target["room"][bound], bound))
         conditions = self.setting["conditions"]
         for corner, figures in per_corner.items():
             if "vcas_shift_250_v" in figures:
@@ -708,22 +717,20 @@ def choices(search):
     return bounds, decode
 
 
-def bias_length_range(length, kit=KIT):
+def bias_length_range(length, table):
     """MB's length may move within its model bin, between the table's lengths."""
-    table_lengths = [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]
-    bins = [(0.15, 0.18), (0.18, 0.25), (0.25, 0.5), (0.5, 1.0), (1.0, 2.0), (2.0, 4.0), (4.0, 8.0)]
-    for low, high in bins:
-        if low - 1e-9 <= length < high - 1e-9:
-            inside = [value for value in table_lengths if low - 1e-9 <= value < high - 1e-9]
-            return inside[0], inside[-1]
-    raise SizerError(f"MB length {length} in no bin")
+    bin_index = table._bin(table.bins, length)
+    if bin_index is None:
+        raise SizerError(f"MB length {length} um in no bin of {table.model}")
+    inside = [value for value in table.lengths if table._bin(table.bins, value) == bin_index]
+    return float(min(inside)), float(max(inside))
 
 
 def size(evaluator, log=sys.stdout):
     search = evaluator.setting["search"]
     bounds, decode = choices(search)
 
-    # GLOBAL: discrete choices at the hottest and coldest corners of the two skewed processes and tt
+    # GLOBAL: discrete choices at the screening corners
     screening = screening_corners(evaluator)
     started = time.monotonic()
 
@@ -739,7 +746,7 @@ def size(evaluator, log=sys.stdout):
           f"cost {result.fun:.3f} at the screening corners", file=log)
 
     # LOCAL: IBIAS and MB's length, continuous, at the screening corners and any other corner that binds
-    low, high = bias_length_range(choice["bias_l"])
+    low, high = bias_length_range(choice["bias_l"], next(iter(evaluator.corners.values())).tables[NFET])
     ibias_low, ibias_high = search["ibias_ua"]
     corners = screening
     for _ in range(3):
@@ -784,15 +791,16 @@ def binding_report(evaluator, design, per_corner):
     return [worst[key] for key in sorted(worst)]
 
 
-def document(evaluator, design, per_corner, seconds):
+def document(evaluator, design, per_corner):
     rows = []
     for row, corner, value, excess, bound in binding_report(evaluator, design, per_corner):
         rows.append({"row": row["name"], "bound": bound, "limit": row[bound], "kind": row["kind"],
                      "corner": corner, "predicted": significant(value), "met": bool(excess <= 0)})
+    # the design's own keys at the top, so that the generators read the file as a design
     return {
         "generated": f"generated by {COMMAND} from signoff/mirror.limits.toml, design/sizer_b.toml and the device "
                      f"tables; do not edit",
-        "design": design,
+        **design,
         "area_estimate_um2": significant(area(design, evaluator.setting["layout"])),
         "npn_count": npn_count(design),
         "rows": rows,
@@ -840,9 +848,9 @@ def main(argv=None):
     try:
         evaluator = Evaluator(arguments.limits, arguments.settings, arguments.kit, arguments.tables)
         if arguments.evaluate:
-            design = json.loads(Path(arguments.evaluate).read_text())
-            # a sized file holds its design
-            design = design.get("design", design)
+            found = json.loads(Path(arguments.evaluate).read_text())
+            # a sized file holds its predictions beside the design
+            design = {key: found[key] for key in DESIGN_KEYS if key in found}
         else:
             design = size(evaluator)
         per_corner = evaluator.figures(design)
@@ -863,7 +871,7 @@ def main(argv=None):
         reasons = [f"{row['name']} binds at {corner}, best {value:.4g} ({bound} {row[bound]:g})"
                    for row, corner, value, excess, bound in sorted(worst.values(), key=lambda entry: -entry[3])]
         sys.exit("size: infeasible: " + "; ".join(reasons))
-    text = json.dumps(document(evaluator, design, per_corner, seconds), indent=1) + "\n"
+    text = json.dumps(document(evaluator, design, per_corner), indent=1) + "\n"
     print(f"size: {seconds:.1f} s")
     if arguments.evaluate:
         return

@@ -65,27 +65,34 @@ def load(model, corner, kit=KIT, root=ROOT):
     return table
 
 
+def read_archive(file, error):
+    """The arrays and the meta record of a table file; a missing or garbled one raises error."""
+    try:
+        with numpy.load(file, allow_pickle=False) as archive:
+            arrays = {name: archive[name] for name in archive.files}
+    except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as reason:
+        raise error(f"{file}: garbled ({reason})") from None
+    if "meta" not in arrays:
+        raise error(f"{file}: no meta record")
+    try:
+        meta = json.loads(str(arrays.pop("meta")))
+    except json.JSONDecodeError as reason:
+        raise error(f"{file}: meta record garbled ({reason})") from None
+    if not isinstance(meta, dict):
+        raise error(f"{file}: meta record is not a record")
+    return arrays, meta
+
+
 class Table:
     def __init__(self, file):
         self.file = Path(file)
-        try:
-            with numpy.load(self.file, allow_pickle=False) as archive:
-                arrays = {name: archive[name] for name in archive.files}
-        except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as error:
-            raise TableError(f"{self.file}: garbled ({error})") from None
-        self._check(arrays)
+        self._check(*read_archive(self.file, TableError))
 
     # CHECKS
-    def _check(self, arrays):
+    def _check(self, arrays, meta):
         def fail(reason):
             raise TableError(f"{self.file}: {reason}")
 
-        if "meta" not in arrays:
-            fail("no meta record")
-        try:
-            meta = json.loads(str(arrays.pop("meta")))
-        except json.JSONDecodeError as error:
-            fail(f"meta record garbled ({error})")
         if meta.get("format") != FORMAT:
             fail(f"format {meta.get('format')!r}, expected {FORMAT!r}")
         for key in ("kit", "model", "process", "temp", "corner", "units", "lbins", "geometry"):
