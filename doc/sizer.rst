@@ -78,10 +78,10 @@ Search
 A fixed-seed differential evolution of scipy (20 generations of 84 designs) chooses the discrete sizes: the unit
 finger W and L of M1 and M2, their finger counts, the tied device's flavour, W, L and finger count, MB's W and L,
 the ratio of MS to MB and of MF to MG, MG and MF's W, the number of 5/4 um nfet_01v8 fingers of a bypass
-capacitor on VCAS and IBIAS in 0.5 uA steps. The search sees the ten corners of the screening list
-(``wilgm.sizer.SCREENING``, the hottest and coldest corner of each process and tt_27) and stops a design at the first binding row it misses. Nelder-Mead then refines IBIAS
-and MB's L inside its model bin, and every corner is checked. A corner that binds outside the screening list joins
-it and the refinement runs again.
+capacitor on VCAS and IBIAS in 0.5 uA steps. The search sees the eleven corners of the screening list
+(``wilgm.sizer.SCREENING``, the hottest and coldest corner of each process and tt_27) and stops a design at the
+first binding row it misses. Nelder-Mead then refines IBIAS and MB's L inside its model bin, and every corner is
+checked. A corner that binds outside the screening list joins it and the refinement runs again.
 
 A design that misses a binding row is never chosen. Among the others the sizer maximises the worst corner's
 bandwidth in MHz, less 0.01 MHz a um2 of area, less 20 MHz for each unit of a stretch row's excess relative to its

@@ -21,8 +21,10 @@ parts of `make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.
 
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
-`make test`, `make tables` and `make`, and prints `signoff/pending`. On 2 cores it took 12 min 18 s (clean clone of
-commit 3e91e8e): install 22 s, tests 2 min 10 s, device tables 4 min 38 s, the rest of `make` 5 min 8 s.
+`make test`, `make tables` and `make`, and prints `signoff/pending`. `make test` builds the device tables first,
+because the sizer's tests read them. On 2 cores it took 16 min 20 s (clean clone of commit 5ece490): install 29 s,
+device tables and tests 8 min 42 s, the table check 6 s, the rest of `make` 7 min 3 s, of which the sizer's check
+took 2 min 33 s.
 
 ## Tools
 
