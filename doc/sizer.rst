@@ -100,7 +100,7 @@ Thirty generations gave the same design as twenty at both weights (two more one-
 Result
 ------
 
-From ``make size`` (154.5 s on one core of this machine, ``taskset -c 4 python -m wilgm.sizer``):
+From ``make size`` (75.0 s on one core of this machine, ``taskset -c 4 python -m wilgm.sizer``):
 
 .. list-table::
    :header-rows: 1

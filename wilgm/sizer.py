@@ -125,7 +125,7 @@ class Corner:
             self.npn = npn.load(table_corner, kit, root)
         except (tables.TableError, npn.NpnError) as error:
             raise SizerError(str(error)) from None
-        self.bias = {}
+        self.cache = {}  # bias nodes and the diode's grid of each design
 
     def finger(self, device):
         try:
@@ -236,24 +236,25 @@ def bias_nodes(design, corner, ibias):
     return vb, vi
 
 
-def bisect(function, low, high, what, iterations=30):
-    """Vectorised bisection of an increasing function on per-point brackets."""
-    low, high = numpy.array(low, dtype=float), numpy.array(high, dtype=float)
-    if numpy.any(function(low) > 0) or numpy.any(function(high) < 0):
-        raise Infeasible(f"no {what} inside its bracket")
-    for _ in range(iterations):
-        middle = (low + high) / 2
-        above = function(middle) > 0
-        high = numpy.where(above, middle, high)
-        low = numpy.where(above, low, middle)
-    return (low + high) / 2
-
-
 def input_voltage(design, corner, iin):
+    """VGS1 for each IIN: the diode's current on a 5 mV grid, then Newton on the table."""
     first = devices(design)["M1"]
     iin = numpy.asarray(iin, dtype=float)
-    return bisect(lambda v: numpy.log(total(corner, first, "id", v, v, 0.0) / iin),
-                  numpy.full(iin.shape, 0.1), numpy.full(iin.shape, 1.6), "VGS1")
+    key = ("M1", json.dumps(first, sort_keys=True))
+    if key not in corner.cache:
+        grid = numpy.linspace(0.1, 1.6, 301)
+        corner.cache[key] = (grid, numpy.log(total(corner, first, "id", grid, grid, 0.0)))
+    grid, current = corner.cache[key]
+    target = numpy.log(iin)
+    if numpy.any(numpy.diff(current) <= 0) or numpy.any(target < current[0]) or numpy.any(target > current[-1]):
+        raise Infeasible(f"no VGS1 for IIN at {corner.name}")
+    voltage = numpy.interp(target, current, grid)
+    for _ in range(3):
+        here = numpy.log(total(corner, first, "id", voltage, voltage, 0.0))
+        slope = (numpy.log(total(corner, first, "id", voltage + DERIVATIVE_STEP, voltage + DERIVATIVE_STEP, 0.0))
+                 - here) / DERIVATIVE_STEP
+        voltage = voltage - (here - target) / slope
+    return voltage
 
 
 def npn_count(design):
@@ -293,9 +294,9 @@ def operating_point(design, corner, iin, vout, ibias):
     iin = numpy.atleast_1d(numpy.asarray(iin, dtype=float))
     vout = numpy.broadcast_to(numpy.asarray(vout, dtype=float), iin.shape).copy()
     key = (json.dumps(design["devices"], sort_keys=True), corner.name, ibias)
-    if key not in corner.bias:
-        corner.bias[key] = bias_nodes(design, corner, ibias)
-    vb, vi = corner.bias[key]
+    if key not in corner.cache:
+        corner.cache[key] = bias_nodes(design, corner, ibias)
+    vb, vi = corner.cache[key]
     vgs1 = input_voltage(design, corner, iin)
 
     # START: no body current, VCAS from the follower alone, X from M2 and M3 alone
@@ -307,9 +308,19 @@ def operating_point(design, corner, iin, vout, ibias):
     high = numpy.minimum(vcas0 - 0.01, vout - 0.002)
     if numpy.any(high <= low):
         raise Infeasible(f"VCAS {vcas0:.3f} V leaves no room for X at {corner.name}")
-    x0 = bisect(lambda x: numpy.log(total(corner, output, "id", vgs1, x, 0.0) /
-                                    total(corner, tied, "id", vcas0 - x, vout - x, vcas0 - x, well="pocket")),
-                low, high, "X", iterations=20)
+    # X where M2 and M3 carry the same current, on a grid of each point's bracket
+    fractions = numpy.linspace(0.0, 1.0, 41)
+    x = low[:, None] + fractions[None, :] * (high - low)[:, None]
+    gate = numpy.broadcast_to(vgs1[:, None], x.shape)
+    drain = numpy.broadcast_to(vout[:, None], x.shape)
+    balance = numpy.log(total(corner, output, "id", gate, x, 0.0) /
+                        total(corner, tied, "id", vcas0 - x, drain - x, vcas0 - x, well="pocket"))
+    crossing = numpy.argmax(balance > 0, axis=1)
+    if numpy.any(balance[:, 0] > 0) or numpy.any(balance[:, -1] < 0):
+        raise Infeasible(f"no X inside its bracket at {corner.name}")
+    rows = numpy.arange(x.shape[0])
+    below, above = balance[rows, crossing - 1], balance[rows, crossing]
+    x0 = x[rows, crossing - 1] + below / (below - above) * (x[rows, crossing] - x[rows, crossing - 1])
 
     def residual(points):
         repeat = points.shape[0] // iin.size
