@@ -1,7 +1,6 @@
 import json
 import math
 import os
-import re
 import string
 import sys
 from pathlib import Path
@@ -39,7 +38,6 @@ CLOCK_V = None  # the clock swings over VDD; tests hold it at 0
 # The ring's 224 contacts sit in parallel, so the substrate's spreading resistance from under the devices to the
 # ring would set this; 10 ohm is taken, not measured. With the ac source on the substrate it only loads the source.
 RING_OHM = 10.0
-PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 class BenchError(Exception):
@@ -184,18 +182,10 @@ def substrate_cell(path, target):
 # SIMULATION
 
 def read_figures(text, names, source):
-    figures = {}
-    for name in names:
-        values = [value for found, value in PRINTED.findall(text) if found == name]
-        if len(values) != 1:
-            raise BenchError(f"{source}: {name} printed {len(values)} times")
-        try:
-            figures[name] = float(values[0])
-        except ValueError:
-            raise BenchError(f"{source}: {name} = {values[0]} is not a number") from None
-        if not math.isfinite(figures[name]):
-            raise BenchError(f"{source}: {name} = {values[0]}")
-    return figures
+    try:
+        return ngspice.printed(text, names, source)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def simulate(folder, deck, fields, names):

@@ -3,7 +3,6 @@
 import argparse
 import concurrent.futures
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -12,10 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from wilgm import kit  # noqa: E402
+from wilgm import kit, ngspice  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "mirror.limits.toml"
-PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
 def corners(limits=LIMITS):
@@ -42,10 +40,10 @@ def run(bench, name, process, vdd, temp, netlist, out):
                             capture_output=True, text=True, env=environment, timeout=600)
     if result.returncode:
         raise SystemExit(f"outside: {bench} at {name}: {result.stderr.strip() or result.stdout.strip()}")
-    figures = {key: float(value) for key, value in PRINTED.findall(result.stdout)}
-    if not figures:
-        raise SystemExit(f"outside: {bench} at {name} printed no figure")
-    return figures
+    try:
+        return ngspice.printed(result.stdout, source=f"outside: {bench} at {name}")
+    except ngspice.NgspiceError as error:
+        raise SystemExit(str(error)) from None
 
 
 def summary(results):

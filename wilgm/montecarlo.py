@@ -1,8 +1,9 @@
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
+
+from wilgm import ngspice
 
 FIGURE = "gain_b"
 CORNER = "tt_27"
@@ -15,23 +16,15 @@ class MonteCarloError(Exception):
 
 def read(folder, samples, figure=FIGURE, corner=CORNER):
     """The figure of every sample run that signoff sim left in folder (one command.log a sample)."""
-    pattern = re.compile(rf"^{figure} = (\S+)$", re.M)
     values = []
     for number in range(1, samples + 1):
         log = Path(folder) / f"{corner}_sample_{number}" / "command.log"
         try:
-            found = pattern.findall(log.read_text())
+            values.append(ngspice.printed(log.read_text(), (figure,), log)[figure])
         except OSError as error:
             raise MonteCarloError(f"{log}: {error.strerror}") from None
-        if len(found) != 1:
-            raise MonteCarloError(f"{log}: {figure} printed {len(found)} times")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise MonteCarloError(f"{log}: {figure} = {found[0]} is not a number") from None
-        if not math.isfinite(value):
-            raise MonteCarloError(f"{log}: {figure} = {found[0]}")
-        values.append(value)
+        except ngspice.NgspiceError as error:
+            raise MonteCarloError(str(error)) from None
     extra = Path(folder) / f"{corner}_sample_{samples + 1}"
     if extra.exists():
         raise MonteCarloError(f"{folder} holds more than {samples} samples")

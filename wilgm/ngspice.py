@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -6,6 +7,7 @@ from pathlib import Path
 
 from wilgm import kit as kit_facts
 
+PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
 FAILURE = re.compile(r"^\s*(error\b|doanalyses:)|aborted|failed!|singular matrix", re.I | re.M)
 TIMEOUT = 900  # s
 
@@ -48,3 +50,25 @@ def run(folder, deck, text=None, timeout=TIMEOUT, spinit=True, kit=kit_facts.KIT
         reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
         raise NgspiceError(f"ngspice failed ({reason}); see {log}\n{output[-1500:]}")
     return output
+
+
+def printed(text, names=None, source="ngspice"):
+    """Figures printed as 'name = value', each exactly once and a finite number; every printed one when names is
+    None."""
+    found = PRINTED.findall(text)
+    if names is None:
+        names = list(dict.fromkeys(name for name, _ in found))
+        if not names:
+            raise NgspiceError(f"{source}: no figure printed")
+    figures = {}
+    for name in names:
+        values = [value for key, value in found if key == name]
+        if len(values) != 1:
+            raise NgspiceError(f"{source}: {name} printed {len(values)} times")
+        try:
+            figures[name] = float(values[0])
+        except ValueError:
+            raise NgspiceError(f"{source}: {name} = {values[0]} is not a number") from None
+        if not math.isfinite(figures[name]):
+            raise NgspiceError(f"{source}: {name} = {values[0]}")
+    return figures

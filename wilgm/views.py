@@ -4,7 +4,6 @@ import hashlib
 import io
 import json
 import math
-import re
 import sys
 import tempfile
 import tomllib
@@ -27,7 +26,6 @@ FIGURES = {
     "ibias_b": ("uA", None, 1e-6),
 }
 MODEL = "mirror_b_va"
-PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
 # model against the extracted block at tt_27
 TOLERANCE = {"gain": 0.002, "bandwidth_mhz": 0.05, "rout_mohm": 0.05, "iout_045_ua": 0.005, "gsup_1meg_us": 0.1}
 # the DC figures from the cell of the DC benches (with the vertical NPN), the others from the small-signal one
@@ -159,16 +157,10 @@ def simulate(label, include, instance, osdi="", kit=kit_facts.KIT):
             text = ngspice.run(folder, "deck.sp", deck, timeout=600, kit=kit)
         except ngspice.NgspiceError as error:
             raise ViewError(f"{label}: {error}") from None
-    figures = {}
-    for name in TOLERANCE:
-        found = [value for key, value in PRINTED.findall(text) if key == name]
-        if len(found) != 1:
-            raise ViewError(f"{label}: {name} printed {len(found)} times")
-        try:
-            figures[name] = float(found[0])
-        except ValueError:
-            raise ViewError(f"{label}: {name} = {found[0]}") from None
-    return figures
+    try:
+        return ngspice.printed(text, TOLERANCE, label)
+    except ngspice.NgspiceError as error:
+        raise ViewError(str(error)) from None
 
 
 def block_figures(dc_cell, ac_cell):
