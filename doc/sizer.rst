@@ -214,7 +214,8 @@ Accuracy
 
 tests/test_sizer.py holds the sizer's figures of the hand-sized block (tests/cases/sizer/hand_b.json) to its
 signed-off ones: gain within 0.3 %, bandwidth, Rout and supply within 10 %, vmin within 6 %, ibias_b within 1 % and
-ibody_b within 5 % at fs. The bandwidth is 5.7 % low at fs_85. The small-signal elements at tt_27 are within 3 % of
+ibody_b within 5 % at fs. The bandwidth is 5.7 % low at fs_85 (176.7 MHz from ``python -m wilgm.sizer --evaluate
+tests/cases/sizer/hand_b.json`` against 187.3 MHz). The small-signal elements at tt_27 are within 3 % of
 ngspice's own operating point of the hand-sized schematic (tests/cases/analysis/block_b.toml), c_vcas within 6 %.
 Compliance and a 4 % gain error are held to transistor-level ngspice runs in the tests (R3, R4), and sigma to the
 500-sample Monte Carlo of ``make mc`` (0.01352 against 0.01335).
