@@ -11,7 +11,7 @@ export PDK_ROOT PDK
 
 CELLS := mirror_b
 
-.PHONY: all install tables size size-check analysis netlist schematic layout layout-check lef views views-check datasheet-plots signoff substrate mc test clean
+.PHONY: all install tables size size-check analysis netlist schematic testbench layout layout-check lef views views-check datasheet-plots signoff substrate mc test clean
 
 all: tables size-check analysis layout-check signoff views-check substrate
 
@@ -58,10 +58,23 @@ analysis: | $(VENV)/installed
 	$(PYTHON) -m wilgm.analysis --compare $(ANALYSIS_SETS)
 
 # SCHEMATICS
-schematic: $(CELLS:%=xschem/%.sch)
+# each block's schematic, symbol and testbench (the dc and ac conditions of the bench table)
+schematic: $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%_tb.sch)
 
-xschem/%.sch xschem/%.sym: design/%.json wilgm/schematic.py | $(VENV)/installed
+# committed views, never intermediate files
+.PRECIOUS: xschem/%.sch xschem/%.sym xschem/%_tb.sch
+
+xschem/%.sch xschem/%.sym xschem/%_tb.sch: design/%.json wilgm/schematic.py | $(VENV)/installed
 	$(PYTHON) -m wilgm.schematic $<
+
+# the testbench as a designer runs it from xschem: the schematic's gain, bias current and bandwidth at tt
+testbench: $(CELLS:%=build/testbench/%_tb.log)
+
+build/testbench/%_tb.log: xschem/%_tb.sch xschem/%.sch xschem/%.sym
+	mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	cd xschem && xschem -q -x -n -s --rcfile $(XSCHEMRC) -o ../$(@D) -N $*_tb.spice $*_tb.sch
+	cd $(@D) && ngspice -b $*_tb.spice > $*_tb.log 2>&1 || { cat $*_tb.log; exit 1; }
+	grep -E '^(gain|ibias_ua|bw_mhz) ' $@
 
 # NETLISTS
 netlist: $(CELLS:%=build/netlist/%.spice)

@@ -5,7 +5,9 @@ Three benches join dc, ac, rout and supply. Each is a [[bench]] of signoff/mirro
 ``benches/mirror_b.py`` on the extracted netlist at every corner, with the pocket capacitor and, for the DC ones,
 the vertical NPN, as the others do. They hold block B only, so settle_a and ripple_a wait for block A
 (``wilgm:bench_step``, ``wilgm:bench_ripple``). The figures below come from ``make`` (``signoff run``) on the
-extracted netlist of the layout with its ports at the edge (Block B layout).
+extracted netlist of the hand-sized block with its ports at the edge (Block B layout), before the sized design with
+its bypass capacitor replaced it (Sizer and the built block B); doc/datasheet_mirror_b.rst holds the built block's.
+The Monte Carlo section is of the built block.
 
 Conditions
 ----------
@@ -81,22 +83,28 @@ Monte Carlo, 500 samples
 
 ``make mc`` runs the dc bench on the extracted block at tt_27 with 500 fixed-seed mismatch samples
 (``signoff sim signoff/mirror.toml dc --corner tt_27 --samples 500``) and reads each sample's gain with
-``python -m wilgm.montecarlo``, which writes a histogram to build/mc/gain_b.png. On this machine it took 2 min 50 s
-on 6 cores.
+``python -m wilgm.montecarlo``, which writes a histogram to build/mc/gain_b.png. For the built block it took
+3 min 51 s on 4 cores of this machine, shared with the tests.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
+     - built block
+     - hand-sized block
    * - mean gain_b
+     - 1.00415
      - 1.00512
    * - sigma of gain_b
-     - 0.01335 (95 % interval 0.01257 to 0.01424); the row's limit is 0.02
+     - 0.01343 (95 % interval 0.01264 to 0.01432)
+     - 0.01335 (95 % interval 0.01257 to 0.01424)
    * - worst sample
+     - 1.05145 (sample 33)
      - 1.04111 (sample 210)
 
-signoff's own sigma of the same 500 samples is 0.01335371, the same figure. CI keeps running the row's 40 samples.
+The row's limit is 0.02. The hand-sized block's column is the run this note held before, ``make mc`` on the
+hand-sized block, where signoff's own sigma of the same 500 samples was 0.01335371. The bypass fingers draw no DC current, so the two blocks share their
+mismatch; the intervals overlap. CI keeps running the row's 40 samples.
 
 Substrate
 ---------

@@ -30,8 +30,8 @@ lists it is named.
      - Body current at 250 uA or 125 C approaches IBIAS and starves VCAS.
      - high
      - VCAS is driven by an nfet_01v8_lvt source follower (MF) from VDD, so the body current is not taken from
-       IBIAS. At 125 C and 250 uA on the schematic it supplies 4.9 to 16.3 uA over the five processes (Block B
-       hand sizing, Schematic runs, from ``signoff sim signoff/mirror.toml dc --schematic --samples 0 --corner
+       IBIAS. At 125 C and 250 uA on the schematic it supplies 4.9 to 16.3 uA over the five processes (Sizer and
+       the built block B, Hand-sized reference, from ``signoff sim signoff/mirror.toml dc --schematic --samples 0 --corner
        tt_27,ss_27,ff_27,sf_27,fs_27 --at temp=125``).
      - body bench at 125 C on the extracted netlist: ibody_b (stretch row, missed at 2.57 uA at fs, listed in
        ``signoff/pending``) and ibody_250_b_ua (4.9 to 16.2 uA); tests/test_benches.py holds the bench's body
@@ -157,11 +157,14 @@ lists it is named.
        that ``make size`` equals design/mirror_b.json fails once the better design is kept; the wiring allowance
        was to be read from build/signoff, which a clean clone lacks.
      - high
-     - The sizer writes design/mirror_b.sized.json, which CI regenerates and compares; design/mirror_b.json is the
-       built design, chosen by a recorded comparison. Layout-derived inputs are committed figures with their run.
-     - tests/test_sizer.py, test_t3_sized_file_is_apart_from_the_built_design and
-       test_t3_check_fails_on_a_changed_file; ``make size-check`` in ``make``; the wiring figures in
-       design/sizer_b.toml name their run.
+     - The sizer writes design/mirror_b.sized.json, which CI regenerates and compares. It holds every binding row
+       at the hand-sized block's own margin (design/mirror_b.hand.json, ``[reference]`` of design/sizer_b.toml),
+       so it cannot spend that slack; its design was built, compared row by row with the hand-sized block on the
+       extracted netlist (Sizer and the built block B, Comparison) and, no worse on any binding row, became
+       design/mirror_b.json. Layout-derived inputs are committed figures with their run.
+     - tests/test_sizer.py, test_t3_sized_file_is_apart_from_the_built_design, test_t3_check_fails_on_a_changed_file,
+       test_built_block_is_the_sized_design and the reference tests; ``make size-check`` in ``make``; the wiring
+       figures in design/sizer_b.toml name their run.
    * - T4
      - A view that names its commit, or reads the values of the run that checks it, can never equal its rebuilt
        copy.

@@ -59,8 +59,21 @@ bias track, which is the via that the supply check traces.
      - met1
      - the guard ring
 
-With the ports at the edge the block measures 36.17 by 22.96 um (830.3 um2, ``make``; it was 799.8 um2). drc, lvs
-and pex pass, and every binding row of block B holds at all 15 corners on the extracted netlist.
+With the ports at the edge the hand-sized block measured 36.17 by 22.96 um (830.3 um2, signoff run at fdf9ac8).
+The built block, the same devices with a bypass capacitor of ten 5/4 um fingers in the bias row, measures 80.47 by
+20.05 um (1613 um2, the signoff run that adopted it). drc, lvs and pex pass, and every binding row of block B holds
+at all 15 corners on the extracted netlist.
+
+Bias row
+--------
+
+The bias devices stand in one row right of the pocket, each gate brought down a riser to its track on metal 2.
+A capacitor (a device whose drain and source share a net) stands first, beside the pocket, so that the VDD and
+IBIAS ports leave the row past the branch alone; laid out last, it put 6.65 fF between their port tracks (attempt
+2 of the sizer note). The tracks run in the branch's order, except VSS, which runs next to the array as a shield:
+with the capacitor's longer row, that order took supply_b from 0.278 to 0.266 uS (Sizer and the built block B,
+Attempts). The cascode's gate pads are joined on metal 1 at both ends of its fingers, since at 0.35 um a pad on its
+own is 0.071 um2, under met1.6's 0.083 um2.
 
 Cases and faults
 ----------------

@@ -1,11 +1,13 @@
-Sizer
-=====
+Sizer and the built block B
+===========================
 
 ``make size`` sizes block B from the specification, the device tables and the circuit equations, and writes
 design/mirror_b.sized.json. The file names the command that made it and holds the design in the form of
-design/mirror_b.json, its estimated area and its predicted figures at all 15 corners. design/mirror_b.json stays the
-hand-sized block (doc/sizing_b.rst) until the sized design has been built and signed off beside it (design review,
-T3). ``make size-check``, part of ``make``, sizes again and fails unless the result equals the committed file.
+design/mirror_b.json, its estimated area and its predicted figures at all 15 corners. ``make size-check``, part of
+``make``, sizes again and fails unless the result equals the committed file. The sized design was built through
+schematic, layout and extraction, compared row by row with the hand-sized block (design/mirror_b.hand.json) and,
+no worse on any binding row, became design/mirror_b.json (design review, T3). This note replaces the hand sizing
+note; the hand-sized block's choices are kept below, since they are the sizer's reference.
 
 Inputs
 ------
@@ -61,7 +63,8 @@ junctions and the NPN's base. Iout is M3's channel current less its drain juncti
    * - vmin_b
      - the row's own definition: Iout solved from 0.9 V down in 5 mV steps, to the first point 1 % off (R3)
    * - supply_b
-     - VDD driving VCAS through the pocket junction, the VCAS wiring and MF's gds, up to 10 MHz
+     - VDD driving VCAS through the pocket junction, the VCAS wiring and MF's gds, and through the IBIAS node,
+       which MF follows: MF's Cgd and the IBIAS wiring into the diodes MG and MB; up to 10 MHz
    * - ibias_b
      - IBIAS, MF's current and the NPN's collector current, all drawn from VDD (T5)
    * - flat_b
@@ -80,27 +83,72 @@ finger W and L of M1 and M2, their finger counts, the tied device's flavour, W, 
 the ratio of MS to MB and of MF to MG, MG and MF's W, the number of 5/4 um nfet_01v8 fingers of a bypass
 capacitor on VCAS and IBIAS in 0.5 uA steps. The search sees the eleven corners of the screening list
 (``wilgm.sizer.SCREENING``, the hottest and coldest corner of each process and tt_27) and stops a design at the
-first binding row it misses. Nelder-Mead then refines IBIAS and MB's L inside its model bin, and every corner is
-checked. A corner that binds outside the screening list joins it and the refinement runs again.
+first row it must meet and misses. A discrete polish follows: from the reference, and from the search's best where
+that meets every row it must, the best of the steps that move one choice up or down, judged at every screening
+corner, while a step lowers the cost. Nelder-Mead then refines IBIAS and MB's L inside its model bin (L on the
+5 nm grid), and every corner is checked. A corner that binds outside the screening list joins it and the
+refinement runs again.
 
-A design that misses a binding row is never chosen. Among the others the sizer maximises the worst corner's
-bandwidth in MHz, less 0.01 MHz a um2 of area, less 20 MHz for each unit of a stretch row's excess relative to its
-limit (R10's shortfall counts in units of 0.1 V), and less 50 MHz for each unit of a design target's excess
-relative to the room between the target and the limit. The targets are the plan's budgets: gain 0.985 to 1.015 at
-every corner, sigma 1.5 % at tt_27 (2 % with three times the 11 % uncertainty of a 40-sample sigma kept free),
-250 MHz at tt_27, Rout 5 Mohm, vmin 0.45 V, supply 0.5 uS, bias current 10 uA and area 1500 um2. A longer L of M1
-and M2 cuts the Vds error but costs bandwidth, which the cost sees directly (R9). An unreachable specification
-ends with ``size: infeasible:`` and every binding row missed, each with its best figure and worst corner.
+A design that misses a binding row, or a reference row, is never chosen. Among the others the sizer maximises the
+worst corner's bandwidth in MHz, less 0.01 MHz a um2 of area, less 20 MHz for each unit of a stretch row's excess
+relative to its limit (R10's shortfall counts in units of 0.1 V), and less 50 MHz for each unit of a design
+target's excess relative to the room between the target and the limit. The targets are the plan's budgets: gain
+0.985 to 1.015 at every corner, sigma 1.5 % at tt_27 (2 % with three times the 11 % uncertainty of a 40-sample
+sigma kept free), 250 MHz at tt_27, Rout 5 Mohm, vmin 0.45 V, supply 0.5 uS, bias current 10 uA and area 1500 um2.
+A longer L of M1 and M2 cuts the Vds error but costs bandwidth, which the cost sees directly (R9). An unreachable
+specification ends with ``size: infeasible:`` and every row missed, each with its best figure and worst corner.
+
+Reference rows
+~~~~~~~~~~~~~~
+
+``[reference]`` in design/sizer_b.toml names the hand-sized block. The sizer predicts it at every corner and holds
+each binding row, and each stretch row it meets (ibias_b; never area), at the reference's own margin to its limit
+at its worst corner: gain_b within 0.9895 to 1.0105, sigma at most 0.0159, bw_b at least 176.7 MHz, rout_b at least
+3.97 Mohm, vmin_b at most 0.440 V, ibias_b at most 14.04 uA. A design within 0.01 % of a limit of the reference
+counts as no worse. supply_b is held 0.04 uS (2 % of its limit) below the reference's 0.347 uS, because its 10 MHz
+figure is set by femtofarads of wiring that the model holds at the hand-sized layout's values (attempt 3 below).
+The reference also starts the search and the polish, with its own sizes added to the search's lists.
 
 The weights were set by sizing with them. In a one-off run with 5 MHz for a unit of stretch excess
 (``python -m wilgm.sizer`` with mhz_per_stretch = 5, not kept) the sizer bought bandwidth with flat_b (16.98 % at
 ss_85) and left M2 193 mV short of saturation at 250 uA; at 20 MHz flat_b stays near the hand-sized block's.
-Thirty generations gave the same design as twenty at both weights (two more one-off runs, not kept).
 
 Result
 ------
 
-From ``make size`` (75.0 s on one core of this machine, ``taskset -c 4 python -m wilgm.sizer``):
+From ``make size`` (151 s on one core of this machine, ``taskset -c 4 python -m wilgm.sizer``; 36 s of search,
+110 s of polish over 274 designs): the hand-sized block with a bypass capacitor of ten 5/4 um nfet_01v8 fingers
+from VCAS to VSS, about 1.4 pF at VCAS 0.72 to 0.85 V, and IBIAS 4.499 uA.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - IIN
+     - input
+     - signal current, sunk by the block
+   * - IOUT
+     - output
+     - mirrored current, sunk by the block; the load holds it near 0.9 V
+   * - IBIAS
+     - input
+     - bias reference current, 4.5 uA, sunk by the block at about 1.3 to 1.6 V
+   * - VDD
+     - supply
+     - 1.8 V; drain of the follower MF, deep n-well and its n-well ring
+   * - VSS
+     - supply
+     - ground, substrate guard ring
+
+Devices
+~~~~~~~
+
+Every finger is its own instance in the schematic, as in the layout.
 
 .. list-table::
    :header-rows: 1
@@ -108,36 +156,47 @@ From ``make size`` (75.0 s on one core of this machine, ``taskset -c 4 python -m
    * - device
      - kind
      - fingers x W / L (um)
-     - hand-sized
-   * - M1, M2
+     - role
+   * - M1
      - nfet_01v8
-     - 30 and 32 x 2 / 0.75
-     - 20 and 21 x 2 / 1
+     - 20 x 2 / 1
+     - input diode
+   * - M2
+     - nfet_01v8
+     - 21 x 2 / 1
+     - output device, W2/W1 = 1.05
    * - M3
      - nfet_01v8_lvt
-     - 18 x 5 / 0.35
      - 16 x 5 / 0.5
-   * - MB, MS
+     - tied cascode in the pocket; drains on both outer strips, sources on the 8 inner strips
+   * - MB
      - nfet_01v8
-     - 1 and 2 x 1.125 / 0.501
-     - 1 and 2 x 1.125 / 1.3
-   * - MG, MF
+     - 1 x 1.125 / 1.3
+     - bias diode, sets VCAS
+   * - MS
+     - nfet_01v8
+     - 2 x 1.125 / 1.3
+     - sink under the follower, 2 x IBIAS
+   * - MG
      - nfet_01v8_lvt
-     - 1 and 2 x 4 / 0.5
-     - the same
+     - 1 x 4 / 0.5
+     - level shift, replica of MF
+   * - MF
+     - nfet_01v8_lvt
+     - 2 x 4 / 0.5
+     - source follower from VDD that drives VCAS
    * - MC
-     - nfet_01v8, gate on VCAS
-     - 12 x 5 / 4
-     - none
-   * - IBIAS
-     -
-     - 2.547 uA
-     - 4.5 uA
+     - nfet_01v8
+     - 10 x 5 / 4
+     - bypass capacitor, gate on VCAS, source, drain and bulk on VSS; lowers the bias node's impedance, the R_B
+       of the model
 
-The sizer shortened M1, M2 and M3, widened the array to keep the mismatch and M2's saturation at 250 uA, and
-added a bypass capacitor of about 2 pF on VCAS, which lowers the bias node's impedance, the R_B of the model. Worst
-corner of every row, predicted by the sizer for its design and for the hand-sized one, beside the hand-sized
-block's extracted figure from signoff run at cb40d2b (views/values.csv):
+Comparison
+~~~~~~~~~~
+
+Worst corner of every binding row: the sizer's prediction of its design (design/mirror_b.sized.json), that design
+extracted (signoff run at the commit that adopted it, views/values.csv) and the hand-sized block extracted (signoff
+run at fdf9ac8, the views/values.csv of that commit).
 
 .. list-table::
    :header-rows: 1
@@ -145,77 +204,196 @@ block's extracted figure from signoff run at cb40d2b (views/values.csv):
    * - row
      - limit
      - sized, predicted
-     - hand-sized, predicted
-     - hand-sized, signed off
+     - sized, extracted
+     - hand-sized, extracted
    * - gain_b, least
      - 0.98
-     - 0.996 (fs_m40)
      - 0.9917 (fs_m40)
-     - 0.9923 (fs_m40)
+     - 0.992267 (fs_m40)
+     - 0.992270 (fs_m40)
    * - gain_b, greatest
      - 1.02
-     - 1.015 (sf_85)
      - 1.010 (sf_85)
-     - 1.011 (sf_85)
+     - 1.01104 (sf_85)
+     - 1.01104 (sf_85)
    * - gain_sigma_b
      - 0.02
-     - 0.0153 (tt_27), 0.0176 (sf_m40)
-     - 0.0135 (tt_27), 0.0159 (ff_m40)
+     - 0.0159 (ff_m40), 0.0135 (tt_27)
+     - 0.0145 (tt_27, 40 samples)
      - 0.0120 (tt_27, 40 samples)
    * - bw_b
      - 150 MHz
-     - 192.2 (ss_85)
-     - 176.7 (fs_85)
+     - 187.8 (fs_85)
+     - 205.2 (ss_85)
      - 187.3 (fs_85)
    * - rout_b
      - 1 Mohm
-     - 2.99 (fs_85)
-     - 3.97 (fs_85)
-     - 3.85 (fs_85)
+     - 3.965 (fs_85)
+     - 3.84539 (fs_85)
+     - 3.84543 (fs_85)
    * - vmin_b
      - 0.5 V
-     - 0.372 (fs_85)
-     - 0.440 (fs_85)
-     - 0.427 (fs_85)
+     - 0.4398 (fs_85)
+     - 0.426803 (fs_85)
+     - 0.426828 (fs_85)
    * - supply_b
      - 2 uS
-     - 0.342 (fs_85)
-     - 0.275 (fs_85)
+     - 0.306 (fs_85)
+     - 0.266 (fs_85)
      - 0.277 (fs_85)
-   * - ibias_b (stretch)
-     - 15 uA
-     - 8.14 (fs_85)
-     - 14.0 (fs_85)
-     - 14.0 (fs_85)
-   * - flat_b (stretch)
-     - 3 %
-     - 7.86 (sf_85), missed
-     - 7.27 (fs_85), missed
-     - 7.21 (sf_85), missed
-   * - ibody_b (stretch)
-     - 0.5 uA
-     - 2.40 (fs), missed
-     - 2.58 (fs), missed
-     - 2.57 (fs), missed
-   * - area_b (stretch)
-     - 2500 um2
-     - 1746, estimated
-     - 830, estimated
-     - 830.3
 
-No binding row binds the sized design. The nearest are gain_b at sf_85 (1.015, on its target), the R2 condition
-(VCAS moves 48.6 mV of its 50 mV at fs and 125 C) and M2's saturation at 250 uA (0.1 mV to spare at ss_85 by the
-square law's measure). It misses the 250 MHz target at tt_27 (218.1 MHz), the 5 Mohm target at fs_85, the 1.5 %
-sigma target (1.53 %) and the 1500 um2 area target. The sized design has not been built: design/mirror_b.json
-stays the hand-sized block and ``wilgm:sizer_block_b`` stays in signoff/pending until it is.
+Stretch rows, sized extracted against hand-sized extracted: ibias_b 14.03 against 14.04 uA, settle_b 2.15 against
+1.94 ns (ss_85 and fs_85), flat_b 7.21 % against 7.21 % (both missed), ibody_b 2.57 against 2.57 uA (both missed),
+area_b 1613 against 830 um2, and the ripple row 2.46 against 16.6 uA at the worst corner: the bypass takes most
+of the logic's supply noise off VCAS.
+
+The sized design is no worse on any binding row, so it is the built block:
+
+- gain_b, rout_b and vmin_b are the hand-sized block's to 0.01 %: the devices that set them are the same. The
+  differences in the fifth figure come from the wiring of the larger layout.
+- bw_b rises 9.5 % and supply_b falls 4.0 %.
+- gain_sigma_b of the 40-sample row is 0.0145 against 0.0120, but M1, M2 and M3 are the same devices and MC draws
+  no DC current; the bypass fingers shift which draw lands on which finger. The 500-sample runs of ``make mc``
+  tell the two apart no more than their own spread: 0.01343 (95 % interval 0.01264 to 0.01432) for the sized
+  design (``make mc`` in a scratch copy of this commit's tree) against 0.01335 (0.01257 to 0.01424) for the hand-sized
+  block (doc/benches_b.rst).
+
+Attempts
+~~~~~~~~
+
+Each built through the layout and signed off in a scratch copy of the working tree (``signoff run
+signoff/mirror.toml -j 6``, one-off runs), its design file kept in tests/cases/sizer/:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - design
+     - extracted, worst corner
+     - against the hand-sized block
+   * - 1, no reference (attempt_1.json)
+     - M1 and M2 30 and 32 x 2 / 0.75, M3 18 x 5 / 0.35, MB and MS 1.125 / 0.5, MC 12 fingers, IBIAS 2.544 uA
+     - bw 201.3 MHz, rout 2.87 Mohm, vmin 0.362 V, supply 0.394 uS, gain 0.9963 to 1.0156, sigma 0.0154
+     - worse on gain, rout and supply: the sizer spent the slack the hand-sized block keeps
+   * - 2, reference rows (attempt_2.json)
+     - hand-sized with MC 3 fingers
+     - bw 199.5 MHz, supply 0.300 uS, the rest the hand-sized block's
+     - supply worse by 8.5 %: with the devices unchanged the wiring moved it (below)
+   * - 3, polish (attempt_3.json)
+     - hand-sized with MC 7 fingers
+     - bw 203.9 MHz; supply 0.290 uS, or 0.277 uS with VSS's track next to the array
+     - supply worse by 4.9 %, or by 0.25 %
+   * - 4, supply spare (design/mirror_b.json)
+     - hand-sized with MC 10 fingers, IBIAS 4.499 uA
+     - as the comparison above; supply 0.278 uS with the old track order
+     - no worse on any binding row
+
+Attempt 1 is the sizer as it stood at fdf9ac8 with MB's length put on the grid; it also drew metal 1 gate pads
+under the minimum area at M3's 0.35 um length, which the pocket generator now joins. In attempt 2 the bypass row,
+laid out last, first ran the VDD and IBIAS port tracks over it (6.65 fF from IBIAS to VDD, 0.475 uS); the bypass
+now sits first in the row. Even then supply_b rose, and one line at a time the extracted wiring showed why
+(signoff's supply deck at fs_85 on the hand-sized extraction with each Cw line swapped for attempt 2's): 0.14 fF
+more from IIN to VDD, 0.11 fF less from IOUT to VDD, 0.13 fF less from X to VDD and 0.31 fF more from VB to VDD
+each move the 10 MHz figure by 1 to 3 %. The model keeps these at the hand-sized layout's values, so the sizer now
+holds supply_b 2 % of its limit below the reference, and the bias row's tracks run with VSS next to the array.
+That order lowers the sized design's supply_b from 0.278 to 0.266 uS but raises the hand-sized block's from 0.277
+to 0.287 uS (a scratch signoff run of design/mirror_b.hand.json with this commit's layout script); the comparison
+above takes the hand-sized block as it was signed off.
+
+Testbench
+---------
+
+``python -m wilgm.schematic`` writes beside each block's schematic and symbol a testbench, xschem/mirror_b_tb.sch:
+VDD 1.8 V, IIN 50 uA with an ac source and 50 fF to VSS, IOUT held at the design's 0.9 V, IBIAS from VDD at the
+design's value, the kit's corner library at tt and a control block that prints gain, ibias_ua and bw_mhz. The
+schematic holds neither the pocket junction nor the vertical NPN, which signoff's benches add to the extracted
+netlist. ``make testbench`` netlists it with xschem and runs ngspice: gain 1.00486, ibias_ua 13.51 and bw_mhz
+265.4 for the built block's schematic, against 1.00463, 13.51 uA and 230.3 MHz extracted at tt_27 (the signoff run
+that adopted it); the test (tests/test_schematic.py) holds the gain within 0.3 %, the bias current within 2 % and
+the bandwidth within 25 % above the extracted block's.
+
+Hand-sized reference
+--------------------
+
+design/mirror_b.hand.json, the block signed off at fdf9ac8 and the sizer's reference. Its sizes came from corner
+sweeps of the schematic; the sized design keeps them all and adds the bypass. Its choices:
+
+- **Tied device.** M3 is nfet_01v8_lvt, 80 um wide in 16 fingers, because its forward body current at 85 C is the
+  central constraint (design review R1). Putting the sources on the inner strips only gives 11.6 um2 of source
+  diffusion instead of 23 um2 for separate fingers, which halves the source junction's area at a given Vgs3.
+- **Bias branch.** VCAS = Vgs(MB) + Vgs(MG) - Vgs(MF). MG and MF run at the same current density, so VCAS follows
+  Vgs(MB) and tracks the nfet corner as Vgs1 does. The follower supplies M3's body current from VDD, so the body
+  current no longer comes out of IBIAS (R2). A single 10 uA diode at VCAS was tried first, in one-off schematic
+  runs that are not kept, and starved at 125 C and 250 uA, where the body current reached 9 to 12 uA.
+- **Vds2.** X sits at 0.35 to 0.37 V over the 15 corners, below the 0.45 to 0.5 V first proposed. With VCAS near
+  0.95 V the compliance was 0.59 V at fs_85 in a one-off schematic run (not kept), because M3's drain junction
+  to the p-well turns on as Vout falls (R6). VCAS of 0.74 to 0.85 V keeps vmin_b under 0.43 V at every corner.
+- **Ratio.** The lower Vds2 leaves a systematic error of about 4 to 6 % (the sweep's gain divided by 1.05) that
+  the 21/20 finger ratio cancels. Over the 15 corners the gain then spans 0.993 to 1.011 on the schematic, the low end cold (no body current, largest Vds
+  error) and the high end hot.
+- **Finger width.** Unit fingers of 2 um keep the kit's per-instance mismatch factor low (R8). A schematic Monte
+  Carlo of 40 samples gives a sigma of 1.49 % (``signoff sim signoff/mirror.toml dc --schematic --corner tt_27``)
+  and the extracted one 1.20 % (signoff run at fdf9ac8). Their ratio of 1.24 lies inside the band of about 1.37 that two
+  independent 40-sample estimates leave at 95 %, so the runs do not tell the two apart.
+- **Supply.** The pocket junction (28 to 57 fF from VCAS to VDD over the corners, cpocket_ff of the ac bench in
+  the signoff run at fdf9ac8) sees the follower's output impedance, so gsup_b stays under 0.3 uS, below the 0.5 uS target.
+
+125 C lies outside the specification's corners for these rows; it is the ``at`` of the stretch row ibody_b. On the
+hand-sized schematic at 125 C, from
+``signoff sim signoff/mirror.toml dc --schematic --samples 0 --corner tt_27,ss_27,ff_27,sf_27,fs_27 --at temp=125``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - gain_b
+     - gain_250_b
+     - ibody_250_b_ua
+     - ibias_b_ua
+   * - tt
+     - 0.983
+     - 0.885
+     - 9.13
+     - 15.0
+   * - ss
+     - 0.965
+     - 0.852
+     - 13.9
+     - 15.9
+   * - ff
+     - 0.995
+     - 0.909
+     - 5.89
+     - 14.5
+   * - sf
+     - 1.001
+     - 0.916
+     - 4.95
+     - 14.3
+   * - fs
+     - 0.953
+     - 0.835
+     - 16.3
+     - 16.4
+
+The follower keeps VCAS at 0.72 to 0.78 V at 50 uA, but the body current itself is lost from Iout: at fs and
+250 uA it is 6.5 % of Iout, and gain_b would miss its 0.98 at fs and ss if 125 C were one of its corners.
 
 Accuracy
 --------
 
-tests/test_sizer.py holds the sizer's figures of the hand-sized block (tests/cases/sizer/hand_b.json) to its
-signed-off ones: gain within 0.3 %, bandwidth, Rout and supply within 10 %, vmin within 6 %, ibias_b within 1 % and
-ibody_b within 5 % at fs. The bandwidth is 5.7 % low at fs_85 (176.7 MHz from ``python -m wilgm.sizer --evaluate
-tests/cases/sizer/hand_b.json`` against 187.3 MHz). The small-signal elements at tt_27 are within 3 % of
-ngspice's own operating point of the hand-sized schematic (tests/cases/analysis/block_b.toml), c_vcas within 6 %.
-Compliance and a 4 % gain error are held to transistor-level ngspice runs in the tests (R3, R4), and sigma to the
-500-sample Monte Carlo of ``make mc`` (0.01352 against 0.01335).
+tests/test_sizer.py holds the sizer's figures of the built block to its signed-off ones (views/values.csv): gain
+within 0.3 %, bandwidth and Rout within 10 %, vmin within 6 %, ibias_b within 1 % and ibody_b within 5 % at fs. At
+fs_85 the bandwidth is 8.6 % low (187.8 against 205.4 MHz), Rout 3.1 % high and vmin 3.0 % high. supply_b is 15 %
+high (0.306 against 0.266 uS), past the test's 10 %: that case is a listed miss (``wilgm:miss:sizer_supply``), and
+a second test holds the prediction above the extracted figure, on the safe side of a max row. The IBIAS path of
+the supply model is checked against a second simulation: signoff's supply deck at fs_85 on the hand-sized block's
+extraction (signoff run at fdf9ac8) gives 0.277 uS as run and 0.222 uS with 1 uF from IBIAS to ground, and the
+model's ratio with and without the path is within 10 % of that 1.25. The rest of the gap is in the junction path:
+with IBIAS held, the model's 0.275 uS stands against the extracted 0.222 uS.
+
+The small-signal elements at tt_27 are within 3 % of ngspice's own operating point of the hand-sized schematic
+(tests/cases/analysis/block_b.toml), c_vcas within 6 %. Compliance and a 4 % gain error are held to
+transistor-level ngspice runs in the tests (R3, R4), and the hand-sized block's sigma to the 500-sample Monte Carlo
+of ``make mc`` (0.01352 against 0.01335); the built block predicts 0.01352 at tt_27 against 0.01343 from its own
+500 samples.

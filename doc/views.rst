@@ -44,7 +44,8 @@ Model against the extracted block
 ---------------------------------
 
 ``make views-check`` simulates the compiled model and the extracted block (the cells signoff's rout and ac benches
-ran at tt_27) in the same deck, at one point per figure:
+ran at tt_27) in the same deck, at one point per figure; for the built block, after the signoff run that adopted
+the sized design:
 
 .. list-table::
    :header-rows: 1
@@ -60,8 +61,8 @@ ran at tt_27) in the same deck, at one point per figure:
      - 0.00 %
      - 0.2 %
    * - -3 dB frequency
-     - 213.98 MHz
-     - 213.98 MHz
+     - 230.3 MHz
+     - 230.3 MHz
      - 0.00 %
      - 5 %
    * - Rout at 0.9 V
@@ -75,9 +76,9 @@ ran at tt_27) in the same deck, at one point per figure:
      - 0.16 %
      - 0.5 %
    * - abs(dIout/dVDD) at 1 MHz
-     - 0.0902 uS
-     - 0.0904 uS
-     - 0.25 %
+     - 0.0906 uS
+     - 0.0903 uS
+     - 0.31 %
      - 10 %
 
 The model's Rout is 3 % low because the knee's own slope at 0.9 V adds to 1/rout. tests/test_views.py compiles the

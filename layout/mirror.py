@@ -381,6 +381,7 @@ class Device:
                               if box.bottom >= self.diff.bottom - 1e-6 and box.top <= self.diff.top + 1e-6),
                              key=lambda box: box.center().x)
         self.pads = sorted((box for box in metal if box.bottom > self.diff.top), key=lambda box: box.center().x)
+        self.bottom_pads = sorted((box for box in metal if box.top < self.diff.bottom), key=lambda box: box.center().x)
         if len(self.strips) != nf + 1 or len(self.pads) != nf:
             raise DesignError(f"cell {cell.name}: expected {nf + 1} strips and {nf} top gate pads, "
                               f"found {len(self.strips)} and {len(self.pads)}")
@@ -543,6 +544,12 @@ def build_pocket(canvas, design, device_cell):
     canvas.rect("li", ring.left, top_fill, ring.right, ring.top)
     canvas.rect("li", ring.left, ring.bottom, ring.right, bottom_fill)
 
+    # Gate pads joined on met1, top and bottom: a short finger's pad alone is under met1's minimum area
+    for pads in (device_cell.pads, device_cell.bottom_pads):
+        pads = [pad.moved(offset.x, offset.y) for pad in pads]
+        if pads:
+            canvas.rect("met1", pads[0].left, min(pad.bottom for pad in pads), pads[-1].right, max(pad.top for pad in pads))
+
     # Drain and source straps on met2
     height = diff.height()
     if height < 2 * VIA_PAD + METAL_GAP:
@@ -587,14 +594,17 @@ def build_pocket(canvas, design, device_cell):
 # BIAS
 def build_bias(canvas, design, devices, left, centre_y):
     """Bias devices in one row, each gate brought down a riser beside the device to its track."""
-    entries = design["bias"]
+    # Capacitors (drain on source) beside the pocket, so that the ports leave the row past the branch alone
+    entries = sorted(design["bias"], key=lambda device: device["d"] != device["s"])
     if not entries:
         return None
+    # Tracks from the top: VDD farthest from the array, VSS next to it as a shield, the rest in the branch's order
     nets = []
-    for device in entries:
+    for device in design["bias"]:
         for net in (device["g"], device["d"], device["s"]):
             if net not in nets:
                 nets.append(net)
+    nets.sort(key=lambda net: net == GROUND)
     band = (len(nets) - 1) * TRACK_PITCH
     strip_top = snap(centre_y + band / 2 + VIA_PAD / 2 + METAL_GAP / 2)
     track_y = {net: snap(strip_top - VIA_PAD / 2 - METAL_GAP / 2 - index * TRACK_PITCH) for index, net in enumerate(nets)}

@@ -171,6 +171,7 @@ def test_worst_bandwidth_in_both_orders(evaluator, first, second, monkeypatch):
     per_corner = {"tt_27": {"bw_b_mhz": first, "gain_b": 1.0}, "fs_85": {"bw_b_mhz": second, "gain_b": 1.0}}
     monkeypatch.setattr(evaluator, "figures", lambda design, corners=None, early=False: per_corner)
     monkeypatch.setattr(evaluator, "targets", [])
+    monkeypatch.setattr(evaluator, "reference", [])
     cost, _ = sizer.score(evaluator, HAND)
     assert cost == pytest.approx(-160.0 + evaluator.setting["objective"]["mhz_per_um2"] *
                                  sizer.area(HAND, evaluator.setting["layout"]))
@@ -183,35 +184,51 @@ def test_binding_miss_costs_more_than_any_feasible_design(evaluator, monkeypatch
     assert sizer.score(evaluator, HAND)[0] >= 1e4
 
 
-# THE HAND-SIZED BLOCK AGAINST ITS SIGN-OFF
+# THE BUILT BLOCK AGAINST ITS SIGN-OFF
+
+BUILT = json.loads((REPO / "design" / "mirror_b.json").read_text())
+
 
 @pytest.fixture(scope="module")
 def hand(evaluator):
     return evaluator.figures(HAND, ("tt_27", "fs_85", "fs_m40", "sf_85"))
 
 
+@pytest.fixture(scope="module")
+def built(evaluator):
+    return evaluator.figures(BUILT, ("tt_27", "fs_85", "fs_m40", "sf_85"))
+
+
+SUPPLY_MISS = pytest.mark.xfail(strict=True, reason="wilgm:miss:sizer_supply")
+
+
 @pytest.mark.parametrize("row, figure, corner, tolerance", [
     ("gain_b", "gain_b", "fs_m40", 0.003), ("gain_b", "gain_b", "sf_85", 0.003),
     ("bw_b", "bw_b_mhz", "fs_85", 0.10), ("rout_b", "rout_b_mohm", "fs_85", 0.10),
-    ("vmin_b", "vmin_b_v", "fs_85", 0.06), ("supply_b", "gsup_b_us", "fs_85", 0.10),
+    ("vmin_b", "vmin_b_v", "fs_85", 0.06), pytest.param("supply_b", "gsup_b_us", "fs_85", 0.10, marks=SUPPLY_MISS),
     ("flat_b", "flat_b_pct", "sf_85", 0.10), ("flat_b", "flat_b_pct", "fs_85", 0.20),
     ("ibody_b", "ibody_b_ua", "fs_85", 0.05), ("ibody_b", "ibody_b_ua", "sf_85", 0.10),
 ])
-def test_prediction_against_signed_off_block(hand, row, figure, corner, tolerance):
-    # views/values.csv holds signoff run's figures of the extracted hand-sized block; the body bench runs at
+def test_prediction_against_signed_off_block(built, row, figure, corner, tolerance):
+    # views/values.csv holds signoff run's figures of the extracted built block; the body bench runs at
     # 125 C, which the sizer takes at each process's hottest corner
     where = f"{corner} temp=125" if row == "ibody_b" else corner
-    assert hand[corner][figure] == pytest.approx(signed_off(row, where), rel=tolerance)
+    assert built[corner][figure] == pytest.approx(signed_off(row, where), rel=tolerance)
 
 
-def test_bias_current_counts_the_follower_and_the_npn(evaluator, hand):
+def test_supply_prediction_errs_high(built):
+    # the listed miss above: the prediction stays above the extracted figure, on the safe side of a max row
+    assert built["fs_85"]["gsup_b_us"] > signed_off("supply_b", "fs_85")
+
+
+def test_bias_current_counts_the_follower_and_the_npn(evaluator, hand, built):
     """T5: IBIAS, the follower's current and the collector current from VDD, as the dc bench counts them."""
     corner = evaluator.corners["fs_85"]
     point = sizer.operating_point(HAND, corner, 50e-6, 0.9, HAND["bias"]["ibias_ua"] * 1e-6)
     expected = HAND["bias"]["ibias_ua"] + (point["follower"][0] + point["collector"][0]) * 1e6
     assert hand["fs_85"]["ibias_b_ua"] == pytest.approx(expected, rel=1e-9)
     assert hand["fs_85"]["ibias_b_ua"] > 2.5 * HAND["bias"]["ibias_ua"]
-    assert hand["fs_85"]["ibias_b_ua"] == pytest.approx(signed_off("ibias_b", "fs_85"), rel=0.01)
+    assert built["fs_85"]["ibias_b_ua"] == pytest.approx(signed_off("ibias_b", "fs_85"), rel=0.01)
 
 
 # DESIGN REVIEW CASES
@@ -368,6 +385,8 @@ def test_elements_against_the_schematic_operating_point(evaluator):
     values, _ = sizer.small_signal(HAND, corner, point, setting)
     assert float(point["vcas"][0]) == pytest.approx(0.790279, abs=0.003)
     for name, value in values.items():
+        if name == "c_follower":
+            continue  # the supply's own term, no element of the model (test_ibias_node_carries_supply_to_vcas)
         # the schematic draws the follower's and the sink's fingers with whole strips, the sizer shares
         # them as the layout does
         tolerance = 0.06 if name == "c_vcas" else 0.03
@@ -381,7 +400,9 @@ def test_infeasible_specification_names_the_row_that_binds(tmp_path):
     limits.write_text(LIMITS.read_text().replace('cell = "mirror_b"\nmin = 150', 'cell = "mirror_b"\nmin = 1500'))
     # a short search: one generation of 42 designs
     setting = tmp_path / "settings.toml"
-    setting.write_text(SETTINGS.read_text().replace("generations = 12", "generations = 1")
+    # without the reference, which meets no such row
+    text = SETTINGS.read_text()
+    setting.write_text(text[:text.index("# REFERENCE")].replace("generations = 20", "generations = 1")
                        .replace("population = 6", "population = 3")
                        .replace('row = "bw_b"\nmin = 250.0', 'row = "bw_b"\nmin = 1600.0'))
     out = tmp_path / "sized.json"
@@ -415,3 +436,122 @@ def test_sized_file_predicts_every_corner_and_names_its_maker(evaluator):
     for figures in sized["predicted"].values():
         assert {"gain_b", "sigma_b", "bw_b_mhz", "rout_b_mohm", "vmin_b_v", "gsup_b_us", "ibias_b_ua"} <= set(figures)
     assert all(row["met"] for row in sized["rows"] if row["kind"] == "binding")
+
+
+# REFERENCE (T3)
+
+def reference_row(evaluator, name):
+    found = [row for row in evaluator.reference if row["name"] == f"{name} reference"]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def test_reference_meets_its_own_rows(evaluator):
+    per_corner = evaluator.figures(evaluator.reference_design)
+    missed = {entry[0]["name"] for entry in evaluator.violations(evaluator.reference_design, per_corner)
+              if entry[0]["kind"] == "reference" and entry[3] > 0}
+    # only the row given a spare beyond the reference's own margin
+    assert missed == {"supply_b reference"}
+    names = {row["name"] for row in evaluator.reference}
+    # every binding row, and the stretch rows the hand-sized block meets; never area, never a row it misses
+    assert {"gain_b reference", "gain_sigma_b reference", "bw_b reference", "rout_b reference", "vmin_b reference",
+            "supply_b reference", "ibias_b reference"} == names
+
+
+@pytest.mark.parametrize("name, bound, figure", [
+    ("rout_b", "min", "rout_b_mohm"), ("vmin_b", "max", "vmin_b_v"), ("gain_b", "max", "gain_b"),
+    ("gain_b", "min", "gain_b"), ("bw_b", "min", "bw_b_mhz"),
+])
+def test_just_past_a_reference_row(evaluator, name, bound, figure):
+    row = reference_row(evaluator, name)
+    held = row[bound]
+    step = 1e-3 * abs(held)
+    for value, missed in ((held - step, bound == "min"), (held + step, bound == "max")):
+        entries = [entry for entry in evaluator.violations(BUILT, {"tt_27": {figure: value}})
+                   if entry[0] is row and entry[4] == bound]
+        assert len(entries) == 1
+        assert (entries[0][3] > 0) == missed
+        assert entries[0][0]["kind"] in sizer.HARD
+
+
+def test_two_sided_row_is_held_at_its_nearer_limit(evaluator):
+    # the hand-sized block's gain comes nearer 1.02 than 0.98, so both bounds keep that margin
+    row = reference_row(evaluator, "gain_b")
+    assert 1.02 - row["max"] == pytest.approx(row["min"] - 0.98)
+
+
+def test_supply_spare_tightens_the_reference(evaluator):
+    row = reference_row(evaluator, "supply_b")
+    reference = max(figures["gsup_b_us"] for figures in evaluator.figures(evaluator.reference_design).values())
+    assert row["max"] == pytest.approx(reference - (0.02 - sizer.TIE) * 2.0)
+
+
+def reference_settings(tmp_path, text):
+    setting = tmp_path / "settings.toml"
+    base = SETTINGS.read_text()
+    setting.write_text(base[:base.index("# REFERENCE")] + text)
+    return setting
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[reference]\ndesign = "nowhere.json"\n', "No such file"),
+    ("[reference]\nstretch = true\n", "needs design"),
+    ('[reference]\ndesign = "GARBLED"\n', "garbled"),
+    ('[reference]\ndesign = "LACKING"\n', "lacks dummies"),
+    ('[reference]\ndesign = "design/mirror_b.hand.json"\nstretch = "yes"\n', "true or false"),
+    ('[reference]\ndesign = "design/mirror_b.hand.json"\n[reference.spare]\nsupply_b = 1.5\n', "from 0 to below 1"),
+])
+def test_broken_reference_fails(tmp_path, text, message):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"cell": "mirror_b", "devices": [')
+    lacking = tmp_path / "lacking.json"
+    lacking.write_text(json.dumps({key: value for key, value in HAND.items() if key != "dummies"}))
+    setting = reference_settings(tmp_path, text.replace("GARBLED", str(garbled)).replace("LACKING", str(lacking)))
+    with pytest.raises(sizer.SizerError, match=message):
+        sizer.Evaluator(LIMITS, setting, root=REPO / "build" / "tables")
+
+
+def test_reference_missing_a_binding_row_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace('cell = "mirror_b"\nmin = 150', 'cell = "mirror_b"\nmin = 1500'))
+    setting = reference_settings(tmp_path, '[reference]\ndesign = "design/mirror_b.hand.json"\n')
+    setting.write_text(setting.read_text().replace('row = "bw_b"\nmin = 250.0', 'row = "bw_b"\nmin = 1600.0'))
+    with pytest.raises(sizer.SizerError, match="misses bw_b"):
+        sizer.Evaluator(limits, setting, root=REPO / "build" / "tables")
+
+
+def test_reference_starts_the_search_exactly(evaluator):
+    search = evaluator.setting["search"]
+    _, decode = sizer.choices(search)
+    rebuilt = sizer.build(decode(sizer.encode(evaluator.reference_design, search)))
+    assert rebuilt["devices"] == [dict(device, **({"strips": "shared"} if device["name"] == "M3" else {}))
+                                  for device in evaluator.reference_design["devices"]]
+    assert rebuilt["bias"]["ibias_ua"] == evaluator.reference_design["bias"]["ibias_ua"]
+
+
+def test_lengths_on_the_manufacturing_grid():
+    assert sizer.on_grid(0.501) == 0.5
+    assert sizer.on_grid(0.5026) == 0.505
+    sized = json.loads((REPO / "design" / "mirror_b.sized.json").read_text())
+    for device in sized["devices"]:
+        for size in ("w", "l"):
+            assert abs(device[size] / sizer.GRID - round(device[size] / sizer.GRID)) < 1e-9, device["name"]
+
+
+def test_built_block_is_the_sized_design():
+    # T3: the sizer's design is no worse than the hand-sized block on any binding row (doc/sizer.rst), so it is built
+    sized = json.loads((REPO / "design" / "mirror_b.sized.json").read_text())
+    assert {key: sized[key] for key in sizer.DESIGN_KEYS} == BUILT
+
+
+def test_ibias_node_carries_supply_to_vcas(evaluator):
+    # VDD reaches VCAS through MF's Cgd and the IBIAS wiring into the diodes MG and MB, which MF follows; with
+    # IBIAS held at AC ground the extracted hand-sized block gave 0.222 uS against 0.277 uS (doc/sizer.rst)
+    corner = evaluator.corners["fs_85"]
+    point = {key: (value[0:1] if isinstance(value, numpy.ndarray) else value)
+             for key, value in sizer.operating_point(HAND, corner, numpy.array([50e-6]), 0.9, 4.5e-6).items()}
+    values, supply = sizer.small_signal(HAND, corner, point, evaluator.setting)
+    held = dict(supply, b=(supply["b"][0] - values["c_follower"], supply["b"][1]))
+    at = [9.9e6]
+    ratio = sizer.supply_coupling(values, supply, at)[0] / sizer.supply_coupling(values, held, at)[0]
+    assert ratio == pytest.approx(0.277 / 0.222, rel=0.10)

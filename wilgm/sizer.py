@@ -30,6 +30,10 @@ NEWTON_STEP = 0.05  # V
 NEWTON_TOLERANCE = 1e-7  # V
 DERIVATIVE_STEP = 1e-4  # V
 COMPLIANCE_STEP = 0.005  # V
+GRID = 0.005  # um, the manufacturing grid
+HARD = ("binding", "reference")  # rows a design must meet
+INFEASIBLE_COST = 1e4  # a design missing a hard row costs at least this
+TIE = 1e-4  # of a row's limit: a design within it of the reference is no worse
 M2_MARGIN_SCALE = 0.1  # V, to weigh a saturation shortfall as a relative excess
 # the corners that bound the hand-sized block's rows first, then the rest of the hottest and coldest, then
 # tt_27, where targets apply
@@ -363,6 +367,12 @@ def small_signal(design, corner, point, setting):
     def ms(quantity):
         return at(sink, quantity, vb, vcas, 0.0)
 
+    def mg(quantity):
+        return at(parts["MG"], quantity, vi - vb, vi - vb, -vb)
+
+    def mb(quantity):
+        return at(parts["MB"], quantity, vb, vb, 0.0)
+
     # junction conductance of the tied source, at fixed VGS and VDS
     step = 2e-3
     g_j = (at(tied, "isb", vgs3, vout - x, vgs3 + step, "pocket") -
@@ -393,7 +403,11 @@ def small_signal(design, corner, point, setting):
         "c_pocket": c_pocket,
         "c_vcas": mf("cgs") + mf("csb") + ms("cdb") + ms("cgd") + wiring["vcas"] + bypass,
     }
-    supply = {"b": (c_pocket + wiring["vcas_vdd"], mf("gds")), "x": (wiring["x_vdd"], 0.0),
+    # VDD also moves IBIAS (MF's Cgd and wiring into the two diodes MG and MB), which MF follows onto VCAS
+    g_b = mb("gm") + mb("gds")
+    z_ibias = 1 / g_b + (1 + mg("gmb") / g_b) / (mg("gm") + mg("gds"))
+    values["c_follower"] = mf("gm") * z_ibias * (mf("cgd") + wiring["ibias_vdd"])
+    supply = {"b": (c_pocket + wiring["vcas_vdd"] + values["c_follower"], mf("gds")), "x": (wiring["x_vdd"], 0.0),
               "in": (wiring["in_vdd"], 0.0)}
     return values, supply
 
@@ -420,6 +434,7 @@ def wiring_capacitance(design, setting):
         "iout_vcas": scale_gate * ff["iout_vcas"],
         "vcas": scale_pwell * ff["vcas_vdd"] + ff["vcas_other"],
         "vcas_vdd": scale_pwell * ff["vcas_vdd"],
+        "ibias_vdd": ff["ibias_vdd"],
     }.items()}
 
 
@@ -597,6 +612,10 @@ class Evaluator:
             if process not in self.body:
                 self.body[process] = Corner(f"{process}_{body}", process, body, vdd, kit, root)
         self.cache = {}
+        self.reference, self.reference_design = [], None
+        if "reference" in self.setting:
+            self.reference, self.reference_design = reference_rows(self, self.setting["reference"])
+            include(self.setting["search"], self.reference_design)
 
     def figures(self, design, corners=None, early=False):
         """Figures at every corner (or those named), or Infeasible naming the corner that could not be solved.
@@ -613,7 +632,7 @@ class Evaluator:
                     hot = self.body[corner.process] if corner.name == self.hot_corner(corner.process) else None
 
                     def violated(figures, name=name):
-                        return any(excess > 0 and row["kind"] == "binding"
+                        return any(excess > 0 and row["kind"] in HARD
                                    for row, _, _, excess, _ in self.violations(design, {name: figures}))
                     result[name] = predict(design, corner, self.setting, hot, violated if early else None)
                     if early and violated(result[name]):
@@ -660,6 +679,14 @@ class Evaluator:
                         # in units of the room between the target and the limit
                         entries.append((target, corner, value,
                                         sense * (value - target[bound]) / target["room"][bound], bound))
+        for held in self.reference:
+            for corner, figures in per_corner.items():
+                value = figures.get(held["figure"])
+                if value is None:
+                    continue
+                for bound, sense in (("min", -1), ("max", 1)):
+                    if held[bound] is not None:
+                        entries.append((held, corner, value, sense * (value - held[bound]) / held["scale"], bound))
         conditions = self.setting["conditions"]
         for corner, figures in per_corner.items():
             if "vcas_shift_250_v" in figures:
@@ -675,22 +702,73 @@ class Evaluator:
         return entries
 
 
-def score(evaluator, design, corners=None):
-    """Cost to minimise, and the figures; an infeasible design costs more than any feasible one."""
+def reference_rows(evaluator, entry):
+    """Each binding row, and with stretch each stretch row the reference meets, held at the reference design's own
+    margin to its limit at its worst corner, as the same model predicts it, less TIE and tightened by its spare:
+    a sized design is then no worse than the reference on any of them."""
+    path = entry.get("design") if isinstance(entry, dict) else None
+    if not isinstance(path, str):
+        raise SizerError("[reference] needs design, the path of a design file")
+    try:
+        found = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise SizerError(f"reference {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise SizerError(f"reference {path}: garbled ({error})") from None
+    missing = [key for key in DESIGN_KEYS if key not in found]
+    if missing:
+        raise SizerError(f"reference {path} lacks {', '.join(missing)}")
+    design = {key: found[key] for key in DESIGN_KEYS}
+    per_corner = evaluator.figures(design)
+    held = []
+    stretch = entry.get("stretch", False)
+    if not isinstance(stretch, bool):
+        raise SizerError("[reference] stretch must be true or false")
+    for row in evaluator.rows:
+        if row["figure"] is None or row["figure"] == "area_um2" or (row["kind"] != "binding" and not stretch):
+            continue
+        values = [figures[row["figure"]] for figures in per_corner.values() if row["figure"] in figures]
+        if not values:
+            raise SizerError(f"reference {path}: no predicted {row['figure']} for {row['name']}")
+        margins = []
+        if row["min"] is not None:
+            margins.append(min(values) - row["min"])
+        if row["max"] is not None:
+            margins.append(row["max"] - max(values))
+        margin = min(margins)
+        if margin < 0 and row["kind"] != "binding":
+            continue  # a stretch row the reference misses too
+        if margin < 0:
+            raise SizerError(f"reference {path} misses {row['name']} ({margin:.4g} past its limit)")
+        # a row's stated share of its limit that the model cannot resolve between two layouts
+        spare = entry.get("spare", {}).get(row["name"], 0.0)
+        if isinstance(spare, bool) or not isinstance(spare, (int, float)) or not 0 <= spare < 1:
+            raise SizerError(f"[reference] spare for {row['name']} must be a number from 0 to below 1")
+        margin += (spare - TIE) * abs(row["min"] if row["min"] is not None else row["max"])
+        held.append({"name": f"{row['name']} reference", "figure": row["figure"], "kind": "reference",
+                     "stretch": False, "corners": "all", "scale": abs(row["min"] if row["min"] is not None else row["max"]),
+                     "min": None if row["min"] is None else row["min"] + margin,
+                     "max": None if row["max"] is None else row["max"] - margin})
+    return held, design
+
+
+def score(evaluator, design, corners=None, early=True):
+    """Cost to minimise, and the figures; an infeasible design costs more than any feasible one. Early, the
+    corners stop at the first binding row missed, so two infeasible designs compare by their first misses only."""
     objective = evaluator.setting["objective"]
     try:
-        per_corner = evaluator.figures(design, corners, early=True)
+        per_corner = evaluator.figures(design, corners, early=early)
     except Infeasible:
         return 1e6, None
     worst = {}
     for row, _, _, excess, bound in evaluator.violations(design, per_corner):
         key = (row["name"], bound, row["kind"])
         worst[key] = max(worst.get(key, 0.0), excess)
-    binding = sum(excess for (_, _, kind), excess in worst.items() if kind == "binding")
+    binding = sum(excess for (_, _, kind), excess in worst.items() if kind in HARD)
     if binding > 0:
-        return 1e4 * (1 + binding), per_corner
+        return INFEASIBLE_COST * (1 + binding), per_corner
     weight = {"stretch": objective["mhz_per_stretch"], "target": objective["mhz_per_target"]}
-    soft = sum(weight[kind] * excess for (_, _, kind), excess in worst.items() if kind != "binding")
+    soft = sum(weight[kind] * excess for (_, _, kind), excess in worst.items() if kind not in HARD)
     worst_bandwidth = min(figures["bw_b_mhz"] for figures in per_corner.values())
     cost = -worst_bandwidth + objective["mhz_per_um2"] * area(design, evaluator.setting["layout"]) + soft
     return cost, per_corner
@@ -728,6 +806,45 @@ def choices(search):
     return bounds, decode
 
 
+def on_grid(length):
+    """A drawn length on the manufacturing grid."""
+    return round(GRID * round(float(length) / GRID), 3)
+
+
+def include(search, design):
+    """Widen the search's lists to hold a design's own sizes, so that it can start the search exactly."""
+    parts = devices(design)
+    for key, name, size in (("array_widths", "M1", "w"), ("array_lengths", "M1", "l"), ("tied_widths", "M3", "w"),
+                            ("tied_lengths", "M3", "l"), ("bias_widths", "MS", "w"), ("bias_lengths", "MS", "l"),
+                            ("follower_widths", "MF", "w")):
+        search[key] = sorted(set(search[key]) | {parts[name][size]})
+
+
+def encode(design, search):
+    """The search's integers nearest to a design, as a starting member of the global search."""
+    parts = devices(design)
+    first, output, tied, sink, follower = (parts[name] for name in ("M1", "M2", "M3", "MS", "MF"))
+
+    def nearest(options, value):
+        return min(range(len(options)), key=lambda index: (abs(options[index] - value), index))
+
+    def inside(value, low, high):
+        return min(max(value, low), high)
+
+    ibias_low, _ = search["ibias_ua"]
+    bounds, _ = choices(search)
+    vector = [
+        nearest(search["array_widths"], first["w"]), nearest(search["array_lengths"], first["l"]),
+        first["fingers"], output["fingers"] - first["fingers"],
+        search["tied_models"].index(tied["model"]) if tied["model"] in search["tied_models"] else 0,
+        nearest(search["tied_widths"], tied["w"]), nearest(search["tied_lengths"], tied["l"]), tied["fingers"] // 2,
+        nearest(search["bias_widths"], sink["w"]), nearest(search["bias_lengths"], sink["l"]), sink["fingers"],
+        nearest(search["follower_widths"], follower["w"]), parts["MC"]["fingers"] if "MC" in parts else 0,
+        round((design["bias"]["ibias_ua"] - ibias_low) / search["ibias_step_ua"]),
+    ]
+    return [inside(value, low, high) for value, (low, high) in zip(vector, bounds)]
+
+
 def bias_length_range(length, table):
     """MB's length may move within its model bin, between the table's lengths."""
     bin_index = table._bin(table.bins, length)
@@ -751,10 +868,45 @@ def size(evaluator, log=sys.stdout):
     result = optimize.differential_evolution(
         cost, bounds, integrality=[True] * len(bounds), seed=search["seed"], maxiter=search["generations"],
         popsize=search["population"],
-        polish=False, tol=0, updating="immediate", workers=1, init="sobol")
-    choice = decode(result.x)
+        polish=False, tol=0, updating="immediate", workers=1, init="sobol",
+        x0=None if evaluator.reference_design is None else encode(evaluator.reference_design, search))
     print(f"size: global search {result.nfev} designs, {time.monotonic() - started:.1f} s, "
           f"cost {result.fun:.3f} at the screening corners", file=log)
+
+    # DISCRETE POLISH: from the search's best and from the reference, judged at every screening corner, the best
+    # of the steps that move one choice up or down, while one lowers the cost; the lower end wins
+    def full(vector):
+        return score(evaluator, build(decode(vector)), screening, early=False)[0]
+
+    def polish(vector):
+        best_cost, steps, tried = full(vector), 0, 0
+        while True:
+            trials = []
+            for index, (low, high) in enumerate(bounds):
+                for step in (-1, 1):
+                    trial = list(vector)
+                    trial[index] += step
+                    if low <= trial[index] <= high:
+                        trials.append((full(trial), trial))
+            tried += len(trials)
+            found, trial = min(trials, key=lambda entry: entry[0])
+            if found >= best_cost - 1e-9:
+                return best_cost, vector, steps, tried
+            vector, best_cost, steps = trial, found, steps + 1
+
+    # the search's best only where it meets every hard row: a penalised start climbs into a corner of its own
+    starts = [[int(round(value)) for value in result.x]] if result.fun < INFEASIBLE_COST else []
+    if evaluator.reference_design is not None:
+        starts.append(encode(evaluator.reference_design, search))
+    if starts:
+        ends = [polish(start) for start in starts]
+        best_cost, vector, _, _ = min(ends, key=lambda entry: entry[0])
+        steps = " and ".join(f"{steps} steps in {tried} designs" for _, _, steps, tried in ends)
+        print(f"size: discrete polish {steps}, {time.monotonic() - started:.1f} s, cost {best_cost:.3f}", file=log)
+    else:
+        vector = [int(round(value)) for value in result.x]
+        print("size: the search's best misses a hard row and there is no reference: no polish", file=log)
+    choice = decode(vector)
 
     # LOCAL: IBIAS and MB's length, continuous, at the screening corners and any other corner that binds
     low, high = bias_length_range(choice["bias_l"], next(iter(evaluator.corners.values())).tables[NFET])
@@ -762,7 +914,7 @@ def size(evaluator, log=sys.stdout):
     corners = screening
     for _ in range(3):
         def local(vector, corners=corners):
-            trial = dict(choice, ibias_ua=round(float(vector[0]), 3), bias_l=round(float(vector[1]), 3))
+            trial = dict(choice, ibias_ua=round(float(vector[0]), 3), bias_l=on_grid(vector[1]))
             return score(evaluator, build(trial), corners)[0]
 
         start = numpy.array([choice["ibias_ua"], choice["bias_l"]])
@@ -770,7 +922,7 @@ def size(evaluator, log=sys.stdout):
                                     bounds=[(ibias_low, ibias_high), (low, high)],
                                     options={"xatol": 1e-3, "fatol": 1e-3, "maxfev": 40,
                                              "initial_simplex": [start, start + [0.25, 0], start + [0, 0.05 * high]]})
-        best = dict(choice, ibias_ua=round(float(refined.x[0]), 3), bias_l=round(float(refined.x[1]), 3))
+        best = dict(choice, ibias_ua=round(float(refined.x[0]), 3), bias_l=on_grid(refined.x[1]))
         if local(refined.x) > local(start):
             best = choice
         print(f"size: local refinement {refined.nfev} designs at {len(corners)} corners, "
@@ -779,7 +931,7 @@ def size(evaluator, log=sys.stdout):
         # every corner
         per_corner = evaluator.figures(build(best))
         binding = {corner for row, corner, _, excess, _ in evaluator.violations(build(best), per_corner)
-                   if excess > 0 and row["kind"] == "binding"}
+                   if excess > 0 and row["kind"] in HARD}
         if not binding - set(corners):
             break
         corners = tuple(sorted(set(corners) | binding))
@@ -828,7 +980,7 @@ def significant(value, digits=4):
 
 def explain(evaluator, design, per_corner, out=sys.stdout):
     for row, corner, value, excess, bound in binding_report(evaluator, design, per_corner):
-        state = "met" if excess <= 0 else ("MISSED" if row["kind"] == "binding" else f"missed ({row['kind']})")
+        state = "met" if excess <= 0 else ("MISSED" if row["kind"] in HARD else f"missed ({row['kind']})")
         print(f"  {row['name']:<24} {bound} {row[bound]:<8g} {value:>10.4g} at {corner:<7} {state}", file=out)
 
 
@@ -872,7 +1024,7 @@ def main(argv=None):
     seconds = time.monotonic() - started
     explain(evaluator, design, per_corner)
     entries = evaluator.violations(design, per_corner)
-    missed = [entry for entry in entries if entry[0]["kind"] == "binding" and entry[3] > 0]
+    missed = [entry for entry in entries if entry[0]["kind"] in HARD and entry[3] > 0]
     if missed and not arguments.evaluate:
         worst = {}
         for entry in missed:

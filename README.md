@@ -17,7 +17,9 @@ Two commands do all the set-up on a fresh machine of the `chip` kind:
 design/mirror_b.sized.json), `make analysis` (small-signal model, doc/analysis.rst) and
 `make substrate` (the substrate bench, which runs outside signoff, doc/benches_b.rst), `make layout-check` (the own
 layout check, doc/layout.rst), `make lef` and `make views` with `make views-check` (the Verilog-A model, doc/views.rst) are
-parts of `make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.rst) is not, and CI does not run it.
+parts of `make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.rst) is not, and CI does not run it;
+nor is `make testbench`, which netlists each block's xschem testbench (xschem/mirror_b_tb.sch) and runs it in
+ngspice, as a designer would from xschem (doc/sizer.rst).
 
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
@@ -46,8 +48,8 @@ item is listed in `signoff/pending`, which holds every figure not met yet and ev
 | path | contents |
 |---|---|
 | wilgm/ | Python package: device tables (sweep, reader, check, charts, NPN), sizer, kit mismatch, small-signal model, own layout check, schematic emitter, kit facts, pocket junction, layout measurement |
-| design/ | the built design of each block (one JSON file a block), the sizer's inputs (sizer_b.toml) and its output (mirror_b.sized.json) |
-| xschem/ | schematics and symbols, generated from design/ |
+| design/ | the built design of each block (one JSON file a block, block B the sizer's design), the sizer's inputs (sizer_b.toml), its reference (mirror_b.hand.json, the hand-sized block) and its output (mirror_b.sized.json) |
+| xschem/ | schematics, symbols and testbenches, generated from design/ |
 | layout/ | Magic Tcl device generation, the klayout.db placement and wiring script, the substrate extraction and the LEF writer |
 | lef/ | the committed LEF of each block, held equal to the rebuilt one |
 | veriloga/ | Verilog-A models of the blocks, compiled by OpenVAF |
