@@ -84,7 +84,7 @@ Monte Carlo, 500 samples
 ``make mc`` runs the dc bench on the extracted block at tt_27 with 500 fixed-seed mismatch samples
 (``signoff sim signoff/mirror.toml dc --corner tt_27 --samples 500``) and reads each sample's gain with
 ``python -m wilgm.montecarlo``, which writes a histogram to build/mc/gain_b.png. For the built block it took
-3 min 51 s on 4 cores of this machine, shared with the tests.
+2 min 23 s on 6 cores of this machine.
 
 .. list-table::
    :header-rows: 1
@@ -99,12 +99,12 @@ Monte Carlo, 500 samples
      - 0.01343 (95 % interval 0.01264 to 0.01432)
      - 0.01335 (95 % interval 0.01257 to 0.01424)
    * - worst sample
-     - 1.05145 (sample 33)
+     - 1.05146 (sample 33)
      - 1.04111 (sample 210)
 
 The row's limit is 0.02. The hand-sized block's column is the run this note held before, ``make mc`` on the
-hand-sized block, where signoff's own sigma of the same 500 samples was 0.01335371. The bypass fingers draw no DC current, so the two blocks share their
-mismatch; the intervals overlap. CI keeps running the row's 40 samples.
+hand-sized block, where signoff's own sigma of the same 500 samples was 0.01335371. The bypass fingers draw no DC
+current, so the two blocks share their mismatch; the intervals overlap. CI keeps running the row's 40 samples.
 
 Substrate
 ---------

@@ -31,8 +31,8 @@ lists it is named.
      - high
      - VCAS is driven by an nfet_01v8_lvt source follower (MF) from VDD, so the body current is not taken from
        IBIAS. At 125 C and 250 uA on the schematic it supplies 4.9 to 16.3 uA over the five processes (Sizer and
-       the built block B, Hand-sized reference, from ``signoff sim signoff/mirror.toml dc --schematic --samples 0 --corner
-       tt_27,ss_27,ff_27,sf_27,fs_27 --at temp=125``).
+       the built block B, Hand-sized reference, from ``signoff sim signoff/mirror.toml dc --schematic --samples 0
+       --corner tt_27,ss_27,ff_27,sf_27,fs_27 --at temp=125``).
      - body bench at 125 C on the extracted netlist: ibody_b (stretch row, missed at 2.57 uA at fs, listed in
        ``signoff/pending``) and ibody_250_b_ua (4.9 to 16.2 uA); tests/test_benches.py holds the bench's body
        current to the tied fingers simulated alone. The sizer holds VCAS within 50 mV of its 50 uA value at

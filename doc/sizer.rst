@@ -85,8 +85,8 @@ capacitor on VCAS and IBIAS in 0.5 uA steps. The search sees the eleven corners 
 (``wilgm.sizer.SCREENING``, the hottest and coldest corner of each process and tt_27) and stops a design at the
 first row it must meet and misses. A discrete polish follows: from the reference, and from the search's best where
 that meets every row it must, the best of the steps that move one choice up or down, judged at every screening
-corner, while a step lowers the cost. Nelder-Mead then refines IBIAS and MB's L inside its model bin (L on the
-5 nm grid), and every corner is checked. A corner that binds outside the screening list joins it and the
+corner, while a step lowers the cost. Nelder-Mead then refines IBIAS (to 10 nA) and MB's L inside its model bin
+(on the 5 nm grid), and every corner is checked. A corner that binds outside the screening list joins it and the
 refinement runs again.
 
 A design that misses a binding row, or a reference row, is never chosen. Among the others the sizer maximises the
@@ -116,9 +116,9 @@ ss_85) and left M2 193 mV short of saturation at 250 uA; at 20 MHz flat_b stays 
 Result
 ------
 
-From ``make size`` (151 s on one core of this machine, ``taskset -c 4 python -m wilgm.sizer``; 36 s of search,
-110 s of polish over 274 designs): the hand-sized block with a bypass capacitor of ten 5/4 um nfet_01v8 fingers
-from VCAS to VSS, about 1.4 pF at VCAS 0.72 to 0.85 V, and IBIAS 4.499 uA.
+From ``make size`` (140 s on one core of this machine, ``taskset -c 4 python -m wilgm.sizer``; 32 s of search,
+104 s of polish over 274 designs): the hand-sized block with a bypass capacitor of ten 5/4 um nfet_01v8 fingers
+from VCAS to VSS, about 1.4 pF at VCAS 0.72 to 0.85 V, and IBIAS 4.5 uA.
 
 Ports
 ~~~~~
@@ -209,7 +209,7 @@ run at fdf9ac8, the views/values.csv of that commit).
    * - gain_b, least
      - 0.98
      - 0.9917 (fs_m40)
-     - 0.992267 (fs_m40)
+     - 0.992270 (fs_m40)
      - 0.992270 (fs_m40)
    * - gain_b, greatest
      - 1.02
@@ -229,12 +229,12 @@ run at fdf9ac8, the views/values.csv of that commit).
    * - rout_b
      - 1 Mohm
      - 3.965 (fs_85)
-     - 3.84539 (fs_85)
+     - 3.84542 (fs_85)
      - 3.84543 (fs_85)
    * - vmin_b
      - 0.5 V
      - 0.4398 (fs_85)
-     - 0.426803 (fs_85)
+     - 0.426828 (fs_85)
      - 0.426828 (fs_85)
    * - supply_b
      - 2 uS
@@ -242,7 +242,7 @@ run at fdf9ac8, the views/values.csv of that commit).
      - 0.266 (fs_85)
      - 0.277 (fs_85)
 
-Stretch rows, sized extracted against hand-sized extracted: ibias_b 14.03 against 14.04 uA, settle_b 2.15 against
+Stretch rows, sized extracted against hand-sized extracted: ibias_b 14.04 against 14.04 uA, settle_b 2.15 against
 1.94 ns (ss_85 and fs_85), flat_b 7.21 % against 7.21 % (both missed), ibody_b 2.57 against 2.57 uA (both missed),
 area_b 1613 against 830 um2, and the ripple row 2.46 against 16.6 uA at the worst corner: the bypass takes most
 of the logic's supply noise off VCAS.
@@ -255,8 +255,8 @@ The sized design is no worse on any binding row, so it is the built block:
 - gain_sigma_b of the 40-sample row is 0.0145 against 0.0120, but M1, M2 and M3 are the same devices and MC draws
   no DC current; the bypass fingers shift which draw lands on which finger. The 500-sample runs of ``make mc``
   tell the two apart no more than their own spread: 0.01343 (95 % interval 0.01264 to 0.01432) for the sized
-  design (``make mc`` in a scratch copy of this commit's tree) against 0.01335 (0.01257 to 0.01424) for the hand-sized
-  block (doc/benches_b.rst).
+  design (``make mc`` on the commit that adopted it) against 0.01335 (0.01257 to 0.01424) for the hand-sized block
+  (Block B: step, body-current and ripple benches, and make mc; Monte Carlo, 500 samples).
 
 Attempts
 ~~~~~~~~
@@ -284,7 +284,7 @@ signoff/mirror.toml -j 6``, one-off runs), its design file kept in tests/cases/s
      - bw 203.9 MHz; supply 0.290 uS, or 0.277 uS with VSS's track next to the array
      - supply worse by 4.9 %, or by 0.25 %
    * - 4, supply spare (design/mirror_b.json)
-     - hand-sized with MC 10 fingers, IBIAS 4.499 uA
+     - hand-sized with MC 10 fingers
      - as the comparison above; supply 0.278 uS with the old track order
      - no worse on any binding row
 
@@ -305,12 +305,13 @@ Testbench
 
 ``python -m wilgm.schematic`` writes beside each block's schematic and symbol a testbench, xschem/mirror_b_tb.sch:
 VDD 1.8 V, IIN 50 uA with an ac source and 50 fF to VSS, IOUT held at the design's 0.9 V, IBIAS from VDD at the
-design's value, the kit's corner library at tt and a control block that prints gain, ibias_ua and bw_mhz. The
-schematic holds neither the pocket junction nor the vertical NPN, which signoff's benches add to the extracted
-netlist. ``make testbench`` netlists it with xschem and runs ngspice: gain 1.00486, ibias_ua 13.51 and bw_mhz
-265.4 for the built block's schematic, against 1.00463, 13.51 uA and 230.3 MHz extracted at tt_27 (the signoff run
-that adopted it); the test (tests/test_schematic.py) holds the gain within 0.3 %, the bias current within 2 % and
-the bandwidth within 25 % above the extracted block's.
+design's value through an ideal source, as the benches have it until a pfet mirror output replaces it
+(``wilgm:miss:ibias_headroom``), the kit's corner library at tt and a control block that prints gain, ibias_ua and
+bw_mhz. The schematic holds neither the pocket junction nor the vertical NPN, which signoff's benches add to the
+extracted netlist. ``make testbench`` netlists it with xschem and runs ngspice: gain 1.00486, ibias_ua 13.51 and
+bw_mhz 265.4 for the built block's schematic, against 1.00463, 13.51 uA and 230.3 MHz extracted at tt_27 (the
+signoff run that adopted it); the test (tests/test_schematic.py) holds the gain within 0.3 %, the bias current
+within 2 % and the bandwidth within 25 % above the extracted block's.
 
 Hand-sized reference
 --------------------
@@ -329,14 +330,15 @@ sweeps of the schematic; the sized design keeps them all and adds the bypass. It
   0.95 V the compliance was 0.59 V at fs_85 in a one-off schematic run (not kept), because M3's drain junction
   to the p-well turns on as Vout falls (R6). VCAS of 0.74 to 0.85 V keeps vmin_b under 0.43 V at every corner.
 - **Ratio.** The lower Vds2 leaves a systematic error of about 4 to 6 % (the sweep's gain divided by 1.05) that
-  the 21/20 finger ratio cancels. Over the 15 corners the gain then spans 0.993 to 1.011 on the schematic, the low end cold (no body current, largest Vds
-  error) and the high end hot.
+  the 21/20 finger ratio cancels. Over the 15 corners the gain then spans 0.993 to 1.011 on the schematic, the low
+  end cold (no body current, largest Vds error) and the high end hot.
 - **Finger width.** Unit fingers of 2 um keep the kit's per-instance mismatch factor low (R8). A schematic Monte
   Carlo of 40 samples gives a sigma of 1.49 % (``signoff sim signoff/mirror.toml dc --schematic --corner tt_27``)
   and the extracted one 1.20 % (signoff run at fdf9ac8). Their ratio of 1.24 lies inside the band of about 1.37 that two
   independent 40-sample estimates leave at 95 %, so the runs do not tell the two apart.
-- **Supply.** The pocket junction (28 to 57 fF from VCAS to VDD over the corners, cpocket_ff of the ac bench in
-  the signoff run at fdf9ac8) sees the follower's output impedance, so gsup_b stays under 0.3 uS, below the 0.5 uS target.
+- **Supply.** The pocket junction (28 to 57 fF from VCAS to VDD over the corners, cpocket_ff of the ac bench in the
+  signoff run at fdf9ac8) sees the follower's output impedance, so gsup_b stays under 0.3 uS, below the 0.5 uS
+  target.
 
 125 C lies outside the specification's corners for these rows; it is the ``at`` of the stretch row ibody_b. On the
 hand-sized schematic at 125 C, from

@@ -78,7 +78,7 @@ the sized design:
    * - abs(dIout/dVDD) at 1 MHz
      - 0.0906 uS
      - 0.0903 uS
-     - 0.31 %
+     - 0.32 %
      - 10 %
 
 The model's Rout is 3 % low because the knee's own slope at 0.9 V adds to 1/rout. tests/test_views.py compiles the

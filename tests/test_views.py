@@ -74,8 +74,8 @@ def test_parameters_in_si_units(tmp_path):
     assert values["bandwidth"] == pytest.approx(213.972e6)
     assert values["rout"] == pytest.approx(9.55305e6)
     assert values["gsup"] == pytest.approx(0.234175e-6)
-    assert values["ibias"] == pytest.approx(4.499e-6)
-    assert values["isupply"] == pytest.approx(13.5116e-6 - 4.499e-6)
+    assert values["ibias"] == pytest.approx(4.5e-6)
+    assert values["isupply"] == pytest.approx(13.5116e-6 - 4.5e-6)
     assert 7e-4 < values["gin"] < 9e-4
 
 

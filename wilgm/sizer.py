@@ -31,6 +31,7 @@ NEWTON_TOLERANCE = 1e-7  # V
 DERIVATIVE_STEP = 1e-4  # V
 COMPLIANCE_STEP = 0.005  # V
 GRID = 0.005  # um, the manufacturing grid
+IBIAS_DIGITS = 2  # IBIAS to 10 nA, as a reference output is trimmed
 HARD = ("binding", "reference")  # rows a design must meet
 INFEASIBLE_COST = 1e4  # a design missing a hard row costs at least this
 TIE = 1e-4  # of a row's limit: a design within it of the reference is no worse
@@ -914,7 +915,7 @@ def size(evaluator, log=sys.stdout):
     corners = screening
     for _ in range(3):
         def local(vector, corners=corners):
-            trial = dict(choice, ibias_ua=round(float(vector[0]), 3), bias_l=on_grid(vector[1]))
+            trial = dict(choice, ibias_ua=round(float(vector[0]), IBIAS_DIGITS), bias_l=on_grid(vector[1]))
             return score(evaluator, build(trial), corners)[0]
 
         start = numpy.array([choice["ibias_ua"], choice["bias_l"]])
@@ -922,7 +923,7 @@ def size(evaluator, log=sys.stdout):
                                     bounds=[(ibias_low, ibias_high), (low, high)],
                                     options={"xatol": 1e-3, "fatol": 1e-3, "maxfev": 40,
                                              "initial_simplex": [start, start + [0.25, 0], start + [0, 0.05 * high]]})
-        best = dict(choice, ibias_ua=round(float(refined.x[0]), 3), bias_l=on_grid(refined.x[1]))
+        best = dict(choice, ibias_ua=round(float(refined.x[0]), IBIAS_DIGITS), bias_l=on_grid(refined.x[1]))
         if local(refined.x) > local(start):
             best = choice
         print(f"size: local refinement {refined.nfev} designs at {len(corners)} corners, "
