@@ -548,7 +548,8 @@ def build_pocket(canvas, design, device_cell):
     for pads in (device_cell.pads, device_cell.bottom_pads):
         pads = [pad.moved(offset.x, offset.y) for pad in pads]
         if pads:
-            canvas.rect("met1", pads[0].left, min(pad.bottom for pad in pads), pads[-1].right, max(pad.top for pad in pads))
+            bottom, top = min(pad.bottom for pad in pads), max(pad.top for pad in pads)
+            canvas.rect("met1", pads[0].left, bottom, pads[-1].right, top)
 
     # Drain and source straps on met2
     height = diff.height()
@@ -598,7 +599,7 @@ def build_bias(canvas, design, devices, left, centre_y):
     entries = sorted(design["bias"], key=lambda device: device["d"] != device["s"])
     if not entries:
         return None
-    # Tracks from the top: VDD farthest from the array, VSS next to it as a shield, the rest in the branch's order
+    # Tracks in the branch's order, but VSS last, next to the array as a shield
     nets = []
     for device in design["bias"]:
         for net in (device["g"], device["d"], device["s"]):

@@ -497,7 +497,7 @@ def reference_settings(tmp_path, text):
     ('[reference]\ndesign = "nowhere.json"\n', "No such file"),
     ("[reference]\nstretch = true\n", "needs design"),
     ('[reference]\ndesign = "GARBLED"\n', "garbled"),
-    ('[reference]\ndesign = "LACKING"\n', "lacks dummies"),
+    ('[reference]\ndesign = "LACKING"\n', "reference .* lacks dummies"),
     ('[reference]\ndesign = "design/mirror_b.hand.json"\nstretch = "yes"\n', "true or false"),
     ('[reference]\ndesign = "design/mirror_b.hand.json"\n[reference.spare]\nsupply_b = 1.5\n', "from 0 to below 1"),
 ])
@@ -555,3 +555,13 @@ def test_ibias_node_carries_supply_to_vcas(evaluator):
     at = [9.9e6]
     ratio = sizer.supply_coupling(values, supply, at)[0] / sizer.supply_coupling(values, held, at)[0]
     assert ratio == pytest.approx(0.277 / 0.222, rel=0.10)
+
+
+def test_evaluate_refuses_a_broken_design_file(tmp_path):
+    broken = tmp_path / "broken.json"
+    broken.write_text(json.dumps({key: value for key, value in HAND.items() if key != "bias"}))
+    result = subprocess.run([sys.executable, "-m", "wilgm.sizer", "--evaluate", str(broken),
+                             "--tables", str(REPO / "build" / "tables")], cwd=REPO, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode != 0
+    assert "lacks bias" in result.stderr

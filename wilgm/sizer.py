@@ -703,6 +703,20 @@ class Evaluator:
         return entries
 
 
+def design_file(path, what="design"):
+    """The design of a design file or a sized file, which holds its predictions beside the design."""
+    try:
+        found = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise SizerError(f"{what} {path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise SizerError(f"{what} {path}: garbled ({error})") from None
+    missing = [key for key in DESIGN_KEYS if key not in found]
+    if missing:
+        raise SizerError(f"{what} {path} lacks {', '.join(missing)}")
+    return {key: found[key] for key in DESIGN_KEYS}
+
+
 def reference_rows(evaluator, entry):
     """Each binding row, and with stretch each stretch row the reference meets, held at the reference design's own
     margin to its limit at its worst corner, as the same model predicts it, less TIE and tightened by its spare:
@@ -710,16 +724,7 @@ def reference_rows(evaluator, entry):
     path = entry.get("design") if isinstance(entry, dict) else None
     if not isinstance(path, str):
         raise SizerError("[reference] needs design, the path of a design file")
-    try:
-        found = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise SizerError(f"reference {path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise SizerError(f"reference {path}: garbled ({error})") from None
-    missing = [key for key in DESIGN_KEYS if key not in found]
-    if missing:
-        raise SizerError(f"reference {path} lacks {', '.join(missing)}")
-    design = {key: found[key] for key in DESIGN_KEYS}
+    design = design_file(path, "reference")
     per_corner = evaluator.figures(design)
     held = []
     stretch = entry.get("stretch", False)
@@ -745,9 +750,10 @@ def reference_rows(evaluator, entry):
         spare = entry.get("spare", {}).get(row["name"], 0.0)
         if isinstance(spare, bool) or not isinstance(spare, (int, float)) or not 0 <= spare < 1:
             raise SizerError(f"[reference] spare for {row['name']} must be a number from 0 to below 1")
-        margin += (spare - TIE) * abs(row["min"] if row["min"] is not None else row["max"])
+        scale = abs(row["min"] if row["min"] is not None else row["max"])
+        margin += (spare - TIE) * scale
         held.append({"name": f"{row['name']} reference", "figure": row["figure"], "kind": "reference",
-                     "stretch": False, "corners": "all", "scale": abs(row["min"] if row["min"] is not None else row["max"]),
+                     "stretch": False, "corners": "all", "scale": scale,
                      "min": None if row["min"] is None else row["min"] + margin,
                      "max": None if row["max"] is None else row["max"] - margin})
     return held, design
@@ -1012,9 +1018,7 @@ def main(argv=None):
     try:
         evaluator = Evaluator(arguments.limits, arguments.settings, arguments.kit, arguments.tables)
         if arguments.evaluate:
-            found = json.loads(Path(arguments.evaluate).read_text())
-            # a sized file holds its predictions beside the design
-            design = {key: found[key] for key in DESIGN_KEYS if key in found}
+            design = design_file(arguments.evaluate)
         else:
             design = size(evaluator)
         per_corner = evaluator.figures(design)
