@@ -94,3 +94,46 @@ def test_plan_is_mirrored_and_complete(first, second, rows):
     assert sum(order.count(1) for order in plan) == second
     for order in plan:
         assert order == order[::-1]
+
+
+# THE BUILT BLOCK
+
+def draw(design_path, folder):
+    """Device cells from Magic's generators, then the block placed and wired in two array rows."""
+    environment = dict(os.environ, DESIGN=str(design_path), LAYOUT_DIR=str(folder))
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(GENERATOR)], capture_output=True,
+                   cwd=REPO, env=environment, stdin=subprocess.DEVNULL, timeout=300, check=True)
+    script = load_script()
+    design = script.load_design(design_path)
+    manifest = script.load_manifest(Path(folder) / "mirror_b.devices.json", design)
+    layout, top, info = script.build(design, manifest, folder, 2)
+    return script, design, layout, top, info
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    return draw(DESIGN, tmp_path_factory.mktemp("drawn"))
+
+
+def test_short_gate_pads_meet_metal1_minimum_area(tmp_path):
+    # met1.6: 0.083 um2; the first sized design's M3 at 0.35 um has gate pads of 0.071 um2 each, joined here
+    script, design, layout, top, _ = draw(REPO / "tests" / "cases" / "sizer" / "attempt_1.json", tmp_path)
+    assert design["pocket"]["l"] == 0.35
+    import klayout.db as db
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*script.LAYERS["met1"]))).merged()
+    smallest = min(polygon.area() for polygon in metal.each()) * layout.dbu ** 2
+    assert smallest >= 0.083
+
+
+def test_bias_row_puts_the_capacitor_beside_the_pocket(drawn):
+    _, design, _, _, info = drawn
+    capacitors = [device["name"] for device in design["bias"] if device["d"] == device["s"]]
+    assert capacitors == ["MC"]
+    # MC's gate riser on VCAS comes before MB's on VB, though MC is last in the design file
+    assert min(info["bias"]["spans"]["VCAS"]) < min(info["bias"]["spans"]["VB"])
+
+
+def test_bias_tracks_put_vss_next_to_the_array(drawn):
+    _, _, _, _, info = drawn
+    tracks = info["bias"]["tracks"]
+    assert min(tracks, key=tracks.get) == "VSS"
