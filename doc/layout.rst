@@ -73,7 +73,8 @@ IBIAS ports leave the row past the branch alone; laid out last, it put 6.65 fF b
 2 of the sizer note). The tracks run in the branch's order, except VSS, which runs next to the array as a shield:
 with the capacitor's longer row, that order took supply_b from 0.278 to 0.266 uS (Sizer and the built block B,
 Attempts). The cascode's gate pads are joined on metal 1 at both ends of its fingers, since at 0.35 um a pad on its
-own is 0.071 um2, under met1.6's 0.083 um2.
+own is 0.071 um2, under met1.6's 0.083 um2. tests/test_layout.py draws the built block and the first sized design
+(M3 at 0.35 um) and holds these three choices; each of its three cases fails on the layout script of fdf9ac8.
 
 Cases and faults
 ----------------
