@@ -70,7 +70,7 @@ Bias row
 The bias devices stand in one row right of the pocket, each gate brought down a riser to its track on metal 2.
 A capacitor (a device whose drain and source share a net) stands first, beside the pocket, so that the VDD and
 IBIAS ports leave the row past the branch alone; laid out last, it put 6.65 fF between their port tracks (attempt
-2 of the sizer note). The tracks run in the branch's order, except VSS, which runs next to the array as a shield:
+1 of the sizer note). The tracks run in the branch's order, except VSS, which runs next to the array as a shield:
 with the capacitor's longer row, that order took supply_b from 0.278 to 0.266 uS (Sizer and the built block B,
 Attempts). The cascode's gate pads are joined on metal 1 at both ends of its fingers, since at 0.35 um a pad on its
 own is 0.071 um2, under met1.6's 0.083 um2. tests/test_layout.py draws the built block and the first sized design

@@ -106,7 +106,7 @@ each binding row, and each stretch row it meets (ibias_b; never area), at the re
 at its worst corner: gain_b within 0.9895 to 1.0105, sigma at most 0.0159, bw_b at least 176.7 MHz, rout_b at least
 3.97 Mohm, vmin_b at most 0.440 V, ibias_b at most 14.04 uA. A design within 0.01 % of a limit of the reference
 counts as no worse. supply_b is held 0.04 uS (2 % of its limit) below the reference's 0.347 uS, because its 10 MHz
-figure is set by femtofarads of wiring that the model holds at the hand-sized layout's values (attempt 3 below).
+figure is set by femtofarads of wiring that the model holds at the hand-sized layout's values (Attempts below).
 The reference also starts the search and the polish, with its own sizes added to the search's lists.
 
 The weights were set by sizing with them. In a one-off run with 5 MHz for a unit of stretch excess
@@ -118,7 +118,8 @@ Result
 
 From ``make size`` (140 s on one core of this machine, ``taskset -c 4 python -m wilgm.sizer``; 32 s of search,
 104 s of polish over 274 designs): the hand-sized block with a bypass capacitor of ten 5/4 um nfet_01v8 fingers
-from VCAS to VSS, about 1.4 pF at VCAS 0.72 to 0.85 V, and IBIAS 4.5 uA.
+from VCAS to VSS, about 1.4 pF (ngspice's cgg of one finger is 142 fF at fs_85, in a probe of the supply deck),
+and IBIAS 4.5 uA.
 
 Ports
 ~~~~~
@@ -277,7 +278,7 @@ signoff/mirror.toml -j 6``, one-off runs), its design file kept in tests/cases/s
      - worse on gain, rout and supply: the sizer spent the slack the hand-sized block keeps
    * - 2, reference rows (attempt_2.json)
      - hand-sized with MC 3 fingers
-     - bw 199.5 MHz, supply 0.300 uS, the rest the hand-sized block's
+     - bw 199.5 MHz, supply 0.300 uS, sigma 0.0169 (40 samples), the rest the hand-sized block's
      - supply worse by 8.5 %: with the devices unchanged the wiring moved it (below)
    * - 3, polish (attempt_3.json)
      - hand-sized with MC 7 fingers
@@ -289,15 +290,16 @@ signoff/mirror.toml -j 6``, one-off runs), its design file kept in tests/cases/s
      - no worse on any binding row
 
 Attempt 1 is the sizer as it stood at fdf9ac8 with MB's length put on the grid; it also drew metal 1 gate pads
-under the minimum area at M3's 0.35 um length, which the pocket generator now joins. In attempt 2 the bypass row,
-laid out last, first ran the VDD and IBIAS port tracks over it (6.65 fF from IBIAS to VDD, 0.475 uS); the bypass
-now sits first in the row. Even then supply_b rose, and one line at a time the extracted wiring showed why
+under the minimum area at M3's 0.35 um length, which the pocket generator now joins. Its bypass row, laid out
+last, ran the VDD and IBIAS port tracks over it (6.65 fF from IBIAS to VDD, supply_b 0.475 uS); with the bypass
+first in the row supply_b fell to the table's 0.394 uS. In attempt 2 supply_b still rose with the devices those of
+the hand-sized block, and one line at a time the extracted wiring showed why
 (signoff's supply deck at fs_85 on the hand-sized extraction with each Cw line swapped for attempt 2's): 0.14 fF
 more from IIN to VDD, 0.11 fF less from IOUT to VDD, 0.13 fF less from X to VDD and 0.31 fF more from VB to VDD
 each move the 10 MHz figure by 1 to 3 %. The model keeps these at the hand-sized layout's values, so the sizer now
 holds supply_b 2 % of its limit below the reference, and the bias row's tracks run with VSS next to the array.
 That order lowers the sized design's supply_b from 0.278 to 0.266 uS but raises the hand-sized block's from 0.277
-to 0.287 uS (a scratch signoff run of design/mirror_b.hand.json with this commit's layout script); the comparison
+to 0.287 uS (a scratch signoff run of design/mirror_b.hand.json with the layout script of d02bc89); the comparison
 above takes the hand-sized block as it was signed off.
 
 Testbench
