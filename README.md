@@ -24,9 +24,9 @@ ngspice, as a designer would from xschem (doc/sizer.rst).
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
 `make test`, `make tables` and `make`, and prints `signoff/pending`. `make test` builds the device tables first,
-because the sizer's tests read them. On 2 cores it took 13 min 12 s (clean clone of commit 5e4ca70): install 22 s,
-device tables and tests 7 min 17 s, the table check 7 s, the rest of `make` 5 min 26 s, of which the sizer's check
-took 1 min 16 s.
+because the sizer's tests read them. On 2 cores it took 14 min 18 s (clean clone of commit e70b623): install 22 s,
+device tables and tests 7 min 21 s, the table check 6 s, the rest of `make` 6 min 29 s, of which the sizer's check
+took 2 min 16 s.
 
 ## Tools
 
