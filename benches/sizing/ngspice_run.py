@@ -1,16 +1,11 @@
 """Runs a what-if deck in a fresh run folder; as a command, prints the figures named after the deck."""
 
-import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
-FAILURE = re.compile(r"^\s*(error\b|doanalyses:)|aborted|failed!", re.I | re.M)
+from wilgm import ngspice
 
 
 class RunError(Exception):
@@ -27,36 +22,18 @@ def kit():
 
 def simulate(deck, names, label, files=None):
     """Figures the deck prints as 'name = value', each exactly once; files are written beside the deck."""
-    spinit = kit() / "spinit"
+    kit()
     with tempfile.TemporaryDirectory(prefix="wilgm_") as folder:
-        run_folder = Path(folder)
-        shutil.copy(spinit, run_folder / ".spiceinit")
         for name, text in (files or {}).items():
-            (run_folder / name).write_text(text)
-        (run_folder / "deck.sp").write_text(deck)
-        environment = dict(os.environ, OMP_NUM_THREADS="1", PDK_ROOT=str(spinit.parents[3]))
+            (Path(folder) / name).write_text(text)
         try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_folder, capture_output=True,
-                                    text=True, timeout=600, env=environment)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise RunError(f"{label}: ngspice did not run ({error})") from None
-    text = result.stdout + result.stderr
-    failure = FAILURE.search(text)
-    if result.returncode or failure:
-        reason = failure.group(0).strip() if failure else f"exit code {result.returncode}"
-        raise RunError(f"{label}: ngspice failed ({reason})\n{text[-2000:]}")
-    figures = {}
-    for name in names:
-        values = [value for found, value in PRINTED.findall(text) if found == name]
-        if len(values) != 1:
-            raise RunError(f"{label}: {name} printed {len(values)} times")
-        try:
-            figures[name] = float(values[0])
-        except ValueError:
-            raise RunError(f"{label}: {name} = {values[0]} is not a number") from None
-        if not math.isfinite(figures[name]):
-            raise RunError(f"{label}: {name} = {values[0]}")
-    return figures
+            output = ngspice.run(folder, "deck.sp", deck, timeout=600)
+        except ngspice.NgspiceError as error:
+            raise RunError(f"{label}: {error}") from None
+    try:
+        return ngspice.printed(output, names, label)
+    except ngspice.NgspiceError as error:
+        raise RunError(str(error)) from None
 
 
 def main(argv):
