@@ -1,3 +1,5 @@
+import argparse
+import hashlib
 import json
 import math
 import os
@@ -8,12 +10,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from wilgm import junction, kit, ngspice, pocket  # noqa: E402
+from wilgm import junction, kit, ngspice, pocket, sizer  # noqa: E402
 
 CELL = "mirror_b"
 GDS = ROOT / "build" / "gds" / "mirror_b.gds"
+REPORT = GDS.with_suffix(".layout.json")  # written with the GDS by layout/mirror.py
 DESIGN = ROOT / "design" / "mirror_b.json"
-TIED_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+SIZER_SETTINGS = ROOT / "design" / "sizer_b.toml"  # the pocket rule of a schematic run
+NFET = "sky130_fd_pr__nfet_"
+EXTRACTED = "extracted by magic"  # Magic's title line, which signoff keeps in the cells it hands a bench
 BODY = "pocket_body"
 NPN_MODEL = "sky130_fd_pr__npn_05v5_W1p00L1p00"
 NPN_EMITTER_UM2 = 1.0
@@ -64,14 +69,20 @@ def conditions():
     return setting, vdd, temp
 
 
-def bias_current():
+def read_design(path):
     try:
-        value = float(json.loads(DESIGN.read_text())["bias"]["ibias_ua"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise BenchError(f"{DESIGN.name}: no bias.ibias_ua ({error})") from None
+        design = json.loads(Path(path).read_text())
+        value = float(design["bias"]["ibias_ua"])
+        tied = [device for device in design["devices"] if device.get("place") == "pocket"]
+    except OSError as error:
+        raise BenchError(f"design {path}: {error.strerror}") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"design {Path(path).name}: no bias.ibias_ua or devices ({error})") from None
     if not (math.isfinite(value) and value > 0):
-        raise BenchError(f"{DESIGN.name}: bias.ibias_ua {value} is out of range")
-    return value
+        raise BenchError(f"design {Path(path).name}: bias.ibias_ua {value} is out of range")
+    if len(tied) != 1:
+        raise BenchError(f"design {Path(path).name}: {len(tied)} devices placed in a pocket, expected one")
+    return design, value, tied[0]
 
 
 # NETLIST
@@ -96,20 +107,96 @@ def read_cell(path, extra=()):
 
 
 def tied_fingers(lines, start, end, ports):
+    """The fingers whose gate and bulk share a net other than VSS, of any nfet model, and that net."""
     substrate = {port.lower() for port in ports if port.upper() in ("VSS", "SUB")}
     fingers, bulks = [], set()
     for index in range(start + 1, end):
         words = lines[index].split()
-        if words[0][0].lower() not in "xm" or TIED_MODEL not in (word.lower() for word in words):
+        if words[0][0].lower() not in "xm" or not any(word.lower().startswith(NFET) for word in words):
             continue
-        if len(words) < 6 or words[5].lower() != TIED_MODEL:
+        if len(words) < 6 or not words[5].lower().startswith(NFET):
             raise BenchError(f"cannot read the terminals of {words[0]}")
-        if words[4].lower() not in substrate:
-            fingers.append(index)
-            bulks.add(words[4])
+        gate, bulk = words[2].lower(), words[4].lower()
+        if bulk in substrate:
+            continue
+        if bulk != gate:
+            raise BenchError(f"{words[0]} has its bulk on {words[4]}, which is neither VSS nor its gate")
+        fingers.append(index)
+        bulks.add(words[4])
     if len(bulks) != 1:
-        raise BenchError(f"expected one pocket net (bulk of {TIED_MODEL} not on VSS), found {sorted(bulks) or 'none'}")
+        raise BenchError(f"expected one pocket net (an nfet's gate and bulk on one net, not VSS), "
+                         f"found {sorted(bulks) or 'none'}")
     return fingers, bulks.pop()
+
+
+def same_device(lines, fingers, tied):
+    """The netlist's tied fingers must be the design's pocket device: model, count, W and L."""
+    model = NFET + tied["model"].removeprefix("nfet_")
+    found = set()
+    for index in fingers:
+        words = lines[index].split()
+        sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            found.add((words[5].lower(), round(float(sizes["w"]), 3), round(float(sizes["l"]), 3)))
+        except (KeyError, ValueError):
+            raise BenchError(f"cannot read W and L of {words[0]}") from None
+    expected = {(model, round(tied["w"], 3), round(tied["l"], 3))}
+    if found != expected or len(fingers) != tied["fingers"]:
+        raise BenchError(f"the netlist's tied fingers ({len(fingers)} of {sorted(found)}) are not the design's "
+                         f"{tied['name']} ({tied['fingers']} of {sorted(expected)})")
+
+
+def netlist_kind(path, lines, start, end):
+    """'layout' for Magic's extraction, 'schematic' for a netlist without parasitics; anything else is refused."""
+    extracted = any(EXTRACTED in line.lower() for line in Path(path).read_text().splitlines()
+                    if line.lstrip().startswith("*"))
+    parasitic = any(lines[index][:1].lower() == "c" for index in range(start + 1, end))
+    if extracted:
+        return "layout"
+    if parasitic:
+        raise BenchError(f"netlist {path}: capacitors but no line saying it was {EXTRACTED}, so neither a schematic "
+                         "nor a known extraction")
+    return "schematic"
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def layout_of(design_path):
+    """The drawn layout, refused unless its report names this design file's contents and this GDS."""
+    try:
+        report = json.loads(REPORT.read_text())
+        built = report["built"]
+        design_hash, gds_hash = built["design_sha256"], built["gds_sha256"]
+    except OSError:
+        raise BenchError(f"layout report {REPORT.name} missing (make layout)") from None
+    except (ValueError, KeyError, TypeError):
+        raise BenchError(f"layout report {REPORT.name} does not name the design it was built from") from None
+    if not GDS.is_file():
+        raise BenchError(f"GDS missing: {GDS} (make layout)")
+    if gds_hash != digest(GDS):
+        raise BenchError(f"{GDS.name} is not the GDS that {REPORT.name} describes (make layout)")
+    if design_hash != digest(design_path):
+        raise BenchError(f"{GDS.name} was built from {built.get('design', 'another design')}, not from "
+                         f"{design_path} as it is now (make layout)")
+    return report
+
+
+def pocket_outline(kind, design_path, tied):
+    """Area (um2) and perimeter (um) of the pocket's p-well, and where they come from."""
+    if kind == "schematic":
+        try:
+            rule = sizer.settings(SIZER_SETTINGS)["layout"]
+            area, perimeter = sizer.pocket_geometry(tied, rule)
+        except (sizer.SizerError, KeyError, TypeError) as error:
+            raise BenchError(f"pocket rule of {SIZER_SETTINGS.name}: {error}") from None
+        return area, perimeter, f"the sizer's pocket rule ({SIZER_SETTINGS.name}, schematic netlist)"
+    layout_of(design_path)
+    pockets = pocket.measure(str(GDS), CELL)
+    if len(pockets) != 1:
+        raise BenchError(f"{GDS.name}: {len(pockets)} deep n-well pockets, expected one")
+    return (*pockets[0], f"the drawn p-well of {GDS.name}")
 
 
 def emitter(lines, fingers, ports):
@@ -124,7 +211,10 @@ def emitter(lines, fingers, ports):
         if output not in (words[1].lower(), words[3].lower()) or key not in sizes:
             raise BenchError(f"cannot find the source side of {words[0]}")
         nets.add(net)
-        area += float(sizes[key])
+        try:
+            area += float(sizes[key])
+        except ValueError:
+            raise BenchError(f"{words[0]}: {key} {sizes[key]} is not a number") from None
     if len(nets) != 1 or area <= 0:
         raise BenchError(f"tied fingers have source nets {sorted(nets)} and area {area:g} um2")
     return nets.pop(), area
@@ -198,21 +288,24 @@ def simulate(folder, deck, fields, names):
     return read_figures(text, names, log)
 
 
-def run(bench):
+def run(bench, design_path=None):
     setting, vdd, temp = conditions()
     folder = Path(setting["DIR"])
+    design_path = Path(design_path or DESIGN)
+    _, ibias, tied = read_design(design_path)
     nets, op_nets, extra = BENCH_NETS, BENCH_NETS, ()
+    kind = None
     if bench == "substrate":
         # a flat extraction with the substrate apart from VSS (make layout), run by benches/outside.py
         setting["NETLIST"] = substrate_cell(setting["NETLIST"], folder / f"{CELL}_substrate_source.spice")
-        nets, op_nets, extra = dict(BENCH_NETS, SUB="sub"), dict(BENCH_NETS, SUB="0"), ("SUB",)
+        nets, op_nets, extra, kind = dict(BENCH_NETS, SUB="sub"), dict(BENCH_NETS, SUB="0"), ("SUB",), "layout"
     lines, start, end, ports = read_cell(setting["NETLIST"], extra)
+    kind = kind or netlist_kind(setting["NETLIST"], lines, start, end)
     fingers, pocket_net = tied_fingers(lines, start, end, ports)
-    pockets = pocket.measure(str(GDS), CELL)
-    if len(pockets) != 1:
-        raise BenchError(f"{GDS.name}: {len(pockets)} deep n-well pockets, expected one")
-    area, perimeter = pockets[0]
-    fields = {"header": setting["HEADER"], "vdd": f"{vdd:g}", "ibias": f"{bias_current():g}u",
+    same_device(lines, fingers, tied)
+    area, perimeter, where = pocket_outline(kind, design_path, tied)
+    print(f"mirror_b {bench}: pocket {area:.4g} um2, {perimeter:.4g} um from {where}", file=sys.stderr)
+    fields = {"header": setting["HEADER"], "vdd": f"{vdd:g}", "ibias": f"{ibias:g}u",
               "nodes": " ".join(nets[port.upper()] for port in ports), "pocket": pocket_net.lower()}
     fields.update({name: f"{value:g}" for name, value in STEP.items()})
     if bench == "ripple":
@@ -257,13 +350,14 @@ def run(bench):
 
 
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else argv
-    if len(arguments) != 1 or arguments[0] not in FIGURES:
-        sys.exit(f"usage: mirror_b.py {'|'.join(FIGURES)}")
+    parser = argparse.ArgumentParser(prog="mirror_b.py", description="a bench of block B on signoff's netlist")
+    parser.add_argument("bench", choices=list(FIGURES))
+    parser.add_argument("--design", default=str(DESIGN), help="design file of the netlist (design/mirror_b.json)")
+    arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        figures = run(arguments[0])
+        figures = run(arguments.bench, arguments.design)
     except (BenchError, kit.KitError, pocket.PocketError, OSError, ValueError) as error:
-        sys.exit(f"mirror_b {arguments[0]}: {error}")
+        sys.exit(f"mirror_b {arguments.bench}: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

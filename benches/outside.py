@@ -1,5 +1,6 @@
-# Runs a bench of benches/mirror_b.py at every corner of the specification without signoff, for the substrate
-# bench, whose netlist is not signoff's extraction (doc/benches_b.rst).
+# Runs a bench of benches/mirror_b.py at the corners of the specification without signoff, for the substrate
+# bench, whose netlist is not signoff's extraction (doc/benches_b.rst), and for schematics of design files other
+# than the built one.
 import argparse
 import concurrent.futures
 import os
@@ -28,15 +29,30 @@ def corners(limits=LIMITS):
     return found
 
 
-def run(bench, name, process, vdd, temp, netlist, out):
-    folder = Path(out) / bench / name
+def select(found, names=None):
+    """The named corners, in the order given, or all of them."""
+    if names is None:
+        return found
+    named = {corner[0]: corner for corner in found}
+    wanted = [name.strip() for name in names.split(",")]
+    unknown = [name for name in wanted if name not in named]
+    if unknown or not wanted:
+        raise SystemExit(f"outside: no corner named {', '.join(unknown) or repr(names)}")
+    return [named[name] for name in wanted]
+
+
+def run(bench, name, process, vdd, temp, netlist, out, design=None):
+    folder = Path(out).resolve() / bench / name
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f".lib {kit.model_library()} {process}\n.temp {temp:g}\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(Path(netlist).resolve()),
                        SIGNOFF_PROCESS=process, SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_SEED="",
                        SIGNOFF_CORNER=name)
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "mirror_b.py"), bench], cwd=ROOT,
+    command = [sys.executable, str(ROOT / "benches" / "mirror_b.py"), bench]
+    if design is not None:
+        command += ["--design", str(Path(design).resolve())]
+    result = subprocess.run(command, cwd=ROOT,
                             capture_output=True, text=True, env=environment, timeout=600)
     if result.returncode:
         raise SystemExit(f"outside: {bench} at {name}: {result.stderr.strip() or result.stdout.strip()}")
@@ -64,13 +80,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="a bench at every corner, outside signoff")
     parser.add_argument("bench")
     parser.add_argument("--netlist", required=True)
+    parser.add_argument("--design", help="design file of the netlist (default: the bench's, design/mirror_b.json)")
+    parser.add_argument("--corner", help="these corners, with commas between them (default: every corner)")
     parser.add_argument("--out", default=str(ROOT / "build" / "outside"))
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     arguments = parser.parse_args(argv)
-    found = corners()
+    found = select(corners(), arguments.corner)
     with concurrent.futures.ThreadPoolExecutor(max(1, arguments.jobs)) as pool:
-        figures = list(pool.map(lambda corner: run(arguments.bench, *corner, arguments.netlist, arguments.out),
-                                found))
+        figures = list(pool.map(lambda corner: run(arguments.bench, *corner, arguments.netlist, arguments.out,
+                                                   arguments.design), found))
     results = {}
     for (name, _, _, _), values in zip(found, figures):
         results[name] = values

@@ -1,5 +1,6 @@
 import argparse
 import itertools
+import hashlib
 import json
 import math
 import sys
@@ -795,6 +796,10 @@ def build(design, manifest, device_dir, rows):
     }
 
 
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
 def summary(info):
     box = info["bbox"]
     pocket = info["pocket"]
@@ -853,6 +858,9 @@ def main(argv=None):
     output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))
     report = summary(info)
+    # the benches take this layout's pocket only for the design file and GDS named here
+    report["built"] = {"design": arguments.design, "design_sha256": digest(arguments.design),
+                       "gds_sha256": digest(output)}
     output.with_suffix(".layout.json").write_text(json.dumps(report, indent=2) + "\n")
     print(f"wrote {output}: {report['width_um']} x {report['height_um']} um, {report['area_um2']} um2, "
           f"{report['rows']} array rows, p-well {report['pwell']['area_um2']} um2")

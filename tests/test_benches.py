@@ -1,6 +1,7 @@
 import contextlib
 import importlib.util
 import io
+import json
 import re
 import shutil
 import subprocess
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from wilgm import junction, kit
+from wilgm import junction, kit, predict, sizer
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "benches"
@@ -21,6 +22,9 @@ DC_REFERENCES = ("vcas", "gain", "ibias_ua", "ibody_250_ua", "flat_pct", "gain_1
                  "rout_mohm", "vmin_v")
 AC_REFERENCES = ("bw_hz", "gsup_1hz_us", "gsup_10mhz_us")
 TIED = " X VCAS sky130_fd_pr__nfet_01v8_lvt"
+TIED_DEVICE = next(device for device in json.loads((CASES / "mirror_b.json").read_text())["devices"]
+                   if device["place"] == "pocket")
+REVIEW = REPO / "tests" / "fixtures" / "sizer-draw-r05.json"  # M3 as nfet_01v8, 22 fingers of 2/1 um
 
 
 def load_driver():
@@ -49,11 +53,13 @@ def write_header(path, process="tt", temp=27):
     return path
 
 
-def prepare(monkeypatch, folder, netlist, vdd="1.8", process="tt", temp=27):
+def prepare(monkeypatch, folder, netlist, vdd="1.8", process="tt", temp=27, design=CASES / "mirror_b.json",
+            outline=True):
     folder.mkdir(parents=True, exist_ok=True)
     driver = load_driver()
-    monkeypatch.setattr(driver.pocket, "measure", lambda gds, cell: [POCKET])
-    monkeypatch.setattr(driver, "DESIGN", CASES / "mirror_b.json")
+    if outline:
+        monkeypatch.setattr(driver, "pocket_outline", lambda kind, design, tied: (*POCKET, "the tests' pocket"))
+    monkeypatch.setattr(driver, "DESIGN", design)
     values = {"DIR": folder, "HEADER": write_header(folder / "header.spice", process, temp), "NETLIST": netlist,
               "PROCESS": process, "VDD": vdd, "TEMP": str(temp), "SEED": ""}
     for name, value in values.items():
@@ -323,8 +329,19 @@ def test_no_pocket_net(monkeypatch, tmp_path):
 
 
 def test_two_pocket_nets(monkeypatch, tmp_path):
+    # a second tied net, on its own fingers
+    text = NETLIST.read_text()
+    for index in range(8):
+        text = text.replace(f"XM3_{index} IOUT VCAS X VCAS", f"XM3_{index} IOUT VCAS2 X VCAS2")
+    path = tmp_path / "variant.spice"
+    path.write_text(text)
+    driver = prepare(monkeypatch, tmp_path, path)
+    assert "expected one pocket net" in failure(driver, "rout")
+
+
+def test_bulk_on_neither_vss_nor_gate(monkeypatch, tmp_path):
     driver = prepare(monkeypatch, tmp_path, variant(tmp_path, TIED, " X X sky130_fd_pr__nfet_01v8_lvt", 1))
-    assert "pocket net" in failure(driver, "rout")
+    assert "neither VSS nor its gate" in failure(driver, "rout")
 
 
 def test_ngspice_failure(monkeypatch, tmp_path):
@@ -338,9 +355,11 @@ def test_garbled_supply(monkeypatch, tmp_path):
 
 
 def test_two_pockets_in_layout(monkeypatch, tmp_path):
-    driver = prepare(monkeypatch, tmp_path, NETLIST)
+    driver = load_driver()
+    design = built_layout(monkeypatch, driver, tmp_path)
     monkeypatch.setattr(driver.pocket, "measure", lambda gds, cell: [POCKET, POCKET])
-    assert "pockets" in failure(driver)
+    with pytest.raises(driver.BenchError, match="2 deep n-well pockets"):
+        driver.pocket_outline("layout", design, TIED_DEVICE)
 
 
 @pytest.mark.parametrize("text", ["gain_b = 1.0\n", "gain_b = 1.0\nvcas_v = 0.8\nvcas_v = 0.8\n",
@@ -389,3 +408,156 @@ def test_npn_only_in_dc_benches(monkeypatch, tmp_path):
         assert len(lines) == expected, bench
         if expected:
             assert lines[0].split() == ["Xnpn", "VDD", "VCAS", "X", "VSS", driver.NPN_MODEL, "m=12"]
+
+
+# TIED DEVICE BY ITS CONNECTIONS
+
+@pytest.mark.parametrize("model", ["sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8"])
+def test_tied_fingers_of_either_model(tmp_path, model):
+    driver = load_driver()
+    lines, start, end, ports = driver.read_cell(variant(tmp_path, TIED, f" X VCAS {model}"))
+    fingers, net = driver.tied_fingers(lines, start, end, ports)
+    assert net == "VCAS" and len(fingers) == 16
+    assert all(lines[index].split()[5] == model for index in fingers)
+
+
+def test_dummies_and_bypass_are_not_tied():
+    # the dummies have gate and bulk on VSS, the bypass capacitor its bulk on VSS
+    driver = load_driver()
+    lines, start, end, ports = driver.read_cell(NETLIST)
+    fingers, _ = driver.tied_fingers(lines, start, end, ports)
+    assert {lines[index].split()[0][:3] for index in fingers} == {"XM3"}
+
+
+@pytest.mark.parametrize("change, message", [({"fingers": 18}, "not the design's M3"),
+                                             ({"model": "nfet_01v8"}, "not the design's M3"),
+                                             ({"l": 0.35}, "not the design's M3")])
+def test_tied_fingers_must_be_the_designs(change, message):
+    driver = load_driver()
+    lines, start, end, ports = driver.read_cell(NETLIST)
+    fingers, _ = driver.tied_fingers(lines, start, end, ports)
+    driver.same_device(lines, fingers, TIED_DEVICE)
+    with pytest.raises(driver.BenchError, match=message):
+        driver.same_device(lines, fingers, dict(TIED_DEVICE, **change))
+
+
+def test_design_without_one_pocket_device_fails(tmp_path):
+    driver = load_driver()
+    design = json.loads((CASES / "mirror_b.json").read_text())
+    for device in design["devices"]:
+        device["place"] = "bias"
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(design))
+    with pytest.raises(driver.BenchError, match="0 devices placed in a pocket"):
+        driver.read_design(path)
+    path.write_text("{")
+    with pytest.raises(driver.BenchError, match="no bias.ibias_ua"):
+        driver.read_design(path)
+    with pytest.raises(driver.BenchError, match="design"):
+        driver.read_design(tmp_path / "absent.json")
+
+
+# SCHEMATIC OR LAYOUT
+
+def test_netlist_kind(tmp_path):
+    driver = load_driver()
+    lines, start, end, _ = driver.read_cell(NETLIST)
+    assert driver.netlist_kind(NETLIST, lines, start, end) == "schematic"
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* The cells of bench dc\n* mirror_b, extracted by Magic\n" + NETLIST.read_text())
+    assert driver.netlist_kind(extracted, lines, start, end) == "layout"
+    parasitic = variant(tmp_path, ".ends", "C0 IIN VSS 1f\n.ends")
+    lines, start, end, _ = driver.read_cell(parasitic)
+    with pytest.raises(driver.BenchError, match="neither a schematic nor a known extraction"):
+        driver.netlist_kind(parasitic, lines, start, end)
+
+
+def built_layout(monkeypatch, driver, folder):
+    """A GDS and its report as layout/mirror.py writes them, for a copy of the bench tests' design."""
+    design = folder / "design.json"
+    design.write_text((CASES / "mirror_b.json").read_text())
+    gds = folder / "mirror_b.gds"
+    gds.write_bytes(b"stands in for the GDS")
+    report = folder / "mirror_b.layout.json"
+    report.write_text(json.dumps({"built": {"design": str(design), "design_sha256": driver.digest(design),
+                                            "gds_sha256": driver.digest(gds)}}))
+    monkeypatch.setattr(driver, "GDS", gds)
+    monkeypatch.setattr(driver, "REPORT", report)
+    return design
+
+
+def test_layout_pocket_of_the_same_design(monkeypatch, tmp_path):
+    driver = load_driver()
+    design = built_layout(monkeypatch, driver, tmp_path)
+    monkeypatch.setattr(driver.pocket, "measure", lambda gds, cell: [POCKET])
+    assert driver.pocket_outline("layout", design, TIED_DEVICE) == (*POCKET, "the drawn p-well of mirror_b.gds")
+
+
+def test_stale_layout_is_refused(monkeypatch, tmp_path):
+    driver = load_driver()
+    design = built_layout(monkeypatch, driver, tmp_path)
+    monkeypatch.setattr(driver.pocket, "measure", lambda gds, cell: [POCKET])
+    design.write_text(design.read_text().replace('"fingers": 21', '"fingers": 22'))
+    with pytest.raises(driver.BenchError, match="was built from .*design.json, not from"):
+        driver.pocket_outline("layout", design, TIED_DEVICE)
+
+
+def test_gds_rebuilt_without_its_report_is_refused(monkeypatch, tmp_path):
+    driver = load_driver()
+    design = built_layout(monkeypatch, driver, tmp_path)
+    driver.GDS.write_bytes(b"another GDS")
+    with pytest.raises(driver.BenchError, match="is not the GDS"):
+        driver.pocket_outline("layout", design, TIED_DEVICE)
+
+
+@pytest.mark.parametrize("report, message", [(None, "missing"), ("{}", "does not name the design"),
+                                             ("{", "does not name the design")])
+def test_layout_report_missing_or_garbled(monkeypatch, tmp_path, report, message):
+    driver = load_driver()
+    design = built_layout(monkeypatch, driver, tmp_path)
+    if report is None:
+        driver.REPORT.unlink()
+    else:
+        driver.REPORT.write_text(report)
+    with pytest.raises(driver.BenchError, match=message):
+        driver.pocket_outline("layout", design, TIED_DEVICE)
+
+
+def test_schematic_pocket_from_the_sizer_rule(tmp_path):
+    # 16 fingers of 5/0.5 um: (16 (0.5 + 0.29) + 0.29 + 2 x 0.85) um by (5 + 2 x 1.21) um, which the hand-sized
+    # layout draws too (108.555 um2, 44.1 um)
+    driver = load_driver()
+    area, perimeter, where = driver.pocket_outline("schematic", tmp_path / "unread.json", TIED_DEVICE)
+    assert area == pytest.approx(14.63 * 7.42, rel=1e-9)
+    assert perimeter == pytest.approx(2 * (14.63 + 7.42), rel=1e-9)
+    assert "sizer's pocket rule" in where
+
+
+def test_nfet_01v8_tied_design_on_its_schematic(monkeypatch, tmp_path, capsys):
+    # a design the sizer can write with M3 as nfet_01v8, netlisted by xschem, with no layout of it
+    netlist = predict.netlist(REVIEW, tmp_path / "schematic")
+    driver = prepare(monkeypatch, tmp_path / "run", netlist, design=REVIEW, outline=False)
+    monkeypatch.setattr(driver, "REPORT", tmp_path / "no_layout.json")
+    figures = bench_figures(driver, "dc")
+    assert "pocket 134.2 um2, 69.58 um from the sizer's pocket rule" in capsys.readouterr().err
+    assert 0.9 < figures["gain_b"] < 1.1 and figures["ibody_250_b_ua"] > 0
+    design = json.loads(REVIEW.read_text())
+    tied = next(device for device in design["devices"] if device["place"] == "pocket")
+    rule = sizer.settings(driver.SIZER_SETTINGS)["layout"]
+    expected = junction.pocket_capacitance(*sizer.pocket_geometry(tied, rule), 1.8 - figures["vcas_v"], "tt", 27.0)
+    assert figures["cpocket_ff"] == pytest.approx(expected * 1e15, rel=1e-5)
+    cell = (tmp_path / "run" / "mirror_b.spice").read_text()
+    npn = [line.split() for line in cell.splitlines() if line.startswith("Xnpn")]
+    assert npn == [["Xnpn", "VDD", "VCAS", "X", "VSS", driver.NPN_MODEL, f"m={sizer.npn_count(design)}"]]
+
+
+def test_extracted_netlist_of_another_design_is_refused(monkeypatch, tmp_path):
+    driver = load_driver()
+    built_layout(monkeypatch, driver, tmp_path)
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* mirror_b, extracted by Magic\n" + NETLIST.read_text())
+    other = tmp_path / "other.json"
+    other.write_text((CASES / "mirror_b.json").read_text().replace('"ibias_ua": ', '"ibias_ua": 1', 1))
+    driver = prepare(monkeypatch, tmp_path / "run", extracted, design=other, outline=False)
+    built_layout(monkeypatch, driver, tmp_path)
+    assert "was built from" in failure(driver)

@@ -600,9 +600,12 @@ def build(choice):
 
 # EVALUATION
 class Evaluator:
-    def __init__(self, limits=LIMITS, setting_path=SETTINGS, kit=KIT, root=tables.ROOT):
+    def __init__(self, limits=LIMITS, setting_path=SETTINGS, kit=KIT, root=tables.ROOT, schematic=False):
         self.corner_list, self.rows = specification(limits)
         self.setting = settings(setting_path)
+        if schematic:
+            # a schematic netlist has no wiring, so its predictions leave the layout's capacitance out
+            self.setting["wiring"]["ff"] = {name: 0.0 for name in self.setting["wiring"]["ff"]}
         self.targets = targets(self.setting, self.rows)
         self.kit, self.root = kit, root
         body = self.setting["conditions"]["body_temp"]
@@ -880,8 +883,8 @@ def size(evaluator, log=sys.stdout):
     print(f"size: global search {result.nfev} designs, {time.monotonic() - started:.1f} s, "
           f"cost {result.fun:.3f} at the screening corners", file=log)
 
-    # DISCRETE POLISH: from the search's best and from the reference, judged at every screening corner, the best
-    # of the steps that move one choice up or down, while one lowers the cost; the lower end wins
+    # DISCRETE POLISH
+    # The polish runs from the search's best and from the reference, and keeps the lower of the two ends.
     def full(vector):
         return score(evaluator, build(decode(vector)), screening, early=False)[0]
 
@@ -1011,12 +1014,16 @@ def main(argv=None):
     parser.add_argument("--kit", default=KIT)
     parser.add_argument("--tables", default=str(tables.ROOT))
     parser.add_argument("--evaluate", help="predict the figures of this design file instead of sizing")
+    parser.add_argument("--schematic", action="store_true", help="with --evaluate, predict without the wiring")
     parser.add_argument("--check", action="store_true", help="size, and fail unless --out holds the same")
     arguments = parser.parse_args(argv)
 
     started = time.monotonic()
     try:
-        evaluator = Evaluator(arguments.limits, arguments.settings, arguments.kit, arguments.tables)
+        if arguments.schematic and not arguments.evaluate:
+            raise SizerError("--schematic predicts a design file given with --evaluate")
+        evaluator = Evaluator(arguments.limits, arguments.settings, arguments.kit, arguments.tables,
+                              arguments.schematic)
         if arguments.evaluate:
             design = design_file(arguments.evaluate)
         else:
