@@ -1,13 +1,17 @@
 Sizer and the built block B
 ===========================
 
-``make size`` sizes block B from the specification, the device tables and the circuit equations, and writes
-design/mirror_b.sized.json. The file names the command that made it and holds the design in the form of
-design/mirror_b.json, its estimated area and its predicted figures at all 15 corners. ``make size-check``, part of
-``make``, sizes again and fails unless the result equals the committed file. The sized design was built through
-schematic, layout and extraction, compared row by row with the hand-sized block (design/mirror_b.hand.json) and,
-no worse on any binding row, became design/mirror_b.json (design review, T3). This note replaces the hand sizing
-note; the hand-sized block's choices are kept below, since they are the sizer's reference.
+The sizer chooses the device sizes and bias current of block B from the specification, the device tables and the
+circuit equations, and predicts every row at all 15 corners. It kept the devices of the hand-sized block
+(design/mirror_b.hand.json), added a bypass capacitor of ten 5/4 um nfet_01v8 fingers from VCAS to VSS and set
+IBIAS to 4.5 uA. That design was built through schematic, layout and extraction, compared row by row with the
+hand-sized block and, no worse on any binding row, became design/mirror_b.json (design review, T3). This note
+replaces the hand sizing note, and the hand-sized block's choices are kept below because they are the sizer's
+reference.
+
+``make size`` runs the sizer and writes design/mirror_b.sized.json. The file names the command that made it and
+holds the design in the form of design/mirror_b.json, its estimated area and its predicted figures at all 15
+corners. ``make size-check``, part of ``make``, sizes again and fails unless the result equals the committed file.
 
 Inputs
 ------
@@ -116,10 +120,10 @@ ss_85) and left M2 193 mV short of saturation at 250 uA; at 20 MHz flat_b stays 
 Result
 ------
 
-From ``make size`` (140 s on one core of this machine, ``taskset -c 4 python -m wilgm.sizer``; 32 s of search,
-104 s of polish over 274 designs): the hand-sized block with a bypass capacitor of ten 5/4 um nfet_01v8 fingers
-from VCAS to VSS, about 1.4 pF (ngspice's cgg of one finger is 142 fF at fs_85, in a probe of the supply deck),
-and IBIAS 4.5 uA.
+From ``make size`` at dde881d (140 s on one core of this machine, ``taskset -c 4 python -m wilgm.sizer``; 32 s of
+search, 104 s of polish over 274 designs): the hand-sized block with a bypass capacitor of ten 5/4 um nfet_01v8
+fingers from VCAS to VSS, about 1.4 pF (ngspice's cgg of one finger is 142 fF at fs_85, in a probe of the supply
+deck), and IBIAS 4.5 uA.
 
 Ports
 ~~~~~
@@ -196,8 +200,8 @@ Comparison
 ~~~~~~~~~~
 
 Worst corner of every binding row: the sizer's prediction of its design (design/mirror_b.sized.json), that design
-extracted (signoff run at the commit that adopted it, views/values.csv) and the hand-sized block extracted (signoff
-run at fdf9ac8, the views/values.csv of that commit).
+extracted (``signoff run signoff/mirror.toml -j 6`` at dde881d, committed as views/values.csv) and the hand-sized
+block extracted (signoff run at fdf9ac8, the views/values.csv of that commit).
 
 .. list-table::
    :header-rows: 1
@@ -253,17 +257,35 @@ The sized design is no worse on any binding row, so it is the built block:
 - gain_b, rout_b and vmin_b are the hand-sized block's to 0.01 %: the devices that set them are the same. The
   differences in the fifth figure come from the wiring of the larger layout.
 - bw_b rises 9.5 % and supply_b falls 4.0 %.
-- gain_sigma_b of the 40-sample row is 0.0145 against 0.0120, but M1, M2 and M3 are the same devices and MC draws
-  no DC current; the bypass fingers shift which draw lands on which finger. The 500-sample runs of ``make mc``
-  tell the two apart no more than their own spread: 0.01343 (95 % interval 0.01264 to 0.01432) for the sized
-  design (``make mc`` on the commit that adopted it) against 0.01335 (0.01257 to 0.01424) for the hand-sized block
-  (Block B: step, body-current and ripple benches, and make mc; Monte Carlo, 500 samples).
+- gain_sigma_b of the 40-sample row is 0.0145 against 0.0120. M1, M2 and M3 are the same devices and MC draws no DC
+  current. The bypass fingers shift which draw lands on which finger. The 500-sample runs of ``make mc`` below tell
+  the two blocks apart no more than their own spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - run
+     - sigma of gain_b, 500 samples at tt_27
+     - 95 % interval
+   * - sized (built)
+     - ``make mc`` at dde881d
+     - 0.01343
+     - 0.01264 to 0.01432
+   * - hand-sized
+     - ``make mc`` at 991944b
+     - 0.01335
+     - 0.01257 to 0.01424
+
+The hand-sized run was made before the block's ports moved to its edge, and no later run of it is recorded. Both
+runs are described in Block B: step, body-current and ripple benches, and make mc (Monte Carlo, 500 samples).
 
 Attempts
 ~~~~~~~~
 
-Each built through the layout and signed off in a scratch copy of the working tree (``signoff run
-signoff/mirror.toml -j 6``, one-off runs), its design file kept in tests/cases/sizer/:
+Each built through the layout and signed off in a scratch copy of the working tree between fdf9ac8 and d02bc89,
+which no commit holds (``signoff run signoff/mirror.toml -j 6``, one-off runs), its design file kept in
+tests/cases/sizer/:
 
 .. list-table::
    :header-rows: 1
@@ -310,10 +332,10 @@ VDD 1.8 V, IIN 50 uA with an ac source and 50 fF to VSS, IOUT held at the design
 design's value through an ideal source, as the benches have it until a pfet mirror output replaces it
 (``wilgm:miss:ibias_headroom``), the kit's corner library at tt and a control block that prints gain, ibias_ua and
 bw_mhz. The schematic holds neither the pocket junction nor the vertical NPN, which signoff's benches add to the
-extracted netlist. ``make testbench`` netlists it with xschem and runs ngspice: gain 1.00486, ibias_ua 13.51 and
-bw_mhz 265.4 for the built block's schematic, against 1.00463, 13.51 uA and 230.3 MHz extracted at tt_27 (the
-signoff run that adopted it); the test (tests/test_schematic.py) holds the gain within 0.3 %, the bias current
-within 2 % and the bandwidth within 25 % above the extracted block's.
+extracted netlist. ``make testbench`` netlists it with xschem and runs ngspice. At dde881d it gives gain 1.00486,
+ibias_ua 13.51 and bw_mhz 265.4 for the built block's schematic, against 1.00463, 13.51 uA and 230.3 MHz extracted
+at tt_27 in the signoff run at dde881d. The test (tests/test_schematic.py) holds the gain within 0.3 %, the bias
+current within 2 % and the bandwidth within 25 % above the extracted block's.
 
 Hand-sized reference
 --------------------
@@ -386,18 +408,18 @@ The follower keeps VCAS at 0.72 to 0.78 V at 50 uA, but the body current itself 
 Accuracy
 --------
 
-tests/test_sizer.py holds the sizer's figures of the built block to its signed-off ones (views/values.csv): gain
-within 0.3 %, bandwidth and Rout within 10 %, vmin within 6 %, ibias_b within 1 % and ibody_b within 5 % at fs. At
-fs_85 the bandwidth is 8.6 % low (187.8 against 205.4 MHz), Rout 3.1 % high and vmin 3.0 % high. supply_b is 15 %
-high (0.306 against 0.266 uS), past the test's 10 %: that case is a listed miss (``wilgm:miss:sizer_supply``), and
-a second test holds the prediction above the extracted figure, on the safe side of a max row. The IBIAS path of
-the supply model is checked against a second simulation: signoff's supply deck at fs_85 on the hand-sized block's
-extraction (signoff run at fdf9ac8) gives 0.277 uS as run and 0.222 uS with 1 uF from IBIAS to ground, and the
-model's ratio with and without the path is within 10 % of that 1.25. The rest of the gap is in the junction path:
-with IBIAS held, the model's 0.275 uS stands against the extracted 0.222 uS.
+tests/test_sizer.py holds the sizer's figures of the built block to its signed-off ones (views/values.csv, from the
+signoff run at dde881d): gain within 0.3 %, bandwidth and Rout within 10 %, vmin within 6 %, ibias_b within 1 % and
+ibody_b within 5 % at fs. At fs_85 the bandwidth is 8.6 % low (187.8 against 205.4 MHz), Rout 3.1 % high and vmin
+3.0 % high. supply_b is 15 % high (0.306 against 0.266 uS), past the test's 10 %: that case is a listed miss
+(``wilgm:miss:sizer_supply``), and a second test holds the prediction above the extracted figure, on the safe side
+of a max row. The IBIAS path of the supply model is checked against a second simulation: signoff's supply deck at
+fs_85 on the hand-sized block's extraction (signoff run at fdf9ac8) gives 0.277 uS as run and 0.222 uS with 1 uF
+from IBIAS to ground, and the model's ratio with and without the path is within 10 % of that 1.25. The rest of the
+gap is in the junction path: with IBIAS held, the model's 0.275 uS stands against the extracted 0.222 uS.
 
 The small-signal elements at tt_27 are within 3 % of ngspice's own operating point of the hand-sized schematic
 (tests/cases/analysis/block_b.toml), c_vcas within 6 %. Compliance and a 4 % gain error are held to
 transistor-level ngspice runs in the tests (R3, R4), and the hand-sized block's sigma to the 500-sample Monte Carlo
-of ``make mc`` (0.01352 against 0.01335); the built block predicts 0.01352 at tt_27 against 0.01343 from its own
-500 samples.
+of ``make mc`` at 991944b (0.01352 against 0.01335). The built block predicts 0.01352 at tt_27 against 0.01343
+from its own 500 samples (``make mc`` at dde881d).

@@ -44,8 +44,8 @@ Model against the extracted block
 ---------------------------------
 
 ``make views-check`` simulates the compiled model and the extracted block (the cells signoff's rout and ac benches
-ran at tt_27) in the same deck, at one point per figure; for the built block, after the signoff run that adopted
-the sized design:
+ran at tt_27) in the same deck, at one point per figure. For the built block, after ``signoff run
+signoff/mirror.toml -j 6`` at dde881d, whose values are views/values.csv:
 
 .. list-table::
    :header-rows: 1
