@@ -148,7 +148,7 @@ signoff: netlist layout lef views
 	signoff run signoff/mirror.toml
 
 # SUBSTRATE BENCH
-# outside signoff, whose benches must read its own extraction, where the ring joins substrate and VSS
+# outside signoff, on an extraction of its own with the substrate apart from VSS; no row judges its figures
 substrate: layout | $(VENV)/installed
 	$(PYTHON) benches/outside.py substrate --netlist build/substrate/mirror_b.spice
 

@@ -32,6 +32,18 @@ Conditions
        board trace) with 2 pF of decoupling on the die
      - ripple_b_ua: peak-to-peak Iout from 25 to 65 ns, eight clock edges after the start-up has settled
 
+Tied device and pocket
+----------------------
+
+Every bench of block B, the four of the first release included, finds the tied fingers by their connections:
+each nfet whose gate and bulk share a net other than VSS, of nfet_01v8 or nfet_01v8_lvt alike, so that a design
+the sizer writes with either model can be measured. The fingers must be the design file's pocket device in model,
+count, W and L (``--design``, design/mirror_b.json by default). The pocket capacitor needs the p-well's area and
+perimeter. On Magic's extraction they come from the drawn layout, which is taken only when
+build/gds/mirror_b.layout.json names the SHA-256 of the same design file and of the GDS beside it. On a schematic
+netlist they come from the sizer's pocket rule (design/sizer_b.toml), which gives the built block's drawn
+108.555 um2 and 44.1 um. Each bench writes the source it took on its standard error.
+
 Results
 -------
 
@@ -109,16 +121,18 @@ current, so the two blocks share their mismatch; the intervals overlap. CI keeps
 Substrate
 ---------
 
-signoff's extraction joins the substrate to VSS through the guard ring, so no bench of signoff can drive it. The
-substrate bench therefore has a netlist of its own. ``layout/substrate.py`` removes the 224 licon contacts of the
-p-taps outside the deep n-well from a copy of the GDS, and ``layout/substrate.tcl`` extracts that copy flat with
-Magic, capacitance included (both run in ``make layout``). The substrate is then a node of its own under every
-nfet outside the pocket. The bench ties it to VSS through 10 ohm, for the ring's contacts and the substrate's
-spreading resistance to them, adds the deep n-well's ps2dn junction to VDD at the drawn area (160.8 um2) and
-perimeter (52.7 um), and drives it with 1 V ac.
+The substrate bench needs an extraction of its own, because signoff's joins the substrate to VSS through the guard
+ring. ``layout/substrate.py`` removes the 224 licon contacts of the p-taps outside the deep n-well from a copy of
+the GDS, and ``layout/substrate.tcl`` extracts that copy flat with Magic, capacitance included (both run in
+``make layout``). The substrate is then a node of its own under every nfet outside the pocket. The bench ties it
+to VSS through 10 ohm, for the ring's contacts and the substrate's spreading resistance to them, adds the deep
+n-well's ps2dn junction to VDD at the drawn area (160.8 um2) and perimeter (52.7 um), and drives it with 1 V ac.
 
-``make substrate`` runs it at the 15 corners outside signoff (``benches/outside.py``, with a header of the
-process section and the temperature only), so signoff does not judge these figures (``wilgm:bench_substrate``).
+No row of the specification judges these figures, so ``make substrate`` runs the bench at the 15 corners outside
+signoff (``benches/outside.py``, with a header of the process section and the temperature only), and
+``wilgm:bench_substrate`` lists it. The figures below are of the hand-sized block, from ``make substrate`` at
+abbd240, before its ports moved to the edge. No run of the built block, whose bypass fingers have their bulk on the
+substrate, is recorded yet.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +155,10 @@ VDD to the substrate, which the ps2dn junction (38 fF at tt_27) counts again (bo
 ``make substrate``, build/outside/substrate/tt_27); with the substrate driven by an
 ideal source, neither capacitor changes Iout.
 
-Not built
----------
+Forward term
+------------
 
-- The forward-term comparison needs the sizer's predicted body current (``wilgm:forward_term``).
+The sizer's predicted body current at 125 C is held to the body bench's figures of the extracted built block (the
+snapshot in views/values.csv) by test_prediction_against_signed_off_block in tests/test_sizer.py, within 5 % at fs
+and 10 % at sf. The planted fault forward_term drops the forward-bias term of M3's source junction from the model
+in a copy, and signoff requires that comparison to fail there.

@@ -1,8 +1,9 @@
 Design review
 =============
 
-Findings R1 to R11 come from the design review of the plan, S1 to S3 from a second reading of it, and T1 to T5
-from a review of the plan and the work items that follow block B. Each finding has the case that fails, its
+Findings R1 to R11 come from the design review of the plan, S1 to S3 from a second reading of it, T1 to T5
+from a review of the plan and the work items that follow block B, and B1 and B2 from a seeded random draw of
+sizing points inside the sizer's search (seed 20261226), whose designs the benches could not measure. Each finding has the case that fails, its
 severity, the fix we made and what covers it now. Where nothing covers it yet, the row of ``signoff/pending`` that
 lists it is named.
 
@@ -99,8 +100,8 @@ lists it is named.
        250 uA has not been checked.
      - flat_b, gain_1_b and gain_250_b printed by the dc bench; listed as ``wilgm:stretch:flat_b``. The
        sizer compares M2's Vds at 250 uA with 2 ID/gm and weighs a shortfall as a stretch row: the hand-sized
-       block falls 6 mV short at ss_85 by that measure (tests/test_sizer.py,
-       test_r10_m2_saturation_at_250_ua_is_weighed).
+       block falls 6 mV short at ss_85 by that measure (computed in tests/test_sizer.py by
+       test_r10_m2_saturation_at_250_ua_is_weighed, which holds it at -6 mV within 0.5 mV).
    * - R11
      - The kit's pw2dn diode gives a quantised DC current and corrupts the operating point.
      - high
@@ -134,10 +135,11 @@ lists it is named.
      - Block B's substrate bench runs on a flat extraction whose substrate taps have no contacts, so the substrate
        is its own node, with the deep n-well's ps2dn junction and 10 ohm from the ring to VSS. |Iout| per volt of
        substrate is 1.32 to 1.35 uS at 1 MHz, 11.5 to 11.7 uS at 10 MHz, 110 to 115 uS at 100 MHz and 198 to
-       272 uS at 1 GHz over the 15 corners (``make substrate``). It runs outside signoff, whose benches must read
-       signoff's own extraction.
+       272 uS at 1 GHz over the 15 corners (``make substrate`` at abbd240, on the hand-sized block before its
+       ports moved to the edge). The bench needs this extraction of its own because signoff's joins the substrate
+       to VSS through the guard ring. No row of the specification judges its figures, so it runs outside signoff.
      - tests/test_benches.py (the extraction against the schematic with its bulks moved, within 30 % at 10 and
-       100 MHz); the limit and signoff's judgement not yet (``wilgm:bench_substrate``).
+       100 MHz); no limit yet (``wilgm:bench_substrate``).
    * - T1
      - A [[bench]] split by block needs a second name (dc_a), which no locked row reads, so every block A row
        finds no value at any corner.
@@ -183,3 +185,24 @@ lists it is named.
        balance at the block's terminals in a second deck. Block A: not yet (``wilgm:block_a``). The sizer counts
        IBIAS, MF's current and the NPN's collector current (tests/test_sizer.py,
        test_bias_current_counts_the_follower_and_the_npn, within 1 % of the signed-off ibias_b at fs_85).
+   * - B1
+     - The benches found the tied device as nfet_01v8_lvt only, so a design whose M3 is nfet_01v8, which the
+       sizer may write, stopped with "found none" (five of the draw's ten designs).
+     - medium
+     - The benches take as tied every nfet whose gate and bulk share a net other than VSS, of either model, and
+       refuse a netlist whose tied fingers are not the design file's pocket device in model, count, W and L.
+       The dummies (gate and bulk on VSS) and the bypass capacitor (bulk on VSS) are not taken.
+     - tests/test_benches.py: test_tied_fingers_of_either_model, test_tied_fingers_must_be_the_designs and
+       test_nfet_01v8_tied_design_on_its_schematic, which runs the dc bench on the xschem netlist of
+       tests/fixtures/sizer-draw-r05.json.
+   * - B2
+     - The benches took the pocket from build/gds/mirror_b.gds whatever design it was built from, and stopped on
+       a schematic run without a layout.
+     - medium
+     - layout/mirror.py writes the SHA-256 of the design file and of the GDS into build/gds/mirror_b.layout.json.
+       On Magic's extraction the benches take the drawn p-well only when both match, and refuse the layout
+       otherwise. On a schematic netlist they take the sizer's pocket rule (design/sizer_b.toml), and each bench
+       says on its standard error which it took.
+     - tests/test_benches.py: test_stale_layout_is_refused, test_gds_rebuilt_without_its_report_is_refused,
+       test_layout_report_missing_or_garbled, test_schematic_pocket_from_the_sizer_rule (a hand calculation of
+       the rule for 16 fingers of 5/0.5 um) and test_netlist_kind.

@@ -423,3 +423,49 @@ The small-signal elements at tt_27 are within 3 % of ngspice's own operating poi
 transistor-level ngspice runs in the tests (R3, R4), and the hand-sized block's sigma to the 500-sample Monte Carlo
 of ``make mc`` at 991944b (0.01352 against 0.01335). The built block predicts 0.01352 at tt_27 against 0.01343
 from its own 500 samples (``make mc`` at dde881d).
+
+Review cases
+~~~~~~~~~~~~
+
+Two designs from a seeded random draw inside the sizer's search (seed 20261226), both with M3 as nfet_01v8, are
+kept in tests/fixtures/. ``python -m wilgm.predict tests/fixtures/sizer-draw-r05.json
+tests/fixtures/sizer-draw-r10.json`` netlists each design's schematic with xschem, runs the dc, ac and rout
+benches on it at tt_27 and fs_85 (pocket junction from the sizer's rule, vertical NPN in the DC benches) and
+compares the sizer's figures, predicted without wiring because a schematic has none. The gain is compared as its
+signed error Iout/Iin - 1. tests/test_predict.py holds each figure within 25 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - corner
+     - gain error, predicted / simulated
+     - bandwidth (MHz)
+     - Rout (Mohm)
+   * - r05
+     - tt_27
+     - 0.06576 / 0.06696 (-1.8 %)
+     - 224.0 / 256.1 (-12.5 %)
+     - 12.74 / 13.30 (-4.2 %)
+   * - r05
+     - fs_85
+     - -0.01478 / -0.01175 (-25.8 %, miss)
+     - 205.1 / 233.0 (-12.0 %)
+     - 1.540 / 1.444 (+6.7 %)
+   * - r10
+     - tt_27
+     - 0.08507 / 0.09147 (-7.0 %)
+     - 566.2 / 690.0 (-17.9 %)
+     - 6.236 / 6.923 (-9.9 %)
+   * - r10
+     - fs_85
+     - 0.00349 / 0.01097 (-68.2 %, miss)
+     - 513.1 / 623.9 (-17.8 %)
+     - 1.709 / 1.607 (+6.3 %)
+
+The two gain misses are listed (``wilgm:miss:review_r05_gain``, ``wilgm:miss:review_r10_gain``). The review's
+first figures, 0.0040 and 0.0210 simulated, were taken without the vertical NPN, which moves both by about 1 %.
+For r10 at fs_85 the prediction misses by 0.75 % of the ratio while VCAS agrees within 1.5 mV and X within 1 mV.
+M2's fingers of 1/0.5 um sit at 0.23 V there, near triode, so the likely source is the table's interpolation of
+M2's current in VDS. That has not been checked yet. Removing the model's wiring takes r10's bandwidth at tt_27
+from 32 % low to 18 % low.

@@ -2,6 +2,7 @@ import copy
 import csv
 import json
 import math
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -29,7 +30,7 @@ def rows_named(evaluator, name):
 
 
 def signed_off(row, corner):
-    """The hand-sized block's extracted figure from the snapshot of signoff's values."""
+    """The built block's extracted figure from the snapshot of signoff's values."""
     with VALUES.open() as file:
         for entry in csv.DictReader(file):
             if entry["row"] == row and entry["where"] == corner:
@@ -246,15 +247,21 @@ def test_r2_bias_branch_supplies_the_body_current_at_250_ua_and_125_c(evaluator,
 
 
 def test_r2_weak_follower_misses(evaluator):
-    """Half the follower's current: VCAS moves further when the body current rises."""
+    """With MF and MS at one finger each, VCAS moves further than the vcas_shift_v limit from IIN = 50 to 250 uA
+    at fs and 125 C, while the hand-sized block's stays under it."""
     weak = copy.deepcopy(HAND)
     for device in weak["devices"]:
         if device["name"] in ("MF", "MS"):
             device["fingers"] = 1
     corner = evaluator.body["fs"]
-    strong = [sizer.operating_point(design, corner, numpy.array([50e-6, 250e-6]), 0.9, 4.5e-6)["vcas"]
-              for design in (HAND, weak)]
-    assert abs(strong[1][1] - strong[1][0]) > abs(strong[0][1] - strong[0][0])
+    shifts = []
+    for design in (HAND, weak):
+        vcas = sizer.operating_point(design, corner, numpy.array([50e-6, 250e-6]), 0.9,
+                                     design["bias"]["ibias_ua"] * 1e-6)["vcas"]
+        shifts.append(abs(vcas[1] - vcas[0]))
+    limit = evaluator.setting["conditions"]["vcas_shift_v"]
+    assert limit == 0.05
+    assert shifts[0] < limit < shifts[1]
 
 
 def spice_deck(design, process, temp, vout_sweep=False):
@@ -334,6 +341,10 @@ def test_r9_longer_length_costs_bandwidth(evaluator):
 
 
 def test_r10_m2_saturation_at_250_ua_is_weighed(evaluator, hand):
+    # hand-sized block, 6 mV short at ss_85
+    short = evaluator.figures(HAND, ("ss_85",))["ss_85"]["m2_margin_250_v"]
+    assert short == pytest.approx(-0.006, abs=0.0005)
+
     figures = hand["fs_85"]
     assert "m2_margin_250_v" in figures
     for value, missed in ((-0.001, True), (0.001, False)):
@@ -342,9 +353,24 @@ def test_r10_m2_saturation_at_250_ua_is_weighed(evaluator, hand):
         assert (found[0][3] > 0) == missed and found[0][0]["kind"] == "stretch"
 
 
-def test_t3_sized_file_is_apart_from_the_built_design():
-    assert sizer.OUT == Path("design/mirror_b.sized.json")
-    assert sizer.OUT != Path("design/mirror_b.json")
+def test_t3_sizer_writes_the_sized_file_and_leaves_the_built_design(tmp_path, monkeypatch, capsys):
+    copy_root = tmp_path / "project"
+    shutil.copytree(REPO / "design", copy_root / "design")
+    (copy_root / "signoff").mkdir()
+    shutil.copy(LIMITS, copy_root / "signoff")
+    built_file = copy_root / "design" / "mirror_b.json"
+    sized_file = copy_root / "design" / "mirror_b.sized.json"
+    before = built_file.read_bytes()
+    sized_file.unlink()
+    monkeypatch.chdir(copy_root)
+
+    # search stubbed with the built design
+    monkeypatch.setattr(sizer, "size", lambda evaluator, log=sys.stdout: sizer.design_file("design/mirror_b.json"))
+    sizer.main(["--tables", str(REPO / "build" / "tables")])
+    assert "wrote design/mirror_b.sized.json" in capsys.readouterr().out
+    written = json.loads(sized_file.read_text())
+    assert {key: written[key] for key in sizer.DESIGN_KEYS} == BUILT
+    assert built_file.read_bytes() == before
 
 
 def test_t3_check_fails_on_a_changed_file(tmp_path):
