@@ -466,6 +466,7 @@ signed error Iout/Iin - 1. tests/test_predict.py holds each figure within 25 %.
 The two gain misses are listed (``wilgm:miss:review_r05_gain``, ``wilgm:miss:review_r10_gain``). The review's
 first figures, 0.0040 and 0.0210 simulated, were taken without the vertical NPN, which moves both by about 1 %.
 For r10 at fs_85 the prediction misses by 0.75 % of the ratio while VCAS agrees within 1.5 mV and X within 1 mV.
-M2's fingers of 1/0.5 um sit at 0.23 V there, near triode, so the likely source is the table's interpolation of
-M2's current in VDS. That has not been checked yet. Removing the model's wiring takes r10's bandwidth at tt_27
-from 32 % low to 18 % low.
+At the bias ngspice finds there, the tables give M1's current (1/0.5 um fingers, VDS = VGS = 0.799 V) 0.46 % high
+and M2's (VDS = 0.232 V) 0.20 % low, 0.66 % of the ratio, which is nearly all of the gap. These lookups were a
+one-off probe of the dc bench's run folder, not kept as a test. Removing the model's wiring takes r10's bandwidth
+at tt_27 from the review's 32 % low (469 against 690 MHz) to 18 % low.
