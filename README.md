@@ -19,7 +19,10 @@ design/mirror_b.sized.json), `make analysis` (small-signal model, doc/analysis.r
 layout check, doc/layout.rst), `make lef` and `make views` with `make views-check` (the Verilog-A model, doc/views.rst) are
 parts of `make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.rst) is not, and CI does not run it;
 nor is `make testbench`, which netlists each block's xschem testbench (xschem/mirror_b_tb.sch) and runs it in
-ngspice, as a designer would from xschem (doc/sizer.rst).
+ngspice, as a designer would from xschem (doc/sizer.rst). `build/venv/bin/python -m wilgm.predict DESIGN.json ...`
+netlists the schematic of any design file the sizer can write, runs the dc, ac and rout benches on it at tt_27 and
+fs_85 and prints the sizer's figures beside them (doc/sizer.rst, Review cases); tests/test_predict.py runs it on the
+two review cases in tests/fixtures/.
 
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
