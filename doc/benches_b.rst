@@ -130,9 +130,9 @@ n-well's ps2dn junction to VDD at the drawn area (160.8 um2) and perimeter (52.7
 
 No row of the specification judges these figures, so ``make substrate`` runs the bench at the 15 corners outside
 signoff (``benches/outside.py``, with a header of the process section and the temperature only), and
-``wilgm:bench_substrate`` lists it. The figures below are of the hand-sized block, from ``make substrate`` at
-abbd240, before its ports moved to the edge. No run of the built block, whose bypass fingers have their bulk on the
-substrate, is recorded yet.
+``wilgm:bench_substrate`` lists it. The figures below are of the built block, whose bypass fingers also have their
+bulk on the substrate, from ``make substrate`` at 05d88a0. The hand-sized block gave 1.32 to 1.35, 11.5 to 11.7,
+110 to 115 and 198 to 272 uS at the same four frequencies (``make substrate`` at abbd240).
 
 .. list-table::
    :header-rows: 1
@@ -140,19 +140,19 @@ substrate, is recorded yet.
    * - frequency
      - abs(Iout) per volt of substrate, 15 corners
    * - 1 MHz
-     - 1.32 to 1.35 uS
+     - 1.42 to 1.45 uS
    * - 10 MHz
-     - 11.5 to 11.7 uS
+     - 12.5 to 12.7 uS
    * - 100 MHz
-     - 110 to 115 uS
+     - 108 to 115 uS
    * - 1 GHz
-     - 198 (sf_85) to 272 uS (fs_m40)
+     - 271 (sf_85) to 351 uS (fs_m40)
 
 Above 1 MHz the figure grows with frequency, so the coupling is capacitive, through the junctions and wiring
 between the substrate and IIN and X. tests/test_benches.py holds the extracted figures at 10 and 100 MHz to the
-frozen schematic with its bulks moved to a driven node within 30 %. Magic's extraction already holds 24.5 fF from
+frozen schematic with its bulks moved to a driven node within 30 %. Magic's extraction already holds 24.1 fF from
 VDD to the substrate, which the ps2dn junction (38 fF at tt_27) counts again (both from the tt_27 run folder of
-``make substrate``, build/outside/substrate/tt_27); with the substrate driven by an
+``make substrate`` at 05d88a0, build/outside/substrate/tt_27; 24.5 fF at abbd240); with the substrate driven by an
 ideal source, neither capacitor changes Iout.
 
 Forward term

@@ -134,9 +134,8 @@ lists it is named.
      - medium
      - Block B's substrate bench runs on a flat extraction whose substrate taps have no contacts, so the substrate
        is its own node, with the deep n-well's ps2dn junction and 10 ohm from the ring to VSS. |Iout| per volt of
-       substrate is 1.32 to 1.35 uS at 1 MHz, 11.5 to 11.7 uS at 10 MHz, 110 to 115 uS at 100 MHz and 198 to
-       272 uS at 1 GHz over the 15 corners (``make substrate`` at abbd240, on the hand-sized block before its
-       ports moved to the edge). The bench needs this extraction of its own because signoff's joins the substrate
+       substrate is 1.42 to 1.45 uS at 1 MHz, 12.5 to 12.7 uS at 10 MHz, 108 to 115 uS at 100 MHz and 271 to
+       351 uS at 1 GHz over the 15 corners (``make substrate`` at 05d88a0, on the built block). The bench needs this extraction of its own because signoff's joins the substrate
        to VSS through the guard ring. No row of the specification judges its figures, so it runs outside signoff.
      - tests/test_benches.py (the extraction against the schematic with its bulks moved, within 30 % at 10 and
        100 MHz); no limit yet (``wilgm:bench_substrate``).
