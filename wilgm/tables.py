@@ -1,10 +1,11 @@
+import bisect
+import itertools
 import json
 import math
 import zipfile
 from pathlib import Path
 
 import numpy
-from scipy import ndimage
 
 FORMAT = "wilgm device table 2"
 KIT = "sky130A"
@@ -41,6 +42,8 @@ INTRINSIC = ("id", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "cds")  # shape (w, 
 JUNCTION = ("cdb", "csb", "isb")  # shape (w, l, geometry, vbs, vgs, vds)
 DERIVED = ("gm_id", "gmb_gm")
 LOGARITHMIC = ("id", "gm", "gmb", "gds", "isb")
+SCALAR = (int, float)  # numpy.float64 included
+CHUNK = 8192  # rows a lookup takes at once
 
 # WELLS
 # Both n models share their card inside and outside deep n-well; the pocket lets the body rise above the source.
@@ -147,6 +150,15 @@ class Table:
         for name, axis in self.axes.items():
             spacing = numpy.diff(axis)
             self.steps[name] = float(spacing[0]) if numpy.allclose(spacing, spacing[0], rtol=0, atol=1e-9) else None
+        # BIAS GRID, flat: a cell's eight corners lie at fixed offsets from its lowest one
+        self.axis_lists = {name: axis.tolist() for name, axis in self.axes.items()}
+        self.grid_key = tuple(tuple(self.axis_lists[name]) for name in AXES)
+        sizes = [self.axes[name].size for name in AXES]
+        self.grid_size = sizes[0] * sizes[1] * sizes[2]
+        self.strides = (sizes[1] * sizes[2], sizes[2], 1)
+        self.corner_offsets = [a * self.strides[0] + b * self.strides[1] + c
+                               for a in (0, 1) for b in (0, 1) for c in (0, 1)]
+        self.corner_column = numpy.array(self.corner_offsets)[:, None]
         self.values = {name: arrays[name] for name in INTRINSIC + JUNCTION}
         self._fingers = {}
 
@@ -168,7 +180,6 @@ class Table:
         if key not in self._fingers:
             self._fingers[key] = Finger(self, w, l)
         return self._fingers[key]
-
 
 
 class Finger:
@@ -202,101 +213,352 @@ class Finger:
         self._cache = {}
 
     def lookup(self, quantity, vgs, vds, vbs, source="inner", drain="inner", well="substrate"):
-        table = self.table
         if quantity == "gm_id":
             return self.lookup("gm", vgs, vds, vbs, source, drain, well) / \
                 self.lookup("id", vgs, vds, vbs, source, drain, well)
         if quantity == "gmb_gm":
             return self.lookup("gmb", vgs, vds, vbs, source, drain, well) / \
                 self.lookup("gm", vgs, vds, vbs, source, drain, well)
-        if quantity not in table.values:
-            raise TableError(f"quantity {quantity!r} unknown; tables hold {', '.join(INTRINSIC + JUNCTION + DERIVED)}")
-        if well not in WELLS:
-            raise TableError(f"well {well!r} is neither substrate nor pocket")
-        if well == "pocket" and table.polarity != "n":
-            raise TableError(f"{table.model} has no deep n-well pocket")
+        if isinstance(vgs, SCALAR) and isinstance(vds, SCALAR) and isinstance(vbs, SCALAR):
+            return self._lookup_scalar(quantity, float(vgs), float(vds), float(vbs), source, drain, well)
+        return lookups([(self, quantity, vgs, vds, vbs, source, drain, well, None)])[0]
 
-        # BIAS
+    def _lookup_scalar(self, quantity, vgs, vds, vbs, source, drain, well):
+        """One bias point in plain floats, the same arithmetic as lookups."""
+        table = self.table
+        side = _check(table, quantity, source, drain, well)
         vbs_low, vbs_high = WELLS[well]
-        point = numpy.broadcast_arrays(*(numpy.asarray(value, dtype=float) for value in (vbs, vgs, vds)))
-        if point[0].max() > vbs_high + 1e-9 or (vbs_low is not None and point[0].min() < vbs_low - 1e-9):
+        if vbs > vbs_high + 1e-9 or (vbs_low is not None and vbs < vbs_low - 1e-9):
             raise TableError(f"{table.model}: VBS outside the {well} range")
-        brackets = [_bracket(table, name, values) for name, values in zip(AXES, point)]
-
-        if quantity in JUNCTION:
-            side = drain if quantity == "cdb" else source
-            if side not in GEOMETRY:
-                raise TableError(f"geometry {side!r} is neither inner nor outer")
-        else:
-            side = None
-        logarithmic = quantity in LOGARITHMIC
-        coordinates = numpy.array([lower + fraction for lower, fraction in brackets]).reshape(3, -1)
-        cells = tuple(lower.reshape(-1) for lower, _ in brackets)
+        cells, fractions = [], []
+        for name, value in zip(AXES, (vbs, vgs, vds)):
+            axis = table.axis_lists[name]
+            if value < axis[0] - 1e-9 or value > axis[-1] + 1e-9:
+                raise TableError(f"{table.model}: {name.upper()} off the grid [{axis[0]:g}, {axis[-1]:g}] V")
+            cell, fraction = _bracket_scalar(table, name, value)
+            cells.append(cell)
+            fractions.append(fraction)
+        _check_side(quantity, side)
+        strides = table.strides
+        cell = cells[0] * strides[0] + cells[1] * strides[1] + cells[2]
         per_length = []
-        for length, length_weight in self.lengths:
-            grids = self._grids(quantity, side, length)
-            linear = None
-            if logarithmic:
-                positive, negative = grids["positive"][cells], grids["negative"][cells]
-                magnitude = numpy.exp(ndimage.map_coordinates(grids["log"], coordinates, order=1, mode="nearest"))
-                value = numpy.where(positive, magnitude, -magnitude)
-                mixed = ~(positive | negative)
-                if numpy.any(mixed):
-                    linear = ndimage.map_coordinates(grids["linear"], coordinates, order=1, mode="nearest")
-                    value = numpy.where(mixed, linear, value)
-            else:
-                value = ndimage.map_coordinates(grids["linear"], coordinates, order=1, mode="nearest")
-            per_length.append((length_weight, value.reshape(point[0].shape)))
+        for grid, length_weight in self.grids(quantity, side):
+            sign = grid.sign.item(cell)
+            values = grid.log if sign else grid.linear
+            value = _trilinear_scalar([values.item(cell + offset) for offset in table.corner_offsets], fractions)
+            if sign:
+                value = float(numpy.exp(value)) * sign
+            per_length.append((length_weight, value))
         if len(per_length) == 1:
-            return per_length[0][1][()]
-        return _combine(True, per_length)
+            return numpy.float64(per_length[0][1])
+        (first_weight, first), (second_weight, second) = per_length
+        if (first > 0 and second > 0) or (first < 0 and second < 0):
+            logarithm = first_weight * numpy.log(abs(first)) + second_weight * numpy.log(abs(second))
+            return numpy.sign(numpy.float64(first)) * numpy.exp(logarithm)
+        return numpy.float64(first_weight * first + second_weight * second)
 
-    def _grids(self, quantity, side, length):
-        key = (quantity, side, length)
+    def grids(self, quantity, side):
+        """The grid of each length the finger's L lies between, with its weight."""
+        key = (quantity, side)
         if key not in self._cache:
             array = self.table.values[quantity]
             if side is not None:
                 array = array[:, :, GEOMETRY.index(side)]
-            block = numpy.asarray(array[self.width, length], dtype=float)
-            grids = {"linear": block}
-            if quantity in LOGARITHMIC:
-                # a cell takes the logarithm only where its eight corners share a sign
-                corners = [block[a:block.shape[0] - 1 + a, b:block.shape[1] - 1 + b, c:block.shape[2] - 1 + c]
-                           for a in (0, 1) for b in (0, 1) for c in (0, 1)]
-                grids["positive"] = numpy.all([corner > 0 for corner in corners], axis=0)
-                grids["negative"] = numpy.all([corner < 0 for corner in corners], axis=0)
-                with numpy.errstate(divide="ignore"):
-                    grids["log"] = numpy.log(numpy.where(block != 0, numpy.abs(block), 1e-300))
-            self._cache[key] = grids
+            self._cache[key] = [(Grid(numpy.asarray(array[self.width, length], dtype=float), quantity in LOGARITHMIC),
+                                 weight) for length, weight in self.lengths]
         return self._cache[key]
 
 
+class Stack:
+    """One finger size in the tables of several corners of a model, looked up together: a point names its table
+    by its place in the stack."""
+
+    def __init__(self, fingers):
+        first = fingers[0]
+        for finger in fingers[1:]:
+            if (finger.table.grid_key != first.table.grid_key or finger.lengths != first.lengths
+                    or finger.model != first.model):
+                raise TableError(f"{finger.table.file} and {first.table.file} do not share their grid")
+        self.fingers = fingers
+        self.table = first.table
+        self.model = first.model
+        self._cache = {}
+
+    def grids(self, quantity, side):
+        key = (quantity, side)
+        if key not in self._cache:
+            layers = zip(*(finger.grids(quantity, side) for finger in self.fingers))
+            self._cache[key] = [(Grid.stack([grid for grid, _ in layer]), layer[0][1]) for layer in layers]
+        return self._cache[key]
+
+
+class Grid:
+    """One quantity of one finger size and length over the bias axes, flat. The sign of each cell is 1 or -1
+    where its eight corners share it, so that it interpolates in the logarithm, and 0 where it interpolates
+    linearly."""
+
+    def __init__(self, block, logarithmic):
+        self.logarithmic = logarithmic
+        self.linear = numpy.ascontiguousarray(block).reshape(-1)
+        self.sign = numpy.zeros(block.size, dtype=numpy.int8)
+        self.log = self.linear
+        if logarithmic:
+            sign = numpy.zeros(block.shape, dtype=numpy.int8)
+            sign[:-1, :-1, :-1] = _every_corner(block > 0).view(numpy.int8) - _every_corner(block < 0).view(numpy.int8)
+            self.sign = sign.reshape(-1)
+            with numpy.errstate(divide="ignore"):
+                self.log = numpy.log(numpy.where(block != 0, numpy.abs(block), 1e-300)).reshape(-1)
+
+    @classmethod
+    def stack(cls, grids):
+        """The grids of several tables one after another, as one grid."""
+        stacked = cls.__new__(cls)
+        stacked.logarithmic = grids[0].logarithmic
+        stacked.linear = numpy.concatenate([grid.linear for grid in grids])
+        stacked.sign = numpy.concatenate([grid.sign for grid in grids])
+        stacked.log = numpy.concatenate([grid.log for grid in grids]) if stacked.logarithmic else stacked.linear
+        return stacked
+
+
+def _every_corner(mask):
+    """Whether all eight corners of each cell hold."""
+    mask = mask[:-1] & mask[1:]
+    mask = mask[:, :-1] & mask[:, 1:]
+    return mask[:, :, :-1] & mask[:, :, 1:]
+
+
+# LOOKUPS
+def lookups(requests):
+    """Several lookups in one pass, each bit for bit as alone. A request is (finger or stack, quantity, vgs, vds,
+    vbs, source, drain, well, member), member naming each point's table in a stack and None for a finger."""
+    groups = {}
+    for index, request in enumerate(requests):
+        groups.setdefault(request[0].table.grid_key, []).append(index)
+    if len(groups) > 1:
+        found = [None] * len(requests)
+        for indices in groups.values():
+            for index, value in zip(indices, lookups([requests[index] for index in indices])):
+                found[index] = value
+        return found
+    table = requests[0][0].table
+
+    # ROWS, every request's points one after another
+    sides, flat = [], []
+    for index, (finger, quantity, vgs, vds, vbs, source, drain, well, member) in enumerate(requests):
+        sides.append(_tagged(index, _check, finger.table, quantity, source, drain, well))
+        flat.append(_flatten(vbs, vgs, vds, member))
+    ends = list(itertools.accumulate(len(columns[0]) for columns in flat))
+    starts = [0] + ends[:-1]
+    if len(flat) == 1:
+        columns = flat[0][:3]
+    else:
+        columns = [numpy.concatenate([entry[axis] for entry in flat]) for axis in range(3)]
+
+    # CHECKS, request by request in the order single lookups make them
+    filled = [index for index, (start, end) in enumerate(zip(starts, ends)) if end > start]
+    if filled:
+        bounds = [starts[index] for index in filled]
+        lows = [numpy.minimum.reduceat(column, bounds).tolist() for column in columns]
+        highs = [numpy.maximum.reduceat(column, bounds).tolist() for column in columns]
+        for place, index in enumerate(filled):
+            _tagged(index, _check_bias, requests[index], sides[index], table, [low[place] for low in lows],
+                    [high[place] for high in highs])
+
+    # VALUES, a chunk of rows at a time so that the temporaries stay in the cache
+    offset = None
+    if any(entry[3] is not None for entry in flat):
+        offset = numpy.concatenate([numpy.zeros(len(entry[0]), dtype=numpy.intp) if entry[3] is None else
+                                    entry[3] * table.grid_size for entry in flat])
+    grids = [request[0].grids(request[1], side) for request, side in zip(requests, sides)]
+    value = numpy.empty(ends[-1])
+    for first in range(0, len(value), CHUNK):
+        last = min(first + CHUNK, len(value))
+        brackets = [_bracket(table, name, column[first:last]) for name, column in zip(AXES, columns)]
+        cell = brackets[0][0] * table.strides[0] + brackets[1][0] * table.strides[1] + brackets[2][0]
+        if offset is not None:
+            cell += offset[first:last]
+        fractions = [fraction for _, fraction in brackets]
+        overlap = [(index, max(start, first) - first, min(end, last) - first)
+                   for index, (start, end) in enumerate(zip(starts, ends)) if start < last and end > first]
+        value[first:last] = _interpolate([(grids[index][0][0], low, high) for index, low, high in overlap],
+                                         cell, fractions, table)
+
+        # SECOND LENGTH, where L lies between two
+        between = [(index, low, high) for index, low, high in overlap if len(grids[index]) > 1]
+        if between:
+            if len(between) == len(overlap):
+                subset = slice(None)
+            else:
+                subset = numpy.concatenate([numpy.arange(low, high) for _, low, high in between])
+            ends_between = list(itertools.accumulate(high - low for _, low, high in between))
+            second = _interpolate([(grids[index][1][0], end - (high - low), end)
+                                   for (index, low, high), end in zip(between, ends_between)],
+                                  cell[subset], [fraction[subset] for fraction in fractions], table)
+            weights = [numpy.repeat([grids[index][layer][1] for index, _, _ in between],
+                                    [high - low for _, low, high in between]) for layer in (0, 1)]
+            here = value[first:last]
+            here[subset] = _combine([(weights[0], here[subset]), (weights[1], second)])
+    # [()] gives a scalar for a scalar bias
+    return [value[start:end].reshape(entry[4])[()] for start, end, entry in zip(starts, ends, flat)]
+
+
+def _flatten(vbs, vgs, vds, member):
+    """One request's bias as flat columns, with its member and its shape."""
+    bias = [numpy.asarray(value, dtype=float) for value in (vbs, vgs, vds)]
+    if member is not None:
+        bias.append(numpy.asarray(member))
+    found = {value.shape for value in bias if value.ndim}
+    if len(found) == 1:
+        shape = found.pop()
+    else:
+        shape = numpy.broadcast_shapes(*(value.shape for value in bias))
+    size = math.prod(shape)
+    flat = [value.reshape(-1) if value.shape == shape else
+            numpy.full(size, value) if value.ndim == 0 else numpy.broadcast_to(value, shape).reshape(-1)
+            for value in bias]
+    return flat[:3] + [flat[3] if member is not None else None, shape]
+
+
+def _interpolate(pieces, cell, fractions, table):
+    """Trilinear interpolation of the rows of each piece (grid, start, end), in the logarithm where the cell's
+    corners share a sign."""
+    # Clipping the corners, which their brackets make a no-op, lets numpy take them without its slow checks.
+    corners = cell + table.corner_column
+    sign = numpy.empty(cell.shape, dtype=numpy.int8)
+    if len(pieces) == 1:
+        gathered = pieces[0][0].log.take(corners, mode="clip")
+    else:
+        gathered = numpy.empty(corners.shape)
+        for grid, start, end in pieces:
+            gathered[:, start:end] = grid.log.take(corners[:, start:end], mode="clip")
+    for grid, start, end in pieces:
+        grid.sign.take(cell[start:end], out=sign[start:end], mode="clip")
+    value = _trilinear(gathered, fractions)
+    logarithmic = [grid.logarithmic for grid, _, _ in pieces]
+    if any(logarithmic):
+        exponential = numpy.exp(value)
+        exponential *= sign
+        mixed = sign == 0
+        value = numpy.where(mixed, value, exponential)
+        if not all(logarithmic):
+            mixed &= numpy.repeat(logarithmic, [end - start for _, start, end in pieces])
+        mixed = numpy.flatnonzero(mixed)
+        if mixed.size:
+            linear = numpy.empty((8, mixed.size))
+            bounds = numpy.searchsorted(mixed, [start for _, start, _ in pieces] + [len(cell)]).tolist()
+            for (grid, _, _), first, last in zip(pieces, bounds, bounds[1:]):
+                if first < last and grid.logarithmic:
+                    linear[:, first:last] = grid.linear.take(corners[:, mixed[first:last]], mode="clip")
+            value[mixed] = _trilinear(linear, [fraction[mixed] for fraction in fractions])
+    return value
+
+
+def _check(table, quantity, source, drain, well):
+    """The checks a lookup makes before its bias, and the side of a junction quantity."""
+    if quantity not in table.values:
+        raise TableError(f"quantity {quantity!r} unknown; tables hold {', '.join(INTRINSIC + JUNCTION + DERIVED)}")
+    if well not in WELLS:
+        raise TableError(f"well {well!r} is neither substrate nor pocket")
+    if well == "pocket" and table.polarity != "n":
+        raise TableError(f"{table.model} has no deep n-well pocket")
+    if quantity not in JUNCTION:
+        return None
+    return drain if quantity == "cdb" else source
+
+
+def _check_bias(request, side, table, lows, highs):
+    """The checks a lookup makes of its bias, from the lowest and highest value on each axis."""
+    source_finger, quantity, _, _, _, _, _, well, _ = request
+    model = source_finger.table.model
+    vbs_low, vbs_high = WELLS[well]
+    if highs[0] > vbs_high + 1e-9 or (vbs_low is not None and lows[0] < vbs_low - 1e-9):
+        raise TableError(f"{model}: VBS outside the {well} range")
+    for axis, name in enumerate(AXES):
+        values = table.axis_lists[name]
+        if lows[axis] < values[0] - 1e-9 or highs[axis] > values[-1] + 1e-9:
+            raise TableError(f"{model}: {name.upper()} off the grid [{values[0]:g}, {values[-1]:g}] V")
+    _check_side(quantity, side)
+
+
+def _tagged(index, check, *arguments):
+    """check(*arguments), its TableError naming the request."""
+    try:
+        return check(*arguments)
+    except TableError as error:
+        error.request = index
+        raise
+
+
+def _check_side(quantity, side):
+    if quantity in JUNCTION and side not in GEOMETRY:
+        raise TableError(f"geometry {side!r} is neither inner nor outer")
+
+
+def _trilinear(values, fractions):
+    """Corners (8, N) in the order of Table.corner_offsets, along VDS, then VGS, then VBS."""
+    fraction_vbs, fraction_vgs, fraction_vds = fractions
+    low = values[0::2]
+    values = values[1::2] - low
+    values *= fraction_vds
+    values += low
+    low = values[0::2]
+    values = values[1::2] - low
+    values *= fraction_vgs
+    values += low
+    low = values[0]
+    values = values[1] - low
+    values *= fraction_vbs
+    values += low
+    return values
+
+
+def _trilinear_scalar(values, fractions):
+    fraction_vbs, fraction_vgs, fraction_vds = fractions
+    values = [values[index] + fraction_vds * (values[index + 1] - values[index]) for index in (0, 2, 4, 6)]
+    values = [values[index] + fraction_vgs * (values[index + 1] - values[index]) for index in (0, 2)]
+    return values[0] + fraction_vbs * (values[1] - values[0])
+
+
 def _bracket(table, name, values):
-    axis = table.axes[name]
-    low, high = axis[0], axis[-1]
-    if values.min() < low - 1e-9 or values.max() > high + 1e-9:
-        raise TableError(f"{table.model}: {name.upper()} off the grid [{low:g}, {high:g}] V")
+    """The lower grid index of each value and its fraction of the way to the next."""
+    axis = table.axis_lists[name]
     step = table.steps[name]
     if step:
         # uniform axis
-        position = (values - low) / step
-        lower = numpy.minimum(numpy.maximum(numpy.floor(position + 1e-9), 0), axis.size - 2).astype(int)
-        fraction = numpy.minimum(numpy.maximum(position - lower, 0.0), 1.0)
-        return lower, fraction
-    lower = numpy.minimum(numpy.maximum(numpy.searchsorted(axis, values, side="right") - 1, 0), axis.size - 2)
-    fraction = numpy.minimum(numpy.maximum((values - axis[lower]) / (axis[lower + 1] - axis[lower]), 0.0), 1.0)
+        position = (values - axis[0]) / step
+        lower = numpy.floor(position + 1e-9)
+        numpy.maximum(lower, 0, out=lower)
+        numpy.minimum(lower, len(axis) - 2, out=lower)
+        lower = lower.astype(numpy.intp)
+        fraction = position - lower
+    else:
+        grid = table.axes[name]
+        lower = numpy.searchsorted(grid, values, side="right") - 1
+        numpy.maximum(lower, 0, out=lower)
+        numpy.minimum(lower, len(axis) - 2, out=lower)
+        fraction = (values - grid[lower]) / (grid[lower + 1] - grid[lower])
+    numpy.maximum(fraction, 0.0, out=fraction)
+    numpy.minimum(fraction, 1.0, out=fraction)
     return lower, fraction
 
 
-def _combine(logarithmic, corners):
-    weights = numpy.array([numpy.broadcast_to(weight, numpy.shape(value)) for weight, value in corners])
-    values = numpy.array([value for _, value in corners])
-    linear = numpy.sum(weights * values, axis=0)
-    if not logarithmic:
-        return linear[()]
-    # exponential in VGS and VBS below threshold, a power of L; the logarithm where the sign allows
-    same_sign = numpy.all(values > 0, axis=0) | numpy.all(values < 0, axis=0)
+def _bracket_scalar(table, name, value):
+    axis = table.axis_lists[name]
+    step = table.steps[name]
+    if step:
+        position = (value - axis[0]) / step
+        lower = min(max(math.floor(position + 1e-9), 0), len(axis) - 2)
+        return lower, min(max(position - lower, 0.0), 1.0)
+    lower = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+    return lower, min(max((value - axis[lower]) / (axis[lower + 1] - axis[lower]), 0.0), 1.0)
+
+
+def _combine(corners):
+    """Two lengths' values: a power law in L where they share a sign, linear otherwise."""
+    (first_weight, first), (second_weight, second) = corners
+    linear = first_weight * first + second_weight * second
+    same_sign = ((first > 0) & (second > 0)) | ((first < 0) & (second < 0))
     with numpy.errstate(divide="ignore", invalid="ignore"):
-        geometric = numpy.sign(values[0]) * numpy.exp(numpy.sum(weights * numpy.log(numpy.abs(values)), axis=0))
-    # [()] gives a scalar for a scalar bias
-    return numpy.where(same_sign, geometric, linear)[()]
+        geometric = numpy.sign(first) * numpy.exp(first_weight * numpy.log(numpy.abs(first)) +
+                                                  second_weight * numpy.log(numpy.abs(second)))
+    return numpy.where(same_sign, geometric, linear)
