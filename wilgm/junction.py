@@ -203,7 +203,9 @@ def parameters(process="tt", kit=KIT, model=MODEL):
 
 # CAPACITANCE
 
-def pocket_capacitance(area_um2, perimeter_um, reverse_v, process="tt", temp_c=27.0, kit=KIT, model=MODEL):
+def pocket_capacitance(area_um2, perimeter_um, reverse_v, process="tt", temp_c=27.0, kit=KIT, model=MODEL,
+                       values=None):
+    """values, the model's parameters() where the caller holds them, saves reading the kit again."""
     for name, value in (("area", area_um2), ("perimeter", perimeter_um),
                         ("reverse bias", reverse_v), ("temperature", temp_c)):
         if not math.isfinite(value):
@@ -212,7 +214,7 @@ def pocket_capacitance(area_um2, perimeter_um, reverse_v, process="tt", temp_c=2
         raise ValueError(f"area and perimeter must not be negative ({area_um2}, {perimeter_um})")
 
     name = model
-    model = parameters(process, kit, name)
+    model = parameters(process, kit, name) if values is None else values
     if model["tlevc"] != 1:
         raise KitError(f"{name} uses tlevc={model['tlevc']:g}, only tlevc=1 is handled")
 

@@ -149,30 +149,50 @@ class Table:
         self.ib = arrays["ib"].astype(float)
 
     # LOOKUP
-    def collector(self, vbe):
+    def collector(self, vbe, member=None):
         """Current into the collector (A) at VCB 1 V."""
-        return self._interpolate(self.ic, vbe)
+        return self.currents(vbe, member)[0]
 
-    def base(self, vbe):
+    def base(self, vbe, member=None):
         """Current into the base (A) at VCB 1 V."""
-        return self._interpolate(self.ib, vbe)
+        return self.currents(vbe, member)[1]
 
-    def _interpolate(self, values, vbe):
+    def currents(self, vbe, member=None):
+        """Collector and base currents (A) at VCB 1 V; member names each point's table in a Stack."""
         vbe = numpy.asarray(vbe, dtype=float)
         grid = self.vbe
         if numpy.any(~numpy.isfinite(vbe)) or numpy.any(vbe < grid[0] - 1e-9) or numpy.any(vbe > grid[-1] + 1e-9):
             raise NpnError(f"{self.file}: VBE off the grid [{grid[0]:g}, {grid[-1]:g}] V")
         lower = numpy.clip(numpy.searchsorted(grid, vbe, side="right") - 1, 0, grid.size - 2)
         fraction = numpy.clip((vbe - grid[lower]) / (grid[lower + 1] - grid[lower]), 0.0, 1.0)
-        low, high = values[lower], values[lower + 1]
-        linear = low + fraction * (high - low)
-        # Exponential in VBE. Below about 0.35 V at 27 C the base current is negative, as ngspice's gmin across the
-        # reversed collector junction outweighs it; there the interpolation stays linear.
-        positive = (low > 0) & (high > 0)
-        with numpy.errstate(divide="ignore", invalid="ignore"):
-            geometric = numpy.exp((1 - fraction) * numpy.log(low) + fraction * numpy.log(high))
-        # [()] gives a scalar for a scalar VBE
-        return numpy.where(positive, geometric, linear)[()]
+        if member is not None:
+            lower = lower + numpy.asarray(member) * grid.size
+        found = []
+        for values in (self.ic, self.ib):
+            low, high = values[lower], values[lower + 1]
+            linear = low + fraction * (high - low)
+            # Exponential in VBE. Below about 0.35 V at 27 C the base current is negative, as ngspice's gmin across
+            # the reversed collector junction outweighs it; there the interpolation stays linear.
+            positive = (low > 0) & (high > 0)
+            with numpy.errstate(divide="ignore", invalid="ignore"):
+                geometric = numpy.exp((1 - fraction) * numpy.log(low) + fraction * numpy.log(high))
+            # [()] gives a scalar for a scalar VBE
+            found.append(numpy.where(positive, geometric, linear)[()])
+        return found
+
+
+class Stack(Table):
+    """The tables of several corners looked up together: a point names its table by its place in the stack."""
+
+    def __init__(self, tables):
+        first = tables[0]
+        for table in tables[1:]:
+            if not numpy.array_equal(table.vbe, first.vbe):
+                raise NpnError(f"{table.file} and {first.file} do not share their VBE grid")
+        self.file = first.file
+        self.vbe = first.vbe
+        self.ic = numpy.concatenate([table.ic for table in tables])
+        self.ib = numpy.concatenate([table.ib for table in tables])
 
 
 def main(argv=None):

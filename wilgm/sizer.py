@@ -26,6 +26,11 @@ FOLLOWER = "nfet_01v8_lvt"
 ROW_FIGURES = {"dc.gain_b": "gain_b", "ac.bw_b_mhz": "bw_b_mhz", "rout.rout_b_mohm": "rout_b_mohm",
                "rout.vmin_b_v": "vmin_b_v", "supply.gsup_b_us": "gsup_b_us", "dc.ibias_b_ua": "ibias_b_ua",
                "dc.flat_b_pct": "flat_b_pct", "mirror_b.area_um2": "area_um2", "body.ibody_b_ua": "ibody_b_ua"}
+# the quantities of each device that the small-signal model takes, in the order it first takes them
+ELEMENTS = {"MC": ("cgs", "cgd", "cgb"), "M1": ("gm", "gds", "cgs", "cgb", "cdb", "cds"),
+            "M2": ("cgs", "cgb", "cgd", "gm", "gds", "cdb"), "M3": ("gm", "gmb", "gds", "cgs", "csb", "cgd", "cdb"),
+            "MF": ("gm", "gmb", "gds", "cgs", "csb", "cgd"), "MS": ("gds", "cdb", "cgd"), "MB": ("gm", "gds"),
+            "MG": ("gmb", "gm", "gds")}
 NEWTON_STEP = 0.05  # V
 NEWTON_TOLERANCE = 1e-7  # V
 DERIVATIVE_STEP = 1e-4  # V
@@ -130,7 +135,14 @@ class Corner:
             self.npn = npn.load(table_corner, kit, root)
         except (tables.TableError, npn.NpnError) as error:
             raise SizerError(str(error)) from None
-        self.cache = {}  # bias nodes and the diode's grid of each design
+        self.cache = {}  # bias branch and input diode grid, by the devices that set them
+        self.junction = None
+
+    def pocket(self):
+        """The pocket junction's parameters, read from the kit once."""
+        if self.junction is None:
+            self.junction = junction.parameters(self.process, self.kit)
+        return self.junction
 
     def finger(self, device):
         try:
@@ -139,6 +151,33 @@ class Corner:
             raise SizerError(f"{device['name']}: model {device['model']} has no table") from None
         except tables.TableError as error:
             raise SizerError(f"{device['name']}: {error}") from None
+
+
+class Corners:
+    """Several corners solved together: each point names its corner by its place among members."""
+
+    def __init__(self, members):
+        self.members = list(members)
+        self.name = "/".join(member.name for member in self.members)
+        self.vdd = numpy.array([member.vdd for member in self.members])
+        self.single = len(self.members) == 1
+        self.npn = self.members[0].npn if self.single else npn.Stack([member.npn for member in self.members])
+        self.stacks = {}
+
+    def finger(self, device):
+        if self.single:
+            return self.members[0].finger(device)
+        key = (device["model"], round(float(device["w"]), 6), round(float(device["l"]), 6))
+        if key not in self.stacks:
+            try:
+                self.stacks[key] = tables.Stack([member.finger(device) for member in self.members])
+            except tables.TableError as error:
+                raise SizerError(f"{device['name']}: {error}") from None
+        return self.stacks[key]
+
+    def place(self, member):
+        """member as the tables take it, None for a single corner."""
+        return None if self.single else member
 
 
 # DEVICES
@@ -163,6 +202,31 @@ def total(corner, device, quantity, vgs, vds, vbs, well="substrate"):
     except tables.TableError as error:
         # a bias off the tables' grid, which this design reaches
         raise Infeasible(f"{device['name']} at {corner.name}: {error}") from None
+
+
+def totals(corner, requests, member=None):
+    """total() of each (device, quantity, vgs, vds, vbs, well) in one pass over the tables; corner is a Corner,
+    or Corners with member naming each point's corner."""
+    found, owners, counts = [], [], []
+    for index, (device, quantity, vgs, vds, vbs, well) in enumerate(requests):
+        finger = corner.finger(device)
+        count = device["fingers"]
+        source, drain = geometry(device)
+        if quantity == "cdb" and device.get("place") != "array" and count > 1:
+            found += [(finger, "cdb", vgs, vds, vbs, source, side, well, member) for side in ("inner", "outer")]
+            owners += [index, index]
+            counts.append((count - 2, 2))
+        else:
+            found.append((finger, quantity, vgs, vds, vbs, source, drain, well, member))
+            owners.append(index)
+            counts.append((count, None))
+    try:
+        values = tables.lookups(found)
+    except tables.TableError as error:
+        raise Infeasible(f"{requests[owners[error.request]][0]['name']} at {corner.name}: {error}") from None
+    values = iter(values)
+    return [count * next(values) if outer is None else count * next(values) + outer * next(values)
+            for count, outer in counts]
 
 
 def source_area(device):
@@ -205,25 +269,42 @@ def root(function, low, high, points=41, what="root"):
     return optimize.brentq(lambda value: float(function(value)), grid[index], grid[index + 1], xtol=1e-9)
 
 
-def newton(residual, start, what):
-    """Damped Newton on points of shape (N, 2), each its own system; the Jacobian by forward differences."""
+def newton(residual, start, what, member=None):
+    """Damped Newton on points of shape (N, 2), each its own system; the Jacobian by forward differences. With
+    member, the points of a member stop where all of theirs have converged, as they would alone; residual
+    takes the points and the indices of those still moving (None for all)."""
     point = numpy.array(start, dtype=float)
-    count = point.shape[0]
     step = numpy.eye(2) * DERIVATIVE_STEP
+    moving = None if member is None else numpy.arange(point.shape[0])
     for _ in range(40):
-        stacked = numpy.concatenate([point, point + step[0], point + step[1]])
-        values = residual(stacked)
+        here = point if moving is None else point[moving]
+        count = here.shape[0]
+        values = residual(numpy.concatenate([here, here + step[0], here + step[1]]), moving)
         base, first, second = values[:count], values[count:2 * count], values[2 * count:]
-        jacobian = numpy.stack([(first - base) / DERIVATIVE_STEP, (second - base) / DERIVATIVE_STEP], axis=2)
-        try:
-            change = numpy.linalg.solve(jacobian, -base[..., None])[..., 0]
-        except numpy.linalg.LinAlgError:
-            raise Infeasible(f"{what}: singular Jacobian") from None
+
+        # Cramer's rule on each point's 2x2 system
+        along_first = (first - base) / DERIVATIVE_STEP
+        along_second = (second - base) / DERIVATIVE_STEP
+        determinant = along_first[:, 0] * along_second[:, 1] - along_second[:, 0] * along_first[:, 1]
+        if numpy.any(determinant == 0):
+            raise Infeasible(f"{what}: singular Jacobian")
+        change = numpy.stack([along_second[:, 0] * base[:, 1] - base[:, 0] * along_second[:, 1],
+                              along_first[:, 1] * base[:, 0] - along_first[:, 0] * base[:, 1]], axis=1) / \
+            determinant[:, None]
         largest = numpy.max(numpy.abs(change), axis=1, keepdims=True)
         change = change * numpy.minimum(1.0, NEWTON_STEP / numpy.maximum(largest, 1e-30))
-        point = point + change
-        if numpy.all(numpy.abs(change) < NEWTON_TOLERANCE):
-            return point
+
+        small = numpy.all(numpy.abs(change) < NEWTON_TOLERANCE, axis=1)
+        if moving is None:
+            point = point + change
+            if numpy.all(small):
+                return point
+        else:
+            point[moving] += change
+            owners = member[moving]
+            moving = moving[numpy.bincount(owners, weights=~small)[owners] > 0]
+            if moving.size == 0:
+                return point
     raise Infeasible(f"{what}: no convergence")
 
 
@@ -241,23 +322,47 @@ def bias_nodes(design, corner, ibias):
     return vb, vi
 
 
-def input_voltage(design, corner, iin):
+def bias_branch(design, corner, ibias):
+    """VB, the IBIAS node and the start of VCAS, which only MB, MG, MF and MS set."""
+    parts = devices(design)
+    key = ("bias", json.dumps([parts[name] for name in ("MB", "MG", "MF", "MS")], sort_keys=True), ibias)
+    if key not in corner.cache:
+        follower, sink = parts["MF"], parts["MS"]
+        try:
+            vb, vi = bias_nodes(design, corner, ibias)
+            vcas0 = root(lambda v: total(corner, follower, "id", vi - v, corner.vdd - v, -v)
+                         - total(corner, sink, "id", vb, v, 0.0), 0.05, min(vi - 0.05, 1.15), what="VCAS")
+            corner.cache[key] = (vb, vi, vcas0)
+        except Infeasible as error:
+            corner.cache[key] = str(error)
+    found = corner.cache[key]
+    if isinstance(found, str):
+        raise Infeasible(found)
+    return found
+
+
+def input_voltage(design, group, iin, member):
     """VGS1 for each IIN: the diode's current on a 5 mV grid, then Newton on the table."""
     first = devices(design)["M1"]
-    iin = numpy.asarray(iin, dtype=float)
-    key = ("M1", json.dumps(first, sort_keys=True))
-    if key not in corner.cache:
-        grid = numpy.linspace(0.1, 1.6, 301)
-        corner.cache[key] = (grid, numpy.log(total(corner, first, "id", grid, grid, 0.0)))
-    grid, current = corner.cache[key]
     target = numpy.log(iin)
-    if numpy.any(numpy.diff(current) <= 0) or numpy.any(target < current[0]) or numpy.any(target > current[-1]):
-        raise Infeasible(f"no VGS1 for IIN at {corner.name}")
-    voltage = numpy.interp(target, current, grid)
+    voltage = numpy.empty(iin.shape)
+    key = ("M1", json.dumps(first, sort_keys=True))
+    for index, corner in enumerate(group.members):
+        if key not in corner.cache:
+            grid = numpy.linspace(0.1, 1.6, 301)
+            corner.cache[key] = (grid, numpy.log(total(corner, first, "id", grid, grid, 0.0)))
+        grid, current = corner.cache[key]
+        here = member == index
+        if numpy.any(numpy.diff(current) <= 0) or numpy.any(target[here] < current[0]) or \
+                numpy.any(target[here] > current[-1]):
+            raise Infeasible(f"no VGS1 for IIN at {corner.name}")
+        voltage[here] = numpy.interp(target[here], current, grid)
     for _ in range(3):
-        here = numpy.log(total(corner, first, "id", voltage, voltage, 0.0))
-        slope = (numpy.log(total(corner, first, "id", voltage + DERIVATIVE_STEP, voltage + DERIVATIVE_STEP, 0.0))
-                 - here) / DERIVATIVE_STEP
+        shifted = voltage + DERIVATIVE_STEP
+        here, above = totals(group, [(first, "id", voltage, voltage, 0.0, "substrate"),
+                                     (first, "id", shifted, shifted, 0.0, "substrate")], group.place(member))
+        here = numpy.log(here)
+        slope = (numpy.log(above) - here) / DERIVATIVE_STEP
         voltage = voltage - (here - target) / slope
     return voltage
 
@@ -266,28 +371,28 @@ def npn_count(design):
     return max(1, round(source_area(devices(design)["M3"])))
 
 
-def branch(design, corner, vgs1, vout, vb, vi, vcas_x):
+def branch(design, group, vgs1, vout, vb, vi, vcas_x, member):
     """Node currents at X and VCAS for points (VCAS, X), and the parts that make them."""
     parts = devices(design)
     output, tied = parts["M2"], parts["M3"]
     sink, follower = parts["MS"], parts["MF"]
     vcas, x = vcas_x[:, 0], vcas_x[:, 1]
-    vout = numpy.broadcast_to(vout, vcas.shape)
-    vgs1 = numpy.broadcast_to(vgs1, vcas.shape)
     vgs3 = vcas - x
     if numpy.any(vgs3 > tables.WELLS["pocket"][1]) or numpy.any(x < 0.0) or numpy.any(vout - x < 0):
         raise Infeasible("X outside the tables' range")
-    id2 = total(corner, output, "id", vgs1, x, 0.0)
-    id3 = total(corner, tied, "id", vgs3, vout - x, vgs3, well="pocket")
-    source = total(corner, tied, "isb", vgs3, vout - x, vgs3, well="pocket")
     # the drain junction as the source one seen from the drain, channel off
     vbd = numpy.clip(vcas - vout, -0.6, 0.7)
-    drain = tied["fingers"] * corner.finger(tied).lookup("isb", 0.0, 0.0, vbd, source="inner", well="pocket")
+    vdd = group.vdd[member]
+    place = group.place(member)
+    id2, id3, source, drain, supplied, sunk = totals(group, [
+        (output, "id", vgs1, x, 0.0, "substrate"),
+        (tied, "id", vgs3, vout - x, vgs3, "pocket"),
+        (tied, "isb", vgs3, vout - x, vgs3, "pocket"),
+        (tied, "isb", 0.0, 0.0, vbd, "pocket"),
+        (follower, "id", vi - vcas, vdd - vcas, -vcas, "substrate"),
+        (sink, "id", vb, vcas, 0.0, "substrate")], place)
     count = npn_count(design)
-    collector = count * corner.npn.collector(numpy.clip(vgs3, 0.0, 0.8))
-    base = count * corner.npn.base(numpy.clip(vgs3, 0.0, 0.8))
-    supplied = total(corner, follower, "id", vi - vcas, corner.vdd - vcas, -vcas)
-    sunk = total(corner, sink, "id", vb, vcas, 0.0)
+    collector, base = (count * current for current in group.npn.currents(numpy.clip(vgs3, 0.0, 0.8), place))
     at_x = id2 - id3 - source - collector - base
     at_vcas = supplied - sunk - source - drain - base
     return {"at_x": at_x, "at_vcas": at_vcas, "id2": id2, "id3": id3, "source": source, "drain": drain,
@@ -298,43 +403,53 @@ def operating_point(design, corner, iin, vout, ibias):
     """Node voltages and currents for arrays of IIN and Vout (A, V) of equal length."""
     iin = numpy.atleast_1d(numpy.asarray(iin, dtype=float))
     vout = numpy.broadcast_to(numpy.asarray(vout, dtype=float), iin.shape).copy()
-    key = (json.dumps(design["devices"], sort_keys=True), corner.name, ibias)
-    if key not in corner.cache:
-        corner.cache[key] = bias_nodes(design, corner, ibias)
-    vb, vi = corner.cache[key]
-    vgs1 = input_voltage(design, corner, iin)
+    found = operating_points(design, Corners([corner]), iin, vout, numpy.zeros(iin.size, dtype=int), ibias)
+    found.update(vb=float(found["vb"][0]), vi=float(found["vi"][0]))
+    return found
+
+
+def operating_points(design, group, iin, vout, member, ibias):
+    """operating_point() at points of several corners, member naming each point's place in group. A corner's
+    points lie together and solve exactly as they would alone."""
+    bias = numpy.array([bias_branch(design, corner, ibias) for corner in group.members])
+    vb, vi, vcas0 = bias[member, 0], bias[member, 1], bias[member, 2]
+    vgs1 = input_voltage(design, group, iin, member)
 
     # START: no body current, VCAS from the follower alone, X from M2 and M3 alone
     parts = devices(design)
-    follower, sink, tied, output = parts["MF"], parts["MS"], parts["M3"], parts["M2"]
-    vcas0 = root(lambda v: total(corner, follower, "id", vi - v, corner.vdd - v, -v)
-                 - total(corner, sink, "id", vb, v, 0.0), 0.05, min(vi - 0.05, 1.15), what="VCAS")
-    low = numpy.full(iin.shape, max(0.002, vcas0 - tables.WELLS["pocket"][1] + 0.002))
+    tied, output = parts["M3"], parts["M2"]
+    low = numpy.maximum(0.002, vcas0 - tables.WELLS["pocket"][1] + 0.002)
     high = numpy.minimum(vcas0 - 0.01, vout - 0.002)
     if numpy.any(high <= low):
-        raise Infeasible(f"VCAS {vcas0:.3f} V leaves no room for X at {corner.name}")
+        first = numpy.flatnonzero(high <= low)[0]
+        raise Infeasible(f"VCAS {vcas0[first]:.3f} V leaves no room for X at {group.members[member[first]].name}")
     # X where M2 and M3 carry the same current, on a grid of each point's bracket
     fractions = numpy.linspace(0.0, 1.0, 41)
     x = low[:, None] + fractions[None, :] * (high - low)[:, None]
     gate = numpy.broadcast_to(vgs1[:, None], x.shape)
     drain = numpy.broadcast_to(vout[:, None], x.shape)
-    balance = numpy.log(total(corner, output, "id", gate, x, 0.0) /
-                        total(corner, tied, "id", vcas0 - x, drain - x, vcas0 - x, well="pocket"))
+    start = vcas0[:, None]
+    output_current, tied_current = totals(group, [(output, "id", gate, x, 0.0, "substrate"),
+                                                  (tied, "id", start - x, drain - x, start - x, "pocket")],
+                                          group.place(member[:, None]))
+    balance = numpy.log(output_current / tied_current)
     crossing = numpy.argmax(balance > 0, axis=1)
-    if numpy.any(balance[:, 0] > 0) or numpy.any(balance[:, -1] < 0):
-        raise Infeasible(f"no X inside its bracket at {corner.name}")
+    outside = (balance[:, 0] > 0) | (balance[:, -1] < 0)
+    if numpy.any(outside):
+        raise Infeasible(f"no X inside its bracket at {group.members[member[numpy.argmax(outside)]].name}")
     rows = numpy.arange(x.shape[0])
     below, above = balance[rows, crossing - 1], balance[rows, crossing]
     x0 = x[rows, crossing - 1] + below / (below - above) * (x[rows, crossing] - x[rows, crossing - 1])
 
-    def residual(points):
-        repeat = points.shape[0] // iin.size
-        found = branch(design, corner, numpy.tile(vgs1, repeat), numpy.tile(vout, repeat), vb, vi, points)
+    def residual(points, moving):
+        chosen = slice(None) if moving is None else moving
+        found = branch(design, group, *(numpy.tile(values[chosen], 3) for values in (vgs1, vout, vb, vi)), points,
+                       numpy.tile(member[chosen], 3))
         return numpy.stack([found["at_x"], found["at_vcas"]], axis=1)
 
-    start = numpy.stack([numpy.full(iin.shape, vcas0), x0], axis=1)
-    solution = newton(residual, start, f"operating point at {corner.name}")
-    found = branch(design, corner, vgs1, vout, vb, vi, solution)
+    solution = newton(residual, numpy.stack([vcas0, x0], axis=1), f"operating point at {group.name}",
+                      group.place(member))
+    found = branch(design, group, vgs1, vout, vb, vi, solution, member)
     found.update(vgs1=vgs1, vcas=solution[:, 0], x=solution[:, 1], vout=vout, iin=iin, vb=vb, vi=vi,
                  iout=found["id3"] - found["drain"])
     return found
@@ -343,74 +458,75 @@ def operating_point(design, corner, iin, vout, ibias):
 # SMALL-SIGNAL MODEL
 def small_signal(design, corner, point, setting):
     """Element values of wilgm.analysis at a single operating point, with the wiring and the pocket."""
+    single = {key: numpy.atleast_1d(numpy.asarray(point[key], dtype=float))[:1]
+              for key in ("vgs1", "x", "vcas", "vout", "vb", "vi")}
+    return small_signals(design, Corners([corner]), single, setting)[0]
+
+
+def small_signals(design, group, point, setting):
+    """small_signal() of each corner of group, point holding one operating point of each."""
     parts = devices(design)
-    first, output, tied = parts["M1"], parts["M2"], parts["M3"]
-    follower, sink = parts["MF"], parts["MS"]
-    vgs1, x, vcas, vout = (float(point[key][0]) for key in ("vgs1", "x", "vcas", "vout"))
-    vb, vi = point["vb"], point["vi"]
+    tied = parts["M3"]
+    vgs1, x, vcas, vout, vb, vi = (point[key] for key in ("vgs1", "x", "vcas", "vout", "vb", "vi"))
     vgs3 = vcas - x
-
-    def at(device, quantity, vgs, vds, vbs, well="substrate"):
-        return float(total(corner, device, quantity, vgs, vds, vbs, well))
-
-    def m1(quantity):
-        return at(first, quantity, vgs1, vgs1, 0.0)
-
-    def m2(quantity):
-        return at(output, quantity, vgs1, x, 0.0)
-
-    def m3(quantity):
-        return at(tied, quantity, vgs3, vout - x, vgs3, "pocket")
-
-    def mf(quantity):
-        return at(follower, quantity, vi - vcas, corner.vdd - vcas, -vcas)
-
-    def ms(quantity):
-        return at(sink, quantity, vb, vcas, 0.0)
-
-    def mg(quantity):
-        return at(parts["MG"], quantity, vi - vb, vi - vb, -vb)
-
-    def mb(quantity):
-        return at(parts["MB"], quantity, vb, vb, 0.0)
+    place = group.place(numpy.arange(len(group.members)))
 
     # junction conductance of the tied source, at fixed VGS and VDS
     step = 2e-3
-    g_j = (at(tied, "isb", vgs3, vout - x, vgs3 + step, "pocket") -
-           at(tied, "isb", vgs3, vout - x, vgs3 - step, "pocket")) / (2 * step)
+    above, below = totals(group, [(tied, "isb", vgs3, vout - x, vgs3 + step, "pocket"),
+                                  (tied, "isb", vgs3, vout - x, vgs3 - step, "pocket")], place)
+    g_j = (above - below) / (2 * step)
 
     wiring = wiring_capacitance(design, setting)
     layout = setting["layout"]
     pwell_area, pwell_perimeter = pocket_geometry(tied, layout)
-    try:
-        c_pocket = junction.pocket_capacitance(pwell_area, pwell_perimeter, corner.vdd - vcas, corner.process,
-                                               corner.temp, corner.kit)
-    except (junction.JunctionError, KitError) as error:
-        raise SizerError(f"pocket junction at {corner.name}: {error}") from None
-    bypass = 0.0
-    if "MC" in parts:
-        capacitor = parts["MC"]
-        bypass = sum(at(capacitor, name, vcas, 0.0, 0.0) for name in ("cgs", "cgd", "cgb"))
-    values = {
-        "gm1": m1("gm"), "gds1": m1("gds"),
-        "c_in": m1("cgs") + m1("cgb") + m1("cdb") + m1("cds") + m2("cgs") + m2("cgb") + wiring["in"],
-        "c_load": setting["conditions"]["load_ff"] * 1e-15,
-        "c_gd2": m2("cgd") + wiring["in_x"],
-        "gm2": m2("gm"), "gds2": m2("gds"), "c_x": m2("cdb") + wiring["x"],
-        "gm3": m3("gm"), "gmb3": m3("gmb"), "gds3": m3("gds"),
-        "c_gs3": m3("cgs") + wiring["x_vcas"], "c_sb3": m3("csb"), "c_gd3": m3("cgd") + wiring["iout_vcas"],
-        "c_db3": m3("cdb"), "g_j": max(g_j, 0.0),
-        "r_b": 1 / (mf("gm") + mf("gmb") + mf("gds") + ms("gds")),
-        "c_pocket": c_pocket,
-        "c_vcas": mf("cgs") + mf("csb") + ms("cdb") + ms("cgd") + wiring["vcas"] + bypass,
-    }
-    # VDD also moves IBIAS (MF's Cgd and wiring into the two diodes MG and MB), which MF follows onto VCAS
-    g_b = mb("gm") + mb("gds")
-    z_ibias = 1 / g_b + (1 + mg("gmb") / g_b) / (mg("gm") + mg("gds"))
-    values["c_follower"] = mf("gm") * z_ibias * (mf("cgd") + wiring["ibias_vdd"])
-    supply = {"b": (c_pocket + wiring["vcas_vdd"] + values["c_follower"], mf("gds")), "x": (wiring["x_vdd"], 0.0),
-              "in": (wiring["in_vdd"], 0.0)}
-    return values, supply
+    c_pocket = []
+    for corner, level in zip(group.members, vcas):
+        try:
+            c_pocket.append(junction.pocket_capacitance(pwell_area, pwell_perimeter, corner.vdd - float(level),
+                                                        corner.process, corner.temp, corner.kit,
+                                                        values=corner.pocket()))
+        except (junction.JunctionError, KitError) as error:
+            raise SizerError(f"pocket junction at {corner.name}: {error}") from None
+
+    # ELEMENTS, each device at its own bias
+    biases = {"MC": (vcas, 0.0, 0.0, "substrate")} if "MC" in parts else {}
+    biases.update({
+        "M1": (vgs1, vgs1, 0.0, "substrate"), "M2": (vgs1, x, 0.0, "substrate"),
+        "M3": (vgs3, vout - x, vgs3, "pocket"), "MF": (vi - vcas, group.vdd - vcas, -vcas, "substrate"),
+        "MS": (vb, vcas, 0.0, "substrate"), "MB": (vb, vb, 0.0, "substrate"),
+        "MG": (vi - vb, vi - vb, -vb, "substrate")})
+    wanted = [(name, quantity) for name in biases for quantity in ELEMENTS[name]]
+    found = dict(zip(wanted, totals(group, [(parts[name], quantity, *biases[name]) for name, quantity in wanted],
+                                    place)))
+    elements = []
+    for index in range(len(group.members)):
+        m1, m2, m3, mf, ms, mb, mg = ({quantity: float(found[(name, quantity)][index]) for quantity in ELEMENTS[name]}
+                                      for name in ("M1", "M2", "M3", "MF", "MS", "MB", "MG"))
+        bypass = 0.0
+        if "MC" in parts:
+            bypass = sum(float(found[("MC", quantity)][index]) for quantity in ELEMENTS["MC"])
+        values = {
+            "gm1": m1["gm"], "gds1": m1["gds"],
+            "c_in": m1["cgs"] + m1["cgb"] + m1["cdb"] + m1["cds"] + m2["cgs"] + m2["cgb"] + wiring["in"],
+            "c_load": setting["conditions"]["load_ff"] * 1e-15,
+            "c_gd2": m2["cgd"] + wiring["in_x"],
+            "gm2": m2["gm"], "gds2": m2["gds"], "c_x": m2["cdb"] + wiring["x"],
+            "gm3": m3["gm"], "gmb3": m3["gmb"], "gds3": m3["gds"],
+            "c_gs3": m3["cgs"] + wiring["x_vcas"], "c_sb3": m3["csb"], "c_gd3": m3["cgd"] + wiring["iout_vcas"],
+            "c_db3": m3["cdb"], "g_j": max(float(g_j[index]), 0.0),
+            "r_b": 1 / (mf["gm"] + mf["gmb"] + mf["gds"] + ms["gds"]),
+            "c_pocket": c_pocket[index],
+            "c_vcas": mf["cgs"] + mf["csb"] + ms["cdb"] + ms["cgd"] + wiring["vcas"] + bypass,
+        }
+        # VDD also moves IBIAS (MF's Cgd and wiring into the two diodes MG and MB), which MF follows onto VCAS
+        g_b = mb["gm"] + mb["gds"]
+        z_ibias = 1 / g_b + (1 + mg["gmb"] / g_b) / (mg["gm"] + mg["gds"])
+        values["c_follower"] = mf["gm"] * z_ibias * (mf["cgd"] + wiring["ibias_vdd"])
+        supply = {"b": (c_pocket[index] + wiring["vcas_vdd"] + values["c_follower"], mf["gds"]),
+                  "x": (wiring["x_vdd"], 0.0), "in": (wiring["in_vdd"], 0.0)}
+        elements.append((values, supply))
+    return elements
 
 
 def wiring_capacitance(design, setting):
@@ -479,7 +595,7 @@ def predict(design, corner, setting, body_corner=None, violated=None):
              for key, value in sweep.items()}
 
     # MISMATCH
-    figures["sigma_b"] = sigma(design, corner, point)
+    figures["sigma_b"] = sigma(design, corner, point)[0]
     if stop():
         return figures
 
@@ -511,11 +627,81 @@ def predict(design, corner, setting, body_corner=None, violated=None):
     return figures
 
 
+def predict_together(design, group, setting, body=None, hot=()):
+    """predict() at every corner of group at once, without stopping early; body holds the body corners of the
+    members that hot names. Infeasible at any corner, which predict() alone then names."""
+    conditions = setting["conditions"]
+    iin = conditions["iin_ua"] * 1e-6
+    vout = float(conditions["vout_v"])
+    ibias = design["bias"]["ibias_ua"] * 1e-6
+    members = numpy.arange(len(group.members))
+    columns = {}
+
+    # DC
+    span = numpy.array(sorted(set(conditions["range_ua"]) | {conditions["iin_ua"]})) * 1e-6
+    member = numpy.repeat(members, span.size)
+    sweep = operating_points(design, group, numpy.tile(span, members.size), numpy.full(member.size, vout), member,
+                             ibias)
+    sweep = {key: value.reshape(members.size, span.size) for key, value in sweep.items()}
+    nominal = int(numpy.argmin(numpy.abs(span - iin)))
+    ratio = sweep["iout"] / span
+    columns["gain_b"] = ratio[:, nominal]
+    columns["vcas_v"] = sweep["vcas"][:, nominal]
+    columns["vx_v"] = sweep["x"][:, nominal]
+    columns["ibody_50_b_ua"] = (sweep["source"][:, nominal] + sweep["drain"][:, nominal]) * 1e6
+    columns["ibias_b_ua"] = (ibias + (sweep["follower"][:, nominal] + sweep["collector"][:, nominal])) * 1e6
+    columns["flat_b_pct"] = numpy.max(numpy.abs(ratio - 1), axis=1) * 100
+    columns["gain_1_b"], columns["gain_250_b"] = ratio[:, 0], ratio[:, -1]
+    output = devices(design)["M2"]
+    gm, = totals(group, [(output, "gm", sweep["vgs1"][:, -1], sweep["x"][:, -1], 0.0, "substrate")], members)
+    columns["m2_margin_250_v"] = sweep["x"][:, -1] - 2 * sweep["id2"][:, -1] / gm
+    point = {key: value[:, nominal] for key, value in sweep.items()}
+
+    # MISMATCH
+    columns["sigma_b"] = sigma(design, group, point, members)
+
+    # SMALL SIGNAL
+    frequencies = numpy.concatenate([[0.0], numpy.logspace(3, math.log10(conditions["supply_mhz"] * 1e6), 41)])
+    for name in ("bw_b_mhz", "rout_b_mohm", "gsup_b_us", "cpocket_ff"):
+        columns[name] = []
+    for corner, (values, supply) in zip(group.members, small_signals(design, group, point, setting)):
+        try:
+            columns["bw_b_mhz"].append(analysis.numeric_bandwidth(values, True) / 1e6)
+            columns["rout_b_mohm"].append(1 / float(analysis.numeric(values, True, 0.0, drive="output")[0].real)
+                                          / 1e6)
+        except (analysis.AnalysisError, numpy.linalg.LinAlgError) as error:
+            raise Infeasible(f"small-signal model at {corner.name}: {error}") from None
+        columns["gsup_b_us"].append(float(numpy.max(supply_coupling(values, supply, frequencies))) * 1e6)
+        columns["cpocket_ff"].append(values["c_pocket"] * 1e15)
+
+    # COMPLIANCE
+    outputs = [compliance_outputs(vout, float(level)) for level in columns["vcas_v"]]
+    member = numpy.repeat(members, [piece.size for piece in outputs])
+    currents = operating_points(design, group, numpy.full(member.size, iin), numpy.concatenate(outputs), member,
+                                ibias)["iout"]
+    ends = numpy.cumsum([piece.size for piece in outputs])
+    columns["vmin_b_v"] = [lowest_output(piece, currents[end - piece.size:end], float(reference), vout,
+                                         corner.name)
+                           for piece, end, reference, corner in zip(outputs, ends, point["iout"], group.members)]
+    figures = [{name: float(values[index]) for name, values in columns.items()} for index in members]
+
+    # BODY CURRENT AT 125 C
+    if hot:
+        member = numpy.repeat(numpy.arange(len(hot)), 2)
+        found = operating_points(design, body, numpy.tile([iin, span.max()], len(hot)), numpy.full(member.size, vout),
+                                 member, ibias)
+        found = {key: found[key].reshape(len(hot), 2) for key in ("source", "drain", "vcas")}
+        for place, index in enumerate(hot):
+            figures[index]["ibody_b_ua"] = float(found["source"][place, 0] + found["drain"][place, 0]) * 1e6
+            figures[index]["ibody_250_b_ua"] = float(found["source"][place, 1] + found["drain"][place, 1]) * 1e6
+            figures[index]["vcas_shift_250_v"] = float(abs(found["vcas"][place, 1] - found["vcas"][place, 0]))
+    return figures
+
+
 def compliance(design, corner, iin, vout, ibias, reference, vcas):
     """Lowest Vout keeping Iout within 1 % of its value at the bench's Vout, scanning down in 5 mV steps to
     where M3's body would pass the tables' 0.7 V over X."""
-    lowest = max(0.15, vcas - tables.WELLS["pocket"][1] + 0.03)
-    outputs = numpy.round(numpy.arange(vout, lowest - 1e-9, -COMPLIANCE_STEP), 6)
+    outputs = compliance_outputs(vout, vcas)
     try:
         currents = operating_point(design, corner, numpy.full(outputs.size, iin), outputs, ibias)["iout"]
     except Infeasible:
@@ -532,32 +718,46 @@ def compliance(design, corner, iin, vout, ibias, reference, vcas):
         if currents.size == 0:
             raise
         outputs = outputs[:currents.size]
+    return lowest_output(outputs, currents, reference, vout, corner.name)
+
+
+def compliance_outputs(vout, vcas):
+    lowest = max(0.15, vcas - tables.WELLS["pocket"][1] + 0.03)
+    return numpy.round(numpy.arange(vout, lowest - 1e-9, -COMPLIANCE_STEP), 6)
+
+
+def lowest_output(outputs, currents, reference, vout, name):
     error = numpy.abs(currents / reference - 1) - 0.01
     outside = numpy.flatnonzero(error > 0)
     if outside.size == 0:
         return float(outputs[-1])
     index = outside[0]
     if index == 0:
-        raise Infeasible(f"Iout at {vout} V is not its own reference at {corner.name}")
+        raise Infeasible(f"Iout at {vout} V is not its own reference at {name}")
     # linear between the last point inside and the first outside
     fraction = -error[index - 1] / (error[index] - error[index - 1])
     return float(outputs[index - 1] + fraction * (outputs[index] - outputs[index - 1]))
 
 
-def sigma(design, corner, point):
-    """Iout/Iin from each finger's own threshold draw: M1 and M2 through gm/ID, M3 through M2's Vds."""
+def sigma(design, corner, point, member=None):
+    """Iout/Iin from each finger's own threshold draw: M1 and M2 through gm/ID, M3 through M2's Vds; one figure
+    for each entry of point, each at its own corner where member names it."""
     parts = devices(design)
-    vgs1, x = float(point["vgs1"][0]), float(point["x"][0])
-    total_variance = 0.0
-    for name in ("M1", "M2"):
-        device = parts[name]
-        vds = vgs1 if name == "M1" else x
-        ratio = float(total(corner, device, "gm", vgs1, vds, 0.0) / total(corner, device, "id", vgs1, vds, 0.0))
-        total_variance += (ratio * mismatch_vth(device)) ** 2 / device["fingers"]
-    output = parts["M2"]
-    slope = float(total(corner, output, "gds", vgs1, x, 0.0) / total(corner, output, "id", vgs1, x, 0.0))
-    total_variance += (slope * mismatch_vth(parts["M3"])) ** 2 / parts["M3"]["fingers"]
-    return math.sqrt(total_variance)
+    first, output, tied = parts["M1"], parts["M2"], parts["M3"]
+    vgs1, x = point["vgs1"], point["x"]
+    gm1, id1, gm2, id2, gds2 = totals(corner, [
+        (first, "gm", vgs1, vgs1, 0.0, "substrate"), (first, "id", vgs1, vgs1, 0.0, "substrate"),
+        (output, "gm", vgs1, x, 0.0, "substrate"), (output, "id", vgs1, x, 0.0, "substrate"),
+        (output, "gds", vgs1, x, 0.0, "substrate")], member)
+    found = []
+    for index in range(vgs1.size):
+        total_variance = 0.0
+        for device, ratio in ((first, gm1[index] / id1[index]), (output, gm2[index] / id2[index])):
+            total_variance += (float(ratio) * mismatch_vth(device)) ** 2 / device["fingers"]
+        slope = float(gds2[index] / id2[index])
+        total_variance += (slope * mismatch_vth(tied)) ** 2 / tied["fingers"]
+        found.append(math.sqrt(total_variance))
+    return found
 
 
 def mismatch_vth(device):
@@ -616,6 +816,7 @@ class Evaluator:
             if process not in self.body:
                 self.body[process] = Corner(f"{process}_{body}", process, body, vdd, kit, root)
         self.cache = {}
+        self.groups = {}  # Corners of the corners solved together
         self.reference, self.reference_design = [], None
         if "reference" in self.setting:
             self.reference, self.reference_design = reference_rows(self, self.setting["reference"])
@@ -626,28 +827,52 @@ class Evaluator:
         Early, the corners run in the screening order and stop at the first binding row missed."""
         key = json.dumps(design, sort_keys=True) + str(corners) + str(early)
         if key not in self.cache:
-            result = {}
             order = [name for name in self.corners if corners is None or name in corners]
             if early:
                 order.sort(key=lambda name: SCREENING.index(name) if name in SCREENING else len(SCREENING))
-            try:
-                for name in order:
-                    corner = self.corners[name]
-                    hot = self.body[corner.process] if corner.name == self.hot_corner(corner.process) else None
-
-                    def violated(figures, name=name):
-                        return any(excess > 0 and row["kind"] in HARD
-                                   for row, _, _, excess, _ in self.violations(design, {name: figures}))
-                    result[name] = predict(design, corner, self.setting, hot, violated if early else None)
-                    if early and violated(result[name]):
-                        break
-                self.cache[key] = result
-            except Infeasible as error:
-                self.cache[key] = error
+            elif len(order) > 1:
+                try:
+                    self.cache[key] = self.together(design, order)
+                except (SizerError, ValueError):
+                    pass  # each corner alone names the first that fails
+            if key not in self.cache:
+                self.cache[key] = self.one_by_one(design, order, early)
         found = self.cache[key]
         if isinstance(found, Infeasible):
             raise found
         return found
+
+    def one_by_one(self, design, order, early):
+        result = {}
+        try:
+            for name in order:
+                corner = self.corners[name]
+                hot = self.body[corner.process] if corner.name == self.hot_corner(corner.process) else None
+
+                def violated(figures, name=name):
+                    return any(excess > 0 and row["kind"] in HARD
+                               for row, _, _, excess, _ in self.violations(design, {name: figures}))
+                result[name] = predict(design, corner, self.setting, hot, violated if early else None)
+                if early and violated(result[name]):
+                    break
+        except Infeasible as error:
+            return error
+        return result
+
+    def together(self, design, order):
+        """The figures of the corners named in order, solved together."""
+        members = [self.corners[name] for name in order]
+        hot = [index for index, corner in enumerate(members) if corner.name == self.hot_corner(corner.process)]
+        bodies = [self.body[members[index].process] for index in hot]
+        figures = predict_together(design, self.group(members), self.setting, self.group(bodies) if hot else None,
+                                   hot)
+        return dict(zip(order, figures))
+
+    def group(self, members):
+        key = tuple(id(member) for member in members)
+        if key not in self.groups:
+            self.groups[key] = Corners(members)
+        return self.groups[key]
 
     def hot_corner(self, process):
         """The corner of each process at which the 125 C figures are taken: its hottest."""
