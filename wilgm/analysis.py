@@ -237,13 +237,15 @@ def _stamps(tied):
 
 def numeric(values, tied, s, drive="input", inject=None):
     """Current into IOUT at each complex frequency s, with 1 A into IIN (input), IOUT at 1 V (output), or the
-    currents of inject ({node: admittance array}) driven into the unknown nodes with IOUT held at 0 V."""
+    currents of inject ({node: admittance array}) driven into the unknown nodes with IOUT held at 0 V. Element
+    values may be arrays that broadcast against s, one circuit each."""
     s = numpy.atleast_1d(numpy.asarray(s, dtype=complex))
+    shape = numpy.broadcast_shapes(s.shape, *(numpy.shape(value) for value in values.values()))
     held = {"0": 0.0, "out": 1.0 if drive == "output" else 0.0}
-    matrix = numpy.zeros((s.size, 3, 3), dtype=complex)
-    vector = numpy.zeros((s.size, 3), dtype=complex)
-    out_row = numpy.zeros((s.size, 3), dtype=complex)
-    out_constant = numpy.zeros(s.size, dtype=complex)
+    matrix = numpy.zeros(shape + (3, 3), dtype=complex)
+    vector = numpy.zeros(shape + (3,), dtype=complex)
+    out_row = numpy.zeros(shape + (3,), dtype=complex)
+    out_constant = numpy.zeros(shape, dtype=complex)
 
     def add(node, coefficients):
         """current leaving node, as {node: admittance}"""
@@ -251,20 +253,20 @@ def numeric(values, tied, s, drive="input", inject=None):
             if node in UNKNOWN:
                 row = UNKNOWN.index(node)
                 if other in UNKNOWN:
-                    matrix[:, row, UNKNOWN.index(other)] += admittance
+                    matrix[..., row, UNKNOWN.index(other)] += admittance
                 else:
-                    vector[:, row] -= admittance * held[other]
+                    vector[..., row] -= admittance * held[other]
             elif node == "out":
                 if other in UNKNOWN:
-                    out_row[:, UNKNOWN.index(other)] += admittance
+                    out_row[..., UNKNOWN.index(other)] += admittance
                 else:
-                    out_constant[:] += admittance * held[other]
+                    out_constant[...] += admittance * held[other]
 
     for kind, nodes, names, function in _stamps(tied):
         if nodes[0] == nodes[1]:
             continue
         number = function(*(values[key] for key in names))
-        admittance = number * s if kind == "C" else numpy.full(s.size, number, dtype=complex)
+        admittance = number * s if kind == "C" else numpy.broadcast_to(numpy.asarray(number, dtype=complex), shape)
         if kind in "GC":
             add(nodes[0], {nodes[0]: admittance, nodes[1]: -admittance})
             add(nodes[1], {nodes[1]: admittance, nodes[0]: -admittance})
@@ -272,27 +274,38 @@ def numeric(values, tied, s, drive="input", inject=None):
             add(nodes[0], {nodes[2]: admittance, nodes[3]: -admittance})
             add(nodes[1], {nodes[2]: -admittance, nodes[3]: admittance})
     if drive == "input":
-        vector[:, 0] += 1
+        vector[..., 0] += 1
     for node, admittance in (inject or {}).items():
-        vector[:, UNKNOWN.index(node)] += admittance
+        vector[..., UNKNOWN.index(node)] += admittance
     solution = numpy.linalg.solve(matrix, vector[..., None])[..., 0]
-    return numpy.sum(out_row * solution, axis=1) + out_constant
+    return numpy.sum(out_row * solution, axis=-1) + out_constant
 
 
 def numeric_bandwidth(values, tied, low=1e5, high=1e11):
     """First frequency where |Iout/Iin| falls 3 dB below its DC value, in Hz."""
-    target = abs(numeric(values, tied, 0.0)[0]) / math.sqrt(2)
+    return numeric_bandwidths({key: numpy.full((1, 1), value) for key, value in values.items()}, tied, low, high)[0]
+
+
+def numeric_bandwidths(values, tied, low=1e5, high=1e11):
+    """numeric_bandwidth() of several circuits at once, each element value an array of shape (circuits, 1)."""
+    target = numpy.array([abs(value) for value in numeric(values, tied, 0.0)[:, 0]]) / math.sqrt(2)
     frequencies = numpy.logspace(math.log10(low), math.log10(high), 241)
     magnitude = numpy.abs(numeric(values, tied, 2j * math.pi * frequencies))
-    below = numpy.flatnonzero(magnitude < target)
-    if below.size == 0 or below[0] == 0:
-        raise AnalysisError(f"no -3 dB point between {low:g} and {high:g} Hz")
-    # a finer grid inside the bracket, then the crossing in log frequency
-    fine = numpy.geomspace(frequencies[below[0] - 1], frequencies[below[0]], 201)
+    fine = []
+    for row, level in zip(magnitude, target):
+        below = numpy.flatnonzero(row < level)
+        if below.size == 0 or below[0] == 0:
+            raise AnalysisError(f"no -3 dB point between {low:g} and {high:g} Hz")
+        # a finer grid inside the bracket, then the crossing in log frequency
+        fine.append(numpy.geomspace(frequencies[below[0] - 1], frequencies[below[0]], 201))
+    fine = numpy.array(fine)
     magnitude = numpy.abs(numeric(values, tied, 2j * math.pi * fine))
-    index = int(numpy.flatnonzero(magnitude < target)[0])
-    fraction = (magnitude[index - 1] - target) / (magnitude[index - 1] - magnitude[index])
-    return float(fine[index - 1] * (fine[index] / fine[index - 1]) ** fraction)
+    found = []
+    for row, level, grid in zip(magnitude, target, fine):
+        index = int(numpy.flatnonzero(row < level)[0])
+        fraction = (row[index - 1] - level) / (row[index - 1] - row[index])
+        found.append(float(grid[index - 1] * (grid[index] / grid[index - 1]) ** fraction))
+    return found
 
 
 # NGSPICE
