@@ -1,4 +1,5 @@
 import argparse
+import ctypes
 import json
 import math
 import sys
@@ -660,19 +661,21 @@ def predict_together(design, group, setting, body=None, hot=()):
     # MISMATCH
     columns["sigma_b"] = sigma(design, group, point, members)
 
-    # SMALL SIGNAL
+    # SMALL SIGNAL, every corner's model at once: element values (corners, 1)
+    elements = small_signals(design, group, point, setting)
+    values = {name: numpy.array([[found[name]] for found, _ in elements]) for name in elements[0][0]}
+    supply = {node: tuple(numpy.array([[found[node][part]] for _, found in elements]) for part in (0, 1))
+              for node in elements[0][1]}
+    try:
+        columns["bw_b_mhz"] = [bandwidth / 1e6 for bandwidth in analysis.numeric_bandwidths(values, True)]
+        columns["rout_b_mohm"] = [1 / float(current.real) / 1e6
+                                  for current in analysis.numeric(values, True, 0.0, drive="output")[:, 0]]
+    except (analysis.AnalysisError, numpy.linalg.LinAlgError) as error:
+        raise Infeasible(f"small-signal model at {group.name}: {error}") from None
     frequencies = numpy.concatenate([[0.0], numpy.logspace(3, math.log10(conditions["supply_mhz"] * 1e6), 41)])
-    for name in ("bw_b_mhz", "rout_b_mohm", "gsup_b_us", "cpocket_ff"):
-        columns[name] = []
-    for corner, (values, supply) in zip(group.members, small_signals(design, group, point, setting)):
-        try:
-            columns["bw_b_mhz"].append(analysis.numeric_bandwidth(values, True) / 1e6)
-            columns["rout_b_mohm"].append(1 / float(analysis.numeric(values, True, 0.0, drive="output")[0].real)
-                                          / 1e6)
-        except (analysis.AnalysisError, numpy.linalg.LinAlgError) as error:
-            raise Infeasible(f"small-signal model at {corner.name}: {error}") from None
-        columns["gsup_b_us"].append(float(numpy.max(supply_coupling(values, supply, frequencies))) * 1e6)
-        columns["cpocket_ff"].append(values["c_pocket"] * 1e15)
+    columns["gsup_b_us"] = [float(numpy.max(coupling)) * 1e6
+                            for coupling in supply_coupling(values, supply, frequencies)]
+    columns["cpocket_ff"] = [found["c_pocket"] * 1e15 for found, _ in elements]
 
     # COMPLIANCE
     outputs = [compliance_outputs(vout, float(level)) for level in columns["vcas_v"]]
@@ -1231,6 +1234,17 @@ def same(path, text):
         raise SizerError(f"{path} differs from what make size writes now{where}")
 
 
+def keep_freed_memory():
+    """Stop glibc from handing freed heap back to the kernel after each large numpy temporary. Taking the pages
+    back costs a fault each, and on a virtual machine a sizing spent a fifth of its time on them."""
+    try:
+        mallopt = ctypes.CDLL("libc.so.6").mallopt
+    except (OSError, AttributeError):
+        return  # not glibc
+    mallopt(-1, 1 << 30)  # M_TRIM_THRESHOLD
+    mallopt(-3, 1 << 25)  # M_MMAP_THRESHOLD, its largest
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wilgm.sizer", description="size block B from the tables")
     parser.add_argument("--limits", default=str(LIMITS))
@@ -1243,6 +1257,7 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="size, and fail unless --out holds the same")
     arguments = parser.parse_args(argv)
 
+    keep_freed_memory()
     started = time.monotonic()
     try:
         if arguments.schematic and not arguments.evaluate:

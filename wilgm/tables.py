@@ -154,7 +154,6 @@ class Table:
         self.axis_lists = {name: axis.tolist() for name, axis in self.axes.items()}
         self.grid_key = tuple(tuple(self.axis_lists[name]) for name in AXES)
         sizes = [self.axes[name].size for name in AXES]
-        self.grid_size = sizes[0] * sizes[1] * sizes[2]
         self.strides = (sizes[1] * sizes[2], sizes[2], 1)
         self.corner_offsets = [a * self.strides[0] + b * self.strides[1] + c
                                for a in (0, 1) for b in (0, 1) for c in (0, 1)]
@@ -282,14 +281,6 @@ class Stack:
         self.fingers = fingers
         self.table = first.table
         self.model = first.model
-        self._cache = {}
-
-    def grids(self, quantity, side):
-        key = (quantity, side)
-        if key not in self._cache:
-            layers = zip(*(finger.grids(quantity, side) for finger in self.fingers))
-            self._cache[key] = [(Grid.stack([grid for grid, _ in layer]), layer[0][1]) for layer in layers]
-        return self._cache[key]
 
 
 class Grid:
@@ -308,16 +299,6 @@ class Grid:
             self.sign = sign.reshape(-1)
             with numpy.errstate(divide="ignore"):
                 self.log = numpy.log(numpy.where(block != 0, numpy.abs(block), 1e-300)).reshape(-1)
-
-    @classmethod
-    def stack(cls, grids):
-        """The grids of several tables one after another, as one grid."""
-        stacked = cls.__new__(cls)
-        stacked.logarithmic = grids[0].logarithmic
-        stacked.linear = numpy.concatenate([grid.linear for grid in grids])
-        stacked.sign = numpy.concatenate([grid.sign for grid in grids])
-        stacked.log = numpy.concatenate([grid.log for grid in grids]) if stacked.logarithmic else stacked.linear
-        return stacked
 
 
 def _every_corner(mask):
@@ -342,17 +323,31 @@ def lookups(requests):
         return found
     table = requests[0][0].table
 
-    # ROWS, every request's points one after another
-    sides, flat = [], []
+    # ROWS, every request's points one after another, a stack's sorted by table
+    sides, flat, orders, pieces = [], [], [], []
+    start = 0
     for index, (finger, quantity, vgs, vds, vbs, source, drain, well, member) in enumerate(requests):
         sides.append(_tagged(index, _check, finger.table, quantity, source, drain, well))
-        flat.append(_flatten(vbs, vgs, vds, member))
-    ends = list(itertools.accumulate(len(columns[0]) for columns in flat))
+        columns, member, shape = _flatten(vbs, vgs, vds, member)
+        order = None
+        if member is None:
+            pieces.append((start, start + len(columns[0]), finger.grids(quantity, sides[-1])))
+        else:
+            if numpy.any(member[1:] < member[:-1]):
+                order = numpy.argsort(member, kind="stable")
+                columns, member = [column[order] for column in columns], member[order]
+            bounds = [0] + (numpy.flatnonzero(member[1:] != member[:-1]) + 1).tolist() + [len(member)]
+            pieces += [(start + low, start + high, finger.fingers[member[low]].grids(quantity, sides[-1]))
+                       for low, high in zip(bounds, bounds[1:]) if high > low]
+        flat.append((columns, shape))
+        orders.append(order)
+        start += len(columns[0])
+    ends = list(itertools.accumulate(len(columns[0]) for columns, _ in flat))
     starts = [0] + ends[:-1]
     if len(flat) == 1:
-        columns = flat[0][:3]
+        columns = flat[0][0]
     else:
-        columns = [numpy.concatenate([entry[axis] for entry in flat]) for axis in range(3)]
+        columns = [numpy.concatenate([entry[0][axis] for entry in flat]) for axis in range(3)]
 
     # CHECKS, request by request in the order single lookups make them
     filled = [index for index, (start, end) in enumerate(zip(starts, ends)) if end > start]
@@ -365,41 +360,42 @@ def lookups(requests):
                     [high[place] for high in highs])
 
     # VALUES, a chunk of rows at a time so that the temporaries stay in the cache
-    offset = None
-    if any(entry[3] is not None for entry in flat):
-        offset = numpy.concatenate([numpy.zeros(len(entry[0]), dtype=numpy.intp) if entry[3] is None else
-                                    entry[3] * table.grid_size for entry in flat])
-    grids = [request[0].grids(request[1], side) for request, side in zip(requests, sides)]
     value = numpy.empty(ends[-1])
     for first in range(0, len(value), CHUNK):
         last = min(first + CHUNK, len(value))
         brackets = [_bracket(table, name, column[first:last]) for name, column in zip(AXES, columns)]
         cell = brackets[0][0] * table.strides[0] + brackets[1][0] * table.strides[1] + brackets[2][0]
-        if offset is not None:
-            cell += offset[first:last]
         fractions = [fraction for _, fraction in brackets]
-        overlap = [(index, max(start, first) - first, min(end, last) - first)
-                   for index, (start, end) in enumerate(zip(starts, ends)) if start < last and end > first]
-        value[first:last] = _interpolate([(grids[index][0][0], low, high) for index, low, high in overlap],
+        overlap = [(max(start, first) - first, min(end, last) - first, grids)
+                   for start, end, grids in pieces if start < last and end > first]
+        value[first:last] = _interpolate([(grids[0][0], low, high) for low, high, grids in overlap],
                                          cell, fractions, table)
 
         # SECOND LENGTH, where L lies between two
-        between = [(index, low, high) for index, low, high in overlap if len(grids[index]) > 1]
+        between = [(low, high, grids) for low, high, grids in overlap if len(grids) > 1]
         if between:
             if len(between) == len(overlap):
                 subset = slice(None)
             else:
-                subset = numpy.concatenate([numpy.arange(low, high) for _, low, high in between])
-            ends_between = list(itertools.accumulate(high - low for _, low, high in between))
-            second = _interpolate([(grids[index][1][0], end - (high - low), end)
-                                   for (index, low, high), end in zip(between, ends_between)],
+                subset = numpy.concatenate([numpy.arange(low, high) for low, high, _ in between])
+            ends_between = list(itertools.accumulate(high - low for low, high, _ in between))
+            second = _interpolate([(grids[1][0], end - (high - low), end)
+                                   for (low, high, grids), end in zip(between, ends_between)],
                                   cell[subset], [fraction[subset] for fraction in fractions], table)
-            weights = [numpy.repeat([grids[index][layer][1] for index, _, _ in between],
-                                    [high - low for _, low, high in between]) for layer in (0, 1)]
+            weights = [numpy.repeat([grids[layer][1] for _, _, grids in between],
+                                    [high - low for low, high, _ in between]) for layer in (0, 1)]
             here = value[first:last]
             here[subset] = _combine([(weights[0], here[subset]), (weights[1], second)])
-    # [()] gives a scalar for a scalar bias
-    return [value[start:end].reshape(entry[4])[()] for start, end, entry in zip(starts, ends, flat)]
+
+    found = []
+    for start, end, (_, shape), order in zip(starts, ends, flat, orders):
+        here = value[start:end]
+        if order is not None:
+            here = numpy.empty_like(here)
+            here[order] = value[start:end]
+        # [()] gives a scalar for a scalar bias
+        found.append(here.reshape(shape)[()])
+    return found
 
 
 def _flatten(vbs, vgs, vds, member):
@@ -416,7 +412,7 @@ def _flatten(vbs, vgs, vds, member):
     flat = [value.reshape(-1) if value.shape == shape else
             numpy.full(size, value) if value.ndim == 0 else numpy.broadcast_to(value, shape).reshape(-1)
             for value in bias]
-    return flat[:3] + [flat[3] if member is not None else None, shape]
+    return flat[:3], flat[3] if member is not None else None, shape
 
 
 def _interpolate(pieces, cell, fractions, table):
