@@ -161,21 +161,26 @@ class Table:
         """Collector and base currents (A) at VCB 1 V; member names each point's table in a Stack."""
         vbe = numpy.asarray(vbe, dtype=float)
         grid = self.vbe
-        if numpy.any(~numpy.isfinite(vbe)) or numpy.any(vbe < grid[0] - 1e-9) or numpy.any(vbe > grid[-1] + 1e-9):
+        # a value that is not finite fails a comparison
+        if vbe.size and not (vbe.min() >= grid[0] - 1e-9 and vbe.max() <= grid[-1] + 1e-9):
             raise NpnError(f"{self.file}: VBE off the grid [{grid[0]:g}, {grid[-1]:g}] V")
-        lower = numpy.clip(numpy.searchsorted(grid, vbe, side="right") - 1, 0, grid.size - 2)
-        fraction = numpy.clip((vbe - grid[lower]) / (grid[lower + 1] - grid[lower]), 0.0, 1.0)
+        lower = numpy.minimum(numpy.maximum(numpy.searchsorted(grid, vbe, side="right") - 1, 0), grid.size - 2)
+        fraction = numpy.minimum(numpy.maximum((vbe - grid[lower]) / (grid[lower + 1] - grid[lower]), 0.0), 1.0)
+        rest = 1 - fraction
         if member is not None:
             lower = lower + numpy.asarray(member) * grid.size
         found = []
         for values in (self.ic, self.ib):
             low, high = values[lower], values[lower + 1]
-            linear = low + fraction * (high - low)
             # Exponential in VBE. Below about 0.35 V at 27 C the base current is negative, as ngspice's gmin across
             # the reversed collector junction outweighs it; there the interpolation stays linear.
             positive = (low > 0) & (high > 0)
+            if positive.all():
+                found.append(numpy.exp(rest * numpy.log(low) + fraction * numpy.log(high))[()])
+                continue
+            linear = low + fraction * (high - low)
             with numpy.errstate(divide="ignore", invalid="ignore"):
-                geometric = numpy.exp((1 - fraction) * numpy.log(low) + fraction * numpy.log(high))
+                geometric = numpy.exp(rest * numpy.log(low) + fraction * numpy.log(high))
             # [()] gives a scalar for a scalar VBE
             found.append(numpy.where(positive, geometric, linear)[()])
         return found

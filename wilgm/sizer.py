@@ -207,9 +207,10 @@ def total(corner, device, quantity, vgs, vds, vbs, well="substrate"):
 
 def totals(corner, requests, member=None):
     """total() of each (device, quantity, vgs, vds, vbs, well) in one pass over the tables; corner is a Corner,
-    or Corners with member naming each point's corner."""
+    or Corners with member naming each point's corner, or a list of such, one a request."""
+    members = member if isinstance(member, list) else [member] * len(requests)
     found, owners, counts = [], [], []
-    for index, (device, quantity, vgs, vds, vbs, well) in enumerate(requests):
+    for index, ((device, quantity, vgs, vds, vbs, well), member) in enumerate(zip(requests, members)):
         finger = corner.finger(device)
         count = device["fingers"]
         source, drain = geometry(device)
@@ -372,28 +373,42 @@ def npn_count(design):
     return max(1, round(source_area(devices(design)["M3"])))
 
 
-def branch(design, group, vgs1, vout, vb, vi, vcas_x, member):
-    """Node currents at X and VCAS for points (VCAS, X), and the parts that make them."""
+def branch(design, group, vgs1, vout, vb, vi, vcas_x, member, steps=False):
+    """Node currents at X and VCAS for points (VCAS, X), and the parts that make them. With steps, vcas_x holds
+    the points of the other arguments, then each with VCAS a step up, then each with X a step up."""
     parts = devices(design)
     output, tied = parts["M2"], parts["M3"]
     sink, follower = parts["MS"], parts["MF"]
     vcas, x = vcas_x[:, 0], vcas_x[:, 1]
+    if steps:
+        # A step in VCAS leaves X where it was and a step in X leaves VCAS, so the parts that see only one of
+        # them are taken at two of the three points, and their currents repeat for the third.
+        base = len(vgs1)
+        vgs1, vout, vb, vi, member = (numpy.tile(values, 2) for values in (vgs1, vout, vb, vi, member))
+        x_pair, vcas_pair = numpy.concatenate([x[:base], x[2 * base:]]), vcas[:2 * base]
+        vout_all, member_all = numpy.concatenate([vout, vout[:base]]), numpy.concatenate([member, member[:base]])
+    else:
+        x_pair, vcas_pair, vout_all, member_all = x, vcas, vout, member
     vgs3 = vcas - x
-    if numpy.any(vgs3 > tables.WELLS["pocket"][1]) or numpy.any(x < 0.0) or numpy.any(vout - x < 0):
+    vds3 = vout_all - x
+    if numpy.any(vgs3 > tables.WELLS["pocket"][1]) or numpy.any(x < 0.0) or numpy.any(vds3 < 0):
         raise Infeasible("X outside the tables' range")
     # the drain junction as the source one seen from the drain, channel off
-    vbd = numpy.clip(vcas - vout, -0.6, 0.7)
+    vbd = numpy.clip(vcas_pair - vout, -0.6, 0.7)
     vdd = group.vdd[member]
-    place = group.place(member)
+    pair, every = group.place(member), group.place(member_all)
     id2, id3, source, drain, supplied, sunk = totals(group, [
-        (output, "id", vgs1, x, 0.0, "substrate"),
-        (tied, "id", vgs3, vout - x, vgs3, "pocket"),
-        (tied, "isb", vgs3, vout - x, vgs3, "pocket"),
+        (output, "id", vgs1, x_pair, 0.0, "substrate"),
+        (tied, "id", vgs3, vds3, vgs3, "pocket"),
+        (tied, "isb", vgs3, vds3, vgs3, "pocket"),
         (tied, "isb", 0.0, 0.0, vbd, "pocket"),
-        (follower, "id", vi - vcas, vdd - vcas, -vcas, "substrate"),
-        (sink, "id", vb, vcas, 0.0, "substrate")], place)
+        (follower, "id", vi - vcas_pair, vdd - vcas_pair, -vcas_pair, "substrate"),
+        (sink, "id", vb, vcas_pair, 0.0, "substrate")], [pair, every, every, pair, pair, pair])
+    if steps:
+        id2 = numpy.concatenate([id2[:base], id2])
+        drain, supplied, sunk = (numpy.concatenate([values, values[:base]]) for values in (drain, supplied, sunk))
     count = npn_count(design)
-    collector, base = (count * current for current in group.npn.currents(numpy.clip(vgs3, 0.0, 0.8), place))
+    collector, base = (count * current for current in group.npn.currents(numpy.clip(vgs3, 0.0, 0.8), every))
     at_x = id2 - id3 - source - collector - base
     at_vcas = supplied - sunk - source - drain - base
     return {"at_x": at_x, "at_vcas": at_vcas, "id2": id2, "id3": id3, "source": source, "drain": drain,
@@ -444,8 +459,8 @@ def operating_points(design, group, iin, vout, member, ibias):
 
     def residual(points, moving):
         chosen = slice(None) if moving is None else moving
-        found = branch(design, group, *(numpy.tile(values[chosen], 3) for values in (vgs1, vout, vb, vi)), points,
-                       numpy.tile(member[chosen], 3))
+        found = branch(design, group, vgs1[chosen], vout[chosen], vb[chosen], vi[chosen], points, member[chosen],
+                       steps=True)
         return numpy.stack([found["at_x"], found["at_vcas"]], axis=1)
 
     solution = newton(residual, numpy.stack([vcas0, x0], axis=1), f"operating point at {group.name}",

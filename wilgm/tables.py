@@ -44,6 +44,7 @@ DERIVED = ("gm_id", "gmb_gm")
 LOGARITHMIC = ("id", "gm", "gmb", "gds", "isb")
 SCALAR = (int, float)  # numpy.float64 included
 CHUNK = 8192  # rows a lookup takes at once
+FEW = 64  # rows of a grid not yet made that a lookup interpolates from the gathered corners alone
 
 # WELLS
 # Both n models share their card inside and outside deep n-well; the pocket lets the body rise above the source.
@@ -286,19 +287,61 @@ class Stack:
 class Grid:
     """One quantity of one finger size and length over the bias axes, flat. The sign of each cell is 1 or -1
     where its eight corners share it, so that it interpolates in the logarithm, and 0 where it interpolates
-    linearly."""
+    linearly. The logarithm and the signs are made on first use, because a lookup of a few points takes them
+    from the corners it gathers for less than making them costs."""
 
     def __init__(self, block, logarithmic):
         self.logarithmic = logarithmic
+        self.shape = block.shape
         self.linear = numpy.ascontiguousarray(block).reshape(-1)
-        self.sign = numpy.zeros(block.size, dtype=numpy.int8)
-        self.log = self.linear
-        if logarithmic:
-            sign = numpy.zeros(block.shape, dtype=numpy.int8)
-            sign[:-1, :-1, :-1] = _every_corner(block > 0).view(numpy.int8) - _every_corner(block < 0).view(numpy.int8)
-            self.sign = sign.reshape(-1)
-            with numpy.errstate(divide="ignore"):
-                self.log = numpy.log(numpy.where(block != 0, numpy.abs(block), 1e-300)).reshape(-1)
+        self._log = self._sign = None
+
+    @property
+    def made(self):
+        return self._sign is not None
+
+    @property
+    def log(self):
+        if not self.made:
+            self._make()
+        return self._log
+
+    @property
+    def sign(self):
+        if not self.made:
+            self._make()
+        return self._sign
+
+    def _make(self):
+        if not self.logarithmic:
+            self._log, self._sign = self.linear, numpy.zeros(self.linear.size, dtype=numpy.int8)
+            return
+        block = self.linear.reshape(self.shape)
+        sign = numpy.zeros(block.shape, dtype=numpy.int8)
+        sign[:-1, :-1, :-1] = _every_corner(block > 0).view(numpy.int8) - _every_corner(block < 0).view(numpy.int8)
+        self._log = _logarithm(self.linear)
+        self._sign = sign.reshape(-1)
+
+    def corners(self, corners):
+        """The logarithm (or the value, linear) and the sign of the cells whose corners are given (8, N)."""
+        if not self.made and corners.shape[1] > FEW:
+            self._make()
+        if self.made:
+            return self._log.take(corners, mode="clip"), self._sign.take(corners[0], mode="clip")
+        values = self.linear.take(corners, mode="clip")
+        if not self.logarithmic:
+            return values, numpy.zeros(values.shape[1], dtype=numpy.int8)
+        return _logarithm(values), _sign(values)
+
+
+def _sign(values):
+    """1 or -1 for the cells whose eight corners (8, N) share a sign, 0 for the others."""
+    return (values > 0).all(axis=0).view(numpy.int8) - (values < 0).all(axis=0).view(numpy.int8)
+
+
+def _logarithm(values):
+    # a cell takes it only where its eight corners share a sign, so a zero never enters
+    return numpy.log(numpy.where(values != 0, numpy.abs(values), 1e-300))
 
 
 def _every_corner(mask):
@@ -312,22 +355,26 @@ def _every_corner(mask):
 def lookups(requests):
     """Several lookups in one pass, each bit for bit as alone. A request is (finger or stack, quantity, vgs, vds,
     vbs, source, drain, well, member), member naming each point's table in a stack and None for a finger."""
-    groups = {}
-    for index, request in enumerate(requests):
-        groups.setdefault(request[0].table.grid_key, []).append(index)
-    if len(groups) > 1:
+    table = requests[0][0].table
+    if any(request[0].table.grid_key != table.grid_key for request in requests):
+        groups = {}
+        for index, request in enumerate(requests):
+            groups.setdefault(request[0].table.grid_key, []).append(index)
         found = [None] * len(requests)
         for indices in groups.values():
             for index, value in zip(indices, lookups([requests[index] for index in indices])):
                 found[index] = value
         return found
-    table = requests[0][0].table
 
     # ROWS, every request's points one after another, a stack's sorted by table
     sides, flat, orders, pieces = [], [], [], []
     start = 0
     for index, (finger, quantity, vgs, vds, vbs, source, drain, well, member) in enumerate(requests):
-        sides.append(_tagged(index, _check, finger.table, quantity, source, drain, well))
+        try:
+            sides.append(_check(finger.table, quantity, source, drain, well))
+        except TableError as error:
+            error.request = index
+            raise
         columns, member, shape = _flatten(vbs, vgs, vds, member)
         order = None
         if member is None:
@@ -356,8 +403,12 @@ def lookups(requests):
         lows = [numpy.minimum.reduceat(column, bounds).tolist() for column in columns]
         highs = [numpy.maximum.reduceat(column, bounds).tolist() for column in columns]
         for place, index in enumerate(filled):
-            _tagged(index, _check_bias, requests[index], sides[index], table, [low[place] for low in lows],
-                    [high[place] for high in highs])
+            try:
+                _check_bias(requests[index], sides[index], table, [low[place] for low in lows],
+                            [high[place] for high in highs])
+            except TableError as error:
+                error.request = index
+                raise
 
     # VALUES, a chunk of rows at a time so that the temporaries stay in the cache
     value = numpy.empty(ends[-1])
@@ -374,16 +425,19 @@ def lookups(requests):
         # SECOND LENGTH, where L lies between two
         between = [(low, high, grids) for low, high, grids in overlap if len(grids) > 1]
         if between:
-            if len(between) == len(overlap):
-                subset = slice(None)
+            if all(low == end for (_, end, _), (low, _, _) in zip(between, between[1:])):
+                subset = slice(between[0][0], between[-1][1])
             else:
                 subset = numpy.concatenate([numpy.arange(low, high) for low, high, _ in between])
             ends_between = list(itertools.accumulate(high - low for low, high, _ in between))
             second = _interpolate([(grids[1][0], end - (high - low), end)
                                    for (low, high, grids), end in zip(between, ends_between)],
                                   cell[subset], [fraction[subset] for fraction in fractions], table)
-            weights = [numpy.repeat([grids[layer][1] for _, _, grids in between],
-                                    [high - low for low, high, _ in between]) for layer in (0, 1)]
+            if len({tuple(weight for _, weight in grids) for _, _, grids in between}) == 1:
+                weights = [weight for _, weight in between[0][2]]
+            else:
+                weights = [numpy.repeat([grids[layer][1] for _, _, grids in between],
+                                        [high - low for low, high, _ in between]) for layer in (0, 1)]
             here = value[first:last]
             here[subset] = _combine([(weights[0], here[subset]), (weights[1], second)])
 
@@ -420,15 +474,24 @@ def _interpolate(pieces, cell, fractions, table):
     corners share a sign."""
     # Clipping the corners, which their brackets make a no-op, lets numpy take them without its slow checks.
     corners = cell + table.corner_column
-    sign = numpy.empty(cell.shape, dtype=numpy.int8)
     if len(pieces) == 1:
-        gathered = pieces[0][0].log.take(corners, mode="clip")
+        gathered, sign = pieces[0][0].corners(corners)
     else:
+        # the grids not yet made give their corners' values, whose logarithms and signs are taken together below
         gathered = numpy.empty(corners.shape)
+        sign = numpy.zeros(cell.shape, dtype=numpy.int8)
+        fresh = numpy.zeros(cell.shape, dtype=bool)
         for grid, start, end in pieces:
-            gathered[:, start:end] = grid.log.take(corners[:, start:end], mode="clip")
-    for grid, start, end in pieces:
-        grid.sign.take(cell[start:end], out=sign[start:end], mode="clip")
+            if grid.made or end - start > FEW:
+                gathered[:, start:end], sign[start:end] = grid.corners(corners[:, start:end])
+            else:
+                gathered[:, start:end] = grid.linear.take(corners[:, start:end], mode="clip")
+                fresh[start:end] = grid.logarithmic
+        fresh = numpy.flatnonzero(fresh)
+        if fresh.size:
+            values = gathered[:, fresh]
+            sign[fresh] = _sign(values)
+            gathered[:, fresh] = _logarithm(values)
     value = _trilinear(gathered, fractions)
     logarithmic = [grid.logarithmic for grid, _, _ in pieces]
     if any(logarithmic):
@@ -474,15 +537,6 @@ def _check_bias(request, side, table, lows, highs):
         if lows[axis] < values[0] - 1e-9 or highs[axis] > values[-1] + 1e-9:
             raise TableError(f"{model}: {name.upper()} off the grid [{values[0]:g}, {values[-1]:g}] V")
     _check_side(quantity, side)
-
-
-def _tagged(index, check, *arguments):
-    """check(*arguments), its TableError naming the request."""
-    try:
-        return check(*arguments)
-    except TableError as error:
-        error.request = index
-        raise
 
 
 def _check_side(quantity, side):
@@ -552,6 +606,8 @@ def _bracket_scalar(table, name, value):
 def _combine(corners):
     """Two lengths' values: a power law in L where they share a sign, linear otherwise."""
     (first_weight, first), (second_weight, second) = corners
+    if (first > 0).all() and (second > 0).all():
+        return numpy.exp(first_weight * numpy.log(first) + second_weight * numpy.log(second))
     linear = first_weight * first + second_weight * second
     same_sign = ((first > 0) & (second > 0)) | ((first < 0) & (second < 0))
     with numpy.errstate(divide="ignore", invalid="ignore"):
