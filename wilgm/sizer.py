@@ -344,17 +344,36 @@ def bias_branch(design, corner, ibias):
 
 
 def input_voltage(design, group, iin, member):
-    """VGS1 for each IIN: the diode's current on a 5 mV grid, then Newton on the table."""
+    """VGS1 for each IIN: the diode's current on a 5 mV grid, then Newton on the table. Each corner keeps the
+    values it found, as the sizer asks for the same few currents again and again."""
     first = devices(design)["M1"]
+    key = ("M1", json.dumps(first, sort_keys=True))
+    places, asked = [], []
+    for index, corner in enumerate(group.members):
+        here = numpy.flatnonzero(member == index)
+        currents, inverse = numpy.unique(iin[here], return_inverse=True)
+        places.append((here, currents, inverse))
+        known = corner.cache.setdefault(key, {})
+        asked += [(index, current) for current in currents.tolist() if current not in known]
+    if asked:
+        found = solve_input(first, group, *(numpy.array(values) for values in zip(*asked)))
+        for (index, current), voltage in zip(asked, found.tolist()):
+            group.members[index].cache[key][current] = voltage
+    voltage = numpy.empty(iin.shape)
+    for corner, (here, currents, inverse) in zip(group.members, places):
+        known = corner.cache[key]
+        voltage[here] = numpy.array([known[current] for current in currents.tolist()])[inverse]
+    return voltage
+
+
+def solve_input(first, group, member, iin):
     target = numpy.log(iin)
     voltage = numpy.empty(iin.shape)
-    key = ("M1", json.dumps(first, sort_keys=True))
     for index, corner in enumerate(group.members):
-        if key not in corner.cache:
-            grid = numpy.linspace(0.1, 1.6, 301)
-            corner.cache[key] = (grid, numpy.log(total(corner, first, "id", grid, grid, 0.0)))
-        grid, current = corner.cache[key]
         here = member == index
+        if not numpy.any(here):
+            continue
+        grid, current = diode_grid(first, corner)
         if numpy.any(numpy.diff(current) <= 0) or numpy.any(target[here] < current[0]) or \
                 numpy.any(target[here] > current[-1]):
             raise Infeasible(f"no VGS1 for IIN at {corner.name}")
@@ -367,6 +386,15 @@ def input_voltage(design, group, iin, member):
         slope = (numpy.log(above) - here) / DERIVATIVE_STEP
         voltage = voltage - (here - target) / slope
     return voltage
+
+
+def diode_grid(first, corner):
+    """M1's current on a 5 mV grid of VGS1, kept by the corner."""
+    key = ("M1 grid", json.dumps(first, sort_keys=True))
+    if key not in corner.cache:
+        grid = numpy.linspace(0.1, 1.6, 301)
+        corner.cache[key] = (grid, numpy.log(total(corner, first, "id", grid, grid, 0.0)))
+    return corner.cache[key]
 
 
 def npn_count(design):

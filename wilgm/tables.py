@@ -44,7 +44,8 @@ DERIVED = ("gm_id", "gmb_gm")
 LOGARITHMIC = ("id", "gm", "gmb", "gds", "isb")
 SCALAR = (int, float)  # numpy.float64 included
 CHUNK = 8192  # rows a lookup takes at once
-FEW = 64  # rows of a grid not yet made that a lookup interpolates from the gathered corners alone
+STACKED = 32  # rows a table of a stack in a lookup, on average, from which the stack joins its tables' grids
+MAKE = 2048  # rows a grid gives from its gathered corners alone before it makes its logarithm and signs
 
 # WELLS
 # Both n models share their card inside and outside deep n-well; the pocket lets the body rise above the source.
@@ -156,6 +157,7 @@ class Table:
         self.grid_key = tuple(tuple(self.axis_lists[name]) for name in AXES)
         sizes = [self.axes[name].size for name in AXES]
         self.strides = (sizes[1] * sizes[2], sizes[2], 1)
+        self.grid_size = sizes[0] * sizes[1] * sizes[2]
         self.corner_offsets = [a * self.strides[0] + b * self.strides[1] + c
                                for a in (0, 1) for b in (0, 1) for c in (0, 1)]
         self.corner_column = numpy.array(self.corner_offsets)[:, None]
@@ -282,22 +284,40 @@ class Stack:
         self.fingers = fingers
         self.table = first.table
         self.model = first.model
+        self._cache = {}
+
+    def stacked(self, quantity, side):
+        """The grids of the tables one after another, each length with its weight."""
+        key = (quantity, side)
+        if key not in self._cache:
+            layers = zip(*(finger.grids(quantity, side) for finger in self.fingers))
+            self._cache[key] = [(Grid.stack([grid for grid, _ in layer]), layer[0][1]) for layer in layers]
+        return self._cache[key]
 
 
 class Grid:
     """One quantity of one finger size and length over the bias axes, flat. The sign of each cell is 1 or -1
     where its eight corners share it, so that it interpolates in the logarithm, and 0 where it interpolates
-    linearly. The logarithm and the signs are made on first use, because a lookup of a few points takes them
-    from the corners it gathers for less than making them costs."""
+    linearly. The logarithm and the signs are made once lookups have taken enough rows from the grid, because
+    a few points take them from the corners they gather for less than making them costs."""
 
     def __init__(self, block, logarithmic):
         self.logarithmic = logarithmic
         self.shape = block.shape
         self.linear = numpy.ascontiguousarray(block).reshape(-1)
         self._log = self._sign = None
+        self.taken = 0
 
     @property
     def made(self):
+        return self._sign is not None
+
+    def ready(self, rows):
+        """Whether the grid is made, making it once lookups have taken enough rows from it."""
+        if self._sign is None:
+            self.taken += rows
+            if self.taken > MAKE:
+                self._make()
         return self._sign is not None
 
     @property
@@ -322,11 +342,21 @@ class Grid:
         self._log = _logarithm(self.linear)
         self._sign = sign.reshape(-1)
 
+    @classmethod
+    def stack(cls, grids):
+        """The grids of several tables one after another, as one grid, made."""
+        stacked = cls.__new__(cls)
+        stacked.logarithmic = grids[0].logarithmic
+        stacked.shape = (len(grids),) + grids[0].shape
+        stacked.linear = numpy.concatenate([grid.linear for grid in grids])
+        stacked._log = numpy.concatenate([grid.log for grid in grids]) if stacked.logarithmic else stacked.linear
+        stacked._sign = numpy.concatenate([grid.sign for grid in grids])
+        stacked.taken = 0
+        return stacked
+
     def corners(self, corners):
         """The logarithm (or the value, linear) and the sign of the cells whose corners are given (8, N)."""
-        if not self.made and corners.shape[1] > FEW:
-            self._make()
-        if self.made:
+        if self.ready(corners.shape[1]):
             return self._log.take(corners, mode="clip"), self._sign.take(corners[0], mode="clip")
         values = self.linear.take(corners, mode="clip")
         if not self.logarithmic:
@@ -367,7 +397,7 @@ def lookups(requests):
         return found
 
     # ROWS, every request's points one after another, a stack's sorted by table
-    sides, flat, orders, pieces = [], [], [], []
+    sides, flat, orders, pieces, offsets = [], [], [], [], []
     start = 0
     for index, (finger, quantity, vgs, vds, vbs, source, drain, well, member) in enumerate(requests):
         try:
@@ -379,6 +409,9 @@ def lookups(requests):
         order = None
         if member is None:
             pieces.append((start, start + len(columns[0]), finger.grids(quantity, sides[-1])))
+        elif len(member) >= STACKED * len(finger.fingers):
+            pieces.append((start, start + len(columns[0]), finger.stacked(quantity, sides[-1])))
+            offsets.append((start, member * table.grid_size))
         else:
             if numpy.any(member[1:] < member[:-1]):
                 order = numpy.argsort(member, kind="stable")
@@ -412,10 +445,18 @@ def lookups(requests):
 
     # VALUES, a chunk of rows at a time so that the temporaries stay in the cache
     value = numpy.empty(ends[-1])
+    offset = None
+    if offsets:
+        # a stacked grid holds its tables one after another
+        offset = numpy.zeros(len(value), dtype=numpy.intp)
+        for start, shift in offsets:
+            offset[start:start + len(shift)] = shift
     for first in range(0, len(value), CHUNK):
         last = min(first + CHUNK, len(value))
         brackets = [_bracket(table, name, column[first:last]) for name, column in zip(AXES, columns)]
         cell = brackets[0][0] * table.strides[0] + brackets[1][0] * table.strides[1] + brackets[2][0]
+        if offset is not None:
+            cell += offset[first:last]
         fractions = [fraction for _, fraction in brackets]
         overlap = [(max(start, first) - first, min(end, last) - first, grids)
                    for start, end, grids in pieces if start < last and end > first]
@@ -482,7 +523,7 @@ def _interpolate(pieces, cell, fractions, table):
         sign = numpy.zeros(cell.shape, dtype=numpy.int8)
         fresh = numpy.zeros(cell.shape, dtype=bool)
         for grid, start, end in pieces:
-            if grid.made or end - start > FEW:
+            if grid.ready(end - start):
                 gathered[:, start:end], sign[start:end] = grid.corners(corners[:, start:end])
             else:
                 gathered[:, start:end] = grid.linear.take(corners[:, start:end], mode="clip")
