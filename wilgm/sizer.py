@@ -315,6 +315,10 @@ def devices(design):
     return {device["name"]: device for device in design["devices"]}
 
 
+def device_key(device):
+    return tuple(sorted(device.items()))
+
+
 def bias_nodes(design, corner, ibias):
     parts = devices(design)
     diode, shift = parts["MB"], parts["MG"]
@@ -327,7 +331,7 @@ def bias_nodes(design, corner, ibias):
 def bias_branch(design, corner, ibias):
     """VB, the IBIAS node and the start of VCAS, which only MB, MG, MF and MS set."""
     parts = devices(design)
-    key = ("bias", json.dumps([parts[name] for name in ("MB", "MG", "MF", "MS")], sort_keys=True), ibias)
+    key = ("bias", ibias) + tuple(device_key(parts[name]) for name in ("MB", "MG", "MF", "MS"))
     if key not in corner.cache:
         follower, sink = parts["MF"], parts["MS"]
         try:
@@ -347,7 +351,7 @@ def input_voltage(design, group, iin, member):
     """VGS1 for each IIN: the diode's current on a 5 mV grid, then Newton on the table. Each corner keeps the
     values it found, as the sizer asks for the same few currents again and again."""
     first = devices(design)["M1"]
-    key = ("M1", json.dumps(first, sort_keys=True))
+    key = ("M1", device_key(first))
     places, asked = [], []
     for index, corner in enumerate(group.members):
         here = numpy.flatnonzero(member == index)
@@ -390,7 +394,7 @@ def solve_input(first, group, member, iin):
 
 def diode_grid(first, corner):
     """M1's current on a 5 mV grid of VGS1, kept by the corner."""
-    key = ("M1 grid", json.dumps(first, sort_keys=True))
+    key = ("M1 grid", device_key(first))
     if key not in corner.cache:
         grid = numpy.linspace(0.1, 1.6, 301)
         corner.cache[key] = (grid, numpy.log(total(corner, first, "id", grid, grid, 0.0)))
@@ -412,7 +416,7 @@ def branch(design, group, vgs1, vout, vb, vi, vcas_x, member, steps=False):
         # A step in VCAS leaves X where it was and a step in X leaves VCAS, so the parts that see only one of
         # them are taken at two of the three points, and their currents repeat for the third.
         base = len(vgs1)
-        vgs1, vout, vb, vi, member = (numpy.tile(values, 2) for values in (vgs1, vout, vb, vi, member))
+        vgs1, vout, vb, vi, member = (numpy.concatenate([values, values]) for values in (vgs1, vout, vb, vi, member))
         x_pair, vcas_pair = numpy.concatenate([x[:base], x[2 * base:]]), vcas[:2 * base]
         vout_all, member_all = numpy.concatenate([vout, vout[:base]]), numpy.concatenate([member, member[:base]])
     else:
@@ -513,7 +517,8 @@ def small_signals(design, group, point, setting):
     tied = parts["M3"]
     vgs1, x, vcas, vout, vb, vi = (point[key] for key in ("vgs1", "x", "vcas", "vout", "vb", "vi"))
     vgs3 = vcas - x
-    place = group.place(numpy.arange(len(group.members)))
+    count = len(vgs1)
+    place = group.place(numpy.arange(count))
 
     # junction conductance of the tied source, at fixed VGS and VDS
     step = 2e-3
@@ -537,14 +542,14 @@ def small_signals(design, group, point, setting):
     biases = {"MC": (vcas, 0.0, 0.0, "substrate")} if "MC" in parts else {}
     biases.update({
         "M1": (vgs1, vgs1, 0.0, "substrate"), "M2": (vgs1, x, 0.0, "substrate"),
-        "M3": (vgs3, vout - x, vgs3, "pocket"), "MF": (vi - vcas, group.vdd - vcas, -vcas, "substrate"),
+        "M3": (vgs3, vout - x, vgs3, "pocket"), "MF": (vi - vcas, group.vdd[:count] - vcas, -vcas, "substrate"),
         "MS": (vb, vcas, 0.0, "substrate"), "MB": (vb, vb, 0.0, "substrate"),
         "MG": (vi - vb, vi - vb, -vb, "substrate")})
     wanted = [(name, quantity) for name in biases for quantity in ELEMENTS[name]]
     found = dict(zip(wanted, totals(group, [(parts[name], quantity, *biases[name]) for name, quantity in wanted],
                                     place)))
     elements = []
-    for index in range(len(group.members)):
+    for index in range(count):
         m1, m2, m3, mf, ms, mb, mg = ({quantity: float(found[(name, quantity)][index]) for quantity in ELEMENTS[name]}
                                       for name in ("M1", "M2", "M3", "MF", "MS", "MB", "MG"))
         bypass = 0.0
@@ -671,22 +676,25 @@ def predict(design, corner, setting, body_corner=None, violated=None):
     return figures
 
 
-def predict_together(design, group, setting, body=None, hot=()):
-    """predict() at every corner of group at once, without stopping early; body holds the body corners of the
-    members that hot names. Infeasible at any corner, which predict() alone then names."""
+def predict_together(design, group, setting, hot=()):
+    """predict() at several corners at once, without stopping early. group holds the corners, then the body
+    corner of each that hot names. Infeasible at any corner, which predict() alone then names."""
     conditions = setting["conditions"]
     iin = conditions["iin_ua"] * 1e-6
     vout = float(conditions["vout_v"])
     ibias = design["bias"]["ibias_ua"] * 1e-6
-    members = numpy.arange(len(group.members))
+    members = numpy.arange(len(group.members) - len(hot))
     columns = {}
 
-    # DC
+    # DC, and the body current at 125 C at IIN and the top of the range
     span = numpy.array(sorted(set(conditions["range_ua"]) | {conditions["iin_ua"]})) * 1e-6
-    member = numpy.repeat(members, span.size)
-    sweep = operating_points(design, group, numpy.tile(span, members.size), numpy.full(member.size, vout), member,
-                             ibias)
-    sweep = {key: value.reshape(members.size, span.size) for key, value in sweep.items()}
+    body = numpy.array([iin, span.max()])
+    member = numpy.concatenate([numpy.repeat(members, span.size),
+                                numpy.repeat(members.size + numpy.arange(len(hot)), 2)])
+    currents = numpy.concatenate([numpy.tile(span, members.size), numpy.tile(body, len(hot))])
+    found = operating_points(design, group, currents, numpy.full(member.size, vout), member, ibias)
+    sweep = {key: value[:members.size * span.size].reshape(members.size, span.size) for key, value in found.items()}
+    heat = {key: found[key][members.size * span.size:].reshape(len(hot), 2) for key in ("source", "drain", "vcas")}
     nominal = int(numpy.argmin(numpy.abs(span - iin)))
     ratio = sweep["iout"] / span
     columns["gain_b"] = ratio[:, nominal]
@@ -697,12 +705,13 @@ def predict_together(design, group, setting, body=None, hot=()):
     columns["flat_b_pct"] = numpy.max(numpy.abs(ratio - 1), axis=1) * 100
     columns["gain_1_b"], columns["gain_250_b"] = ratio[:, 0], ratio[:, -1]
     output = devices(design)["M2"]
-    gm, = totals(group, [(output, "gm", sweep["vgs1"][:, -1], sweep["x"][:, -1], 0.0, "substrate")], members)
+    gm, = totals(group, [(output, "gm", sweep["vgs1"][:, -1], sweep["x"][:, -1], 0.0, "substrate")],
+                 group.place(members))
     columns["m2_margin_250_v"] = sweep["x"][:, -1] - 2 * sweep["id2"][:, -1] / gm
     point = {key: value[:, nominal] for key, value in sweep.items()}
 
     # MISMATCH
-    columns["sigma_b"] = sigma(design, group, point, members)
+    columns["sigma_b"] = sigma(design, group, point, group.place(members))
 
     # SMALL SIGNAL, every corner's model at once: element values (corners, 1)
     elements = small_signals(design, group, point, setting)
@@ -730,17 +739,10 @@ def predict_together(design, group, setting, body=None, hot=()):
                                          corner.name)
                            for piece, end, reference, corner in zip(outputs, ends, point["iout"], group.members)]
     figures = [{name: float(values[index]) for name, values in columns.items()} for index in members]
-
-    # BODY CURRENT AT 125 C
-    if hot:
-        member = numpy.repeat(numpy.arange(len(hot)), 2)
-        found = operating_points(design, body, numpy.tile([iin, span.max()], len(hot)), numpy.full(member.size, vout),
-                                 member, ibias)
-        found = {key: found[key].reshape(len(hot), 2) for key in ("source", "drain", "vcas")}
-        for place, index in enumerate(hot):
-            figures[index]["ibody_b_ua"] = float(found["source"][place, 0] + found["drain"][place, 0]) * 1e6
-            figures[index]["ibody_250_b_ua"] = float(found["source"][place, 1] + found["drain"][place, 1]) * 1e6
-            figures[index]["vcas_shift_250_v"] = float(abs(found["vcas"][place, 1] - found["vcas"][place, 0]))
+    for place, index in enumerate(hot):
+        figures[index]["ibody_b_ua"] = float(heat["source"][place, 0] + heat["drain"][place, 0]) * 1e6
+        figures[index]["ibody_250_b_ua"] = float(heat["source"][place, 1] + heat["drain"][place, 1]) * 1e6
+        figures[index]["vcas_shift_250_v"] = float(abs(heat["vcas"][place, 1] - heat["vcas"][place, 0]))
     return figures
 
 
@@ -847,6 +849,7 @@ def build(choice):
 # EVALUATION
 class Evaluator:
     def __init__(self, limits=LIMITS, setting_path=SETTINGS, kit=KIT, root=tables.ROOT, schematic=False):
+        keep_freed_memory()
         self.corner_list, self.rows = specification(limits)
         self.setting = settings(setting_path)
         if schematic:
@@ -910,9 +913,7 @@ class Evaluator:
         members = [self.corners[name] for name in order]
         hot = [index for index, corner in enumerate(members) if corner.name == self.hot_corner(corner.process)]
         bodies = [self.body[members[index].process] for index in hot]
-        figures = predict_together(design, self.group(members), self.setting, self.group(bodies) if hot else None,
-                                   hot)
-        return dict(zip(order, figures))
+        return dict(zip(order, predict_together(design, self.group(members + bodies), self.setting, hot)))
 
     def group(self, members):
         key = tuple(id(member) for member in members)
@@ -1300,7 +1301,6 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="size, and fail unless --out holds the same")
     arguments = parser.parse_args(argv)
 
-    keep_freed_memory()
     started = time.monotonic()
     try:
         if arguments.schematic and not arguments.evaluate:

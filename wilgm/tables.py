@@ -44,7 +44,7 @@ DERIVED = ("gm_id", "gmb_gm")
 LOGARITHMIC = ("id", "gm", "gmb", "gds", "isb")
 SCALAR = (int, float)  # numpy.float64 included
 CHUNK = 8192  # rows a lookup takes at once
-STACKED = 32  # rows a table of a stack in a lookup, on average, from which the stack joins its tables' grids
+STACKED = 4  # rows a table of a stack in a lookup, on average, from which the stack joins its tables' grids
 MAKE = 2048  # rows a grid gives from its gathered corners alone before it makes its logarithm and signs
 
 # WELLS
@@ -433,12 +433,11 @@ def lookups(requests):
     filled = [index for index, (start, end) in enumerate(zip(starts, ends)) if end > start]
     if filled:
         bounds = [starts[index] for index in filled]
-        lows = [numpy.minimum.reduceat(column, bounds).tolist() for column in columns]
-        highs = [numpy.maximum.reduceat(column, bounds).tolist() for column in columns]
-        for place, index in enumerate(filled):
+        lows = zip(*(numpy.minimum.reduceat(column, bounds).tolist() for column in columns))
+        highs = zip(*(numpy.maximum.reduceat(column, bounds).tolist() for column in columns))
+        for index, low, high in zip(filled, lows, highs):
             try:
-                _check_bias(requests[index], sides[index], table, [low[place] for low in lows],
-                            [high[place] for high in highs])
+                _check_bias(requests[index], sides[index], table, low, high)
             except TableError as error:
                 error.request = index
                 raise
@@ -524,7 +523,8 @@ def _interpolate(pieces, cell, fractions, table):
         fresh = numpy.zeros(cell.shape, dtype=bool)
         for grid, start, end in pieces:
             if grid.ready(end - start):
-                gathered[:, start:end], sign[start:end] = grid.corners(corners[:, start:end])
+                gathered[:, start:end] = grid._log.take(corners[:, start:end], mode="clip")
+                sign[start:end] = grid._sign.take(cell[start:end], mode="clip")
             else:
                 gathered[:, start:end] = grid.linear.take(corners[:, start:end], mode="clip")
                 fresh[start:end] = grid.logarithmic
