@@ -138,6 +138,15 @@ class Corner:
             raise SizerError(str(error)) from None
         self.cache = {}  # bias branch and input diode grid, by the devices that set them
         self.junction = None
+        self.fingers = {}
+        self._alone = None
+
+    @property
+    def alone(self):
+        """The corner as Corners of one."""
+        if self._alone is None:
+            self._alone = Corners([self])
+        return self._alone
 
     def pocket(self):
         """The pocket junction's parameters, read from the kit once."""
@@ -146,8 +155,12 @@ class Corner:
         return self.junction
 
     def finger(self, device):
+        key = (device["model"], device["w"], device["l"])
+        if key in self.fingers:
+            return self.fingers[key]
         try:
-            return self.tables[device["model"]].finger(device["w"], device["l"])
+            self.fingers[key] = self.tables[device["model"]].finger(device["w"], device["l"])
+            return self.fingers[key]
         except KeyError:
             raise SizerError(f"{device['name']}: model {device['model']} has no table") from None
         except tables.TableError as error:
@@ -451,7 +464,7 @@ def operating_point(design, corner, iin, vout, ibias):
     """Node voltages and currents for arrays of IIN and Vout (A, V) of equal length."""
     iin = numpy.atleast_1d(numpy.asarray(iin, dtype=float))
     vout = numpy.broadcast_to(numpy.asarray(vout, dtype=float), iin.shape).copy()
-    found = operating_points(design, Corners([corner]), iin, vout, numpy.zeros(iin.size, dtype=int), ibias)
+    found = operating_points(design, corner.alone, iin, vout, numpy.zeros(iin.size, dtype=int), ibias)
     found.update(vb=float(found["vb"][0]), vi=float(found["vi"][0]))
     return found
 
@@ -508,7 +521,7 @@ def small_signal(design, corner, point, setting):
     """Element values of wilgm.analysis at a single operating point, with the wiring and the pocket."""
     single = {key: numpy.atleast_1d(numpy.asarray(point[key], dtype=float))[:1]
               for key in ("vgs1", "x", "vcas", "vout", "vb", "vi")}
-    return small_signals(design, Corners([corner]), single, setting)[0]
+    return small_signals(design, corner.alone, single, setting)[0]
 
 
 def small_signals(design, group, point, setting):

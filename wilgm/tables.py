@@ -494,6 +494,15 @@ def lookups(requests):
 
 def _flatten(vbs, vgs, vds, member):
     """One request's bias as flat columns, with its member and its shape."""
+    if member is None:
+        # the common case: numbers and flat arrays of floats, all of one length
+        arrays = [value for value in (vbs, vgs, vds) if type(value) is numpy.ndarray]
+        if arrays and all(value.ndim == 1 and value.dtype == float for value in arrays) and \
+                len({len(value) for value in arrays}) == 1 and \
+                all(type(value) is float or type(value) is numpy.ndarray for value in (vbs, vgs, vds)):
+            size = len(arrays[0])
+            return [value if type(value) is numpy.ndarray else numpy.full(size, value)
+                    for value in (vbs, vgs, vds)], None, (size,)
     bias = [numpy.asarray(value, dtype=float) for value in (vbs, vgs, vds)]
     if member is not None:
         bias.append(numpy.asarray(member))
@@ -520,16 +529,19 @@ def _interpolate(pieces, cell, fractions, table):
         # the grids not yet made give their corners' values, whose logarithms and signs are taken together below
         gathered = numpy.empty(corners.shape)
         sign = numpy.zeros(cell.shape, dtype=numpy.int8)
-        fresh = numpy.zeros(cell.shape, dtype=bool)
+        fresh = None
         for grid, start, end in pieces:
             if grid.ready(end - start):
                 gathered[:, start:end] = grid._log.take(corners[:, start:end], mode="clip")
                 sign[start:end] = grid._sign.take(cell[start:end], mode="clip")
             else:
                 gathered[:, start:end] = grid.linear.take(corners[:, start:end], mode="clip")
-                fresh[start:end] = grid.logarithmic
-        fresh = numpy.flatnonzero(fresh)
-        if fresh.size:
+                if grid.logarithmic:
+                    if fresh is None:
+                        fresh = numpy.zeros(cell.shape, dtype=bool)
+                    fresh[start:end] = True
+        if fresh is not None:
+            fresh = numpy.flatnonzero(fresh)
             values = gathered[:, fresh]
             sign[fresh] = _sign(values)
             gathered[:, fresh] = _logarithm(values)
@@ -616,8 +628,10 @@ def _bracket(table, name, values):
     step = table.steps[name]
     if step:
         # uniform axis
-        position = (values - axis[0]) / step
-        lower = numpy.floor(position + 1e-9)
+        position = values - axis[0]
+        position /= step
+        lower = position + 1e-9
+        numpy.floor(lower, out=lower)
         numpy.maximum(lower, 0, out=lower)
         numpy.minimum(lower, len(axis) - 2, out=lower)
         lower = lower.astype(numpy.intp)
