@@ -41,6 +41,7 @@ IBIAS_DIGITS = 2  # IBIAS to 10 nA, as a reference output is trimmed
 HARD = ("binding", "reference")  # rows a design must meet
 INFEASIBLE_COST = 1e4  # a design missing a hard row costs at least this
 TIE = 1e-4  # of a row's limit: a design within it of the reference is no worse
+BATCH = 8  # designs the polish solves together
 M2_MARGIN_SCALE = 0.1  # V, to weigh a saturation shortfall as a relative excess
 # the corners that bound the hand-sized block's rows first, then the rest of the hottest and coldest, then
 # tt_27, where targets apply
@@ -193,6 +194,59 @@ class Corners:
         """member as the tables take it, None for a single corner."""
         return None if self.single else member
 
+    def part(self, design, name):
+        return devices(design)[name]
+
+    def design(self, design, member):
+        return design
+
+    def currents(self, vbe, member):
+        """The NPN's collector and base currents."""
+        return self.npn.currents(vbe, self.place(member))
+
+
+class Batch:
+    """Several designs at the corners of one Corners, solved together: member m is design m // size at
+    corner m % size. A device is then a list, each member's own."""
+
+    def __init__(self, corners, designs):
+        self.corners, self.designs, self.size = corners, designs, len(corners.members)
+        self.members = corners.members * len(designs)
+        self.name = corners.name
+        self.vdd = numpy.tile(corners.vdd, len(designs))
+        self.single = False
+        self.parts, self.mixes = {}, {}
+
+    def finger(self, device):
+        # a design without the device lends its place to the first that has it; no point asks for it there
+        present = [found for found in device if found is not None]
+        key = present[0]["name"]
+        if key not in self.mixes:
+            stacks, family = [], []
+            for found in device[::self.size]:
+                stack = self.corners.finger(found or present[0])
+                if stack not in stacks:
+                    stacks.append(stack)
+                family.append(stacks.index(stack))
+            stacks = [stack if isinstance(stack, tables.Stack) else tables.Stack([stack]) for stack in stacks]
+            self.mixes[key] = tables.Mix(stacks, numpy.repeat(family, self.size),
+                                         numpy.tile(numpy.arange(self.size), len(self.designs)))
+        return self.mixes[key]
+
+    def place(self, member):
+        return member
+
+    def part(self, design, name):
+        if name not in self.parts:
+            self.parts[name] = [devices(found).get(name) for found in self.designs for _ in range(self.size)]
+        return self.parts[name]
+
+    def design(self, design, member):
+        return self.designs[member // self.size]
+
+    def currents(self, vbe, member):
+        return self.corners.currents(vbe, member % self.size)
+
 
 # DEVICES
 def geometry(device):
@@ -220,28 +274,45 @@ def total(corner, device, quantity, vgs, vds, vbs, well="substrate"):
 
 def totals(corner, requests, member=None):
     """total() of each (device, quantity, vgs, vds, vbs, well) in one pass over the tables; corner is a Corner,
-    or Corners with member naming each point's corner, or a list of such, one a request."""
+    or Corners with member naming each point's corner, or a list of such, one a request. A device may be a list,
+    each member's own."""
     members = member if isinstance(member, list) else [member] * len(requests)
     found, owners, counts = [], [], []
     for index, ((device, quantity, vgs, vds, vbs, well), member) in enumerate(zip(requests, members)):
         finger = corner.finger(device)
-        count = device["fingers"]
-        source, drain = geometry(device)
-        if quantity == "cdb" and device.get("place") != "array" and count > 1:
+        if isinstance(device, list):
+            first = next(found for found in device if found is not None)
+            count = numpy.array([found["fingers"] if found else 0 for found in device])[member]
+        else:
+            first, count = device, device["fingers"]
+        source, drain = geometry(first)
+        if quantity == "cdb" and first.get("place") != "array" and numpy.any(count > 1):
             found += [(finger, "cdb", vgs, vds, vbs, source, side, well, member) for side in ("inner", "outer")]
             owners += [index, index]
-            counts.append((count - 2, 2))
+            counts.append((count, True))
         else:
             found.append((finger, quantity, vgs, vds, vbs, source, drain, well, member))
             owners.append(index)
-            counts.append((count, None))
+            counts.append((count, False))
     try:
         values = tables.lookups(found)
     except tables.TableError as error:
-        raise Infeasible(f"{requests[owners[error.request]][0]['name']} at {corner.name}: {error}") from None
+        device = requests[owners[error.request]][0]
+        name = next(found for found in device if found)["name"] if isinstance(device, list) else device["name"]
+        raise Infeasible(f"{name} at {corner.name}: {error}") from None
     values = iter(values)
-    return [count * next(values) if outer is None else count * next(values) + outer * next(values)
-            for count, outer in counts]
+    results = []
+    for count, split in counts:
+        if not split:
+            results.append(count * next(values))
+            continue
+        # the two end strips are whole
+        inner, outer = next(values), next(values)
+        if isinstance(count, numpy.ndarray):
+            results.append(numpy.where(count > 1, (count - 2) * inner + 2 * outer, count * inner))
+        else:
+            results.append((count - 2) * inner + 2 * outer)
+    return results
 
 
 def source_area(device):
@@ -363,22 +434,26 @@ def bias_branch(design, corner, ibias):
 def input_voltage(design, group, iin, member):
     """VGS1 for each IIN: the diode's current on a 5 mV grid, then Newton on the table. Each corner keeps the
     values it found, as the sizer asks for the same few currents again and again."""
-    first = devices(design)["M1"]
-    key = ("M1", device_key(first))
+    first = group.part(design, "M1")
     places, asked = [], []
+    order = numpy.argsort(member, kind="stable")
+    bounds = numpy.searchsorted(member[order], numpy.arange(len(group.members) + 1)).tolist()
     for index, corner in enumerate(group.members):
-        here = numpy.flatnonzero(member == index)
+        here = order[bounds[index]:bounds[index + 1]]
+        if not here.size:
+            continue
         currents, inverse = numpy.unique(iin[here], return_inverse=True)
-        places.append((here, currents, inverse))
+        key = ("M1", device_key(first[index] if isinstance(first, list) else first))
         known = corner.cache.setdefault(key, {})
+        places.append((here, currents, inverse, known))
         asked += [(index, current) for current in currents.tolist() if current not in known]
     if asked:
         found = solve_input(first, group, *(numpy.array(values) for values in zip(*asked)))
         for (index, current), voltage in zip(asked, found.tolist()):
-            group.members[index].cache[key][current] = voltage
+            device = first[index] if isinstance(first, list) else first
+            group.members[index].cache[("M1", device_key(device))][current] = voltage
     voltage = numpy.empty(iin.shape)
-    for corner, (here, currents, inverse) in zip(group.members, places):
-        known = corner.cache[key]
+    for here, currents, inverse, known in places:
         voltage[here] = numpy.array([known[current] for current in currents.tolist()])[inverse]
     return voltage
 
@@ -386,11 +461,10 @@ def input_voltage(design, group, iin, member):
 def solve_input(first, group, member, iin):
     target = numpy.log(iin)
     voltage = numpy.empty(iin.shape)
-    for index, corner in enumerate(group.members):
+    for index in numpy.unique(member).tolist():
+        corner = group.members[index]
         here = member == index
-        if not numpy.any(here):
-            continue
-        grid, current = diode_grid(first, corner)
+        grid, current = diode_grid(first[index] if isinstance(first, list) else first, corner)
         if numpy.any(numpy.diff(current) <= 0) or numpy.any(target[here] < current[0]) or \
                 numpy.any(target[here] > current[-1]):
             raise Infeasible(f"no VGS1 for IIN at {corner.name}")
@@ -418,12 +492,18 @@ def npn_count(design):
     return max(1, round(source_area(devices(design)["M3"])))
 
 
+def npn_counts(design, group):
+    """npn_count() of each member's design, or of design."""
+    tied = group.part(design, "M3")
+    if not isinstance(tied, list):
+        return npn_count(design)
+    return numpy.array([max(1, round(source_area(device))) for device in tied])
+
+
 def branch(design, group, vgs1, vout, vb, vi, vcas_x, member, steps=False):
     """Node currents at X and VCAS for points (VCAS, X), and the parts that make them. With steps, vcas_x holds
     the points of the other arguments, then each with VCAS a step up, then each with X a step up."""
-    parts = devices(design)
-    output, tied = parts["M2"], parts["M3"]
-    sink, follower = parts["MS"], parts["MF"]
+    output, tied, sink, follower = (group.part(design, name) for name in ("M2", "M3", "MS", "MF"))
     vcas, x = vcas_x[:, 0], vcas_x[:, 1]
     if steps:
         # A step in VCAS leaves X where it was and a step in X leaves VCAS, so the parts that see only one of
@@ -452,8 +532,10 @@ def branch(design, group, vgs1, vout, vb, vi, vcas_x, member, steps=False):
     if steps:
         id2 = numpy.concatenate([id2[:base], id2])
         drain, supplied, sunk = (numpy.concatenate([values, values[:base]]) for values in (drain, supplied, sunk))
-    count = npn_count(design)
-    collector, base = (count * current for current in group.npn.currents(numpy.clip(vgs3, 0.0, 0.8), every))
+    count = npn_counts(design, group)
+    if isinstance(count, numpy.ndarray):
+        count = count[member_all]
+    collector, base = (count * current for current in group.currents(numpy.clip(vgs3, 0.0, 0.8), member_all))
     at_x = id2 - id3 - source - collector - base
     at_vcas = supplied - sunk - source - drain - base
     return {"at_x": at_x, "at_vcas": at_vcas, "id2": id2, "id3": id3, "source": source, "drain": drain,
@@ -471,14 +553,16 @@ def operating_point(design, corner, iin, vout, ibias):
 
 def operating_points(design, group, iin, vout, member, ibias):
     """operating_point() at points of several corners, member naming each point's place in group. A corner's
-    points lie together and solve exactly as they would alone."""
-    bias = numpy.array([bias_branch(design, corner, ibias) for corner in group.members])
+    points lie together and solve exactly as they would alone. ibias may be a list, each member's own."""
+    ibias = ibias if isinstance(ibias, list) else [ibias] * len(group.members)
+    present = numpy.bincount(member, minlength=len(group.members)) > 0
+    bias = numpy.array([bias_branch(group.design(design, index), corner, ibias[index]) if used else (0.0, 0.0, 0.0)
+                        for index, (corner, used) in enumerate(zip(group.members, present))])
     vb, vi, vcas0 = bias[member, 0], bias[member, 1], bias[member, 2]
     vgs1 = input_voltage(design, group, iin, member)
 
     # START: no body current, VCAS from the follower alone, X from M2 and M3 alone
-    parts = devices(design)
-    tied, output = parts["M3"], parts["M2"]
+    tied, output = group.part(design, "M3"), group.part(design, "M2")
     low = numpy.maximum(0.002, vcas0 - tables.WELLS["pocket"][1] + 0.002)
     high = numpy.minimum(vcas0 - 0.01, vout - 0.002)
     if numpy.any(high <= low):
@@ -524,14 +608,14 @@ def small_signal(design, corner, point, setting):
     return small_signals(design, corner.alone, single, setting)[0]
 
 
-def small_signals(design, group, point, setting):
-    """small_signal() of each corner of group, point holding one operating point of each."""
-    parts = devices(design)
-    tied = parts["M3"]
+def small_signals(design, group, point, setting, members=None):
+    """small_signal() at one operating point of each member of group that members names (all by default)."""
+    tied = group.part(design, "M3")
     vgs1, x, vcas, vout, vb, vi = (point[key] for key in ("vgs1", "x", "vcas", "vout", "vb", "vi"))
     vgs3 = vcas - x
     count = len(vgs1)
-    place = group.place(numpy.arange(count))
+    members = numpy.arange(count) if members is None else numpy.asarray(members)
+    place = group.place(members)
 
     # junction conductance of the tied source, at fixed VGS and VDS
     step = 2e-3
@@ -539,11 +623,12 @@ def small_signals(design, group, point, setting):
                                   (tied, "isb", vgs3, vout - x, vgs3 - step, "pocket")], place)
     g_j = (above - below) / (2 * step)
 
-    wiring = wiring_capacitance(design, setting)
     layout = setting["layout"]
-    pwell_area, pwell_perimeter = pocket_geometry(tied, layout)
-    c_pocket = []
-    for corner, level in zip(group.members, vcas):
+    wirings, c_pocket = [], []
+    for index, level in zip(members.tolist(), vcas):
+        corner, member_design = group.members[index], group.design(design, index)
+        wirings.append(wiring_capacitance(member_design, setting))
+        pwell_area, pwell_perimeter = pocket_geometry(devices(member_design)["M3"], layout)
         try:
             c_pocket.append(junction.pocket_capacitance(pwell_area, pwell_perimeter, corner.vdd - float(level),
                                                         corner.process, corner.temp, corner.kit,
@@ -551,23 +636,28 @@ def small_signals(design, group, point, setting):
         except (junction.JunctionError, KitError) as error:
             raise SizerError(f"pocket junction at {corner.name}: {error}") from None
 
-    # ELEMENTS, each device at its own bias
-    biases = {"MC": (vcas, 0.0, 0.0, "substrate")} if "MC" in parts else {}
-    biases.update({
+    # ELEMENTS, each device at its own bias; MC only where the design has it
+    bypassed = [row for row, index in enumerate(members.tolist()) if "MC" in devices(group.design(design, index))]
+    biases = {
+        "MC": (vcas[bypassed], 0.0, 0.0, "substrate"),
         "M1": (vgs1, vgs1, 0.0, "substrate"), "M2": (vgs1, x, 0.0, "substrate"),
-        "M3": (vgs3, vout - x, vgs3, "pocket"), "MF": (vi - vcas, group.vdd[:count] - vcas, -vcas, "substrate"),
+        "M3": (vgs3, vout - x, vgs3, "pocket"), "MF": (vi - vcas, group.vdd[members] - vcas, -vcas, "substrate"),
         "MS": (vb, vcas, 0.0, "substrate"), "MB": (vb, vb, 0.0, "substrate"),
-        "MG": (vi - vb, vi - vb, -vb, "substrate")})
+        "MG": (vi - vb, vi - vb, -vb, "substrate")}
+    if not bypassed:
+        del biases["MC"]
     wanted = [(name, quantity) for name in biases for quantity in ELEMENTS[name]]
-    found = dict(zip(wanted, totals(group, [(parts[name], quantity, *biases[name]) for name, quantity in wanted],
-                                    place)))
+    places = [group.place(members[bypassed]) if name == "MC" else place for name, _ in wanted]
+    found = dict(zip(wanted, totals(group, [(group.part(design, name), quantity, *biases[name])
+                                            for name, quantity in wanted], places)))
     elements = []
     for index in range(count):
         m1, m2, m3, mf, ms, mb, mg = ({quantity: float(found[(name, quantity)][index]) for quantity in ELEMENTS[name]}
                                       for name in ("M1", "M2", "M3", "MF", "MS", "MB", "MG"))
         bypass = 0.0
-        if "MC" in parts:
-            bypass = sum(float(found[("MC", quantity)][index]) for quantity in ELEMENTS["MC"])
+        if index in bypassed:
+            bypass = sum(float(found[("MC", quantity)][bypassed.index(index)]) for quantity in ELEMENTS["MC"])
+        wiring = wirings[index]
         values = {
             "gm1": m1["gm"], "gds1": m1["gds"],
             "c_in": m1["cgs"] + m1["cgb"] + m1["cdb"] + m1["cds"] + m2["cgs"] + m2["cgb"] + wiring["in"],
@@ -657,7 +747,7 @@ def predict(design, corner, setting, body_corner=None, violated=None):
              for key, value in sweep.items()}
 
     # MISMATCH
-    figures["sigma_b"] = sigma(design, corner, point)[0]
+    figures["sigma_b"] = sigma(design, corner.alone, point)[0]
     if stop():
         return figures
 
@@ -689,45 +779,45 @@ def predict(design, corner, setting, body_corner=None, violated=None):
     return figures
 
 
-def predict_together(design, group, setting, hot=()):
-    """predict() at several corners at once, without stopping early. group holds the corners, then the body
-    corner of each that hot names. Infeasible at any corner, which predict() alone then names."""
+def predict_together(design, group, setting, main, heat=()):
+    """predict() at several members of group at once, without stopping early: one figure set for each member
+    main names, and the 125 C figures of each (main place, body member) pair in heat. Infeasible at any member,
+    which predict() alone then names."""
     conditions = setting["conditions"]
     iin = conditions["iin_ua"] * 1e-6
     vout = float(conditions["vout_v"])
-    ibias = design["bias"]["ibias_ua"] * 1e-6
-    members = numpy.arange(len(group.members) - len(hot))
+    ibias = [group.design(design, index)["bias"]["ibias_ua"] * 1e-6 for index in range(len(group.members))]
+    main = numpy.asarray(main)
+    hot = numpy.array([member for _, member in heat], dtype=int)
     columns = {}
 
     # DC, and the body current at 125 C at IIN and the top of the range
     span = numpy.array(sorted(set(conditions["range_ua"]) | {conditions["iin_ua"]})) * 1e-6
-    body = numpy.array([iin, span.max()])
-    member = numpy.concatenate([numpy.repeat(members, span.size),
-                                numpy.repeat(members.size + numpy.arange(len(hot)), 2)])
-    currents = numpy.concatenate([numpy.tile(span, members.size), numpy.tile(body, len(hot))])
+    member = numpy.concatenate([numpy.repeat(main, span.size), numpy.repeat(hot, 2)])
+    currents = numpy.concatenate([numpy.tile(span, main.size), numpy.tile([iin, span.max()], hot.size)])
     found = operating_points(design, group, currents, numpy.full(member.size, vout), member, ibias)
-    sweep = {key: value[:members.size * span.size].reshape(members.size, span.size) for key, value in found.items()}
-    heat = {key: found[key][members.size * span.size:].reshape(len(hot), 2) for key in ("source", "drain", "vcas")}
+    sweep = {key: value[:main.size * span.size].reshape(main.size, span.size) for key, value in found.items()}
+    body = {key: found[key][main.size * span.size:].reshape(hot.size, 2) for key in ("source", "drain", "vcas")}
     nominal = int(numpy.argmin(numpy.abs(span - iin)))
     ratio = sweep["iout"] / span
     columns["gain_b"] = ratio[:, nominal]
     columns["vcas_v"] = sweep["vcas"][:, nominal]
     columns["vx_v"] = sweep["x"][:, nominal]
     columns["ibody_50_b_ua"] = (sweep["source"][:, nominal] + sweep["drain"][:, nominal]) * 1e6
-    columns["ibias_b_ua"] = (ibias + (sweep["follower"][:, nominal] + sweep["collector"][:, nominal])) * 1e6
+    columns["ibias_b_ua"] = (numpy.array(ibias)[main] +
+                             (sweep["follower"][:, nominal] + sweep["collector"][:, nominal])) * 1e6
     columns["flat_b_pct"] = numpy.max(numpy.abs(ratio - 1), axis=1) * 100
     columns["gain_1_b"], columns["gain_250_b"] = ratio[:, 0], ratio[:, -1]
-    output = devices(design)["M2"]
-    gm, = totals(group, [(output, "gm", sweep["vgs1"][:, -1], sweep["x"][:, -1], 0.0, "substrate")],
-                 group.place(members))
+    gm, = totals(group, [(group.part(design, "M2"), "gm", sweep["vgs1"][:, -1], sweep["x"][:, -1], 0.0,
+                          "substrate")], group.place(main))
     columns["m2_margin_250_v"] = sweep["x"][:, -1] - 2 * sweep["id2"][:, -1] / gm
     point = {key: value[:, nominal] for key, value in sweep.items()}
 
     # MISMATCH
-    columns["sigma_b"] = sigma(design, group, point, group.place(members))
+    columns["sigma_b"] = sigma(design, group, point, group.place(main), main)
 
-    # SMALL SIGNAL, every corner's model at once: element values (corners, 1)
-    elements = small_signals(design, group, point, setting)
+    # SMALL SIGNAL, every member's model at once: element values (members, 1)
+    elements = small_signals(design, group, point, setting, main)
     values = {name: numpy.array([[found[name]] for found, _ in elements]) for name in elements[0][0]}
     supply = {node: tuple(numpy.array([[found[node][part]] for _, found in elements]) for part in (0, 1))
               for node in elements[0][1]}
@@ -744,18 +834,18 @@ def predict_together(design, group, setting, hot=()):
 
     # COMPLIANCE
     outputs = [compliance_outputs(vout, float(level)) for level in columns["vcas_v"]]
-    member = numpy.repeat(members, [piece.size for piece in outputs])
+    member = numpy.repeat(main, [piece.size for piece in outputs])
     currents = operating_points(design, group, numpy.full(member.size, iin), numpy.concatenate(outputs), member,
                                 ibias)["iout"]
     ends = numpy.cumsum([piece.size for piece in outputs])
     columns["vmin_b_v"] = [lowest_output(piece, currents[end - piece.size:end], float(reference), vout,
-                                         corner.name)
-                           for piece, end, reference, corner in zip(outputs, ends, point["iout"], group.members)]
-    figures = [{name: float(values[index]) for name, values in columns.items()} for index in members]
-    for place, index in enumerate(hot):
-        figures[index]["ibody_b_ua"] = float(heat["source"][place, 0] + heat["drain"][place, 0]) * 1e6
-        figures[index]["ibody_250_b_ua"] = float(heat["source"][place, 1] + heat["drain"][place, 1]) * 1e6
-        figures[index]["vcas_shift_250_v"] = float(abs(heat["vcas"][place, 1] - heat["vcas"][place, 0]))
+                                         group.members[index].name)
+                           for piece, end, reference, index in zip(outputs, ends, point["iout"], main)]
+    figures = [{name: float(values[index]) for name, values in columns.items()} for index in range(main.size)]
+    for row, (place, _) in enumerate(heat):
+        figures[place]["ibody_b_ua"] = float(body["source"][row, 0] + body["drain"][row, 0]) * 1e6
+        figures[place]["ibody_250_b_ua"] = float(body["source"][row, 1] + body["drain"][row, 1]) * 1e6
+        figures[place]["vcas_shift_250_v"] = float(abs(body["vcas"][row, 1] - body["vcas"][row, 0]))
     return figures
 
 
@@ -800,11 +890,10 @@ def lowest_output(outputs, currents, reference, vout, name):
     return float(outputs[index - 1] + fraction * (outputs[index] - outputs[index - 1]))
 
 
-def sigma(design, corner, point, member=None):
+def sigma(design, corner, point, member=None, members=None):
     """Iout/Iin from each finger's own threshold draw: M1 and M2 through gm/ID, M3 through M2's Vds; one figure
-    for each entry of point, each at its own corner where member names it."""
-    parts = devices(design)
-    first, output, tied = parts["M1"], parts["M2"], parts["M3"]
+    for each entry of point, each at its own corner where member names it, members the entries' places."""
+    first, output, tied = (corner.part(design, name) for name in ("M1", "M2", "M3"))
     vgs1, x = point["vgs1"], point["x"]
     gm1, id1, gm2, id2, gds2 = totals(corner, [
         (first, "gm", vgs1, vgs1, 0.0, "substrate"), (first, "id", vgs1, vgs1, 0.0, "substrate"),
@@ -812,11 +901,12 @@ def sigma(design, corner, point, member=None):
         (output, "gds", vgs1, x, 0.0, "substrate")], member)
     found = []
     for index in range(vgs1.size):
+        parts = devices(corner.design(design, index if members is None else int(members[index])))
         total_variance = 0.0
-        for device, ratio in ((first, gm1[index] / id1[index]), (output, gm2[index] / id2[index])):
+        for device, ratio in ((parts["M1"], gm1[index] / id1[index]), (parts["M2"], gm2[index] / id2[index])):
             total_variance += (float(ratio) * mismatch_vth(device)) ** 2 / device["fingers"]
         slope = float(gds2[index] / id2[index])
-        total_variance += (slope * mismatch_vth(tied)) ** 2 / tied["fingers"]
+        total_variance += (slope * mismatch_vth(parts["M3"])) ** 2 / parts["M3"]["fingers"]
         found.append(math.sqrt(total_variance))
     return found
 
@@ -923,10 +1013,47 @@ class Evaluator:
 
     def together(self, design, order):
         """The figures of the corners named in order, solved together."""
+        group, main, heat = self.layout(order)
+        return dict(zip(order, predict_together(design, group, self.setting, main, heat)))
+
+    def layout(self, order):
+        """The corners named in order, then the body corner of each process's hottest: their Corners, the
+        places of the corners and (place, body member) of the hottest."""
         members = [self.corners[name] for name in order]
         hot = [index for index, corner in enumerate(members) if corner.name == self.hot_corner(corner.process)]
         bodies = [self.body[members[index].process] for index in hot]
-        return dict(zip(order, predict_together(design, self.group(members + bodies), self.setting, hot)))
+        heat = [(index, len(members) + place) for place, index in enumerate(hot)]
+        return self.group(members + bodies), list(range(len(members))), heat
+
+    def prefetch(self, designs, corners=None):
+        """Figures of several designs, solved together, into the cache figures() reads, without stopping early.
+        A design that the others would drag down with it is left to figures() alone."""
+        order = [name for name in self.corners if corners is None or name in corners]
+        keys = [json.dumps(design, sort_keys=True) + str(corners) + str(False) for design in designs]
+        waiting = {}
+        for key, design in zip(keys, designs):
+            if key not in self.cache:
+                waiting.setdefault(key, design)
+        if len(waiting) > BATCH:
+            # in batches, as the temporaries of many more would outgrow the caches and the heap
+            items = list(waiting.items())
+            for start in range(0, len(items), BATCH):
+                self.prefetch([design for _, design in items[start:start + BATCH]], corners)
+            return
+        if len(waiting) < 2 or len(order) < 2:
+            return
+        group, main, heat = self.layout(order)
+        batch = Batch(group, list(waiting.values()))
+        size = len(group.members)
+        main_all = [design * size + place for design in range(len(waiting)) for place in main]
+        heat_all = [(design * len(main) + place, design * size + member)
+                    for design in range(len(waiting)) for place, member in heat]
+        try:
+            figures = predict_together(None, batch, self.setting, main_all, heat_all)
+        except (SizerError, ValueError):
+            return  # figures() alone finds which design fails and how
+        for index, key in enumerate(waiting):
+            self.cache[key] = dict(zip(order, figures[index * len(main):(index + 1) * len(main)]))
 
     def group(self, members):
         key = tuple(id(member) for member in members)
@@ -1176,13 +1303,15 @@ def size(evaluator, log=sys.stdout):
     def polish(vector):
         best_cost, steps, tried = full(vector), 0, 0
         while True:
-            trials = []
+            neighbours = []
             for index, (low, high) in enumerate(bounds):
                 for step in (-1, 1):
                     trial = list(vector)
                     trial[index] += step
                     if low <= trial[index] <= high:
-                        trials.append((full(trial), trial))
+                        neighbours.append(trial)
+            evaluator.prefetch([build(decode(trial)) for trial in neighbours], screening)
+            trials = [(full(trial), trial) for trial in neighbours]
             tried += len(trials)
             found, trial = min(trials, key=lambda entry: entry[0])
             if found >= best_cost - 1e-9:

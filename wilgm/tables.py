@@ -295,6 +295,21 @@ class Stack:
         return self._cache[key]
 
 
+class Mix:
+    """Fingers of several stacks looked up together: member m takes the finger at place index[m] of
+    stacks[family[m]]."""
+
+    def __init__(self, stacks, family, index):
+        for stack in stacks[1:]:
+            if stack.table.grid_key != stacks[0].table.grid_key:
+                raise TableError(f"{stack.table.file} and {stacks[0].table.file} do not share their grid")
+        self.stacks = stacks
+        self.family = numpy.asarray(family, dtype=numpy.intp)
+        self.index = numpy.asarray(index, dtype=numpy.intp)
+        self.table = stacks[0].table
+        self.model = stacks[0].model
+
+
 class Grid:
     """One quantity of one finger size and length over the bias axes, flat. The sign of each cell is 1 or -1
     where its eight corners share it, so that it interpolates in the logarithm, and 0 where it interpolates
@@ -409,16 +424,24 @@ def lookups(requests):
         order = None
         if member is None:
             pieces.append((start, start + len(columns[0]), finger.grids(quantity, sides[-1])))
-        elif len(member) >= STACKED * len(finger.fingers):
-            pieces.append((start, start + len(columns[0]), finger.stacked(quantity, sides[-1])))
-            offsets.append((start, member * table.grid_size))
         else:
-            if numpy.any(member[1:] < member[:-1]):
-                order = numpy.argsort(member, kind="stable")
-                columns, member = [column[order] for column in columns], member[order]
-            bounds = [0] + (numpy.flatnonzero(member[1:] != member[:-1]) + 1).tolist() + [len(member)]
-            pieces += [(start + low, start + high, finger.fingers[member[low]].grids(quantity, sides[-1]))
-                       for low, high in zip(bounds, bounds[1:]) if high > low]
+            if isinstance(finger, Mix):
+                stacks, family, place = finger.stacks, finger.family[member], finger.index[member]
+            else:
+                stacks, family, place = [finger], numpy.zeros(len(member), dtype=numpy.intp), member
+            if len(stacks) > 1 or len(member) < STACKED * len(stacks[0].fingers):
+                key = family * (1 + int(place.max())) + place
+                if numpy.any(key[1:] < key[:-1]):
+                    order = numpy.argsort(key, kind="stable")
+                    columns, family, place = [column[order] for column in columns], family[order], place[order]
+            for low, high in _runs(family):
+                stack = stacks[family[low]]
+                if high - low >= STACKED * len(stack.fingers):
+                    pieces.append((start + low, start + high, stack.stacked(quantity, sides[-1])))
+                    offsets.append((start + low, place[low:high] * table.grid_size))
+                else:
+                    pieces += [(start + first, start + last, stack.fingers[place[first]].grids(quantity, sides[-1]))
+                               for first, last in _runs(place[low:high], low)]
         flat.append((columns, shape))
         orders.append(order)
         start += len(columns[0])
@@ -490,6 +513,12 @@ def lookups(requests):
         # [()] gives a scalar for a scalar bias
         found.append(here.reshape(shape)[()])
     return found
+
+
+def _runs(values, start=0):
+    """(first, last) of each run of equal values, counted from start."""
+    bounds = [0] + (numpy.flatnonzero(values[1:] != values[:-1]) + 1).tolist() + [len(values)]
+    return [(start + low, start + high) for low, high in zip(bounds, bounds[1:]) if high > low]
 
 
 def _flatten(vbs, vgs, vds, member):
