@@ -197,6 +197,9 @@ class Corners:
     def part(self, design, name):
         return devices(design)[name]
 
+    def parts(self, design):
+        return devices(design)
+
     def design(self, design, member):
         return design
 
@@ -215,7 +218,7 @@ class Batch:
         self.name = corners.name
         self.vdd = numpy.tile(corners.vdd, len(designs))
         self.single = False
-        self.parts, self.mixes = {}, {}
+        self.devices, self.mixes = {}, {}
 
     def finger(self, device):
         # a design without the device lends its place to the first that has it; no point asks for it there
@@ -237,9 +240,12 @@ class Batch:
         return member
 
     def part(self, design, name):
-        if name not in self.parts:
-            self.parts[name] = [devices(found).get(name) for found in self.designs for _ in range(self.size)]
-        return self.parts[name]
+        if name not in self.devices:
+            self.devices[name] = [devices(found).get(name) for found in self.designs for _ in range(self.size)]
+        return self.devices[name]
+
+    def parts(self, design):
+        return {name: self.part(design, name) for name in devices(self.designs[0])}
 
     def design(self, design, member):
         return self.designs[member // self.size]
@@ -503,7 +509,8 @@ def npn_counts(design, group):
 def branch(design, group, vgs1, vout, vb, vi, vcas_x, member, steps=False):
     """Node currents at X and VCAS for points (VCAS, X), and the parts that make them. With steps, vcas_x holds
     the points of the other arguments, then each with VCAS a step up, then each with X a step up."""
-    output, tied, sink, follower = (group.part(design, name) for name in ("M2", "M3", "MS", "MF"))
+    parts = group.parts(design)
+    output, tied, sink, follower = parts["M2"], parts["M3"], parts["MS"], parts["MF"]
     vcas, x = vcas_x[:, 0], vcas_x[:, 1]
     if steps:
         # A step in VCAS leaves X where it was and a step in X leaves VCAS, so the parts that see only one of
@@ -519,7 +526,7 @@ def branch(design, group, vgs1, vout, vb, vi, vcas_x, member, steps=False):
     if numpy.any(vgs3 > tables.WELLS["pocket"][1]) or numpy.any(x < 0.0) or numpy.any(vds3 < 0):
         raise Infeasible("X outside the tables' range")
     # the drain junction as the source one seen from the drain, channel off
-    vbd = numpy.clip(vcas_pair - vout, -0.6, 0.7)
+    vbd = numpy.minimum(numpy.maximum(vcas_pair - vout, -0.6), 0.7)
     vdd = group.vdd[member]
     pair, every = group.place(member), group.place(member_all)
     id2, id3, source, drain, supplied, sunk = totals(group, [
@@ -535,7 +542,8 @@ def branch(design, group, vgs1, vout, vb, vi, vcas_x, member, steps=False):
     count = npn_counts(design, group)
     if isinstance(count, numpy.ndarray):
         count = count[member_all]
-    collector, base = (count * current for current in group.currents(numpy.clip(vgs3, 0.0, 0.8), member_all))
+    vbe = numpy.minimum(numpy.maximum(vgs3, 0.0), 0.8)
+    collector, base = (count * current for current in group.currents(vbe, member_all))
     at_x = id2 - id3 - source - collector - base
     at_vcas = supplied - sunk - source - drain - base
     return {"at_x": at_x, "at_vcas": at_vcas, "id2": id2, "id3": id3, "source": source, "drain": drain,

@@ -161,6 +161,14 @@ class Table:
         self.corner_offsets = [a * self.strides[0] + b * self.strides[1] + c
                                for a in (0, 1) for b in (0, 1) for c in (0, 1)]
         self.corner_column = numpy.array(self.corner_offsets)[:, None]
+        # the uniform axes, bracketed together: their rows, lowest values, steps and highest cells
+        rows = [axis for axis, name in enumerate(AXES) if self.steps[name]]
+        self.uniform = None
+        if rows:
+            index = slice(rows[0], rows[-1] + 1) if rows == list(range(rows[0], rows[-1] + 1)) else rows
+            self.uniform = (index, numpy.array([[self.axis_lists[AXES[axis]][0]] for axis in rows]),
+                            numpy.array([[self.steps[AXES[axis]]] for axis in rows]),
+                            numpy.array([[len(self.axis_lists[AXES[axis]]) - 2] for axis in rows]))
         self.values = {name: arrays[name] for name in INTRINSIC + JUNCTION}
         self._fingers = {}
 
@@ -447,17 +455,14 @@ def lookups(requests):
         start += len(columns[0])
     ends = list(itertools.accumulate(len(columns[0]) for columns, _ in flat))
     starts = [0] + ends[:-1]
-    if len(flat) == 1:
-        columns = flat[0][0]
-    else:
-        columns = [numpy.concatenate([entry[0][axis] for entry in flat]) for axis in range(3)]
+    columns = numpy.concatenate([entry[0][axis] for axis in range(3) for entry in flat]).reshape(3, -1)
 
     # CHECKS, request by request in the order single lookups make them
     filled = [index for index, (start, end) in enumerate(zip(starts, ends)) if end > start]
     if filled:
         bounds = [starts[index] for index in filled]
-        lows = zip(*(numpy.minimum.reduceat(column, bounds).tolist() for column in columns))
-        highs = zip(*(numpy.maximum.reduceat(column, bounds).tolist() for column in columns))
+        lows = numpy.minimum.reduceat(columns, bounds, axis=1).T.tolist()
+        highs = numpy.maximum.reduceat(columns, bounds, axis=1).T.tolist()
         for index, low, high in zip(filled, lows, highs):
             try:
                 _check_bias(requests[index], sides[index], table, low, high)
@@ -475,11 +480,9 @@ def lookups(requests):
             offset[start:start + len(shift)] = shift
     for first in range(0, len(value), CHUNK):
         last = min(first + CHUNK, len(value))
-        brackets = [_bracket(table, name, column[first:last]) for name, column in zip(AXES, columns)]
-        cell = brackets[0][0] * table.strides[0] + brackets[1][0] * table.strides[1] + brackets[2][0]
+        cell, fractions = _cells(table, columns[:, first:last])
         if offset is not None:
             cell += offset[first:last]
-        fractions = [fraction for _, fraction in brackets]
         overlap = [(max(start, first) - first, min(end, last) - first, grids)
                    for start, end, grids in pieces if start < last and end > first]
         value[first:last] = _interpolate([(grids[0][0], low, high) for low, high, grids in overlap],
@@ -649,6 +652,32 @@ def _trilinear_scalar(values, fractions):
     values = [values[index] + fraction_vds * (values[index + 1] - values[index]) for index in (0, 2, 4, 6)]
     values = [values[index] + fraction_vgs * (values[index + 1] - values[index]) for index in (0, 2)]
     return values[0] + fraction_vbs * (values[1] - values[0])
+
+
+def _cells(table, columns):
+    """The flat index of each point's lowest corner and its fractions along the axes, from columns (3, N) of
+    VBS, VGS and VDS. The uniform axes are bracketed together."""
+    lowers, fractions = [None] * 3, [None] * 3
+    uniform = table.uniform
+    if uniform:
+        axes, low, step, top = uniform
+        position = columns[axes] - low
+        position /= step
+        lower = position + 1e-9
+        numpy.floor(lower, out=lower)
+        numpy.maximum(lower, 0, out=lower)
+        numpy.minimum(lower, top, out=lower)
+        fraction = position - lower
+        lower = lower.astype(numpy.intp)
+        numpy.maximum(fraction, 0.0, out=fraction)
+        numpy.minimum(fraction, 1.0, out=fraction)
+        for row, axis in enumerate(range(axes.start, axes.stop) if isinstance(axes, slice) else axes):
+            lowers[axis], fractions[axis] = lower[row], fraction[row]
+    for axis, name in enumerate(AXES):
+        if lowers[axis] is None:
+            lowers[axis], fractions[axis] = _bracket(table, name, columns[axis])
+    cell = lowers[0] * table.strides[0] + lowers[1] * table.strides[1] + lowers[2]
+    return cell, fractions
 
 
 def _bracket(table, name, values):
