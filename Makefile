@@ -9,6 +9,12 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT PDK
 
+# ONE THREAD, ONE KERNEL
+# OpenBLAS picks its kernels by CPU, so every Python step runs one thread on one fixed core type, whatever the host.
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS := 1
+export OPENBLAS_CORETYPE := Nehalem
+
 CELLS := mirror_b
 
 .PHONY: all install tables size size-check analysis netlist schematic testbench layout layout-check lef views views-check datasheet-plots signoff substrate mc test clean

@@ -2,8 +2,9 @@ Design review
 =============
 
 Findings R1 to R11 come from the design review of the plan, S1 to S3 from a second reading of it, T1 to T5
-from a review of the plan and the work items that follow block B, and B1 and B2 from a seeded random draw of
-sizing points inside the sizer's search (seed 20261226), whose designs the benches could not measure. Each finding has the case that fails, its
+from a review of the plan and the work items that follow block B, B1 and B2 from a seeded random draw of sizing
+points inside the sizer's search (seed 20261226), whose designs the benches could not measure, and U3 from the
+third review of the plan. Each finding has the case that fails, its
 severity, the fix we made and what covers it now. Where nothing covers it yet, the row of ``signoff/pending`` that
 lists it is named.
 
@@ -205,3 +206,13 @@ lists it is named.
      - tests/test_benches.py: test_stale_layout_is_refused, test_gds_rebuilt_without_its_report_is_refused,
        test_layout_report_missing_or_garbled, test_schematic_pocket_from_the_sizer_rule (a hand calculation of
        the rule for 16 fingers of 5/0.5 um) and test_netlist_kind.
+   * - U3
+     - ``make size-check`` compared the text of full-precision floats, and a host whose rebuilt tables differ in
+       the last bits wrote a reference limit of 3.9654558577024273 against the committed 3.9654558577024, so CI
+       depended on the machine.
+     - high
+     - Figures and limits written at four significant digits and compared within half a unit of the last; costs
+       compared on a 1e-6 MHz grid; one OpenBLAS thread and one core type in every Python step; Newton's 2 by 2
+       solve in closed form; another design accepted only at the same cost on the checking host.
+     - tests/test_sizer.py: test_tables_perturbed_in_their_last_bits_size_the_same_design (every tabled value
+       moved by 1e-12 of itself), test_figure_agrees_at_its_written_digits and the test_check cases.

@@ -11,7 +11,29 @@ reference.
 
 ``make size`` runs the sizer and writes design/mirror_b.sized.json. The file names the command that made it and
 holds the design in the form of design/mirror_b.json, its estimated area and its predicted figures at all 15
-corners. ``make size-check``, part of ``make``, sizes again and fails unless the result equals the committed file.
+corners. ``make size-check``, part of ``make``, sizes again and compares the result with the committed file.
+
+Regeneration on another host
+----------------------------
+
+The device tables are rebuilt by ngspice on every machine, so their values differ between hosts in the last bits,
+and OpenBLAS picks its kernels by CPU. A text comparison of full-precision floats failed on that account: a
+reference-row limit came out as 3.9654558577024273 against the committed 3.9654558577024 (``make size-check`` on a
+build of c1df72e, design unchanged). The sizer now keeps such differences out of the result:
+
+- every figure, limit and area estimate is written at four significant digits, and the check compares the design
+  exactly and every figure against its written value within half a unit of the fourth digit;
+- costs are compared on a grid of 1e-6 MHz, so that a last-bit difference cannot reorder two designs;
+- the Makefile runs every Python step with one OpenBLAS thread and one fixed core type (Nehalem);
+- where the check's sizing still ends on another design, both designs are scored at every corner on this host,
+  both costs are printed, and the check passes only if they agree on that grid, holding the committed design's
+  figures to the file.
+
+tests/test_sizer.py moves every tabled value of the devices and the NPN by 1e-12 of itself, sizes again and
+requires the committed design and a passing check
+(``test_tables_perturbed_in_their_last_bits_size_the_same_design``), and holds the check to a figure off in its
+last written digit (fails), a difference below that digit (passes), another design at the same or another cost,
+and a missing or garbled file.
 
 Inputs
 ------

@@ -1,5 +1,6 @@
 import copy
 import csv
+import io
 import json
 import math
 import shutil
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from wilgm import mismatch, ngspice, sizer, tables
+from wilgm import mismatch, ngspice, npn, sizer, tables
 from wilgm.kit import model_library
 
 REPO = Path(__file__).resolve().parents[1]
@@ -373,16 +374,109 @@ def test_t3_sizer_writes_the_sized_file_and_leaves_the_built_design(tmp_path, mo
     assert built_file.read_bytes() == before
 
 
-def test_t3_check_fails_on_a_changed_file(tmp_path):
-    text = (REPO / "design" / "mirror_b.sized.json").read_text()
-    committed = tmp_path / "sized.json"
-    committed.write_text(text)
-    sizer.same(committed, text)
-    changed = text.replace('"ibias_ua": ', '"ibias_ua": 1', 1)
-    with pytest.raises(sizer.SizerError, match="differs"):
-        sizer.same(committed, changed)
-    with pytest.raises(sizer.SizerError, match="No such file"):
-        sizer.same(tmp_path / "none.json", text)
+# SIZED FILE AND ITS CHECK
+
+@pytest.mark.parametrize("written, value, same", [
+    (3.966, 3.96649, True), (3.966, 3.96551, True), (3.966, 3.9665 * (1 + 1e-13), True),
+    (3.966, 3.967, False), (3.966, 3.965, False), (3.966, 3.96651, False),
+    (-0.01478, -0.014784, True), (-0.01478, -0.01479, False), (0.0, 0.0, True), (0.0, 1e-30, False),
+    (150, 150.0, True), (True, 1, False), ("fs_85", "fs_85", True), ("fs_85", "sf_85", False),
+])
+def test_figure_agrees_at_its_written_digits(written, value, same):
+    assert sizer.agrees(written, value) == same
+
+
+def test_written_limits_and_figures_have_four_digits(evaluator):
+    document = sizer.document(evaluator, BUILT, evaluator.figures(BUILT, ("fs_85",)))
+    numbers = [row[key] for row in document["rows"] for key in ("limit", "predicted")]
+    numbers += [value for figures in document["predicted"].values() for value in figures.values()]
+    numbers.append(document["area_estimate_um2"])
+    assert all(value == sizer.significant(value, 4) for value in numbers)
+    assert any(row["limit"] == pytest.approx(3.965, abs=1e-12) for row in document["rows"])
+
+
+def sized_copy(tmp_path, change=None):
+    committed = json.loads((REPO / "design" / "mirror_b.sized.json").read_text())
+    if change:
+        change(committed)
+    path = tmp_path / "sized.json"
+    path.write_text(json.dumps(committed, indent=1) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def built_figures(evaluator):
+    return evaluator.figures(BUILT)
+
+
+def test_check_passes_on_the_committed_file(evaluator, built_figures, tmp_path):
+    sizer.check(sized_copy(tmp_path), evaluator, BUILT, built_figures)
+
+
+def test_check_fails_on_a_figure_off_in_its_last_digit(evaluator, built_figures, tmp_path):
+    def nudge(committed):
+        value = committed["predicted"]["fs_85"]["bw_b_mhz"]
+        committed["predicted"]["fs_85"]["bw_b_mhz"] = round(value + 0.1, 1)
+    with pytest.raises(sizer.SizerError, match=r"predicted.fs_85.bw_b_mhz"):
+        sizer.check(sized_copy(tmp_path, nudge), evaluator, BUILT, built_figures)
+
+
+def test_check_fails_on_a_changed_design(evaluator, built_figures, tmp_path, monkeypatch, capsys):
+    def more_bias(committed):
+        committed["bias"]["ibias_ua"] = 4.6
+    with pytest.raises(sizer.SizerError, match="another design"):
+        sizer.check(sized_copy(tmp_path, more_bias), evaluator, BUILT, built_figures)
+    assert "cost" in capsys.readouterr().out
+
+
+def test_check_takes_another_design_at_the_same_cost(evaluator, built_figures, tmp_path, monkeypatch, capsys):
+    # the committed design is BUILT; this host's sizing is taken to end on a neighbour of equal cost
+    neighbour = copy.deepcopy(BUILT)
+    neighbour["bias"]["ibias_ua"] = 4.6
+    monkeypatch.setattr(sizer, "score", lambda evaluator, design, corners=None, early=True: (-180.0, None))
+    sizer.check(sized_copy(tmp_path), evaluator, neighbour, {})
+    assert "-180.000000 now against -180.000000" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text, message", [(None, "No such file"), ("{", "garbled"), ("[]", "garbled"),
+                                           ('{"cell": "mirror_b"}', "lacks")])
+def test_check_fails_on_a_missing_or_garbled_file(evaluator, built_figures, tmp_path, text, message):
+    path = tmp_path / "sized.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sizer.SizerError, match=message):
+        sizer.check(path, evaluator, BUILT, built_figures)
+
+
+def test_check_fails_on_a_missing_row(evaluator, built_figures, tmp_path):
+    with pytest.raises(sizer.SizerError, match="entries against"):
+        sizer.check(sized_copy(tmp_path, lambda committed: committed["rows"].pop()), evaluator, BUILT, built_figures)
+
+
+def test_tables_perturbed_in_their_last_bits_size_the_same_design(monkeypatch):
+    """Every tabled value of the devices and the NPN moved by 1e-12 of itself, as a rebuild on another host might
+    move it: the sizer ends on the committed design and the check passes."""
+    draw = numpy.random.default_rng(20261225)
+    reader = tables.read_archive
+
+    def perturbed(file, error):
+        arrays, meta = reader(file, error)
+        for name, values in arrays.items():
+            if name not in ("w", "l") + tables.AXES and values.dtype.kind == "f":
+                arrays[name] = values * (1 + 1e-12 * draw.choice((-1.0, 1.0), size=values.shape))
+        return arrays, meta
+
+    monkeypatch.setattr(tables, "read_archive", perturbed)
+    monkeypatch.setattr(npn, "read_archive", perturbed)
+    evaluator = sizer.Evaluator(LIMITS, SETTINGS, root=REPO / "build" / "tables")
+    design = sizer.size(evaluator, log=io.StringIO())
+    assert design == BUILT
+    sizer.check(REPO / "design" / "mirror_b.sized.json", evaluator, design, evaluator.figures(design))
+
+
+def test_costs_compare_on_their_grid(evaluator):
+    assert sizer.on_cost_grid(-187.80000000000001) == sizer.on_cost_grid(-187.8 * (1 + 1e-15))
+    assert sizer.on_cost_grid(1.0000004) != sizer.on_cost_grid(1.0000016)
 
 
 # LAYOUT FIGURES
