@@ -710,14 +710,21 @@ class Evaluator:
         return entries
 
 
-def design_file(path, what="design"):
-    """The design of a design file or a sized file, which holds its predictions beside the design."""
+def json_file(path, what):
     try:
         found = json.loads(Path(path).read_text())
     except OSError as error:
         raise SizerError(f"{what} {path}: {error.strerror}") from None
     except json.JSONDecodeError as error:
         raise SizerError(f"{what} {path}: garbled ({error})") from None
+    if not isinstance(found, dict):
+        raise SizerError(f"{what} {path}: garbled (not a record)")
+    return found
+
+
+def design_file(path, what="design"):
+    """The design of a design file or a sized file, which holds its predictions beside the design."""
+    found = json_file(path, what)
     missing = [key for key in DESIGN_KEYS if key not in found]
     if missing:
         raise SizerError(f"{what} {path} lacks {', '.join(missing)}")
@@ -1006,18 +1013,6 @@ def explain(evaluator, design, per_corner, out=sys.stdout):
         print(f"  {row['name']:<24} {bound} {row[bound]:<8g} {value:>10.4g} at {corner:<7} {state}", file=out)
 
 
-def committed_file(path):
-    try:
-        found = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise SizerError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise SizerError(f"{path}: garbled ({error})") from None
-    if not isinstance(found, dict):
-        raise SizerError(f"{path}: garbled (not a record)")
-    return found
-
-
 def agrees(written, value, digits=DIGITS):
     """Whether a whole figure rounds to the one written at these significant digits, allowing a last-bit tie."""
     if isinstance(written, bool) or isinstance(value, bool):
@@ -1060,7 +1055,7 @@ def differences(committed, whole, where=""):
 def check(path, evaluator, design, per_corner, log=None):
     """The committed sized file against this sizing; another design passes only at the same cost on this host."""
     log = log or sys.stdout
-    committed = committed_file(path)
+    committed = json_file(path, "sized file")
     built = {key: committed.get(key) for key in DESIGN_KEYS}
     if any(value is None for value in built.values()):
         raise SizerError(f"{path} lacks {', '.join(key for key, value in built.items() if value is None)}")
