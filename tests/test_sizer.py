@@ -455,14 +455,15 @@ def test_check_fails_on_a_missing_row(evaluator, built_figures, tmp_path):
 
 def test_tables_perturbed_in_their_last_bits_size_the_same_design(monkeypatch):
     """Every tabled value of the devices and the NPN moved by 1e-12 of itself, as a rebuild on another host might
-    move it: the sizer ends on the committed design and the check passes."""
+    move it: the sizer ends on the committed design and the check passes. The bias axes stay, as the sweeps
+    compute them in Python rather than read them from ngspice."""
     draw = numpy.random.default_rng(20261225)
     reader = tables.read_archive
 
     def perturbed(file, error):
         arrays, meta = reader(file, error)
         for name, values in arrays.items():
-            if name not in ("w", "l") + tables.AXES and values.dtype.kind == "f":
+            if name not in ("w", "l", "vbe") + tables.AXES and values.dtype.kind == "f":
                 arrays[name] = values * (1 + 1e-12 * draw.choice((-1.0, 1.0), size=values.shape))
         return arrays, meta
 

@@ -428,8 +428,11 @@ def bias_branch(design, corner, ibias):
     key = ("bias", ibias) + tuple(device_key(parts[name]) for name in ("MB", "MG", "MF", "MS"))
     if key not in corner.cache:
         follower, sink = parts["MF"], parts["MS"]
+        nodes = ("bias nodes", ibias) + tuple(device_key(parts[name]) for name in ("MB", "MG"))
         try:
-            vb, vi = bias_nodes(design, corner, ibias)
+            if nodes not in corner.cache:
+                corner.cache[nodes] = bias_nodes(design, corner, ibias)
+            vb, vi = corner.cache[nodes]
             vcas0 = root(lambda v: total(corner, follower, "id", vi - v, corner.vdd - v, -v)
                          - total(corner, sink, "id", vb, v, 0.0), 0.05, min(vi - 0.05, 1.15), what="VCAS")
             corner.cache[key] = (vb, vi, vcas0)
