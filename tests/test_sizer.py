@@ -686,3 +686,26 @@ def test_evaluate_refuses_a_broken_design_file(tmp_path):
                             timeout=300)
     assert result.returncode != 0
     assert "lacks bias" in result.stderr
+
+
+def test_start_of_x_is_the_full_grid_first_crossing(evaluator):
+    # every point of the START grid at once, as the sizer took them before it refined a coarse grid
+    group = sizer.Corners([evaluator.corners[name] for name in ("tt_27", "fs_85", "sf_m40")])
+    ibias = HAND["bias"]["ibias_ua"] * 1e-6
+    iin = numpy.tile([1e-6, 50e-6, 250e-6, 50e-6], 3)
+    vout = numpy.tile([0.9, 0.9, 0.9, 0.4], 3)
+    member = numpy.repeat([0, 1, 2], 4)
+    bias = numpy.array([sizer.bias_branch(HAND, corner, ibias) for corner in group.members])[member]
+    vcas0 = bias[:, 2]
+    vgs1 = sizer.input_voltage(HAND, group, iin, member)
+    low = numpy.maximum(0.002, vcas0 - tables.WELLS["pocket"][1] + 0.002)
+    high = numpy.minimum(vcas0 - 0.01, vout - 0.002)
+    x, balance = sizer.current_balance(HAND, group, vgs1, vout, vcas0, member, low, high,
+                                       numpy.linspace(0.0, 1.0, sizer.START_POINTS)[None, :])
+    crossing = numpy.argmax(balance > 0, axis=1)
+    rows = numpy.arange(x.shape[0])
+    below, above = balance[rows, crossing - 1], balance[rows, crossing]
+    expected = x[rows, crossing - 1] + below / (below - above) * (x[rows, crossing] - x[rows, crossing - 1])
+    # crossings inside a coarse step and on its end
+    assert numpy.any(crossing % sizer.START_STRIDE != 0) and numpy.any(crossing % sizer.START_STRIDE == 0)
+    assert numpy.array_equal(sizer.start_x(HAND, group, vgs1, vout, vcas0, member), expected)

@@ -35,6 +35,8 @@ ELEMENTS = {"MC": ("cgs", "cgd", "cgb"), "M1": ("gm", "gds", "cgs", "cgb", "cdb"
 NEWTON_STEP = 0.05  # V
 NEWTON_TOLERANCE = 1e-7  # V
 DERIVATIVE_STEP = 1e-4  # V
+START_POINTS = 41  # on the bracket of X, where the start of the operating point is sought
+START_STRIDE = 8  # of them taken first
 COMPLIANCE_STEP = 0.005  # V
 GRID = 0.005  # um, the manufacturing grid
 IBIAS_DIGITS = 2  # IBIAS to 10 nA, as a reference output is trimmed
@@ -577,29 +579,7 @@ def operating_points(design, group, iin, vout, member, ibias):
     vgs1 = input_voltage(design, group, iin, member)
 
     # START: no body current, VCAS from the follower alone, X from M2 and M3 alone
-    tied, output = group.part(design, "M3"), group.part(design, "M2")
-    low = numpy.maximum(0.002, vcas0 - tables.WELLS["pocket"][1] + 0.002)
-    high = numpy.minimum(vcas0 - 0.01, vout - 0.002)
-    if numpy.any(high <= low):
-        first = numpy.flatnonzero(high <= low)[0]
-        raise Infeasible(f"VCAS {vcas0[first]:.3f} V leaves no room for X at {group.members[member[first]].name}")
-    # X where M2 and M3 carry the same current, on a grid of each point's bracket
-    fractions = numpy.linspace(0.0, 1.0, 41)
-    x = low[:, None] + fractions[None, :] * (high - low)[:, None]
-    gate = numpy.broadcast_to(vgs1[:, None], x.shape)
-    drain = numpy.broadcast_to(vout[:, None], x.shape)
-    start = vcas0[:, None]
-    output_current, tied_current = totals(group, [(output, "id", gate, x, 0.0, "substrate"),
-                                                  (tied, "id", start - x, drain - x, start - x, "pocket")],
-                                          group.place(member[:, None]))
-    balance = numpy.log(output_current / tied_current)
-    crossing = numpy.argmax(balance > 0, axis=1)
-    outside = (balance[:, 0] > 0) | (balance[:, -1] < 0)
-    if numpy.any(outside):
-        raise Infeasible(f"no X inside its bracket at {group.members[member[numpy.argmax(outside)]].name}")
-    rows = numpy.arange(x.shape[0])
-    below, above = balance[rows, crossing - 1], balance[rows, crossing]
-    x0 = x[rows, crossing - 1] + below / (below - above) * (x[rows, crossing] - x[rows, crossing - 1])
+    x0 = start_x(design, group, vgs1, vout, vcas0, member)
 
     def residual(points, moving):
         chosen = slice(None) if moving is None else moving
@@ -613,6 +593,49 @@ def operating_points(design, group, iin, vout, member, ibias):
     found.update(vgs1=vgs1, vcas=solution[:, 0], x=solution[:, 1], vout=vout, iin=iin, vb=vb, vi=vi,
                  iout=found["id3"] - found["drain"])
     return found
+
+
+def start_x(design, group, vgs1, vout, vcas0, member):
+    """X where M2 and M3 carry the same current with VCAS at its start, interpolated between the points of a
+    grid on each point's bracket where the balance first turns positive. Every eighth point is taken first, then
+    the points of the coarse step where it turns, which is the grid's first crossing wherever the balance rises
+    with X."""
+    low = numpy.maximum(0.002, vcas0 - tables.WELLS["pocket"][1] + 0.002)
+    high = numpy.minimum(vcas0 - 0.01, vout - 0.002)
+    if numpy.any(high <= low):
+        first = numpy.flatnonzero(high <= low)[0]
+        raise Infeasible(f"VCAS {vcas0[first]:.3f} V leaves no room for X at {group.members[member[first]].name}")
+    fractions = numpy.linspace(0.0, 1.0, START_POINTS)
+    x, balance = current_balance(design, group, vgs1, vout, vcas0, member, low, high,
+                                 fractions[::START_STRIDE][None, :])
+    outside = (balance[:, 0] > 0) | (balance[:, -1] < 0)
+    if numpy.any(outside):
+        raise Infeasible(f"no X inside its bracket at {group.members[member[numpy.argmax(outside)]].name}")
+
+    # inside the coarse step
+    coarse = numpy.maximum(numpy.argmax(balance > 0, axis=1), 1)
+    rows = numpy.arange(x.shape[0])
+    inner = START_STRIDE * (coarse - 1)[:, None] + numpy.arange(1, START_STRIDE)
+    x_inner, balance_inner = current_balance(design, group, vgs1, vout, vcas0, member, low, high, fractions[inner])
+    x = numpy.concatenate([x[rows, coarse - 1, None], x_inner, x[rows, coarse, None]], axis=1)
+    balance = numpy.concatenate([balance[rows, coarse - 1, None], balance_inner, balance[rows, coarse, None]], axis=1)
+    crossing = numpy.argmax(balance > 0, axis=1)
+    below, above = balance[rows, crossing - 1], balance[rows, crossing]
+    return x[rows, crossing - 1] + below / (below - above) * (x[rows, crossing] - x[rows, crossing - 1])
+
+
+def current_balance(design, group, vgs1, vout, vcas0, member, low, high, fractions):
+    """X at the given fractions (points, k) of each point's bracket from low to high, and log(ID2/ID3) there with
+    VCAS at its start and no body current."""
+    tied, output = group.part(design, "M3"), group.part(design, "M2")
+    x = low[:, None] + fractions * (high - low)[:, None]
+    gate = numpy.broadcast_to(vgs1[:, None], x.shape)
+    drain = numpy.broadcast_to(vout[:, None], x.shape)
+    start = vcas0[:, None]
+    output_current, tied_current = totals(group, [(output, "id", gate, x, 0.0, "substrate"),
+                                                  (tied, "id", start - x, drain - x, start - x, "pocket")],
+                                          group.place(member[:, None]))
+    return x, numpy.log(output_current / tied_current)
 
 
 # SMALL-SIGNAL MODEL
