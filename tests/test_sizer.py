@@ -688,8 +688,10 @@ def test_evaluate_refuses_a_broken_design_file(tmp_path):
     assert "lacks bias" in result.stderr
 
 
-def test_start_of_x_is_the_full_grid_first_crossing(evaluator):
+@pytest.mark.parametrize("few", [0, sizer.START_FEW])
+def test_start_of_x_is_the_full_grid_first_crossing(evaluator, monkeypatch, few):
     # every point of the START grid at once, as the sizer took them before it refined a coarse grid
+    monkeypatch.setattr(sizer, "START_FEW", few)
     group = sizer.Corners([evaluator.corners[name] for name in ("tt_27", "fs_85", "sf_m40")])
     ibias = HAND["bias"]["ibias_ua"] * 1e-6
     iin = numpy.tile([1e-6, 50e-6, 250e-6, 50e-6], 3)

@@ -37,6 +37,7 @@ NEWTON_TOLERANCE = 1e-7  # V
 DERIVATIVE_STEP = 1e-4  # V
 START_POINTS = 41  # on the bracket of X, where the start of the operating point is sought
 START_STRIDE = 8  # of them taken first
+START_FEW = 100  # points that take every grid point at once
 COMPLIANCE_STEP = 0.005  # V
 GRID = 0.005  # um, the manufacturing grid
 IBIAS_DIGITS = 2  # IBIAS to 10 nA, as a reference output is trimmed
@@ -606,19 +607,23 @@ def start_x(design, group, vgs1, vout, vcas0, member):
         first = numpy.flatnonzero(high <= low)[0]
         raise Infeasible(f"VCAS {vcas0[first]:.3f} V leaves no room for X at {group.members[member[first]].name}")
     fractions = numpy.linspace(0.0, 1.0, START_POINTS)
-    x, balance = current_balance(design, group, vgs1, vout, vcas0, member, low, high,
-                                 fractions[::START_STRIDE][None, :])
+    # a few points take the whole grid at once, for whom a second pass costs more than the grid points it saves
+    stride = START_STRIDE if vgs1.size > START_FEW else 1
+    x, balance = current_balance(design, group, vgs1, vout, vcas0, member, low, high, fractions[::stride][None, :])
     outside = (balance[:, 0] > 0) | (balance[:, -1] < 0)
     if numpy.any(outside):
         raise Infeasible(f"no X inside its bracket at {group.members[member[numpy.argmax(outside)]].name}")
+    rows = numpy.arange(x.shape[0])
 
     # inside the coarse step
-    coarse = numpy.maximum(numpy.argmax(balance > 0, axis=1), 1)
-    rows = numpy.arange(x.shape[0])
-    inner = START_STRIDE * (coarse - 1)[:, None] + numpy.arange(1, START_STRIDE)
-    x_inner, balance_inner = current_balance(design, group, vgs1, vout, vcas0, member, low, high, fractions[inner])
-    x = numpy.concatenate([x[rows, coarse - 1, None], x_inner, x[rows, coarse, None]], axis=1)
-    balance = numpy.concatenate([balance[rows, coarse - 1, None], balance_inner, balance[rows, coarse, None]], axis=1)
+    if stride > 1:
+        coarse = numpy.maximum(numpy.argmax(balance > 0, axis=1), 1)
+        inner = stride * (coarse - 1)[:, None] + numpy.arange(1, stride)
+        x_inner, balance_inner = current_balance(design, group, vgs1, vout, vcas0, member, low, high,
+                                                 fractions[inner])
+        x = numpy.concatenate([x[rows, coarse - 1, None], x_inner, x[rows, coarse, None]], axis=1)
+        balance = numpy.concatenate([balance[rows, coarse - 1, None], balance_inner, balance[rows, coarse, None]],
+                                    axis=1)
     crossing = numpy.argmax(balance > 0, axis=1)
     below, above = balance[rows, crossing - 1], balance[rows, crossing]
     return x[rows, crossing - 1] + below / (below - above) * (x[rows, crossing] - x[rows, crossing - 1])
