@@ -40,8 +40,7 @@ Time
 ----
 
 One sizing of block B, ``OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 OPENBLAS_CORETYPE=Nehalem taskset -c 0
-python -m wilgm.sizer --check``, on core 0 of this machine (AMD EPYC, 8 cores, nothing else on core 0), with the
-same device tables:
+python -m wilgm.sizer --check``, on core 0 of this machine (AMD EPYC, 8 cores), with the same device tables:
 
 .. list-table::
    :header-rows: 1
@@ -54,26 +53,32 @@ same device tables:
      - 38.5 s
      - 130.5 s
      - 173.6 s
-   * - b4d3bfa, after
+   * - b4d3bfa
      - 13.1 s
      - 11.1 and 12.9 s
-     - 26.5 and 28.4 s (two runs)
+     - 26.5 and 28.4 s
+   * - 87982cf, after (``taskset -c 0 make size-check`` in a clean clone)
+     - 12.5 and 12.2 s
+     - 8.8 and 9.2 s
+     - 23.5 and 23.7 s
 
-Both runs end on the same design. The plan asks for at most 20 s on one core and aims at 10 s: not met on this
-machine. The same code took 20.3 s, against 101.7 s before, on the machine of the previous session. What
-changed:
+Every run ends on the same design. The plan asks for at most 20 s on one core and aims at 10 s, which is not met on
+this machine. An earlier state of this work, on branch speed before its merge, took 20.3 s against 101.7 s before on
+the machine of the previous session. What changed:
 
 - a lookup gathers the eight corners of each point's cell directly from a flat grid and takes many requests and
   corners in one pass, bit for bit as alone (``wilgm.tables.lookups``);
 - the corners of a design, and the polish's neighbours of a step, are solved together;
 - Newton's 2 by 2 step is Cramer's rule, and the points of a corner stop together, as they would alone;
+- the start of X takes every eighth point of its 41-point grid, then the points of the step where the current
+  balance turns, which gives the same first crossing wherever the balance rises with X;
 - the bias branch, its two diodes and M1's diode voltage are kept by the devices that set them.
 
 The search's 2688 designs are judged one at a time, as scipy's immediate updating proposes them, and 2680 of
 them stop at the first screening corner (a count made by wrapping the evaluator in a one-off script, not kept).
-Each costs about 5 ms, most of it the fixed work of about ten table passes, which a batch cannot share. The
-polish is bound by arithmetic: a start grid of 41 points in X a bias point, then five Newton steps. A grid of 11
-points saved 2 to 4 s of the polish with the same design in a one-off run (not kept).
+Each costs about 5 ms, of which one Newton step's table pass (six requests, about 130 points) takes about 250 us,
+much of it fixed Python work that a batch cannot share. The polish is bound by arithmetic, about 33 million table
+points for Newton. Loading the 40 tables takes about 1.2 s and the imports about 1 s.
 
 Inputs
 ------
