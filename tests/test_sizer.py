@@ -711,3 +711,77 @@ def test_start_of_x_is_the_full_grid_first_crossing(evaluator, monkeypatch, few)
     # crossings inside a coarse step and on its end
     assert numpy.any(crossing % sizer.START_STRIDE != 0) and numpy.any(crossing % sizer.START_STRIDE == 0)
     assert numpy.array_equal(sizer.start_x(HAND, group, vgs1, vout, vcas0, member), expected)
+
+
+# SEARCH A GENERATION AT A TIME
+
+def draw_designs(evaluator, count, seed):
+    """Designs of the search's space from a seeded draw of its choices."""
+    search = evaluator.setting["search"]
+    bounds, decode = sizer.choices(search)
+    draw = numpy.random.default_rng(seed)
+    return [sizer.build(decode([int(draw.integers(low, high + 1)) for low, high in bounds])) for _ in range(count)]
+
+
+def test_generation_solved_together_as_alone(evaluator):
+    """The figures a design stops with early at its first screening corner, solved with the rest of a generation,
+    equal bit for bit those it finds alone; a design that fails or goes on is left to figures() alone."""
+    screening = sizer.screening_corners(evaluator)
+    designs = draw_designs(evaluator, 30, 20261226) + [evaluator.reference_design, BUILT]
+    together = sizer.Evaluator(LIMITS, SETTINGS, root=REPO / "build" / "tables")
+    together.prefetch_first(designs, screening)
+    alone = sizer.Evaluator(LIMITS, SETTINGS, root=REPO / "build" / "tables")
+    kinds = set()
+    for design in designs:
+        key = json.dumps(design, sort_keys=True) + str(screening) + str(True)
+        try:
+            found = alone.figures(design, screening, early=True)
+        except sizer.Infeasible:
+            assert key not in together.cache
+            kinds.add("infeasible")
+            continue
+        if key in together.cache:
+            kinds.add(len(next(iter(together.cache[key].values()))))
+            assert together.cache[key] == found
+            assert [list(figures) for figures in together.cache[key].values()] == [list(figures)
+                                                                               for figures in found.values()]
+        else:
+            kinds.add("alone")
+    # stops at the DC and small-signal stages, designs that fail and designs left alone
+    assert {10, 14, "infeasible", "alone"} <= kinds
+
+
+@pytest.mark.parametrize("stop", sizer.STOPS)
+def test_early_cut_stops_where_predict_does(evaluator, stop):
+    corner = evaluator.corners["fs_85"]
+    hot = evaluator.body[corner.process]
+
+    def violated(figures):
+        return list(figures)[-1] == stop
+    early = sizer.predict(HAND, corner, evaluator.setting, hot, violated)
+    full = sizer.predict(HAND, corner, evaluator.setting, hot)
+    assert list(early)[-1] == stop
+    assert sizer.early_cut(full, violated) == early
+
+
+def test_early_cut_keeps_every_figure_where_no_stop_holds(evaluator):
+    corner = evaluator.corners["fs_85"]
+    full = sizer.predict(HAND, corner, evaluator.setting, evaluator.body[corner.process])
+    assert sizer.early_cut(full, lambda figures: False) == full
+
+
+@pytest.mark.parametrize("failing", ["first", "last"])
+@pytest.mark.parametrize("named", [True, False])
+def test_designs_apart_from_the_one_that_fails(evaluator, failing, named):
+    items = [(name, name) for name in "abcd"]
+    bad = "a" if failing == "first" else "d"
+
+    def solve(designs):
+        if bad in designs:
+            error = sizer.Infeasible(f"{bad} fails")
+            if named:
+                error.member = 2 * designs.index(bad) + 1  # two members a design
+            raise error
+        return [design.upper() for design in designs]
+    solved = evaluator.apart(items, solve, 2)
+    assert solved == [((name, name), name.upper()) for name in "abcd" if name != bad]

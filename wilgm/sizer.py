@@ -35,6 +35,7 @@ ELEMENTS = {"MC": ("cgs", "cgd", "cgb"), "M1": ("gm", "gds", "cgs", "cgb", "cdb"
 NEWTON_STEP = 0.05  # V
 NEWTON_TOLERANCE = 1e-7  # V
 DERIVATIVE_STEP = 1e-4  # V
+STOPS = ("sigma_b", "cpocket_ff", "vmin_b_v")  # the last figure before each early stop of predict()
 START_POINTS = 41  # on the bracket of X, where the start of the operating point is sought
 START_STRIDE = 8  # of them taken first
 START_FEW = 100  # points that take every grid point at once
@@ -574,8 +575,13 @@ def operating_points(design, group, iin, vout, member, ibias):
     points lie together and solve exactly as they would alone. ibias may be a list, each member's own."""
     ibias = ibias if isinstance(ibias, list) else [ibias] * len(group.members)
     present = numpy.bincount(member, minlength=len(group.members)) > 0
-    bias = numpy.array([bias_branch(group.design(design, index), corner, ibias[index]) if used else (0.0, 0.0, 0.0)
-                        for index, (corner, used) in enumerate(zip(group.members, present))])
+    bias = numpy.zeros((len(group.members), 3))
+    for index in numpy.flatnonzero(present).tolist():
+        try:
+            bias[index] = bias_branch(group.design(design, index), group.members[index], ibias[index])
+        except Infeasible as error:
+            error.member = index
+            raise
     vb, vi, vcas0 = bias[member, 0], bias[member, 1], bias[member, 2]
     vgs1 = input_voltage(design, group, iin, member)
 
@@ -605,14 +611,19 @@ def start_x(design, group, vgs1, vout, vcas0, member):
     high = numpy.minimum(vcas0 - 0.01, vout - 0.002)
     if numpy.any(high <= low):
         first = numpy.flatnonzero(high <= low)[0]
-        raise Infeasible(f"VCAS {vcas0[first]:.3f} V leaves no room for X at {group.members[member[first]].name}")
+        error = Infeasible(f"VCAS {vcas0[first]:.3f} V leaves no room for X at {group.members[member[first]].name}")
+        error.member = int(member[first])
+        raise error
     fractions = numpy.linspace(0.0, 1.0, START_POINTS)
     # a few points take the whole grid at once, for whom a second pass costs more than the grid points it saves
     stride = START_STRIDE if vgs1.size > START_FEW else 1
     x, balance = current_balance(design, group, vgs1, vout, vcas0, member, low, high, fractions[::stride][None, :])
     outside = (balance[:, 0] > 0) | (balance[:, -1] < 0)
     if numpy.any(outside):
-        raise Infeasible(f"no X inside its bracket at {group.members[member[numpy.argmax(outside)]].name}")
+        first = int(member[numpy.argmax(outside)])
+        error = Infeasible(f"no X inside its bracket at {group.members[first].name}")
+        error.member = first
+        raise error
     rows = numpy.arange(x.shape[0])
 
     # inside the coarse step
@@ -771,7 +782,7 @@ def predict(design, corner, setting, body_corner=None, violated=None):
         return violated is not None and violated(figures)
 
     # DC
-    span = numpy.array(sorted(set(conditions["range_ua"]) | {conditions["iin_ua"]})) * 1e-6
+    span = sweep_currents(conditions)
     sweep = operating_point(design, corner, span, vout, ibias)
     nominal = int(numpy.argmin(numpy.abs(span - iin)))
     ratio = sweep["iout"] / span
@@ -832,32 +843,15 @@ def predict_together(design, group, setting, main, heat=()):
     ibias = [group.design(design, index)["bias"]["ibias_ua"] * 1e-6 for index in range(len(group.members))]
     main = numpy.asarray(main)
     hot = numpy.array([member for _, member in heat], dtype=int)
-    columns = {}
 
     # DC, and the body current at 125 C at IIN and the top of the range
-    span = numpy.array(sorted(set(conditions["range_ua"]) | {conditions["iin_ua"]})) * 1e-6
+    span = sweep_currents(conditions)
     member = numpy.concatenate([numpy.repeat(main, span.size), numpy.repeat(hot, 2)])
     currents = numpy.concatenate([numpy.tile(span, main.size), numpy.tile([iin, span.max()], hot.size)])
     found = operating_points(design, group, currents, numpy.full(member.size, vout), member, ibias)
     sweep = {key: value[:main.size * span.size].reshape(main.size, span.size) for key, value in found.items()}
     body = {key: found[key][main.size * span.size:].reshape(hot.size, 2) for key in ("source", "drain", "vcas")}
-    nominal = int(numpy.argmin(numpy.abs(span - iin)))
-    ratio = sweep["iout"] / span
-    columns["gain_b"] = ratio[:, nominal]
-    columns["vcas_v"] = sweep["vcas"][:, nominal]
-    columns["vx_v"] = sweep["x"][:, nominal]
-    columns["ibody_50_b_ua"] = (sweep["source"][:, nominal] + sweep["drain"][:, nominal]) * 1e6
-    columns["ibias_b_ua"] = (numpy.array(ibias)[main] +
-                             (sweep["follower"][:, nominal] + sweep["collector"][:, nominal])) * 1e6
-    columns["flat_b_pct"] = numpy.max(numpy.abs(ratio - 1), axis=1) * 100
-    columns["gain_1_b"], columns["gain_250_b"] = ratio[:, 0], ratio[:, -1]
-    gm, = totals(group, [(group.part(design, "M2"), "gm", sweep["vgs1"][:, -1], sweep["x"][:, -1], 0.0,
-                          "substrate")], group.place(main))
-    columns["m2_margin_250_v"] = sweep["x"][:, -1] - 2 * sweep["id2"][:, -1] / gm
-    point = {key: value[:, nominal] for key, value in sweep.items()}
-
-    # MISMATCH
-    columns["sigma_b"] = sigma(design, group, point, group.place(main), main)
+    columns, point = dc_columns(design, group, setting, main, sweep, ibias)
 
     # SMALL SIGNAL, every member's model at once: element values (members, 1)
     elements = small_signals(design, group, point, setting, main)
@@ -890,6 +884,62 @@ def predict_together(design, group, setting, main, heat=()):
         figures[place]["ibody_250_b_ua"] = float(body["source"][row, 1] + body["drain"][row, 1]) * 1e6
         figures[place]["vcas_shift_250_v"] = float(abs(body["vcas"][row, 1] - body["vcas"][row, 0]))
     return figures
+
+
+def early_cut(figures, violated):
+    """figures as predict() returns them early: up to the first of its stops where violated holds."""
+    cut = {}
+    for name, value in figures.items():
+        cut[name] = value
+        if name in STOPS and violated(cut):
+            return cut
+    return dict(figures)
+
+
+def predict_first_stage(design, group, setting, main):
+    """The figures predict() takes before its first stop (DC and mismatch), at several members of group at once,
+    one figure set for each member main names. Infeasible at any member, which predict() alone then names."""
+    vout = float(setting["conditions"]["vout_v"])
+    ibias = [group.design(design, index)["bias"]["ibias_ua"] * 1e-6 for index in range(len(group.members))]
+    main = numpy.asarray(main)
+    span = sweep_currents(setting["conditions"])
+    member = numpy.repeat(main, span.size)
+    found = operating_points(design, group, numpy.tile(span, main.size), numpy.full(member.size, vout), member,
+                             ibias)
+    sweep = {key: value.reshape(main.size, span.size) for key, value in found.items()}
+    columns, _ = dc_columns(design, group, setting, main, sweep, ibias)
+    return [{name: float(values[index]) for name, values in columns.items()} for index in range(main.size)]
+
+
+def dc_columns(design, group, setting, main, sweep, ibias):
+    """The DC and mismatch figures of each main member from its sweep (members, currents), and the operating
+    point at the nominal IIN."""
+    span = sweep_currents(setting["conditions"])
+    iin = setting["conditions"]["iin_ua"] * 1e-6
+    columns = {}
+    nominal = int(numpy.argmin(numpy.abs(span - iin)))
+    ratio = sweep["iout"] / span
+    columns["gain_b"] = ratio[:, nominal]
+    columns["vcas_v"] = sweep["vcas"][:, nominal]
+    columns["vx_v"] = sweep["x"][:, nominal]
+    columns["ibody_50_b_ua"] = (sweep["source"][:, nominal] + sweep["drain"][:, nominal]) * 1e6
+    columns["ibias_b_ua"] = (numpy.array(ibias)[main] +
+                             (sweep["follower"][:, nominal] + sweep["collector"][:, nominal])) * 1e6
+    columns["flat_b_pct"] = numpy.max(numpy.abs(ratio - 1), axis=1) * 100
+    columns["gain_1_b"], columns["gain_250_b"] = ratio[:, 0], ratio[:, -1]
+    gm, = totals(group, [(group.part(design, "M2"), "gm", sweep["vgs1"][:, -1], sweep["x"][:, -1], 0.0,
+                          "substrate")], group.place(main))
+    columns["m2_margin_250_v"] = sweep["x"][:, -1] - 2 * sweep["id2"][:, -1] / gm
+    point = {key: value[:, nominal] for key, value in sweep.items()}
+
+    # MISMATCH
+    columns["sigma_b"] = sigma(design, group, point, group.place(main), main)
+    return columns, point
+
+
+def sweep_currents(conditions):
+    """IIN of the DC sweep: the range and the nominal current (A)."""
+    return numpy.array(sorted(set(conditions["range_ua"]) | {conditions["iin_ua"]})) * 1e-6
 
 
 def compliance(design, corner, iin, vout, ibias, reference, vcas):
@@ -1045,14 +1095,74 @@ class Evaluator:
                 hot = self.body[corner.process] if corner.name == self.hot_corner(corner.process) else None
 
                 def violated(figures, name=name):
-                    return any(excess > 0 and row["kind"] in HARD
-                               for row, _, _, excess, _ in self.violations(design, {name: figures}))
+                    return self.misses_hard_row(design, name, figures)
                 result[name] = predict(design, corner, self.setting, hot, violated if early else None)
                 if early and violated(result[name]):
                     break
         except Infeasible as error:
             return error
         return result
+
+    def misses_hard_row(self, design, name, figures):
+        return any(excess > 0 and row["kind"] in HARD
+                   for row, _, _, excess, _ in self.violations(design, {name: figures}))
+
+    def prefetch_first(self, designs, corners=None):
+        """The figures figures() finds early for the designs that stop at the first stop of their first corner,
+        solved together, into its cache. The others are left to figures() alone."""
+        order = [name for name in self.corners if corners is None or name in corners]
+        order.sort(key=lambda name: SCREENING.index(name) if name in SCREENING else len(SCREENING))
+        waiting = {}
+        for design in designs:
+            key = json.dumps(design, sort_keys=True) + str(corners) + str(True)
+            if key not in self.cache:
+                waiting.setdefault(key, design)
+        if waiting:
+            self.first_stage(list(waiting.items()), order[0])
+
+    def first_stage(self, items, name):
+        group = self.group([self.corners[name]])
+        solved = self.apart(items, lambda designs: predict_first_stage(None, Batch(group, designs), self.setting,
+                                                                       range(len(designs))), 1)
+        rest = []
+        for (key, design), figures in solved:
+            if self.misses_hard_row(design, name, figures):
+                self.cache[key] = {name: figures}
+            else:
+                rest.append((key, design))
+        if rest:
+            self.whole_corner(rest, name)
+
+    def whole_corner(self, items, name):
+        """Every figure of the corner, cut where predict() would stop early."""
+        group, main, heat = self.layout([name])
+        size = len(group.members)
+
+        def solve(designs):
+            main_all = [index * size + place for index in range(len(designs)) for place in main]
+            heat_all = [(index * len(main) + place, index * size + member)
+                        for index in range(len(designs)) for place, member in heat]
+            return predict_together(None, Batch(group, designs), self.setting, main_all, heat_all)
+        for (key, design), figures in self.apart(items, solve, size):
+            cut = early_cut(figures, lambda figures: self.misses_hard_row(design, name, figures))
+            if self.misses_hard_row(design, name, cut):
+                self.cache[key] = {name: cut}
+
+    def apart(self, items, solve, size):
+        """(item, figures) of the designs of items solved together, without any design that fails, which is left
+        to figures() alone to name; solve takes the designs, and its Infeasible may name the group member
+        (size members a design) that failed, else the halves are solved apart."""
+        try:
+            return list(zip(items, solve([design for _, design in items])))
+        except (SizerError, ValueError) as error:
+            if len(items) < 2:
+                return []
+            failed = getattr(error, "member", None)
+            if failed is None:
+                half = len(items) // 2
+                return self.apart(items[:half], solve, size) + self.apart(items[half:], solve, size)
+            failed //= size
+            return self.apart(items[:failed] + items[failed + 1:], solve, size)
 
     def together(self, design, order):
         """The figures of the corners named in order, solved together."""
@@ -1338,15 +1448,21 @@ def size(evaluator, log=sys.stdout):
     screening = screening_corners(evaluator)
     started = time.monotonic()
 
-    def cost(vector):
-        return score(evaluator, build(decode(vector)), screening)[0]
+    judged = []
 
+    def costs(vectors):
+        designs = [build(decode(vector)) for vector in numpy.asarray(vectors).T]
+        judged.append(len(designs))
+        evaluator.prefetch_first(designs, screening)
+        return numpy.array([score(evaluator, design, screening)[0] for design in designs])
+
+    # a generation at a time, so that its designs are solved together
     result = optimize.differential_evolution(
-        cost, bounds, integrality=[True] * len(bounds), seed=search["seed"], maxiter=search["generations"],
+        costs, bounds, integrality=[True] * len(bounds), seed=search["seed"], maxiter=search["generations"],
         popsize=search["population"],
-        polish=False, tol=0, updating="immediate", workers=1, init="sobol",
+        polish=False, tol=0, updating="deferred", vectorized=True, workers=1, init="sobol",
         x0=None if evaluator.reference_design is None else encode(evaluator.reference_design, search))
-    print(f"size: global search {result.nfev} designs, {time.monotonic() - started:.1f} s, "
+    print(f"size: global search {sum(judged)} designs, {time.monotonic() - started:.1f} s, "
           f"cost {result.fun:.3f} at the screening corners", file=log)
 
     # DISCRETE POLISH
