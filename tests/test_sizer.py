@@ -751,32 +751,14 @@ def test_generation_solved_together_as_alone(evaluator):
     assert {10, 14, "infeasible", "alone"} <= kinds
 
 
-@pytest.mark.parametrize("stop", sizer.STOPS)
-def test_early_cut_stops_where_predict_does(evaluator, stop):
-    corner = evaluator.corners["fs_85"]
-    hot = evaluator.body[corner.process]
-
-    def violated(figures):
-        return list(figures)[-1] == stop
-    early = sizer.predict(HAND, corner, evaluator.setting, hot, violated)
-    full = sizer.predict(HAND, corner, evaluator.setting, hot)
-    assert list(early)[-1] == stop
-    assert sizer.early_cut(full, violated) == early
-
-
-def test_early_cut_keeps_every_figure_where_no_stop_holds(evaluator):
-    corner = evaluator.corners["fs_85"]
-    full = sizer.predict(HAND, corner, evaluator.setting, evaluator.body[corner.process])
-    assert sizer.early_cut(full, lambda figures: False) == full
-
-
 @pytest.mark.parametrize("failing", ["first", "last"])
 @pytest.mark.parametrize("named", [True, False])
 def test_designs_apart_from_the_one_that_fails(evaluator, failing, named):
     items = [(name, name) for name in "abcd"]
     bad = "a" if failing == "first" else "d"
 
-    def solve(designs):
+    def solve(items):
+        designs = [design for _, design in items]
         if bad in designs:
             error = sizer.Infeasible(f"{bad} fails")
             if named:

@@ -35,7 +35,6 @@ ELEMENTS = {"MC": ("cgs", "cgd", "cgb"), "M1": ("gm", "gds", "cgs", "cgb", "cdb"
 NEWTON_STEP = 0.05  # V
 NEWTON_TOLERANCE = 1e-7  # V
 DERIVATIVE_STEP = 1e-4  # V
-STOPS = ("sigma_b", "cpocket_ff", "vmin_b_v")  # the last figure before each early stop of predict()
 START_POINTS = 41  # on the bracket of X, where the start of the operating point is sought
 START_STRIDE = 8  # of them taken first
 START_FEW = 100  # points that take every grid point at once
@@ -853,21 +852,8 @@ def predict_together(design, group, setting, main, heat=()):
     body = {key: found[key][main.size * span.size:].reshape(hot.size, 2) for key in ("source", "drain", "vcas")}
     columns, point = dc_columns(design, group, setting, main, sweep, ibias)
 
-    # SMALL SIGNAL, every member's model at once: element values (members, 1)
-    elements = small_signals(design, group, point, setting, main)
-    values = {name: numpy.array([[found[name]] for found, _ in elements]) for name in elements[0][0]}
-    supply = {node: tuple(numpy.array([[found[node][part]] for _, found in elements]) for part in (0, 1))
-              for node in elements[0][1]}
-    try:
-        columns["bw_b_mhz"] = [bandwidth / 1e6 for bandwidth in analysis.numeric_bandwidths(values, True)]
-        columns["rout_b_mohm"] = [1 / float(current.real) / 1e6
-                                  for current in analysis.numeric(values, True, 0.0, drive="output")[:, 0]]
-    except (analysis.AnalysisError, numpy.linalg.LinAlgError) as error:
-        raise Infeasible(f"small-signal model at {group.name}: {error}") from None
-    frequencies = numpy.concatenate([[0.0], numpy.logspace(3, math.log10(conditions["supply_mhz"] * 1e6), 41)])
-    columns["gsup_b_us"] = [float(numpy.max(coupling)) * 1e6
-                            for coupling in supply_coupling(values, supply, frequencies)]
-    columns["cpocket_ff"] = [found["c_pocket"] * 1e15 for found, _ in elements]
+    # SMALL SIGNAL
+    columns.update(small_signal_columns(design, group, setting, point, main))
 
     # COMPLIANCE
     outputs = [compliance_outputs(vout, float(level)) for level in columns["vcas_v"]]
@@ -886,16 +872,6 @@ def predict_together(design, group, setting, main, heat=()):
     return figures
 
 
-def early_cut(figures, violated):
-    """figures as predict() returns them early: up to the first of its stops where violated holds."""
-    cut = {}
-    for name, value in figures.items():
-        cut[name] = value
-        if name in STOPS and violated(cut):
-            return cut
-    return dict(figures)
-
-
 def predict_first_stage(design, group, setting, main):
     """The figures predict() takes before its first stop (DC and mismatch), at several members of group at once,
     one figure set for each member main names. Infeasible at any member, which predict() alone then names."""
@@ -907,8 +883,36 @@ def predict_first_stage(design, group, setting, main):
     found = operating_points(design, group, numpy.tile(span, main.size), numpy.full(member.size, vout), member,
                              ibias)
     sweep = {key: value.reshape(main.size, span.size) for key, value in found.items()}
-    columns, _ = dc_columns(design, group, setting, main, sweep, ibias)
-    return [{name: float(values[index]) for name, values in columns.items()} for index in range(main.size)]
+    columns, point = dc_columns(design, group, setting, main, sweep, ibias)
+    return [{name: float(values[index]) for name, values in columns.items()} for index in range(main.size)], point
+
+
+def predict_second_stage(design, group, setting, point, main):
+    """The figures predict() takes between its first and second stop (small signal) at the operating points of
+    predict_first_stage(), one figure set for each member main names."""
+    columns = small_signal_columns(design, group, setting, point, numpy.asarray(main))
+    return [{name: float(values[index]) for name, values in columns.items()} for index in range(len(main))]
+
+
+def small_signal_columns(design, group, setting, point, main):
+    """Bandwidth, Rout, supply coupling and pocket capacitance of each main member, every model at once."""
+    elements = small_signals(design, group, point, setting, main)
+    values = {name: numpy.array([[found[name]] for found, _ in elements]) for name in elements[0][0]}
+    supply = {node: tuple(numpy.array([[found[node][part]] for _, found in elements]) for part in (0, 1))
+              for node in elements[0][1]}
+    columns = {}
+    try:
+        columns["bw_b_mhz"] = [bandwidth / 1e6 for bandwidth in analysis.numeric_bandwidths(values, True)]
+        columns["rout_b_mohm"] = [1 / float(current.real) / 1e6
+                                  for current in analysis.numeric(values, True, 0.0, drive="output")[:, 0]]
+    except (analysis.AnalysisError, numpy.linalg.LinAlgError) as error:
+        raise Infeasible(f"small-signal model at {group.name}: {error}") from None
+    top = setting["conditions"]["supply_mhz"] * 1e6
+    frequencies = numpy.concatenate([[0.0], numpy.logspace(3, math.log10(top), 41)])
+    columns["gsup_b_us"] = [float(numpy.max(coupling)) * 1e6
+                            for coupling in supply_coupling(values, supply, frequencies)]
+    columns["cpocket_ff"] = [found["c_pocket"] * 1e15 for found, _ in elements]
+    return columns
 
 
 def dc_columns(design, group, setting, main, sweep, ibias):
@@ -1122,38 +1126,40 @@ class Evaluator:
 
     def first_stage(self, items, name):
         group = self.group([self.corners[name]])
-        solved = self.apart(items, lambda designs: predict_first_stage(None, Batch(group, designs), self.setting,
-                                                                       range(len(designs))), 1)
+
+        def solve(items):
+            found, point = predict_first_stage(None, Batch(group, [design for _, design in items]), self.setting,
+                                               range(len(items)))
+            return [(figures, {key: value[index:index + 1] for key, value in point.items()})
+                    for index, figures in enumerate(found)]
         rest = []
-        for (key, design), figures in solved:
+        for (key, design), (figures, point) in self.apart(items, solve, 1):
             if self.misses_hard_row(design, name, figures):
                 self.cache[key] = {name: figures}
             else:
-                rest.append((key, design))
+                rest.append((key, design, figures, point))
         if rest:
-            self.whole_corner(rest, name)
+            self.second_stage(rest, name)
 
-    def whole_corner(self, items, name):
-        """Every figure of the corner, cut where predict() would stop early."""
-        group, main, heat = self.layout([name])
-        size = len(group.members)
+    def second_stage(self, items, name):
+        """The designs that pass the first stop, on to the second; those that pass it too are left to figures()."""
+        group = self.group([self.corners[name]])
 
-        def solve(designs):
-            main_all = [index * size + place for index in range(len(designs)) for place in main]
-            heat_all = [(index * len(main) + place, index * size + member)
-                        for index in range(len(designs)) for place, member in heat]
-            return predict_together(None, Batch(group, designs), self.setting, main_all, heat_all)
-        for (key, design), figures in self.apart(items, solve, size):
-            cut = early_cut(figures, lambda figures: self.misses_hard_row(design, name, figures))
-            if self.misses_hard_row(design, name, cut):
-                self.cache[key] = {name: cut}
+        def solve(items):
+            point = {key: numpy.concatenate([entry[3][key] for entry in items]) for key in items[0][3]}
+            return predict_second_stage(None, Batch(group, [entry[1] for entry in items]), self.setting, point,
+                                        range(len(items)))
+        for (key, design, first, _), second in self.apart(items, solve, 1):
+            figures = {**first, **second}
+            if self.misses_hard_row(design, name, figures):
+                self.cache[key] = {name: figures}
 
     def apart(self, items, solve, size):
         """(item, figures) of the designs of items solved together, without any design that fails, which is left
-        to figures() alone to name; solve takes the designs, and its Infeasible may name the group member
-        (size members a design) that failed, else the halves are solved apart."""
+        to figures() alone to name. solve takes the items, a design each, and its Infeasible may name the group
+        member (size members a design) that failed, else the halves are solved apart."""
         try:
-            return list(zip(items, solve([design for _, design in items])))
+            return list(zip(items, solve(items)))
         except (SizerError, ValueError) as error:
             if len(items) < 2:
                 return []
