@@ -767,3 +767,50 @@ def test_designs_apart_from_the_one_that_fails(evaluator, failing, named):
         return [design.upper() for design in designs]
     solved = evaluator.apart(items, solve, 2)
     assert solved == [((name, name), name.upper()) for name in "abcd" if name != bad]
+
+
+# COMPLIANCE SCAN
+
+def full_scan(outputs, current, reference):
+    return sizer.lowest_output(outputs, current(outputs), reference, 0.9, "tt_27")
+
+
+@pytest.mark.parametrize("first_off", [17, 19, 23, 16, None])  # inside a coarse step, on a coarse point, never
+@pytest.mark.parametrize("shape", ["step", "knee"])
+def test_compliance_scan_is_the_full_scan(first_off, shape):
+    outputs = sizer.compliance_outputs(0.9, 0.75)
+    reference = 50e-6
+    knee = outputs[first_off] if first_off is not None else 0.0
+
+    def current(values):
+        if shape == "step":
+            return numpy.where(values > knee + 1e-9, reference * 1.002, reference * 0.98)
+        # leaves the band a little below the knee
+        return reference * (1 - 40 * numpy.maximum(knee - values, 0.0) ** 2 - 1e-4 * (0.9 - values))
+    solved = []
+
+    def solve(pieces):
+        solved.append(sum(piece.size for piece in pieces))
+        return [current(piece) for piece in pieces]
+    found = sizer.compliance_scan(solve, [outputs], [reference], 0.9, ["tt_27"])[0]
+    assert found == full_scan(outputs, current, reference)
+    assert sum(solved) < outputs.size / 2
+
+
+def test_compliance_scan_fails_where_the_first_output_is_off():
+    outputs = sizer.compliance_outputs(0.9, 0.75)
+    with pytest.raises(sizer.Infeasible, match="not its own reference"):
+        sizer.compliance_scan(lambda pieces: [numpy.full(piece.size, 1.0) for piece in pieces], [outputs], [2.0],
+                              0.9, ["tt_27"])
+
+
+def test_compliance_scan_against_the_whole_scan_of_the_built_block(evaluator):
+    corner = evaluator.corners["fs_85"]
+    ibias = BUILT["bias"]["ibias_ua"] * 1e-6
+    nominal = sizer.operating_point(BUILT, corner, [50e-6], 0.9, ibias)
+    outputs = sizer.compliance_outputs(0.9, float(nominal["vcas"][0]))
+    whole = sizer.operating_point(BUILT, corner, numpy.full(outputs.size, 50e-6), outputs, ibias)["iout"]
+    expected = sizer.lowest_output(outputs, whole, float(nominal["iout"][0]), 0.9, corner.name)
+    found = sizer.compliance(BUILT, corner, 50e-6, 0.9, ibias, float(nominal["iout"][0]), float(nominal["vcas"][0]))
+    # apart only by Newton's last steps, which each solve takes for its own points
+    assert found == pytest.approx(expected, abs=1e-9)

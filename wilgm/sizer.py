@@ -39,6 +39,7 @@ START_POINTS = 41  # on the bracket of X, where the start of the operating point
 START_STRIDE = 8  # of them taken first
 START_FEW = 100  # points that take every grid point at once
 COMPLIANCE_STEP = 0.005  # V
+COMPLIANCE_STRIDE = 8  # outputs of the compliance scan taken first
 GRID = 0.005  # um, the manufacturing grid
 IBIAS_DIGITS = 2  # IBIAS to 10 nA, as a reference output is trimmed
 HARD = ("binding", "reference")  # rows a design must meet
@@ -856,14 +857,14 @@ def predict_together(design, group, setting, main, heat=()):
     columns.update(small_signal_columns(design, group, setting, point, main))
 
     # COMPLIANCE
+    def solve(pieces):
+        member = numpy.repeat(main, [piece.size for piece in pieces])
+        currents = operating_points(design, group, numpy.full(member.size, iin), numpy.concatenate(pieces), member,
+                                    ibias)["iout"]
+        return numpy.split(currents, numpy.cumsum([piece.size for piece in pieces])[:-1])
     outputs = [compliance_outputs(vout, float(level)) for level in columns["vcas_v"]]
-    member = numpy.repeat(main, [piece.size for piece in outputs])
-    currents = operating_points(design, group, numpy.full(member.size, iin), numpy.concatenate(outputs), member,
-                                ibias)["iout"]
-    ends = numpy.cumsum([piece.size for piece in outputs])
-    columns["vmin_b_v"] = [lowest_output(piece, currents[end - piece.size:end], float(reference), vout,
-                                         group.members[index].name)
-                           for piece, end, reference, index in zip(outputs, ends, point["iout"], main)]
+    columns["vmin_b_v"] = compliance_scan(solve, outputs, point["iout"], vout,
+                                          [group.members[index].name for index in main])
     figures = [{name: float(values[index]) for name, values in columns.items()} for index in range(main.size)]
     for row, (place, _) in enumerate(heat):
         figures[place]["ibody_b_ua"] = float(body["source"][row, 0] + body["drain"][row, 0]) * 1e6
@@ -950,8 +951,11 @@ def compliance(design, corner, iin, vout, ibias, reference, vcas):
     """Lowest Vout keeping Iout within 1 % of its value at the bench's Vout, scanning down in 5 mV steps to
     where M3's body would pass the tables' 0.7 V over X."""
     outputs = compliance_outputs(vout, vcas)
+
+    def solve(pieces):
+        return [operating_point(design, corner, numpy.full(pieces[0].size, iin), pieces[0], ibias)["iout"]]
     try:
-        currents = operating_point(design, corner, numpy.full(outputs.size, iin), outputs, ibias)["iout"]
+        return compliance_scan(solve, [outputs], [reference], vout, [corner.name])[0]
     except Infeasible:
         # down in 50 mV pieces to the first that has no operating point; the figure is then at most the
         # last point solved
@@ -969,13 +973,45 @@ def compliance(design, corner, iin, vout, ibias, reference, vcas):
     return lowest_output(outputs, currents, reference, vout, corner.name)
 
 
+def compliance_scan(solve, outputs, references, vout, names):
+    """The lowest Vout of each scan of outputs (arrays from vout down) at which Iout stays within 1 % of its
+    reference; solve takes a list of outputs, one array a scan, and gives Iout at each. Every
+    COMPLIANCE_STRIDE-th output and the lowest are solved first, then the outputs inside the step where Iout first
+    leaves the band, which gives the whole scan's figure wherever Iout leaves the band once."""
+    coarse = [numpy.unique(numpy.append(numpy.arange(0, piece.size, COMPLIANCE_STRIDE), piece.size - 1))
+              for piece in outputs]
+    currents = solve([piece[index] for piece, index in zip(outputs, coarse)])
+    inner = []
+    for index, found, reference in zip(coarse, currents, references):
+        outside = numpy.flatnonzero(band_error(found, reference) > 0)
+        inside = outside.size and outside[0] > 0
+        inner.append(numpy.arange(index[outside[0] - 1] + 1, index[outside[0]]) if inside else index[:0])
+    if any(index.size for index in inner):
+        more = solve([piece[index] for piece, index in zip(outputs, inner)])
+    else:
+        more = [found[:0] for found in currents]
+    figures = []
+    for piece, index, found, extra, added, reference, name in zip(outputs, coarse, currents, inner, more,
+                                                                  references, names):
+        order = numpy.argsort(numpy.concatenate([index, extra]), kind="stable")
+        taken = numpy.concatenate([index, extra])[order]
+        figures.append(lowest_output(piece[taken], numpy.concatenate([found, added])[order], float(reference),
+                                     vout, name))
+    return figures
+
+
 def compliance_outputs(vout, vcas):
     lowest = max(0.15, vcas - tables.WELLS["pocket"][1] + 0.03)
     return numpy.round(numpy.arange(vout, lowest - 1e-9, -COMPLIANCE_STEP), 6)
 
 
+def band_error(currents, reference):
+    """How far Iout lies outside 1 % of its reference, as a fraction; negative inside."""
+    return numpy.abs(currents / reference - 1) - 0.01
+
+
 def lowest_output(outputs, currents, reference, vout, name):
-    error = numpy.abs(currents / reference - 1) - 0.01
+    error = band_error(currents, reference)
     outside = numpy.flatnonzero(error > 0)
     if outside.size == 0:
         return float(outputs[-1])
