@@ -132,7 +132,8 @@ junctions and the NPN's base. Iout is M3's channel current less its drain juncti
    * - rout_b
      - the same model driven from IOUT at DC, with the junction conductance of M3's source (R6)
    * - vmin_b
-     - the row's own definition: Iout solved from 0.9 V down in 5 mV steps, to the first point 1 % off (R3)
+     - the row's own definition: Iout solved from 0.9 V down in 5 mV steps, to the first point 1 % off (R3),
+       every eighth step first and then the steps inside the one where Iout leaves the band
    * - supply_b
      - VDD driving VCAS through the pocket junction, the VCAS wiring and MF's gds, and through the IBIAS node,
        which MF follows: MF's Cgd and the IBIAS wiring into the diodes MG and MB; up to 10 MHz
@@ -154,7 +155,10 @@ finger W and L of M1 and M2, their finger counts, the tied device's flavour, W, 
 the ratio of MS to MB and of MF to MG, MG and MF's W, the number of 5/4 um nfet_01v8 fingers of a bypass
 capacitor on VCAS and IBIAS in 0.5 uA steps. The search sees the eleven corners of the screening list
 (``wilgm.sizer.SCREENING``, the hottest and coldest corner of each process and tt_27) and stops a design at the
-first row it must meet and misses. A discrete polish follows: from the reference, and from the search's best where
+first row it must meet and misses. Each generation is judged at once (scipy's deferred updating): the DC and
+mismatch figures of its designs at the first screening corner are solved together, then the small-signal figures
+of those that pass, and a design that passes both, or does not solve, goes on alone. The figures come out bit for
+bit as alone (``test_generation_solved_together_as_alone``). A discrete polish follows: from the reference, and from the search's best where
 that meets every row it must, the best of the steps that move one choice up or down, judged at every screening
 corner, while a step lowers the cost. Nelder-Mead then refines IBIAS (to 10 nA) and MB's L inside its model bin
 (on the 5 nm grid), and every corner is checked. A corner that binds outside the screening list joins it and the
