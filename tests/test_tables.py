@@ -10,7 +10,7 @@ import pytest
 
 from wilgm import charts, raw, sweep, tablecheck
 from wilgm.kit import KitError
-from wilgm.tables import TableError, junction, load, path
+from wilgm.tables import TableError, junction, load, path, read_archive
 
 REPO = Path(__file__).resolve().parents[1]
 SLICE = REPO / "tests" / "cases" / "tables"
@@ -219,6 +219,36 @@ def test_garbled_file_fails(tmp_path, cut):
     target.parent.mkdir(parents=True)
     target.write_bytes(source[:len(source) // 2] if cut == "half" else bytes(range(256)) * 40)
     with pytest.raises(TableError):
+        load("nfet_01v8", "tt_27", KIT, tmp_path)
+
+
+def test_reader_gives_what_numpy_load_gives(tmp_path):
+    source = path("nfet_01v8", "tt_27", KIT, SLICE)
+    with numpy.load(source, allow_pickle=False) as archive:
+        expected = {name: archive[name] for name in archive.files}
+    arrays, meta = read_archive(source, TableError)
+    assert sorted(arrays) == sorted(name for name in expected if name != "meta")
+    assert all(arrays[name].dtype == expected[name].dtype and numpy.array_equal(arrays[name], expected[name])
+               for name in arrays)
+    assert meta == json.loads(str(expected["meta"]))
+    columns = numpy.arange(6.0).reshape(2, 3, order="F")
+    numpy.savez(tmp_path / "fortran.npz", meta=numpy.array("{}"), columns=columns)
+    assert numpy.array_equal(read_archive(tmp_path / "fortran.npz", TableError)[0]["columns"], columns)
+
+
+def test_archive_of_objects_fails(tmp_path):
+    numpy.savez(tmp_path / "objects.npz", meta=numpy.array("{}"), id=numpy.array([None, 1.0], dtype=object))
+    with pytest.raises(TableError, match="garbled"):
+        read_archive(tmp_path / "objects.npz", TableError)
+
+
+def test_flipped_byte_fails(tmp_path):
+    source = bytearray(path("nfet_01v8", "tt_27", KIT, SLICE).read_bytes())
+    source[len(source) // 2] ^= 1
+    target = path("nfet_01v8", "tt_27", KIT, tmp_path)
+    target.parent.mkdir(parents=True)
+    target.write_bytes(bytes(source))
+    with pytest.raises(TableError, match="garbled"):
         load("nfet_01v8", "tt_27", KIT, tmp_path)
 
 

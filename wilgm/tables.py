@@ -1,4 +1,5 @@
 import bisect
+import io
 import itertools
 import json
 import math
@@ -73,8 +74,8 @@ def load(model, corner, kit=KIT, root=ROOT):
 def read_archive(file, error):
     """The arrays and the meta record of a table file; a missing or garbled one raises error."""
     try:
-        with numpy.load(file, allow_pickle=False) as archive:
-            arrays = {name: archive[name] for name in archive.files}
+        with zipfile.ZipFile(file) as archive:
+            arrays = {name.removesuffix(".npy"): _member(archive.read(name)) for name in archive.namelist()}
     except (OSError, ValueError, EOFError, zipfile.BadZipFile, KeyError) as reason:
         raise error(f"{file}: garbled ({reason})") from None
     if "meta" not in arrays:
@@ -86,6 +87,21 @@ def read_archive(file, error):
     if not isinstance(meta, dict):
         raise error(f"{file}: meta record is not a record")
     return arrays, meta
+
+
+def _member(data):
+    """One array of an archive from its bytes, read whole with its CRC checked, without copying them: numpy.load
+    streams a member in small pieces and copies each, which took three times as long."""
+    stream = io.BytesIO(data)
+    version = numpy.lib.format.read_magic(stream)
+    if version not in ((1, 0), (2, 0)):
+        raise ValueError(f"array format {version[0]}.{version[1]}")
+    header = numpy.lib.format.read_array_header_1_0 if version == (1, 0) else numpy.lib.format.read_array_header_2_0
+    shape, fortran, dtype = header(stream)
+    if dtype.hasobject:
+        raise ValueError("an array of objects")
+    array = numpy.frombuffer(data, dtype=dtype, count=math.prod(shape), offset=stream.tell())
+    return array.reshape(shape[::-1]).T if fortran else array.reshape(shape)
 
 
 class Table:
