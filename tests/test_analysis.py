@@ -3,6 +3,7 @@ import math
 import tomllib
 from pathlib import Path
 
+import numpy
 import pytest
 import sympy
 
@@ -151,6 +152,17 @@ def test_symbolic_and_numeric_paths_agree(sets):
         symbolic = complex(transfer.xreplace(values).subs(analysis.S, 2j * math.pi * frequency))
         assert symbolic == pytest.approx(complex(model.response(frequency)), rel=1e-9)
     assert float(resistance.xreplace(values)) == pytest.approx(model.rout, rel=1e-9)
+
+
+def test_bandwidth_refined_from_every_tenth_point_is_the_full_grid_one(sets, monkeypatch):
+    parameters = sets["block_b"]
+    scales = [0.3, 1.0, 1.7, 4.0, 11.0]
+    values = {name: numpy.array([[value * (scale if name.startswith("c_") else 1.0)] for scale in scales])
+              for name, value in parameters.values.items()}
+    found = analysis.numeric_bandwidths(values, parameters.tied)
+    monkeypatch.setattr(analysis, "FINE_STRIDE", 1)
+    assert found == analysis.numeric_bandwidths(values, parameters.tied)
+    assert len(set(found)) == len(scales)
 
 
 def test_gain_at_dc_is_the_mirror_ratio_when_ideal(sets):

@@ -224,6 +224,8 @@ class Model:
 # NUMERIC
 # The same element list stamped with numbers, for the sizer, which needs thousands of responses.
 UNKNOWN = ("in", "x", "b")
+FINE_POINTS = 201  # in the bracket of the -3 dB point
+FINE_STRIDE = 10  # of them taken first
 
 
 @functools.cache
@@ -297,9 +299,19 @@ def numeric_bandwidths(values, tied, low=1e5, high=1e11):
         if below.size == 0 or below[0] == 0:
             raise AnalysisError(f"no -3 dB point between {low:g} and {high:g} Hz")
         # a finer grid inside the bracket, then the crossing in log frequency
-        fine.append(numpy.geomspace(frequencies[below[0] - 1], frequencies[below[0]], 201))
+        fine.append(numpy.geomspace(frequencies[below[0] - 1], frequencies[below[0]], FINE_POINTS))
     fine = numpy.array(fine)
-    magnitude = numpy.abs(numeric(values, tied, 2j * math.pi * fine))
+
+    # Every tenth point of the finer grid first, then the points of the step where the response falls below the
+    # level, which holds the grid's first crossing wherever the response falls across the bracket.
+    coarse = numpy.abs(numeric(values, tied, 2j * math.pi * fine[:, ::FINE_STRIDE]))
+    step = numpy.maximum(numpy.argmax(coarse < target[:, None], axis=1), 1)
+    rows = numpy.arange(len(fine))[:, None]
+    columns = FINE_STRIDE * (step - 1)[:, None] + numpy.arange(FINE_STRIDE + 1)
+    fine = fine[rows, columns]
+    magnitude = numpy.concatenate([coarse[rows, step[:, None] - 1],
+                                   numpy.abs(numeric(values, tied, 2j * math.pi * fine[:, 1:-1])),
+                                   coarse[rows, step[:, None]]], axis=1)
     found = []
     for row, level, grid in zip(magnitude, target, fine):
         index = int(numpy.flatnonzero(row < level)[0])
