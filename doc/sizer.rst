@@ -40,7 +40,8 @@ Time
 ----
 
 One sizing of block B, ``OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 OPENBLAS_CORETYPE=Nehalem taskset -c 0
-python -m wilgm.sizer --check``, on core 0 of this machine (AMD EPYC, 8 cores), with the same device tables:
+python -m wilgm.sizer --check``, on core 0 of this machine (AMD EPYC, 8 cores), with the same device tables. The
+times are the sizer's own (its ``size:`` lines); starting Python and importing scipy and sympy add about 1.1 s.
 
 .. list-table::
    :header-rows: 1
@@ -48,37 +49,33 @@ python -m wilgm.sizer --check``, on core 0 of this machine (AMD EPYC, 8 cores), 
    * - commit
      - search
      - polish
-     - whole run
+     - whole sizing
    * - a942646, before
      - 38.5 s
      - 130.5 s
      - 173.6 s
-   * - b4d3bfa
+   * - b4d3bfa, lookups gathered, corners together
      - 13.1 s
      - 11.1 and 12.9 s
      - 26.5 and 28.4 s
-   * - 87982cf, after (``taskset -c 0 make size-check`` in a clean clone)
-     - 12.5 and 12.2 s
-     - 8.8 and 9.2 s
-     - 23.5 and 23.7 s
+   * - dbcce77, after (``taskset -c 0 make size-check`` in a clean clone, two runs)
+     - 3.4 s
+     - 4.1 and 4.0 s
+     - 9.5 and 9.4 s
 
-Every run ends on the same design. The plan asks for at most 20 s on one core and aims at 10 s, which is not met on
-this machine. An earlier state of this work, on branch speed before its merge, took 20.3 s against 101.7 s before on
-the machine of the previous session. What changed:
+Every run ends on the same design. The same check with every core free took 9.9 and 10.3 s, and ``make
+size-check`` 10.6 s of wall time on core 0. What changed:
 
 - a lookup gathers the eight corners of each point's cell directly from a flat grid and takes many requests and
   corners in one pass, bit for bit as alone (``wilgm.tables.lookups``);
 - the corners of a design, and the polish's neighbours of a step, are solved together;
+- the search judges a generation at a time, so that its designs are solved together (Search, above);
 - Newton's 2 by 2 step is Cramer's rule, and the points of a corner stop together, as they would alone;
-- the start of X takes every eighth point of its 41-point grid, then the points of the step where the current
-  balance turns, which gives the same first crossing wherever the balance rises with X;
-- the bias branch, its two diodes and M1's diode voltage are kept by the devices that set them.
-
-The search's 2688 designs are judged one at a time, as scipy's immediate updating proposes them, and 2680 of
-them stop at the first screening corner (a count made by wrapping the evaluator in a one-off script, not kept).
-Each costs about 5 ms, of which one Newton step's table pass (six requests, about 130 points) takes about 250 us,
-much of it fixed Python work that a batch cannot share. The polish is bound by arithmetic, about 33 million table
-points for Newton. Loading the 40 tables takes about 1.2 s and the imports about 1 s.
+- the start of X, the compliance scan and the bandwidth's fine grid each take every eighth or tenth point first,
+  then the points of the step where the quantity crosses, which gives the whole grid's first crossing wherever
+  it crosses once;
+- the bias branch, its two diodes and M1's diode voltage are kept by the devices that set them;
+- table files are read whole, member by member, with their CRC checked.
 
 Inputs
 ------
