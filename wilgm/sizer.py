@@ -1685,8 +1685,8 @@ def check(path, evaluator, design, per_corner, log=None):
 
 
 def keep_freed_memory():
-    """Stop glibc from handing freed heap back to the kernel after each large numpy temporary. Taking the pages
-    back costs a fault each, and on a virtual machine a sizing spent a fifth of its time on them."""
+    """Stop glibc from handing freed heap back to the kernel after each large numpy temporary, as each page taken
+    back costs a fault when the next temporary needs it."""
     try:
         mallopt = ctypes.CDLL("libc.so.6").mallopt
     except (OSError, AttributeError):
