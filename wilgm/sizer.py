@@ -1082,6 +1082,11 @@ def build(choice):
             "dummies": {"model": NFET, "w": choice["array_w"], "l": choice["array_l"], "per_end": 1, "net": "VSS"}}
 
 
+def screening_place(name):
+    """A corner's place in the order early figures take: the screening list first."""
+    return SCREENING.index(name) if name in SCREENING else len(SCREENING)
+
+
 # EVALUATION
 class Evaluator:
     def __init__(self, limits=LIMITS, setting_path=SETTINGS, kit=KIT, root=tables.ROOT, schematic=False):
@@ -1114,7 +1119,7 @@ class Evaluator:
         if key not in self.cache:
             order = [name for name in self.corners if corners is None or name in corners]
             if early:
-                order.sort(key=lambda name: SCREENING.index(name) if name in SCREENING else len(SCREENING))
+                order.sort(key=screening_place)
             elif len(order) > 1:
                 try:
                     self.cache[key] = self.together(design, order)
@@ -1150,8 +1155,7 @@ class Evaluator:
     def prefetch_first(self, designs, corners=None):
         """The figures figures() finds early for the designs that stop at the first stop of their first corner,
         solved together, into its cache. The others are left to figures() alone."""
-        order = [name for name in self.corners if corners is None or name in corners]
-        order.sort(key=lambda name: SCREENING.index(name) if name in SCREENING else len(SCREENING))
+        order = sorted((name for name in self.corners if corners is None or name in corners), key=screening_place)
         waiting = {}
         for design in designs:
             key = json.dumps(design, sort_keys=True) + str(corners) + str(True)
