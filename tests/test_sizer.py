@@ -762,10 +762,10 @@ def test_designs_apart_from_the_one_that_fails(evaluator, failing, named):
         if bad in designs:
             error = sizer.Infeasible(f"{bad} fails")
             if named:
-                error.member = 2 * designs.index(bad) + 1  # two members a design
+                error.member = designs.index(bad)
             raise error
         return [design.upper() for design in designs]
-    solved = evaluator.apart(items, solve, 2)
+    solved = evaluator.apart(items, solve)
     assert solved == [((name, name), name.upper()) for name in "abcd" if name != bad]
 
 

@@ -1173,7 +1173,7 @@ class Evaluator:
             return [(figures, {key: value[index:index + 1] for key, value in point.items()})
                     for index, figures in enumerate(found)]
         rest = []
-        for (key, design), (figures, point) in self.apart(items, solve, 1):
+        for (key, design), (figures, point) in self.apart(items, solve):
             if self.misses_hard_row(design, name, figures):
                 self.cache[key] = {name: figures}
             else:
@@ -1189,15 +1189,15 @@ class Evaluator:
             point = {key: numpy.concatenate([entry[3][key] for entry in items]) for key in items[0][3]}
             return predict_second_stage(None, Batch(group, [entry[1] for entry in items]), self.setting, point,
                                         range(len(items)))
-        for (key, design, first, _), second in self.apart(items, solve, 1):
+        for (key, design, first, _), second in self.apart(items, solve):
             figures = {**first, **second}
             if self.misses_hard_row(design, name, figures):
                 self.cache[key] = {name: figures}
 
-    def apart(self, items, solve, size):
-        """(item, figures) of the designs of items solved together, without any design that fails, which is left
-        to figures() alone to name. solve takes the items, a design each, and its Infeasible may name the group
-        member (size members a design) that failed, else the halves are solved apart."""
+    def apart(self, items, solve):
+        """(item, figures) of the designs of items solved together at one corner, without any design that fails,
+        which is left to figures() alone to name. solve takes the items, a design each, and its Infeasible may name
+        the member, which is the design's place, that failed; else the halves are solved apart."""
         try:
             return list(zip(items, solve(items)))
         except (SizerError, ValueError) as error:
@@ -1206,9 +1206,8 @@ class Evaluator:
             failed = getattr(error, "member", None)
             if failed is None:
                 half = len(items) // 2
-                return self.apart(items[:half], solve, size) + self.apart(items[half:], solve, size)
-            failed //= size
-            return self.apart(items[:failed] + items[failed + 1:], solve, size)
+                return self.apart(items[:half], solve) + self.apart(items[half:], solve)
+            return self.apart(items[:failed] + items[failed + 1:], solve)
 
     def together(self, design, order):
         """The figures of the corners named in order, solved together."""
