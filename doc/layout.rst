@@ -76,6 +76,28 @@ Attempts). The cascode's gate pads are joined on metal 1 at both ends of its fin
 own is 0.071 um2, under met1.6's 0.083 um2. tests/test_layout.py draws the built block and the first sized design
 (M3 at 0.35 um) and holds these three choices; each of its three cases fails on the layout script of fdf9ac8.
 
+A native device (sky130_fd_pr__nfet_03v3_nvt, issue 23's followers) comes from the kit's generator with its HVI and
+native implant round the diffusion. The riser between two devices leaves two native devices' HVI 0.8 um apart, but
+only by its own widths, so the row also places each device by the rules:
+
+.. list-table::
+   :header-rows: 1
+
+   * - neighbours
+     - clearance
+     - rule
+   * - thick and thick
+     - HVI 0.7 um apart
+     - hvi.2a, hvntm.2
+   * - thin and thick
+     - diffusion 0.36 um apart
+     - diff/tap.23 with diff/tap.22
+
+tests/test_layout.py draws tests/cases/layout/native_bias.json (MB, MG and MF native, so thin to thick, thick to
+thin and thick to thick) and holds both clearances, also with the metal gap set to zero, where the riser alone
+leaves the HVI 0.6 um apart. With that case as the design, ``signoff run signoff/mirror.toml --only drc,lvs`` passes
+for block B (1651.5 um2).
+
 Cases and faults
 ----------------
 

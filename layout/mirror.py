@@ -11,6 +11,7 @@ import klayout.db as db
 # LAYERS
 LAYERS = {
     "dnwell": (64, 18),
+    "hvi": (75, 20),
     "nwell": (64, 20),
     "diff": (65, 20),
     "tap": (65, 44),
@@ -44,6 +45,11 @@ DIFF_SPACING = 0.28
 METAL_GAP = 0.2  # routing clearance, above the 0.14 rule
 TRACK_PITCH = VIA_PAD + METAL_GAP
 STRAP_WIDTH = VIA_PAD
+
+# THICK OXIDE
+# The kit's generator draws HVI, with the native implant inside it, round a 3.3 V device's diffusion
+HVI_SPACING = 0.7  # hvi.2a, and hvntm.2 for the native implant
+THIN_TO_THICK_DIFF = 0.36  # diff/tap.23 with diff/tap.22
 
 # POCKET
 TAP_TO_NWELL = 0.34
@@ -388,6 +394,9 @@ class Device:
                               f"found {len(self.strips)} and {len(self.pads)}")
         self.li = boxes("li")
         self.nsdm = boxes("nsdm")
+        self.hvi = None
+        for box in boxes("hvi"):
+            self.hvi = box if self.hvi is None else self.hvi + box
         taps = boxes("tap")
         self.ring = None
         if taps:
@@ -594,6 +603,16 @@ def build_pocket(canvas, design, device_cell):
 
 
 # BIAS
+def oxide_clearance(west, west_offset, cell):
+    """Least diffusion centre x of cell right of the placed cell west, by the rules between thick and thin oxide."""
+    centre = cell.diff.center().x
+    if west.hvi is not None and cell.hvi is not None:
+        return west_offset.x + west.hvi.right + HVI_SPACING - (cell.hvi.left - centre)
+    if west.hvi is not None or cell.hvi is not None:
+        return west_offset.x + west.diff.right + THIN_TO_THICK_DIFF - (cell.diff.left - centre)
+    return -math.inf
+
+
 def build_bias(canvas, design, devices, left, centre_y):
     """Bias devices in one row, each gate brought down a riser beside the device to its track."""
     # Capacitors (drain on source) beside the pocket, so that the ports leave the row past the branch alone
@@ -617,13 +636,18 @@ def build_bias(canvas, design, devices, left, centre_y):
     bottom = top = centre_y
     right = left
     lowest_cell = centre_y
+    previous = None
     for device in entries:
         cell = devices[device["name"]]
         riser_x = snap(cursor + VIA_PAD / 2)
         west = cell.strips[0]
         x = riser_x + riser_to_strip + (cell.diff.center().x - west.center().x)
         x = max(x, cursor - (cell.bbox.left - cell.diff.center().x))
+        # Thick oxide clears its neighbours by rule, not by the riser's width alone
+        if previous is not None:
+            x = max(x, oxide_clearance(*previous, cell))
         offset = canvas.place(cell, x, strip_top - cell.diff.height() / 2)
+        previous = (cell, offset)
         strips = [strip.moved(offset.x, offset.y) for strip in cell.strips]
         pads = [pad.moved(offset.x, offset.y) for pad in cell.pads]
         riser_x = snap(min(riser_x, strips[0].center().x - riser_to_strip))

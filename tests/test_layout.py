@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import math
 import os
 import subprocess
 import sys
@@ -98,12 +99,14 @@ def test_plan_is_mirrored_and_complete(first, second, rows):
 
 # THE BUILT BLOCK
 
-def draw(design_path, folder):
+def draw(design_path, folder, **constants):
     """Device cells from Magic's generators, then the block placed and wired in two array rows."""
     environment = dict(os.environ, DESIGN=str(design_path), LAYOUT_DIR=str(folder))
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(GENERATOR)], capture_output=True,
                    cwd=REPO, env=environment, stdin=subprocess.DEVNULL, timeout=300, check=True)
     script = load_script()
+    for name, value in constants.items():
+        setattr(script, name, value)
     design = script.load_design(design_path)
     manifest = script.load_manifest(Path(folder) / "mirror_b.devices.json", design)
     layout, top, info = script.build(design, manifest, folder, 2)
@@ -137,3 +140,53 @@ def test_bias_tracks_put_vss_next_to_the_array(drawn):
     _, _, _, _, info = drawn
     tracks = info["bias"]["tracks"]
     assert min(tracks, key=tracks.get) == "VSS"
+
+
+# THICK OXIDE IN THE BIAS ROW
+# MB, MG and MF native: thin to thick, thick to thin and thick to thick neighbours
+NATIVE = REPO / "tests" / "cases" / "layout" / "native_bias.json"
+
+
+def oxide_gaps(script, layout, top):
+    """Least HVI spacing and least thin to thick diffusion spacing in the block, in um."""
+    import klayout.db as db
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*script.LAYERS[name]))).merged()
+
+    def least(pairs):
+        return min((pair.distance() * layout.dbu for pair in pairs.each()), default=math.inf)
+
+    reach = round(2.0 / layout.dbu)
+    hvi, diff = region("hvi"), region("diff")
+    thick = diff.interacting(hvi)
+    return least(hvi.space_check(reach)), least((diff - thick).separation_check(thick, reach))
+
+
+@pytest.fixture(scope="module")
+def native(tmp_path_factory):
+    return draw(NATIVE, tmp_path_factory.mktemp("native"))
+
+
+def test_native_devices_bring_their_hvi(native):
+    script, design, layout, top, _ = native
+    natives = [device for device in design["bias"] if device["model"] == "nfet_03v3_nvt"]
+    assert [device["name"] for device in natives] == ["MB", "MG", "MF"]
+    import klayout.db as db
+    hvi = db.Region(top.begin_shapes_rec(layout.layer(*script.LAYERS["hvi"]))).merged()
+    assert hvi.count() == len(natives)
+
+
+def test_bias_row_keeps_thick_oxide_rules(native):
+    script, _, layout, top, _ = native
+    hvi_gap, diff_gap = oxide_gaps(script, layout, top)
+    assert hvi_gap >= script.HVI_SPACING
+    assert diff_gap >= script.THIN_TO_THICK_DIFF
+
+
+def test_thick_oxide_rules_bind_on_a_narrow_riser(tmp_path):
+    # without the metal gap the riser leaves the followers' HVI 0.6 um apart, under hvi.2a
+    script, _, layout, top, _ = draw(NATIVE, tmp_path, METAL_GAP=0.0)
+    hvi_gap, diff_gap = oxide_gaps(script, layout, top)
+    assert hvi_gap == pytest.approx(script.HVI_SPACING, abs=0.001)
+    assert diff_gap >= script.THIN_TO_THICK_DIFF
