@@ -74,16 +74,23 @@ Grid
      - 1, 2, 4, 5
      - as nfet_01v8
      - -1.2, -0.9, -0.6, -0.4, -0.2, 0
+   * - nfet_03v3_nvt
+     - 1, 2, 4, 5
+     - 0.5, 0.6, 0.7, 0.8, 0.9
+     - as nfet_01v8
 
-VGS runs from 0 to 1.8 V in 50 mV steps and VDS from 0 to 1.8 V in 100 mV steps. The corners are the five processes
+VGS runs from 0 to 1.8 V in 50 mV steps and VDS from 0 to 1.8 V in 100 mV steps. The native device (the bias
+branch's follower) conducts below VGS 0, so its VGS starts at -0.3 V, and its model card covers L from 0.5 to
+0.908 um only. The corners are the five processes
 of signoff/mirror.limits.toml at each of its temperatures (-40, 27 and 85 C), plus 125 C, which no row names but
-where the body current is largest: 20 corners, 40 ngspice runs (one per corner and polarity) and 21 807 060 bias
-points of one finger. The junction parts of the outer finger come from a second VDS-VBS sweep at VGS = 0.9 V, where
+where the body current is largest: 20 corners, 60 ngspice runs (one per corner and group: the two thin-oxide
+nfets, the pfet and the native nfet) and 26 055 460 bias points of one finger. The junction parts of the outer finger come from a second VDS-VBS sweep at VGS = 0.9 V, where
 each instance's ``as``, ``ad``, ``ps`` and ``pd`` are altered. Its junction capacitances add to the inner finger's.
 Its body current is the inner finger's scaled by the ratio of the two sweeps, because the drain current through the
 source resistance lowers the internal VBS and so the current moves with VGS.
 
-On this machine ``taskset -c 0,1 python -m wilgm.sweep`` took 278 s on 2 workers, and 84 s on 8 (``make``). The
+On this machine ``taskset -c 0,1 python -m wilgm.sweep`` took 278 s on 2 workers before the native device was
+added, and with it 64 s on 8 workers (``make build/tables/built``). The
 files take 1.1 GB (``du -sh build/tables``).
 
 Deep n-well
@@ -120,10 +127,11 @@ Check against a second simulation
 
 ``python -m wilgm.tablecheck`` (part of ``make tables``) simulates one finger of each model at tt_27 and fs_125
 and compares each quantity at one bias point (nfet_01v8 2/1 um at VGS 0.8 V, nfet_01v8_lvt 5/0.5 um at 0.6 V,
-pfet_01v8 2/1 um at VSG 1.2 V, each at VDS 0.9 V and VBS -0.2 V). gm, gmb and gds are central differences of the
+pfet_01v8 2/1 um at VSG 1.2 V, each at VDS 0.9 V and VBS -0.2 V, and nfet_03v3_nvt 5/0.8 um at VGS 0.3 V, VDS
+0.9 V and VBS -0.9 V, the follower's bias). gm, gmb and gds are central differences of the
 terminal drain current, the capacitances the imaginary part of a terminal current in .ac at 1 MHz, and the body
 current a 0 V source in the body lead at VBS = 0.5 V. Points between the grid lines test the interpolation. The
-worst errors of that run, over both corners and the three models:
+worst errors of that run (``make tables``, with the native device), over both corners and the four models:
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +159,7 @@ worst errors of that run, over both corners and the three models:
      - 1.03 %
    * - isb, both geometries
      - 2 %
-     - 0.02 %
+     - 0.48 % (nfet_03v3_nvt at tt_27); the others 0.02 %
    * - id off the grid in L only
      - 5 %
      - 2.26 %

@@ -10,7 +10,7 @@ import pytest
 
 from wilgm import charts, raw, sweep, tablecheck
 from wilgm.kit import KitError
-from wilgm.tables import TableError, junction, load, path, read_archive
+from wilgm.tables import MODELS, TableError, junction, load, path, read_archive
 
 REPO = Path(__file__).resolve().parents[1]
 SLICE = REPO / "tests" / "cases" / "tables"
@@ -354,6 +354,22 @@ def test_deck_holds_each_finger_and_both_geometries():
     assert "dc vd 0 1.8 0.1 vb -1.2 0.7 0.1" in text
 
 
+def test_every_model_in_one_deck():
+    grouped = [model for models in sweep.GROUPS.values() for model in models]
+    assert sorted(grouped) == sorted(MODELS)
+    assert all(len({sweep.POLARITY[model] for model in models}) == 1 for models in sweep.GROUPS.values())
+
+
+def test_native_deck_holds_its_own_lengths_and_negative_gate():
+    text = sweep.deck("native", "ff", 125, "/kit/sky130.lib.spice")
+    assert "dc vd 0 1.8 0.1 vg -0.3 1.8 0.05" in text
+    assert " d g 0 b sky130_fd_pr__nfet_03v3_nvt w=5 l=0.8 nf=1 " in text
+    assert "sky130_fd_pr__nfet_01v8 " not in text and "l=1 " not in text
+    bins = sweep.length_bins("nfet_03v3_nvt")
+    for length in sweep.lengths("nfet_03v3_nvt"):
+        assert sum(low <= length < high for low, high in bins) == 1
+
+
 def test_pfet_deck_is_mirrored():
     text = sweep.deck("p", "ss", -40, "/kit/sky130.lib.spice")
     assert "eg gate 0 g 0 -1" in text and "eb body 0 b 0 -1" in text
@@ -448,7 +464,7 @@ def swap_junction_geometry(arrays, meta):
     (swap_junction_geometry, {"csb inner", "csb outer"}),
 ], ids=lambda value: getattr(value, "__name__", ""))
 def test_doctored_table_is_caught(tmp_path, figures, change, caught):
-    for model in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8"):
+    for model in MODELS:
         target = path(model, "tt_27", KIT, tmp_path)
         target.parent.mkdir(parents=True)
         shutil.copy(path(model, "tt_27", KIT, SLICE), target)

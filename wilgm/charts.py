@@ -12,8 +12,9 @@ import numpy  # noqa: E402
 from wilgm.tables import KIT, MODELS, ROOT, TableError, load  # noqa: E402
 
 CORNER = "tt_27"
-WIDTH = {"nfet_01v8": 2, "nfet_01v8_lvt": 5, "pfet_01v8": 2}
-LENGTHS = (0.15, 0.5, 1, 2)
+WIDTH = {"nfet_01v8": 2, "nfet_01v8_lvt": 5, "pfet_01v8": 2, "nfet_03v3_nvt": 5}
+LENGTHS = {"nfet_01v8": (0.15, 0.5, 1, 2), "nfet_01v8_lvt": (0.15, 0.5, 1, 2), "pfet_01v8": (0.15, 0.5, 1, 2),
+           "nfet_03v3_nvt": (0.5, 0.8, 0.9)}
 VDS = 0.9
 VBS = 0.0
 # tied cascode: lvt finger with inner sources, in the pocket
@@ -67,7 +68,7 @@ def inversion_charts(root, kit, out):
     for name, xlabel, ylabel, logx, logy in specs:
         figure, axes, settings = chart(name, xlabel, ylabel, out, logx, logy)
         for axis, model in zip(axes, MODELS):
-            for length in LENGTHS:
+            for length in LENGTHS[model]:
                 values = sweep(tables[model], WIDTH[model], length)
                 gm_id = values["gm"] / values["id"]
                 if name == "gm_id":

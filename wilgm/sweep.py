@@ -21,15 +21,21 @@ LIMITS = Path("signoff/mirror.limits.toml")
 EXTRA_TEMPERATURES = (125,)  # body current only grows with temperature
 
 # GRID
-WIDTHS = {"nfet_01v8": (1, 1.125, 2, 4, 5), "nfet_01v8_lvt": (1, 2, 4, 5), "pfet_01v8": (1, 2, 4, 5)}
+WIDTHS = {"nfet_01v8": (1, 1.125, 2, 4, 5), "nfet_01v8_lvt": (1, 2, 4, 5), "pfet_01v8": (1, 2, 4, 5),
+          "nfet_03v3_nvt": (1, 2, 4, 5)}
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4)
-VGS = (0.0, 1.8, 0.05)
+# The native device's model holds L from 0.5 to 0.908 um only, and it conducts below VGS 0.
+NATIVE_LENGTHS = (0.5, 0.6, 0.7, 0.8, 0.9)
+# one deck each, sharing its bias axes
+GROUPS = {"n": ("nfet_01v8", "nfet_01v8_lvt"), "p": ("pfet_01v8",), "native": ("nfet_03v3_nvt",)}
+VGS = {"n": (0.0, 1.8, 0.05), "p": (0.0, 1.8, 0.05), "native": (-0.3, 1.8, 0.05)}
 VDS = (0.0, 1.8, 0.1)
 # body current is exponential above 0 V, so forward steps are finer
 VBS = {"n": (-1.2, -0.9, -0.6, -0.4, -0.2, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7),
        "p": (-1.2, -0.9, -0.6, -0.4, -0.2, 0.0)}
 JUNCTION_VGS = 0.9
-CARDS = {"nfet_01v8": "nshort_model", "nfet_01v8_lvt": "nlowvt_model", "pfet_01v8": "pshort_model"}
+CARDS = {"nfet_01v8": "nshort_model", "nfet_01v8_lvt": "nlowvt_model", "pfet_01v8": "pshort_model",
+         "nfet_03v3_nvt": "ntvnative_model"}
 
 # ngspice operating-point parameters of the inner BSIM4 instance
 SAVED = ("id", "gm", "gmbs", "gds", "cgs", "cgd", "cgb", "cds", "cdb", "csb", "cgso", "cgdo", "cgbo", "capbd", "capbs",
@@ -98,9 +104,12 @@ def length_bins(model, kit=KIT):
 
 
 # DECK
-def instances(polarity):
-    return [(model, width, length) for model in MODELS if POLARITY[model] == polarity
-            for width in WIDTHS[model] for length in LENGTHS]
+def lengths(model):
+    return NATIVE_LENGTHS if model == "nfet_03v3_nvt" else LENGTHS
+
+
+def instances(group):
+    return [(model, width, length) for model in GROUPS[group] for width in WIDTHS[model] for length in lengths(model)]
 
 
 def device(index, model):
@@ -112,10 +121,11 @@ def geometry_text(width, geometry):
     return f"as={area:.6g} ad={area:.6g} ps={perimeter:.6g} pd={perimeter:.6g}"
 
 
-def deck(polarity, process, temperature, library):
+def deck(group, process, temperature, library):
     """Main sweep per VBS at inner geometry, then a VDS-VBS sweep at both geometries for the junction parts."""
-    devices = instances(polarity)
-    lines = [f"device tables {polarity} {process} {temperature}", f".lib {library} {process}", f".temp {temperature}",
+    devices = instances(group)
+    polarity = POLARITY[GROUPS[group][0]]
+    lines = [f"device tables {group} {process} {temperature}", f".lib {library} {process}", f".temp {temperature}",
              "", "* BIAS", "vg g 0 0", "vd d 0 0", "vb b 0 0"]
     if polarity == "p":
         # mirrored: every terminal below the source by the swept value
@@ -132,7 +142,7 @@ def deck(polarity, process, temperature, library):
     for index, (model, _, _) in enumerate(devices):
         lines.append("save " + " ".join(f"@{device(index, model)}[{name}]" for name in SAVED))
     lines.append("save v(g) v(d) v(b)")
-    vgs = " ".join(f"{value:g}" for value in VGS)
+    vgs = " ".join(f"{value:g}" for value in VGS[group])
     vds = " ".join(f"{value:g}" for value in VDS)
     for step, vbs in enumerate(VBS[polarity]):
         lines += [f"alter vb dc={vbs:g}", f"dc vd {vds} vg {vgs}", f"write main_{step:02d}.raw", "destroy all"]
@@ -151,21 +161,21 @@ def deck(polarity, process, temperature, library):
 
 
 # RUN
-def run(polarity, process, temperature, out, kit=KIT):
+def run(group, process, temperature, out, kit=KIT):
     corner = corner_name(process, temperature)
-    folder = Path(out) / "run" / f"{corner}_{polarity}"
+    folder = Path(out) / "run" / f"{corner}_{group}"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     library = kit_facts.model_library(kit)
     started = time.monotonic()
     try:
-        ngspice.run(folder, "deck.sp", deck(polarity, process, temperature, library), timeout=TIMEOUT, kit=kit)
+        ngspice.run(folder, "deck.sp", deck(group, process, temperature, library), timeout=TIMEOUT, kit=kit)
     except ngspice.NgspiceError as error:
-        raise SweepError(f"{corner} {polarity}: {error}") from None
+        raise SweepError(f"{corner} {group}: {error}") from None
     seconds = time.monotonic() - started
-    files = assemble(folder, polarity, process, temperature, out, kit)
+    files = assemble(folder, group, process, temperature, out, kit)
     shutil.rmtree(folder)
-    return corner, polarity, seconds, files
+    return corner, group, seconds, files
 
 
 def grid_check(vectors, name, expected, label):
@@ -183,20 +193,21 @@ def saved(vectors, index, model, name, label):
     raise SweepError(f"{label}: {key} not saved")
 
 
-def assemble(folder, polarity, process, temperature, out, kit):
+def assemble(folder, group, process, temperature, out, kit):
     corner = corner_name(process, temperature)
-    devices = instances(polarity)
-    vgs, vds, vbs = axis(*VGS), axis(*VDS), numpy.array(VBS[polarity])
+    devices = instances(group)
+    polarity = POLARITY[GROUPS[group][0]]
+    vgs, vds, vbs = axis(*VGS[group]), axis(*VDS), numpy.array(VBS[polarity])
     grid_vgs, grid_vds = (array.ravel() for array in numpy.meshgrid(vgs, vds, indexing="ij"))
     points = (vgs.size, vds.size)
 
     # MAIN SWEEP
     tables = {}
     for model in {model for model, _, _ in devices}:
-        shape = (len(WIDTHS[model]), len(LENGTHS), vbs.size) + points
+        shape = (len(WIDTHS[model]), len(lengths(model)), vbs.size) + points
         tables[model] = {name: numpy.zeros(shape) for name in INTRINSIC + JUNCTION}
     for step, bias in enumerate(vbs):
-        label = f"{corner} {polarity} VBS {bias:g}"
+        label = f"{corner} {group} VBS {bias:g}"
         try:
             vectors = raw.read(folder / f"main_{step:02d}.raw")
         except raw.RawError as error:
@@ -208,7 +219,7 @@ def assemble(folder, polarity, process, temperature, out, kit):
             found = {}
             for name in SAVED:
                 found[name] = saved(vectors, index, model, name, label).reshape(points)
-            where = (WIDTHS[model].index(width), LENGTHS.index(length), step)
+            where = (WIDTHS[model].index(width), lengths(model).index(length), step)
             table = tables[model]
             table["id"][where] = found["id"]
             table["gm"][where] = found["gm"]
@@ -225,7 +236,7 @@ def assemble(folder, polarity, process, temperature, out, kit):
     # JUNCTION PARTS AT EACH GEOMETRY
     parts = {}
     for geometry in GEOMETRY:
-        label = f"{corner} {polarity} junction {geometry}"
+        label = f"{corner} {group} junction {geometry}"
         try:
             vectors = raw.read(folder / f"junction_{geometry}.raw")
         except raw.RawError as error:
@@ -241,14 +252,14 @@ def assemble(folder, polarity, process, temperature, out, kit):
 
     written = []
     for model, table in tables.items():
-        junction_shape = (len(WIDTHS[model]), len(LENGTHS), len(GEOMETRY), vbs.size) + points
+        junction_shape = (len(WIDTHS[model]), len(lengths(model)), len(GEOMETRY), vbs.size) + points
         arrays = {name: table[name] for name in INTRINSIC}
         for name in JUNCTION:
             arrays[name] = numpy.zeros(junction_shape)
         for index, (found_model, width, length) in enumerate(devices):
             if found_model != model:
                 continue
-            where = (WIDTHS[model].index(width), LENGTHS.index(length))
+            where = (WIDTHS[model].index(width), lengths(model).index(length))
             for slot, geometry in enumerate(GEOMETRY):
                 # Junction capacitances add, so the outer finger's is the inner one's plus the change at VG 0.9.
                 # The body current scales instead: the drain current through the source resistance lowers the
@@ -283,7 +294,7 @@ def write(model, process, temperature, arrays, vgs, vds, vbs, out, kit):
     file.parent.mkdir(parents=True, exist_ok=True)
     temporary = file.with_suffix(".part.npz")
     numpy.savez(temporary, meta=numpy.array(json.dumps(meta)), w=numpy.array(WIDTHS[model], dtype=float),
-                l=numpy.array(LENGTHS, dtype=float), vbs=vbs, vgs=vgs, vds=vds,
+                l=numpy.array(lengths(model), dtype=float), vbs=vbs, vgs=vgs, vds=vds,
                 **{name: values.astype(numpy.float32) for name, values in arrays.items()})
     temporary.replace(file)
     return file
@@ -311,7 +322,7 @@ def main(argv=None):
         if unknown:
             sys.exit(f"sweep: corners {', '.join(sorted(unknown))} not in {arguments.limits}")
         selected = [corner for corner in selected if corner[0] in arguments.corner]
-    jobs = [(polarity, process, temperature) for polarity in ("n", "p") for _, process, temperature in selected]
+    jobs = [(group, process, temperature) for group in GROUPS for _, process, temperature in selected]
 
     failures = []
     points = 0
@@ -319,14 +330,14 @@ def main(argv=None):
         futures = [pool.submit(run, *job, arguments.out, arguments.kit) for job in jobs]
         for future in concurrent.futures.as_completed(futures):
             try:
-                corner, polarity, seconds, files = future.result()
+                corner, group, seconds, files = future.result()
             except (SweepError, TableError, kit_facts.KitError, OSError) as error:
                 failures.append(str(error))
                 continue
-            count = sum(len(WIDTHS[model]) * len(LENGTHS) for model in MODELS if POLARITY[model] == polarity)
-            count *= len(VBS[polarity]) * axis(*VGS).size * axis(*VDS).size
+            count = len(instances(group)) * len(VBS[POLARITY[GROUPS[group][0]]])
+            count *= axis(*VGS[group]).size * axis(*VDS).size
             points += count
-            print(f"sweep: {corner} {polarity} {seconds:.0f} s, {count} points, "
+            print(f"sweep: {corner} {group} {seconds:.0f} s, {count} points, "
                   f"{', '.join(str(file) for file in files)}", flush=True)
     if failures:
         sys.exit("sweep: " + "\nsweep: ".join(failures))

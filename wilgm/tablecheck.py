@@ -17,11 +17,12 @@ POINTS = {
     "nfet_01v8": dict(w=2, l=1, vgs=0.8, vds=0.9, vbs=-0.2),
     "nfet_01v8_lvt": dict(w=5, l=0.5, vgs=0.6, vds=0.9, vbs=-0.2),
     "pfet_01v8": dict(w=2, l=1, vgs=1.2, vds=0.9, vbs=-0.2),
+    "nfet_03v3_nvt": dict(w=5, l=0.8, vgs=0.3, vds=0.9, vbs=-0.9),  # the follower's bias
 }
 FORWARD_VBS = 0.5  # body current, n models in the pocket
 # off the grid in every axis, L inside its bin
 BETWEEN = {"vgs": 0.025, "vds": 0.05, "vbs": 0.1}
-BETWEEN_L = {"nfet_01v8": 1.25, "nfet_01v8_lvt": 0.6, "pfet_01v8": 1.25}
+BETWEEN_L = {"nfet_01v8": 1.25, "nfet_01v8_lvt": 0.6, "pfet_01v8": 1.25, "nfet_03v3_nvt": 0.85}
 SINGLE = ("l", "vgs", "vds", "vbs")  # off the grid in one axis only
 
 STEP = {"vgs": 1e-3, "vbs": 1e-3, "vds": 1e-2}

@@ -11,8 +11,8 @@ import numpy
 FORMAT = "wilgm device table 2"
 KIT = "sky130A"
 ROOT = Path("build/tables")
-MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
-POLARITY = {"nfet_01v8": "n", "nfet_01v8_lvt": "n", "pfet_01v8": "p"}
+MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "nfet_03v3_nvt")
+POLARITY = {"nfet_01v8": "n", "nfet_01v8_lvt": "n", "pfet_01v8": "p", "nfet_03v3_nvt": "n"}
 
 # FINGER GEOMETRY
 # Magic's generator draws 0.29 um diffusion strips. An inner finger owns half of each shared strip, an outer

@@ -13,7 +13,8 @@ from wilgm.tables import INTRINSIC, JUNCTION, KIT, MODELS, ROOT, path  # noqa: E
 
 OUT = Path(__file__).resolve().parent
 # lengths of the point's bin and the first one of the next bin
-LENGTHS = {"nfet_01v8": (1, 1.5, 2), "nfet_01v8_lvt": (0.5, 0.75, 1), "pfet_01v8": (1, 1.5, 2)}
+LENGTHS = {"nfet_01v8": (1, 1.5, 2), "nfet_01v8_lvt": (0.5, 0.75, 1), "pfet_01v8": (1, 1.5, 2),
+           "nfet_03v3_nvt": (0.6, 0.8, 0.9)}
 VGS_SPAN = (-0.05, 0.1)
 VDS_SPAN = (-0.1, 0.1)
 
