@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from wilgm import junction, kit, ngspice, pocket, sizer  # noqa: E402
+from wilgm import junction, kit, ngspice, pocket, sizer, tables  # noqa: E402
 
 CELL = "mirror_b"
 GDS = ROOT / "build" / "gds" / "mirror_b.gds"
@@ -25,7 +25,8 @@ NPN_EMITTER_UM2 = 1.0
 DC_BENCHES = ("dc", "rout", "body")
 BENCH_NETS = {"IIN": "iin", "IOUT": "iout", "IBIAS": "ibias", "VDD": "vdd_dut", "VSS": "0"}
 FIGURES = {
-    "dc": ("vcas_v", "gain_b", "ibias_b_ua", "flat_b_pct", "gain_1_b", "gain_250_b", "ibody_250_b_ua"),
+    "dc": ("vcas_v", "gain_b", "ibias_b_ua", "flat_b_pct", "gain_1_b", "gain_250_b", "ibody_250_b_ua", "ibias_pin_v",
+           "ibias_headroom_b_v"),
     "ac": ("vcas_v", "bw_b_mhz"),
     "rout": ("vcas_v", "rout_b_mohm", "vmin_b_v"),
     "supply": ("vcas_v", "gsup_b_us", "gsup_dc_b_us"),
@@ -183,6 +184,20 @@ def layout_of(design_path):
     return report
 
 
+def reference_device(path=SIZER_SETTINGS):
+    """The pfet of the die's reference mirror as the sizer takes it, drawn alone as Magic draws a finger."""
+    try:
+        reference = sizer.settings(path)["conditions"]["reference"]
+        model, width, length = reference["model"], float(reference["w"]), float(reference["l"])
+    except (sizer.SizerError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"reference mirror of {Path(path).name}: {error}") from None
+    if model != "pfet_01v8" or not (width > 0 and length > 0):
+        raise BenchError(f"reference mirror of {Path(path).name}: {model} {width:g}/{length:g} um, "
+                         "expected a pfet_01v8")
+    area, perimeter = tables.junction(width, "outer")
+    return f"w={width:g} l={length:g} nf=1 ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
+
+
 def pocket_outline(kind, design_path, tied):
     """Area (um2) and perimeter (um) of the pocket's p-well, and where they come from."""
     if kind == "schematic":
@@ -306,6 +321,7 @@ def run(bench, design_path=None):
     area, perimeter, where = pocket_outline(kind, design_path, tied)
     print(f"mirror_b {bench}: pocket {area:.4g} um2, {perimeter:.4g} um from {where}", file=sys.stderr)
     fields = {"header": setting["HEADER"], "vdd": f"{vdd:g}", "ibias": f"{ibias:g}u",
+              "reference": reference_device(),
               "nodes": " ".join(nets[port.upper()] for port in ports), "pocket": pocket_net.lower()}
     fields.update({name: f"{value:g}" for name, value in STEP.items()})
     if bench == "ripple":

@@ -8,7 +8,11 @@ Vdd vdd 0 $vdd
 Vdd_dut vdd vdd_dut 0
 Iin vdd nin 50u
 Viin nin iin 0
-Ibias vdd nbias $ibias
+* IBIAS FROM THE DIE'S REFERENCE
+* a pfet_01v8 mirror output on VDD, its diode side fed by the reference current
+Iref nref 0 $ibias
+Xref_in nref nref vdd vdd sky130_fd_pr__pfet_01v8 $reference
+Xref_out nbias nref vdd vdd sky130_fd_pr__pfet_01v8 $reference
 Vibias nbias ibias 0
 Vout iout 0 0.9
 Cin iin 0 50f
@@ -22,7 +26,10 @@ let vcas_v = v(xdut.$pocket)
 let gain_b = -i(vout)/i(viin)
 * The follower MF draws its current from VDD, so that is bias current too
 let ibias_b_ua = 1e6*(i(vibias) + i(vdd_dut))
-print vcas_v gain_b ibias_b_ua
+* the reference's output keeps this much from VDD
+let ibias_pin_v = v(ibias)
+let ibias_headroom_b_v = v(vdd) - v(ibias)
+print vcas_v gain_b ibias_b_ua ibias_pin_v ibias_headroom_b_v
 
 * INPUT RANGE
 * The sweep runs downwards so that its first point is exactly 250 uA

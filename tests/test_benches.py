@@ -561,3 +561,30 @@ def test_extracted_netlist_of_another_design_is_refused(monkeypatch, tmp_path):
     driver = prepare(monkeypatch, tmp_path / "run", extracted, design=other, outline=False)
     built_layout(monkeypatch, driver, tmp_path)
     assert "was built from" in failure(driver)
+
+
+# THE DIE'S REFERENCE
+
+def test_reference_mirror_is_the_sizers_pfet():
+    driver = load_driver()
+    # one 4/1 um finger with a whole 0.29 um strip each side
+    assert driver.reference_device() == "w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+
+
+@pytest.mark.parametrize("text", ["", '[conditions]\nreference = {model = "nfet_01v8", w = 4.0, l = 1.0}\n',
+                                  '[conditions]\nreference = {model = "pfet_01v8", w = 4.0}\n', "[conditions\n"])
+def test_reference_mirror_missing_or_wrong_fails(tmp_path, text):
+    driver = load_driver()
+    settings = tmp_path / "sizer.toml"
+    settings.write_text(text)
+    with pytest.raises(driver.BenchError, match="reference mirror"):
+        driver.reference_device(settings)
+
+
+def test_every_bench_drives_ibias_from_the_reference():
+    for deck in sorted((REPO / "benches").glob("mirror_b_*.sp")):
+        lines = [line.split() for line in deck.read_text().splitlines() if line and line[0] not in "*."]
+        assert not any(words[0].lower().startswith("i") and "ibias" in words[1:3] or "nbias" in words[1:3] and
+                       words[0].lower().startswith("i") for words in lines), deck.name
+        assert any(words[:2] == ["Xref_out", "nbias"] and "sky130_fd_pr__pfet_01v8" in words for words in lines), \
+            deck.name

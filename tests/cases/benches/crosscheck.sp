@@ -8,7 +8,10 @@ Vdd vdd 0 1.8
 Vblock vdd vddblock 0
 Vss vss 0 0
 Iin vdd iin 50u
-Ibias vdd ibias 5u
+* IBIAS from the die's reference, a 4/1 um pfet mirror on VDD, each finger with whole strips
+Iref nref 0 5u
+Xref_in nref nref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xref_out ibias nref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vout iout 0 0.9
 Cin iin 0 50f
 
