@@ -48,7 +48,7 @@ build/tables/built: wilgm/sweep.py wilgm/tables.py wilgm/npn.py wilgm/raw.py wil
 # SIZER
 # block B from the specification, the tables and design/sizer_b.toml; design/mirror_b.json stays the built design
 SIZER_INPUTS := wilgm/sizer.py wilgm/analysis.py wilgm/mismatch.py wilgm/junction.py design/sizer_b.toml \
-  signoff/mirror.limits.toml
+  signoff/mirror.limits.toml signoff/mirror.toml
 
 size: build/tables/built $(SIZER_INPUTS) | $(VENV)/installed
 	$(PYTHON) -m wilgm.sizer

@@ -73,7 +73,10 @@ def test_limits_are_read_not_retyped(evaluator):
     bandwidth = rows_named(evaluator, "bw_b")[0]
     assert bandwidth["min"] == 150 and bandwidth["kind"] == "binding"
     assert rows_named(evaluator, "flat_b")[0]["kind"] == "stretch"
-    assert len(evaluator.corners) == 15
+    # the specification's 15, then the supply crossings of the sign-off configuration
+    assert len(evaluator.nominal) == 15 and len(evaluator.corners) == 20
+    assert {"fs_m40_1v62", "ff_85_1v98"} <= set(evaluator.corners) - set(evaluator.nominal)
+    assert evaluator.corners["fs_m40_1v62"].vdd == pytest.approx(1.62)
 
 
 def test_unknown_kit_fails():
@@ -331,14 +334,15 @@ def test_r8_sigma_against_the_monte_carlo(hand):
 
 
 def test_r9_longer_length_costs_bandwidth(evaluator):
-    longer = copy.deepcopy(HAND)
+    # the built block, since the hand-sized one misses the pin's headroom and costs the same either way
+    longer = copy.deepcopy(BUILT)
     for device in longer["devices"]:
         if device["name"] in ("M1", "M2"):
             device["l"] = 1.5
-    short, long = (evaluator.figures(design, ("tt_27",))["tt_27"] for design in (HAND, longer))
+    short, long = (evaluator.figures(design, ("tt_27",))["tt_27"] for design in (BUILT, longer))
     assert long["bw_b_mhz"] < 0.8 * short["bw_b_mhz"]
     # and the objective sees it
-    assert sizer.score(evaluator, longer, ("tt_27",))[0] > sizer.score(evaluator, HAND, ("tt_27",))[0]
+    assert sizer.score(evaluator, longer, ("tt_27",))[0] > sizer.score(evaluator, BUILT, ("tt_27",))[0]
 
 
 def test_r10_m2_saturation_at_250_ua_is_weighed(evaluator, hand):
@@ -359,6 +363,7 @@ def test_t3_sizer_writes_the_sized_file_and_leaves_the_built_design(tmp_path, mo
     shutil.copytree(REPO / "design", copy_root / "design")
     (copy_root / "signoff").mkdir()
     shutil.copy(LIMITS, copy_root / "signoff")
+    shutil.copy(REPO / "signoff" / "mirror.toml", copy_root / "signoff")
     built_file = copy_root / "design" / "mirror_b.json"
     sized_file = copy_root / "design" / "mirror_b.sized.json"
     before = built_file.read_bytes()
@@ -392,7 +397,7 @@ def test_written_limits_and_figures_have_four_digits(evaluator):
     numbers += [value for figures in document["predicted"].values() for value in figures.values()]
     numbers.append(document["area_estimate_um2"])
     assert all(value == sizer.significant(value, 4) for value in numbers)
-    assert any(row["limit"] == pytest.approx(3.965, abs=1e-12) for row in document["rows"])
+    assert any(row["limit"] == pytest.approx(176.7, abs=1e-12) for row in document["rows"])
 
 
 def sized_copy(tmp_path, change=None):
@@ -506,8 +511,8 @@ def test_elements_against_the_schematic_operating_point(evaluator):
     values, _ = sizer.small_signal(HAND, corner, point, setting)
     assert float(point["vcas"][0]) == pytest.approx(0.790279, abs=0.003)
     for name, value in values.items():
-        if name == "c_follower":
-            continue  # the supply's own term, no element of the model (test_ibias_node_carries_supply_to_vcas)
+        if name in ("c_follower", "g_follower"):
+            continue  # the supply's own terms, no element of the model (test_ibias_node_carries_supply_to_vcas)
         # the schematic draws the follower's and the sink's fingers with whole strips, the sizer shares
         # them as the layout does
         tolerance = 0.06 if name == "c_vcas" else 0.03
@@ -567,23 +572,41 @@ def reference_row(evaluator, name):
     return found[0]
 
 
+@pytest.fixture(scope="module")
+def every_row_held(tmp_path_factory):
+    """The evaluator with no reference row released."""
+    text = SETTINGS.read_text()
+    setting = tmp_path_factory.mktemp("held") / "settings.toml"
+    setting.write_text(text[:text.index("[reference.released]")])
+    return sizer.Evaluator(LIMITS, setting, root=REPO / "build" / "tables")
+
+
 def test_reference_meets_its_own_rows(evaluator):
-    per_corner = evaluator.figures(evaluator.reference_design)
+    per_corner = evaluator.figures(evaluator.reference_design, evaluator.nominal)
     missed = {entry[0]["name"] for entry in evaluator.violations(evaluator.reference_design, per_corner)
               if entry[0]["kind"] == "reference" and entry[3] > 0}
     # only the row given a spare beyond the reference's own margin
     assert missed == {"supply_b reference"}
     names = {row["name"] for row in evaluator.reference}
-    # every binding row, and the stretch rows the hand-sized block meets; never area, never a row it misses
-    assert {"gain_b reference", "gain_sigma_b reference", "bw_b reference", "rout_b reference", "vmin_b reference",
-            "supply_b reference", "ibias_b reference"} == names
+    # every binding row, and the stretch rows the hand-sized block meets, less those released; never area, never
+    # a row it misses
+    assert {"gain_sigma_b reference", "bw_b reference", "vmin_b reference", "supply_b reference"} == names
+
+
+def test_released_rows_are_not_held(evaluator, every_row_held):
+    released = set(evaluator.setting["reference"]["released"])
+    assert released == {"gain_b", "rout_b", "ibias_b"}
+    held = {row["name"] for row in every_row_held.reference}
+    assert {f"{name} reference" for name in released} <= held
+    assert not {f"{name} reference" for name in released} & {row["name"] for row in evaluator.reference}
 
 
 @pytest.mark.parametrize("name, bound, figure", [
     ("rout_b", "min", "rout_b_mohm"), ("vmin_b", "max", "vmin_b_v"), ("gain_b", "max", "gain_b"),
     ("gain_b", "min", "gain_b"), ("bw_b", "min", "bw_b_mhz"),
 ])
-def test_just_past_a_reference_row(evaluator, name, bound, figure):
+def test_just_past_a_reference_row(every_row_held, name, bound, figure):
+    evaluator = every_row_held
     row = reference_row(evaluator, name)
     held = row[bound]
     step = 1e-3 * abs(held)
@@ -595,15 +618,25 @@ def test_just_past_a_reference_row(evaluator, name, bound, figure):
         assert entries[0][0]["kind"] in sizer.HARD
 
 
-def test_two_sided_row_is_held_at_its_nearer_limit(evaluator):
+def test_reference_row_holds_at_the_nominal_corners_only(evaluator):
+    # the hand-sized block is no reference at the rail's ends, where its pin leaves the die's reference no room
+    row = reference_row(evaluator, "vmin_b")
+    for corner, counted in (("fs_85", True), ("fs_85_1v62", False)):
+        entries = [entry for entry in evaluator.violations(BUILT, {corner: {"vmin_b_v": row["max"] + 0.01}})
+                   if entry[0] is row]
+        assert bool(entries and entries[0][3] > 0) == counted
+
+
+def test_two_sided_row_is_held_at_its_nearer_limit(every_row_held):
     # the hand-sized block's gain comes nearer 1.02 than 0.98, so both bounds keep that margin
-    row = reference_row(evaluator, "gain_b")
+    row = reference_row(every_row_held, "gain_b")
     assert 1.02 - row["max"] == pytest.approx(row["min"] - 0.98)
 
 
 def test_supply_spare_tightens_the_reference(evaluator):
     row = reference_row(evaluator, "supply_b")
-    reference = max(figures["gsup_b_us"] for figures in evaluator.figures(evaluator.reference_design).values())
+    reference = max(figures["gsup_b_us"]
+                    for figures in evaluator.figures(evaluator.reference_design, evaluator.nominal).values())
     assert row["max"] == pytest.approx(reference - (0.02 - sizer.TIE) * 2.0)
 
 
@@ -621,6 +654,10 @@ def reference_settings(tmp_path, text):
     ('[reference]\ndesign = "LACKING"\n', "reference .* lacks dummies"),
     ('[reference]\ndesign = "design/mirror_b.hand.json"\nstretch = "yes"\n', "true or false"),
     ('[reference]\ndesign = "design/mirror_b.hand.json"\n[reference.spare]\nsupply_b = 1.5\n', "from 0 to below 1"),
+    ('[reference]\ndesign = "design/mirror_b.hand.json"\n[reference.released]\ngain_b = " "\n', "each with its reason"),
+    ('[reference]\ndesign = "design/mirror_b.hand.json"\n[reference.released]\nbw_z = "a reason"\n',
+     "each with its reason"),
+    ('[reference]\ndesign = "design/mirror_b.hand.json"\n[reference.released]\ngain_b = 1\n', "each with its reason"),
 ])
 def test_broken_reference_fails(tmp_path, text, message):
     garbled = tmp_path / "garbled.json"
@@ -645,7 +682,10 @@ def test_reference_starts_the_search_exactly(evaluator):
     search = evaluator.setting["search"]
     _, decode = sizer.choices(search)
     rebuilt = sizer.build(decode(sizer.encode(evaluator.reference_design, search)))
-    assert rebuilt["devices"] == [dict(device, **({"strips": "shared"} if device["name"] == "M3" else {}))
+    # the follower is always native in the search, at its one length (design review U1)
+    native = {"model": sizer.FOLLOWER, "l": search["follower_length"]}
+    assert rebuilt["devices"] == [dict(device, **({"strips": "shared"} if device["name"] == "M3" else {}),
+                                       **(native if device["name"] in ("MG", "MF") else {}))
                                   for device in evaluator.reference_design["devices"]]
     assert rebuilt["bias"]["ibias_ua"] == evaluator.reference_design["bias"]["ibias_ua"]
 
@@ -727,7 +767,10 @@ def test_generation_solved_together_as_alone(evaluator):
     """The figures a design stops with early at its first screening corner, solved with the rest of a generation,
     equal bit for bit those it finds alone; a design that fails or goes on is left to figures() alone."""
     screening = sizer.screening_corners(evaluator)
-    designs = draw_designs(evaluator, 30, 20261226) + [evaluator.reference_design, BUILT]
+    search = evaluator.setting["search"]
+    _, decode = sizer.choices(search)
+    start = sizer.build(decode(sizer.encode(evaluator.reference_design, search)))
+    designs = draw_designs(evaluator, 30, 20261226) + [start, BUILT]
     together = sizer.Evaluator(LIMITS, SETTINGS, root=REPO / "build" / "tables")
     together.prefetch_first(designs, screening)
     alone = sizer.Evaluator(LIMITS, SETTINGS, root=REPO / "build" / "tables")
@@ -748,7 +791,7 @@ def test_generation_solved_together_as_alone(evaluator):
         else:
             kinds.add("alone")
     # stops at the DC and small-signal stages, designs that fail and designs left alone
-    assert {10, 14, "infeasible", "alone"} <= kinds
+    assert {11, 15, "infeasible", "alone"} <= kinds
 
 
 @pytest.mark.parametrize("failing", ["first", "last"])
@@ -814,3 +857,69 @@ def test_compliance_scan_against_the_whole_scan_of_the_built_block(evaluator):
     found = sizer.compliance(BUILT, corner, 50e-6, 0.9, ibias, float(nominal["iout"][0]), float(nominal["vcas"][0]))
     # apart only by Newton's last steps, which each solve takes for its own points
     assert found == pytest.approx(expected, abs=1e-9)
+
+
+# SUPPLY CROSSINGS AND THE BIAS INPUT (design review C1)
+
+@pytest.mark.parametrize("text, message", [
+    ("[[corner]\n", "garbled"),
+    ('[[corner]]\nname = "ss_m40_1v62"\nprocess = "ss"\ntemp = -40\n', "without name, process, temp or vdd"),
+    ('[[corner]]\nname = "tt_27"\nprocess = "tt"\ntemp = 27\nvdd = 1.62\n', "used twice"),
+])
+def test_broken_crossing_fails(tmp_path, text, message):
+    config = tmp_path / "config.toml"
+    config.write_text(text)
+    with pytest.raises(sizer.SizerError, match=message):
+        sizer.crossings(config, ["tt_27"])
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(sizer.SizerError, match="No such file"):
+        sizer.crossings(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("scale, missed", [(1.002, True), (0.998, False)])
+def test_just_past_the_pin_headroom(evaluator, scale, missed):
+    limit = evaluator.setting["conditions"]["rail_low_v"] - evaluator.setting["conditions"]["pin_headroom_v"]
+    assert limit == pytest.approx(1.32)
+    entries = [entry for entry in evaluator.violations(BUILT, {"fs_m40_1v62": {"ibias_pin_v": limit * scale}})
+               if entry[0]["name"] == "ibias_headroom (C1)"]
+    assert len(entries) == 1 and entries[0][0]["kind"] == "binding"
+    assert (entries[0][3] > 0) == missed
+
+
+def test_pin_against_the_signed_off_headroom(evaluator):
+    # the dc bench prints VDD less the pin at 1.62 V, with IBIAS from the pfet reference
+    predicted = evaluator.figures(BUILT, ("fs_m40_1v62", "sf_85"))
+    for corner, where in (("fs_m40_1v62", "fs_m40_1v62 vdd=1.62"), ("sf_85", "sf_85 vdd=1.62")):
+        extracted = 1.62 - signed_off("ibias_headroom_b", where)
+        assert predicted[corner]["ibias_pin_v"] == pytest.approx(extracted, abs=0.02), corner
+
+
+def test_hand_sized_pin_leaves_the_reference_no_room(evaluator):
+    # its lvt follower puts IBIAS at 1.54 V at fs_m40 on the extracted block (issue 23's review run)
+    pin = evaluator.figures(HAND, ("fs_m40",))["fs_m40"]["ibias_pin_v"]
+    assert 1.45 < pin < 1.65
+    assert any(entry[3] > 0 for entry in evaluator.violations(HAND, {"fs_m40": {"ibias_pin_v": pin}})
+               if entry[0]["name"] == "ibias_headroom (C1)")
+
+
+def test_reference_output_by_hand(evaluator):
+    # the pfet's own gds and cgd + cdb at its VSG for IBIAS and VSD = VDD less the pin, from the table directly
+    corner = evaluator.corners["tt_27"]
+    reference = evaluator.setting["conditions"]["reference"]
+    pin, ibias = 0.9, 3.16e-6
+    conductance, capacitance = sizer.reference_output(corner, ibias, reference, pin)
+    table = corner.table("pfet_01v8")
+    vsg = optimize_root(lambda v: table.lookup("id", reference["w"], reference["l"], v, v, 0.0, source="outer",
+                                               drain="outer") - ibias)
+    assert conductance == pytest.approx(table.lookup("gds", reference["w"], reference["l"], vsg, 1.8 - pin, 0.0,
+                                                     source="outer", drain="outer"), rel=1e-3)
+    assert 0 < capacitance < 20e-15
+    with pytest.raises(sizer.Infeasible, match="at or above VDD"):
+        sizer.reference_output(corner, ibias, reference, 1.8)
+
+
+def optimize_root(function):
+    from scipy import optimize
+    return optimize.brentq(function, 0.2, 1.8, xtol=1e-9)

@@ -15,6 +15,7 @@ from wilgm.kit import KitError
 from wilgm.sweep import corner_name
 
 LIMITS = Path("signoff/mirror.limits.toml")
+CONFIG = Path("signoff/mirror.toml")  # the supply crossings, corners beside the specification's
 SETTINGS = Path("design/sizer_b.toml")
 OUT = Path("design/mirror_b.sized.json")
 COMMAND = "make size (python -m wilgm.sizer)"
@@ -22,7 +23,7 @@ KIT = tables.KIT
 PORTS = ["IIN", "IOUT", "IBIAS", "VDD", "VSS"]
 DESIGN_KEYS = ("cell", "method", "ports", "bias", "devices", "dummies")
 NFET = "nfet_01v8"
-FOLLOWER = "nfet_01v8_lvt"
+FOLLOWER = "nfet_03v3_nvt"
 # the row's figure as the sizer names it; a sigma row reads sigma_b
 ROW_FIGURES = {"dc.gain_b": "gain_b", "ac.bw_b_mhz": "bw_b_mhz", "rout.rout_b_mohm": "rout_b_mohm",
                "rout.vmin_b_v": "vmin_b_v", "supply.gsup_b_us": "gsup_b_us", "dc.ibias_b_ua": "ibias_b_ua",
@@ -101,6 +102,26 @@ def specification(limits=LIMITS, cell="mirror_b"):
     return corners, rows
 
 
+def crossings(config=CONFIG, known=()):
+    """The supply crossings: corners of the sign-off configuration beside the specification's."""
+    try:
+        document = tomllib.loads(Path(config).read_text())
+    except OSError as error:
+        raise SizerError(f"{config}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SizerError(f"{config}: garbled ({error})") from None
+    corners = []
+    for entry in document.get("corner", []):
+        try:
+            corners.append((entry["name"], entry["process"], int(entry["temp"]), float(entry["vdd"])))
+        except (KeyError, TypeError, ValueError):
+            raise SizerError(f"{config}: corner without name, process, temp or vdd: {entry}") from None
+    names = [corner[0] for corner in corners] + list(known)
+    if len(set(names)) != len(names):
+        raise SizerError(f"{config}: a corner name is used twice")
+    return corners
+
+
 def settings(path=SETTINGS):
     try:
         return tomllib.loads(Path(path).read_text())
@@ -139,12 +160,12 @@ def targets(setting, rows):
 class Corner:
     def __init__(self, name, process, temp, vdd, kit=KIT, root=tables.ROOT):
         self.name, self.process, self.temp, self.vdd, self.kit = name, process, temp, vdd, kit
-        table_corner = corner_name(process, temp)
+        self.table_corner, self.root = corner_name(process, temp), root
         try:
-            self.tables = {model: tables.load(model, table_corner, kit, root) for model in (NFET, FOLLOWER)}
-            self.npn = npn.load(table_corner, kit, root)
-        except (tables.TableError, npn.NpnError) as error:
+            self.npn = npn.load(self.table_corner, kit, root)
+        except npn.NpnError as error:
             raise SizerError(str(error)) from None
+        self.loaded = {}
         self.cache = {}  # bias branch and input diode grid, by the devices that set them
         self.junction = None
         self.fingers = {}
@@ -157,6 +178,14 @@ class Corner:
             self._alone = Corners([self])
         return self._alone
 
+    def table(self, model):
+        if model not in self.loaded:
+            try:
+                self.loaded[model] = tables.load(model, self.table_corner, self.kit, self.root)
+            except tables.TableError as error:
+                raise SizerError(str(error)) from None
+        return self.loaded[model]
+
     def pocket(self):
         """The pocket junction's parameters, read from the kit once."""
         if self.junction is None:
@@ -167,11 +196,11 @@ class Corner:
         key = (device["model"], device["w"], device["l"])
         if key in self.fingers:
             return self.fingers[key]
+        if device["model"] not in tables.MODELS:
+            raise SizerError(f"{device['name']}: model {device['model']} has no table")
         try:
-            self.fingers[key] = self.tables[device["model"]].finger(device["w"], device["l"])
+            self.fingers[key] = self.table(device["model"]).finger(device["w"], device["l"])
             return self.fingers[key]
-        except KeyError:
-            raise SizerError(f"{device['name']}: model {device['model']} has no table") from None
         except tables.TableError as error:
             raise SizerError(f"{device['name']}: {error}") from None
 
@@ -422,7 +451,7 @@ def bias_nodes(design, corner, ibias):
     diode, shift = parts["MB"], parts["MG"]
     vb = root(lambda v: numpy.log(total(corner, diode, "id", v, v, 0.0) / ibias), 0.1, 1.5, what="VB")
     vi = root(lambda v: numpy.log(numpy.maximum(total(corner, shift, "id", v - vb, v - vb, -vb), 1e-30) / ibias),
-              vb + 0.05, corner.vdd, what="IBIAS node")
+              vb, corner.vdd, what="IBIAS node")
     return vb, vi
 
 
@@ -437,8 +466,11 @@ def bias_branch(design, corner, ibias):
             if nodes not in corner.cache:
                 corner.cache[nodes] = bias_nodes(design, corner, ibias)
             vb, vi = corner.cache[nodes]
+            # a native follower may sit at VGS 0 or below, and MF's VDS stays on its table
+            top = corner.table(follower["model"]).axes["vds"][-1]
             vcas0 = root(lambda v: total(corner, follower, "id", vi - v, corner.vdd - v, -v)
-                         - total(corner, sink, "id", vb, v, 0.0), 0.05, min(vi - 0.05, 1.15), what="VCAS")
+                         - total(corner, sink, "id", vb, v, 0.0), max(0.05, corner.vdd - top),
+                         min(vi + 0.1, corner.vdd - 0.05, 1.15), what="VCAS")
             corner.cache[key] = (vb, vi, vcas0)
         except Infeasible as error:
             corner.cache[key] = str(error)
@@ -446,6 +478,28 @@ def bias_branch(design, corner, ibias):
     if isinstance(found, str):
         raise Infeasible(found)
     return found
+
+
+def reference_output(corner, ibias, reference, pin):
+    """Output conductance and capacitance to VDD of the die's reference, a pfet mirror output delivering IBIAS
+    into the pin; its gate follows VDD through the diode side."""
+    device = dict(reference, name="reference", fingers=1, place="array")  # drawn alone
+    key = ("reference", ibias, device_key(device))
+    if key not in corner.cache:
+        try:
+            top = min(corner.vdd, corner.table(device["model"]).axes["vgs"][-1])
+            corner.cache[key] = root(lambda v: numpy.log(total(corner, device, "id", v, v, 0.0) / ibias), 0.2, top,
+                                     what="reference VSG")
+        except Infeasible as error:
+            corner.cache[key] = str(error)
+    vsg = corner.cache[key]
+    if isinstance(vsg, str):
+        raise Infeasible(vsg)
+    vsd = corner.vdd - pin
+    if vsd <= 0:
+        raise Infeasible(f"IBIAS pin {pin:.3f} V at or above VDD {corner.vdd:g} V at {corner.name}")
+    gds, cgd, cdb = (float(total(corner, device, name, vsg, vsd, 0.0)) for name in ("gds", "cgd", "cdb"))
+    return gds, cgd + cdb
 
 
 def input_voltage(design, group, iin, member):
@@ -725,11 +779,18 @@ def small_signals(design, group, point, setting, members=None):
             "c_pocket": c_pocket[index],
             "c_vcas": mf["cgs"] + mf["csb"] + ms["cdb"] + ms["cgd"] + wiring["vcas"] + bypass,
         }
-        # VDD also moves IBIAS (MF's Cgd and wiring into the two diodes MG and MB), which MF follows onto VCAS
+        # VDD also moves IBIAS (MF's Cgd, wiring and the reference's output into the two diodes MG and MB), which
+        # MF follows onto VCAS
+        member = int(members[index])
+        corner, member_design = group.members[member], group.design(design, member)
+        g_reference, c_reference = reference_output(corner, member_design["bias"]["ibias_ua"] * 1e-6,
+                                                    setting["conditions"]["reference"], float(vi[index]))
         g_b = mb["gm"] + mb["gds"]
         z_ibias = 1 / g_b + (1 + mg["gmb"] / g_b) / (mg["gm"] + mg["gds"])
-        values["c_follower"] = mf["gm"] * z_ibias * (mf["cgd"] + wiring["ibias_vdd"])
-        supply = {"b": (c_pocket[index] + wiring["vcas_vdd"] + values["c_follower"], mf["gds"]),
+        values["c_follower"] = mf["gm"] * z_ibias * (mf["cgd"] + wiring["ibias_vdd"] + c_reference)
+        values["g_follower"] = mf["gm"] * z_ibias * g_reference
+        supply = {"b": (c_pocket[index] + wiring["vcas_vdd"] + values["c_follower"],
+                        mf["gds"] + values["g_follower"]),
                   "x": (wiring["x_vdd"], 0.0), "in": (wiring["in_vdd"], 0.0)}
         elements.append((values, supply))
     return elements
@@ -791,6 +852,7 @@ def predict(design, corner, setting, body_corner=None, violated=None):
     figures["vx_v"] = float(sweep["x"][nominal])
     figures["ibody_50_b_ua"] = float(sweep["source"][nominal] + sweep["drain"][nominal]) * 1e6
     figures["ibias_b_ua"] = (ibias + float(sweep["follower"][nominal] + sweep["collector"][nominal])) * 1e6
+    figures["ibias_pin_v"] = float(sweep["vi"])
     figures["flat_b_pct"] = float(numpy.max(numpy.abs(ratio - 1)) * 100)
     figures["gain_1_b"], figures["gain_250_b"] = float(ratio[0]), float(ratio[-1])
     output = devices(design)["M2"]
@@ -930,6 +992,7 @@ def dc_columns(design, group, setting, main, sweep, ibias):
     columns["ibody_50_b_ua"] = (sweep["source"][:, nominal] + sweep["drain"][:, nominal]) * 1e6
     columns["ibias_b_ua"] = (numpy.array(ibias)[main] +
                              (sweep["follower"][:, nominal] + sweep["collector"][:, nominal])) * 1e6
+    columns["ibias_pin_v"] = sweep["vi"][:, nominal]
     columns["flat_b_pct"] = numpy.max(numpy.abs(ratio - 1), axis=1) * 100
     columns["gain_1_b"], columns["gain_250_b"] = ratio[:, 0], ratio[:, -1]
     gm, = totals(group, [(group.part(design, "M2"), "gm", sweep["vgs1"][:, -1], sweep["x"][:, -1], 0.0,
@@ -1089,9 +1152,12 @@ def screening_place(name):
 
 # EVALUATION
 class Evaluator:
-    def __init__(self, limits=LIMITS, setting_path=SETTINGS, kit=KIT, root=tables.ROOT, schematic=False):
+    def __init__(self, limits=LIMITS, setting_path=SETTINGS, kit=KIT, root=tables.ROOT, schematic=False,
+                 config=CONFIG):
         keep_freed_memory()
         self.corner_list, self.rows = specification(limits)
+        self.nominal = [name for name, _, _, _ in self.corner_list]
+        self.corner_list += crossings(config, self.nominal)
         self.setting = settings(setting_path)
         if schematic:
             # a schematic netlist has no wiring, so its predictions leave the layout's capacitance out
@@ -1103,7 +1169,7 @@ class Evaluator:
                         for name, process, temp, vdd in self.corner_list}
         self.body = {}
         for name, process, temp, vdd in self.corner_list:
-            if process not in self.body:
+            if process not in self.body and name in self.nominal:
                 self.body[process] = Corner(f"{process}_{body}", process, body, vdd, kit, root)
         self.cache = {}
         self.groups = {}  # Corners of the corners solved together
@@ -1261,7 +1327,8 @@ class Evaluator:
 
     def hot_corner(self, process):
         """The corner of each process at which the 125 C figures are taken: its hottest."""
-        candidates = [(temp, name) for name, found, temp, _ in self.corner_list if found == process]
+        candidates = [(temp, name) for name, found, temp, _ in self.corner_list
+                      if found == process and name in self.nominal]
         return max(candidates)[1]
 
     def violations(self, design, per_corner):
@@ -1295,6 +1362,8 @@ class Evaluator:
                                         sense * (value - target[bound]) / target["room"][bound], bound))
         for held in self.reference:
             for corner, figures in per_corner.items():
+                if corner not in held["corners"]:
+                    continue
                 value = figures.get(held["figure"])
                 if value is None:
                     continue
@@ -1307,6 +1376,11 @@ class Evaluator:
                 own = {"name": "vcas_shift_250 (R2)", "stretch": False, "kind": "binding",
                        "figure": "vcas_shift_250_v", "max": conditions["vcas_shift_v"], "min": None}
                 value = figures["vcas_shift_250_v"]
+                entries.append((own, corner, value, (value - own["max"]) / own["max"], "max"))
+            if "ibias_pin_v" in figures:
+                own = {"name": "ibias_headroom (C1)", "stretch": False, "kind": "binding", "figure": "ibias_pin_v",
+                       "max": conditions["rail_low_v"] - conditions["pin_headroom_v"], "min": None}
+                value = figures["ibias_pin_v"]
                 entries.append((own, corner, value, (value - own["max"]) / own["max"], "max"))
             if "m2_margin_250_v" in figures:
                 own = {"name": "m2_saturated_250 (R10)", "stretch": True, "kind": "stretch",
@@ -1345,13 +1419,21 @@ def reference_rows(evaluator, entry):
     if not isinstance(path, str):
         raise SizerError("[reference] needs design, the path of a design file")
     design = design_file(path, "reference")
-    per_corner = evaluator.figures(design)
+    # the hand-sized block's margins are those of the specification's corners
+    per_corner = evaluator.figures(design, evaluator.nominal)
     held = []
     stretch = entry.get("stretch", False)
     if not isinstance(stretch, bool):
         raise SizerError("[reference] stretch must be true or false")
+    released = entry.get("released", {})
+    names = {row["name"] for row in evaluator.rows}
+    if not isinstance(released, dict) or any(name not in names or not isinstance(reason, str) or not reason.strip()
+                                             for name, reason in released.items()):
+        raise SizerError("[reference.released] names rows of the cell, each with its reason")
     for row in evaluator.rows:
         if row["figure"] is None or row["figure"] == "area_um2" or (row["kind"] != "binding" and not stretch):
+            continue
+        if row["name"] in released:
             continue
         values = [figures[row["figure"]] for figures in per_corner.values() if row["figure"] in figures]
         if not values:
@@ -1373,7 +1455,7 @@ def reference_rows(evaluator, entry):
         scale = abs(row["min"] if row["min"] is not None else row["max"])
         margin += (spare - TIE) * scale
         held.append({"name": f"{row['name']} reference", "figure": row["figure"], "kind": "reference",
-                     "stretch": False, "corners": "all", "scale": scale,
+                     "stretch": False, "corners": list(evaluator.nominal), "scale": scale,
                      "min": None if row["min"] is None else row["min"] + margin,
                      "max": None if row["max"] is None else row["max"] - margin})
     return held, design
@@ -1548,7 +1630,7 @@ def size(evaluator, log=sys.stdout):
     choice = decode(vector)
 
     # LOCAL: IBIAS and MB's length, continuous, at the screening corners and any other corner that binds
-    low, high = bias_length_range(choice["bias_l"], next(iter(evaluator.corners.values())).tables[NFET])
+    low, high = bias_length_range(choice["bias_l"], next(iter(evaluator.corners.values())).table(NFET))
     ibias_low, ibias_high = search["ibias_ua"]
     corners = screening
     for _ in range(3):
@@ -1604,8 +1686,8 @@ def document(evaluator, design, per_corner, digits=DIGITS):
                      "corner": corner, "predicted": written(value), "met": bool(excess <= 0)})
     # the design's own keys at the top, so that the generators read the file as a design
     return {
-        "generated": f"generated by {COMMAND} from signoff/mirror.limits.toml, design/sizer_b.toml and the device "
-                     f"tables; do not edit",
+        "generated": f"generated by {COMMAND} from signoff/mirror.limits.toml, the supply crossings of "
+                     f"signoff/mirror.toml, design/sizer_b.toml and the device tables; do not edit",
         **design,
         "area_estimate_um2": written(area(design, evaluator.setting["layout"])),
         "npn_count": npn_count(design),
@@ -1701,6 +1783,7 @@ def keep_freed_memory():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wilgm.sizer", description="size block B from the tables")
     parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--config", default=str(CONFIG), help="the sign-off configuration, for its supply crossings")
     parser.add_argument("--settings", default=str(SETTINGS))
     parser.add_argument("--out", default=str(OUT))
     parser.add_argument("--kit", default=KIT)
@@ -1715,7 +1798,7 @@ def main(argv=None):
         if arguments.schematic and not arguments.evaluate:
             raise SizerError("--schematic predicts a design file given with --evaluate")
         evaluator = Evaluator(arguments.limits, arguments.settings, arguments.kit, arguments.tables,
-                              arguments.schematic)
+                              arguments.schematic, arguments.config)
         if arguments.evaluate:
             design = design_file(arguments.evaluate)
         else:
