@@ -20,7 +20,7 @@ Ports and behaviour
      - gain times the current in gin, times a knee that is 1 % down at vmin, plus (V - 0.9 V)/rout and the supply
        term
    * - IBIAS
-     - takes ibias at 1.4 V
+     - takes ibias at vbias, the block's pin voltage at tt_27
    * - VDD
      - supplies isupply, the follower's current; dIout/dVDD is gsupdc and a capacitance that raises it to gsup at
        10 MHz
@@ -36,7 +36,8 @@ Parameters
 
 ``make views`` writes build/views/mirror_b.model.spice from views/values.csv, a snapshot of signoff's
 spec/values.csv, at tt_27: gain_b, bw_b, rout_b, vmin_b, supply_b, supply_dc_b (an own row of signoff/mirror.toml,
-|dIout/dVDD| at 1 Hz) and ibias_b. The card names the snapshot by its sha256. [[rebuilt]] holds the committed card
+|dIout/dVDD| at 1 Hz) and ibias_b, and vbias from the own row ibias_headroom_b at tt_27 (1.62 V less the
+headroom; the pin sits 1 mV higher at 1.8 V). The card names the snapshot by its sha256. [[rebuilt]] holds the committed card
 to the rebuilt one, and ``make views-check`` fails after the sign-off run when the run's values.csv differs from the
 snapshot, which is renewed in the same commit as the change that moves it.
 
@@ -44,8 +45,9 @@ Model against the extracted block
 ---------------------------------
 
 ``make views-check`` simulates the compiled model and the extracted block (the cells signoff's rout and ac benches
-ran at tt_27) in the same deck, at one point per figure. For the built block, after ``signoff run
-signoff/mirror.toml -j 6`` at dde881d, whose values are views/values.csv:
+ran at tt_27) in the same deck, at one point per figure, with IBIAS from the die's reference, a 4/1 um pfet_01v8
+mirror on VDD, as in the benches. For the built block, after ``signoff run signoff/mirror.toml --only
+drc,lvs,pex,spec -j 4`` on the native-follower design of issue 23, whose values are views/values.csv:
 
 .. list-table::
    :header-rows: 1
@@ -56,32 +58,37 @@ signoff/mirror.toml -j 6`` at dde881d, whose values are views/values.csv:
      - difference
      - tolerance
    * - Iout/Iin at 50 uA
-     - 1.0046
-     - 1.0046
+     - 1.0029
+     - 1.0029
      - 0.00 %
      - 0.2 %
    * - -3 dB frequency
-     - 230.3 MHz
-     - 230.3 MHz
+     - 234.22 MHz
+     - 234.22 MHz
      - 0.00 %
      - 5 %
    * - Rout at 0.9 V
-     - 9.553 Mohm
-     - 9.259 Mohm
-     - 3.08 %
+     - 7.345 Mohm
+     - 7.224 Mohm
+     - 1.65 %
      - 5 %
    * - Iout at 0.45 V
-     - 50.156 uA
-     - 50.074 uA
-     - 0.16 %
+     - 50.058 uA
+     - 49.995 uA
+     - 0.12 %
      - 0.5 %
    * - abs(dIout/dVDD) at 1 MHz
-     - 0.0906 uS
-     - 0.0903 uS
-     - 0.32 %
+     - 0.3505 uS
+     - 0.3502 uS
+     - 0.07 %
      - 10 %
+   * - IBIAS pin
+     - 0.8832 V
+     - 0.8774 V
+     - 0.65 %
+     - 2 %
 
-The model's Rout is 3 % low because the knee's own slope at 0.9 V adds to 1/rout. tests/test_views.py compiles the
+The model's Rout is 2 % low because the knee's own slope at 0.9 V adds to 1/rout. tests/test_views.py compiles the
 model and holds each of its figures to a hand calculation from its parameters, and tests the snapshot reader and
 comparison.
 

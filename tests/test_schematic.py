@@ -91,6 +91,7 @@ def test_testbench_netlists_and_runs(tmp_path):
                    cwd=tmp_path, env=dict(os.environ, HOME=str(home)), check=True, capture_output=True, timeout=120)
     deck = (tmp_path / "mirror_b_tb.spice").read_text()
     assert "x1 iin iout ibias vdd_block 0 mirror_b" in deck
+    assert "xmref_out_0 nbias nref vdd vdd sky130_fd_pr__pfet_01v8" in deck.lower()
     run = subprocess.run(["ngspice", "-b", "mirror_b_tb.spice"], cwd=tmp_path, capture_output=True, text=True,
                          timeout=300)
     figures = ngspice.printed(run.stdout, ["gain", "ibias_ua", "bw_mhz"], "testbench")
@@ -120,4 +121,18 @@ def test_testbench_holds_the_design_bias():
     design = {"cell": "probe", "ports": ["IIN", "IBIAS", "VSS"], "bias": {"ibias_ua": 2.5, "vout_v": 0.8},
               "devices": [device()]}
     text = schematic.testbench(design, "probe.json")
-    assert "name=Ibias value=2.5u" in text and "name=Vout value=0.8" in text
+    assert "name=Iref value=2.5u" in text and "name=Vout value=0.8" in text
+    # IBIAS from the die's reference, a pfet mirror on VDD, never an ideal source into the pin
+    assert "name=Ibias" not in text
+    assert "lab=nbias" in text and text.count("{sky130_fd_pr/pfet_01v8.sym}") == 2
+
+
+@pytest.mark.parametrize("reference", ['{model = "nfet_01v8", w = 4.0, l = 1.0}', '{model = "pfet_01v8", l = 1.0}',
+                                       '{model = "pfet_01v8", w = -4.0, l = 1.0}'])
+def test_testbench_reference_that_is_no_pfet_fails(tmp_path, reference):
+    settings = tmp_path / "sizer.toml"
+    settings.write_text(f"[conditions]\nreference = {reference}\n")
+    design = {"cell": "probe", "ports": ["IIN", "IBIAS", "VSS"], "bias": {"ibias_ua": 2.5, "vout_v": 0.8},
+              "devices": [device()]}
+    with pytest.raises(schematic.DesignError, match="reference mirror"):
+        schematic.testbench(design, "probe.json", settings=settings)

@@ -11,14 +11,16 @@ from wilgm.views import ViewError
 REPO = Path(__file__).resolve().parents[1]
 DESIGN = REPO / "design" / "mirror_b.json"
 ANALYSIS = REPO / "tests" / "cases" / "analysis" / "block_b.toml"
+IBIAS = views.design_bias(DESIGN)
+HEADROOM = "ibias_headroom_b,tt_27 vdd=1.62,0.737682,V,layout"
 ROWS = [("gain_b", "1.00463", "A/A"), ("bw_b", "213.972", "MHz"), ("rout_b", "9.55305", "MOhm"),
         ("vmin_b", "0.338701", "V"), ("supply_b", "0.234175", "uS"), ("supply_dc_b", "0.0877549", "uS"),
         ("ibias_b", "13.5116", "uA")]
 
 
-def snapshot(folder, rows=ROWS, name="values.csv", extra=()):
+def snapshot(folder, rows=ROWS, name="values.csv", extra=(), headroom=HEADROOM):
     lines = ["row,where,value,unit,netlist"] + [f"{row},tt_27,{value},{unit},layout" for row, value, unit in rows]
-    lines += list(extra)
+    lines += list(extra) + ([headroom] if headroom else [])
     path = folder / name
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -74,19 +76,40 @@ def test_parameters_in_si_units(tmp_path):
     assert values["bandwidth"] == pytest.approx(213.972e6)
     assert values["rout"] == pytest.approx(9.55305e6)
     assert values["gsup"] == pytest.approx(0.234175e-6)
-    assert values["ibias"] == pytest.approx(4.5e-6)
-    assert values["isupply"] == pytest.approx(13.5116e-6 - 4.5e-6)
+    assert values["ibias"] == pytest.approx(IBIAS * 1e-6)
+    assert values["isupply"] == pytest.approx(13.5116e-6 - IBIAS * 1e-6)
+    # the pin at tt_27: VDD 1.62 V less the headroom
+    assert values["vbias"] == pytest.approx(1.62 - 0.737682)
     assert 7e-4 < values["gin"] < 9e-4
 
 
 @pytest.mark.parametrize("rows", [
     [row for row in ROWS if row[0] != "vmin_b"],
     [(row, value, "kHz" if row == "bw_b" else unit) for row, value, unit in ROWS],
-    [(row, "4.0" if row == "ibias_b" else value, unit) for row, value, unit in ROWS],
+    [(row, f"{0.9 * IBIAS:g}" if row == "ibias_b" else value, unit) for row, value, unit in ROWS],
 ], ids=["missing row", "wrong unit", "bias below IBIAS"])
 def test_bad_snapshot_for_parameters_fails(tmp_path, rows):
     with pytest.raises(ViewError):
         views.parameters(snapshot(tmp_path, rows), DESIGN, ANALYSIS)
+
+
+@pytest.mark.parametrize("headroom", [None, "ibias_headroom_b,tt_27 vdd=1.62,737.682,mV,layout",
+                                      "ibias_headroom_b,tt_27 vdd=1.62,1.7,V,layout",
+                                      "ibias_headroom_b,tt_27 vdd=1.62,-0.1,V,layout",
+                                      "ibias_headroom_b,tt_27,0.737682,V,layout"],
+                         ids=["missing", "wrong unit", "above the rail", "negative", "other corner"])
+def test_bad_headroom_for_parameters_fails(tmp_path, headroom):
+    with pytest.raises(ViewError, match="ibias_headroom_b"):
+        views.parameters(snapshot(tmp_path, headroom=headroom), DESIGN, ANALYSIS)
+
+
+@pytest.mark.parametrize("text", ['[conditions]\nreference = {model = "nfet_01v8", w = 4.0, l = 1.0}\n', "",
+                                  '[conditions]\nreference = {model = "pfet_01v8", w = 4.0, l = 0}\n'])
+def test_reference_mirror_that_is_no_pfet_fails(tmp_path, text):
+    settings = tmp_path / "sizer.toml"
+    settings.write_text(text)
+    with pytest.raises(ViewError, match="reference mirror"):
+        views.reference_mirror(settings)
 
 
 # JUDGEMENT
@@ -122,6 +145,8 @@ def compiled(tmp_path_factory):
 def test_model_holds_its_gain_and_bandwidth(compiled):
     figures, values = compiled
     assert figures["gain"] == pytest.approx(values["gain"], rel=1e-4)
+    # the pfet mirror delivers IBIAS into the pin's ibias/vbias conductance, a little over IBIAS at its own VSD
+    assert figures["ibias_pin_v"] == pytest.approx(values["vbias"], rel=0.02)
     assert figures["bandwidth_mhz"] == pytest.approx(values["bandwidth"] / 1e6, rel=0.005)
 
 

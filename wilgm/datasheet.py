@@ -9,7 +9,7 @@ from pathlib import Path
 
 from wilgm import kit as kit_facts
 from wilgm import ngspice
-from wilgm.views import ViewError, digest, read_snapshot
+from wilgm.views import ViewError, digest, read_snapshot, reference_mirror
 
 CELL = "mirror_b"
 LIMITS = ("signoff/mirror.limits.toml", "signoff/mirror.toml")
@@ -18,10 +18,11 @@ DESIGN = "design/mirror_b.json"
 FIGURES = "doc/figures"
 PLOT_COMMAND = "make datasheet-plots"
 RUN = Path("build/signoff/mirror/spec")
+SIZER_SETTINGS = "design/sizer_b.toml"
 PORTS = {
     "IIN": ("input", "signal current, sunk by the block"),
     "IOUT": ("output", "mirrored current, sunk by the block; hold it near 0.9 V"),
-    "IBIAS": ("input", "bias reference current, sunk by the block at about 1.3 to 1.6 V"),
+    "IBIAS": ("input", "bias reference current from a pfet mirror on VDD, sunk by the block at about 0.7 to 1.1 V"),
     "VDD": ("supply", "1.8 V"),
     "VSS": ("supply", "ground"),
 }
@@ -47,6 +48,30 @@ def rows(cell=CELL, limits=LIMITS):
     if not found:
         raise DatasheetError(f"no row of {', '.join(limits)} is about {cell}")
     return found
+
+
+def corners(limits=LIMITS):
+    """Process, temperature and VDD of every corner, by name."""
+    found = {}
+    for path in limits:
+        try:
+            document = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        for corner in document.get("corner", []):
+            try:
+                found[corner["name"]] = (corner["process"], float(corner["temp"]), float(corner["vdd"]))
+            except (KeyError, TypeError, ValueError) as error:
+                raise DatasheetError(f"{path}: corner {corner.get('name')!r} lacks {error}") from None
+    return found
+
+
+def reference(settings=SIZER_SETTINGS):
+    """The die's reference mirror: its model, W and L (um) and a pfet's instance parameters, one finger alone."""
+    try:
+        return reference_mirror(settings)
+    except ViewError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def worst(spec, values):
@@ -98,7 +123,9 @@ def text(snapshot=SNAPSHOT, design=DESIGN, cell=CELL, limits=LIMITS):
         "", title, "=" * len(title), "",
         "Block B is a 50 uA NMOS cascode current mirror on SKY130 at 1.8 V. Its cascode sits in a deep n-well pocket",
         "with its gate tied to the pocket's p-well, which adds gmb to its transconductance. A source follower from",
-        "VDD holds the cascode's gate and bulk, so the body current the tie draws does not come from IBIAS.",
+        "VDD holds the cascode's gate and bulk, so the body current the tie draws does not come from IBIAS. The",
+        "follower and its diode are native devices (nfet_03v3_nvt), so the IBIAS pin sits low enough for a pfet",
+        "mirror on VDD to deliver the bias current at the low end of the rail.",
         "", "Ports", "-----", "", ".. list-table::", "   :header-rows: 1", "",
         "   * - port", "     - direction", "     - function",
     ]
@@ -107,11 +134,17 @@ def text(snapshot=SNAPSHOT, design=DESIGN, cell=CELL, limits=LIMITS):
             raise DatasheetError(f"{design}: port {port} has no description")
         direction, function = PORTS[port]
         lines += [f"   * - {port}", f"     - {direction}", f"     - {function}"]
+    model, width, length, _ = reference()
+    nominal = set(corners(limits[:1]))
+    crossings = [f"{name} at {vdd:g} V" for name, (process, temp, vdd) in corners(limits).items()
+                 if name not in nominal]
     lines += [
         "", "Conditions", "----------", "",
         f"VDD 1.8 V, IIN {bias['iin_ua']:g} uA, IOUT held at {bias['vout_v']:g} V, 50 fF from IIN to VSS, IBIAS "
-        f"{bias['ibias_ua']:g} uA. Every figure is on the extracted layout, at the 15 corners of the specification",
-        "(tt, ss, ff, sf and fs at -40, 27 and 85 C) unless the row says otherwise.",
+        f"{bias['ibias_ua']:g} uA from a {model} mirror output of {width:g}/{length:g} um on VDD, as the die's",
+        "reference delivers it. Every figure is on the extracted layout, at the 15 corners of the specification",
+        "(tt, ss, ff, sf and fs at -40, 27 and 85 C) and at the supply crossings "
+        f"({', '.join(crossings)}) unless the row says otherwise.",
         "", "Specification", "-------------", "",
         f"From the snapshot {snapshot} (sha256 {stamp}) of signoff's spec/values.csv.", "",
         ".. list-table::", "   :header-rows: 1", "",
@@ -147,11 +180,13 @@ datasheet sweeps
 .temp {temp}
 .include {cell}
 Xdut iin iout ibias vdd_dut 0 mirror_b
-Vdd vdd 0 1.8
+Vdd vdd 0 {vdd}
 Vdd_dut vdd vdd_dut 0
 Iin vdd nin dc 50u ac 1
 Viin nin iin 0
-Ibias vdd nbias 4.5u
+Iref nref 0 {ibias}u
+Xref_in nref nref vdd vdd sky130_fd_pr__{reference_model} {reference}
+Xref_out nbias nref vdd vdd sky130_fd_pr__{reference_model} {reference}
 Vibias nbias ibias 0
 Vout iout 0 0.9
 Cin iin 0 50f
@@ -173,14 +208,22 @@ let magnitude = abs(i(vout)/i(viin))
 wrdata ac.txt magnitude"""
 
 
-def sweep(cell, corner, analyses, outputs):
-    process, _, temperature = corner.partition("_")
-    temperature = -float(temperature[1:]) if temperature.startswith("m") else float(temperature)
+def sweep(cell, corner, analyses, outputs, design=DESIGN, limits=LIMITS):
+    known = corners(limits)
+    if corner not in known:
+        raise DatasheetError(f"corner {corner} in none of {', '.join(limits)}")
+    process, temperature, vdd = known[corner]
+    try:
+        ibias = float(json.loads(Path(design).read_text())["bias"]["ibias_ua"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{design}: {error}") from None
+    model, _, _, instance = reference()
     cell = Path(cell).resolve()
     if not cell.is_file():
         raise DatasheetError(f"{cell} missing (make, which runs signoff)")
-    deck = SWEEPS.format(library=kit_facts.model_library(), process=process, temp=temperature, cell=cell,
-                         analyses=analyses)
+    deck = SWEEPS.format(library=kit_facts.model_library(), process=process, temp=f"{temperature:g}", cell=cell,
+                         analyses=analyses, vdd=f"{vdd:g}", ibias=f"{ibias:g}", reference_model=model,
+                         reference=instance)
     with tempfile.TemporaryDirectory(prefix="wilgm_datasheet_") as folder:
         try:
             ngspice.run(folder, "deck.sp", deck, timeout=600)

@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from wilgm import kit as kit_facts
-from wilgm import ngspice
+from wilgm import ngspice, tables
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNER = "tt_27"
@@ -25,11 +25,16 @@ FIGURES = {
     "supply_dc_b": ("uS", "gsupdc", 1e-6),
     "ibias_b": ("uA", None, 1e-6),
 }
+# the IBIAS pin at tt_27, from the headroom row at the rail's low end; it sits 1 mV higher at 1.8 V
+HEADROOM = ("ibias_headroom_b", "tt_27 vdd=1.62", 1.62)
+DESIGN = "design/mirror_b.json"
+SETTINGS = "design/sizer_b.toml"  # the die's reference mirror
 MODEL = "mirror_b_va"
 # model against the extracted block at tt_27
-TOLERANCE = {"gain": 0.002, "bandwidth_mhz": 0.05, "rout_mohm": 0.05, "iout_045_ua": 0.005, "gsup_1meg_us": 0.1}
+TOLERANCE = {"gain": 0.002, "bandwidth_mhz": 0.05, "rout_mohm": 0.05, "iout_045_ua": 0.005, "gsup_1meg_us": 0.1,
+             "ibias_pin_v": 0.02}
 # the DC figures from the cell of the DC benches (with the vertical NPN), the others from the small-signal one
-DC_FIGURES = ("gain", "rout_mohm", "iout_045_ua")
+DC_FIGURES = ("gain", "rout_mohm", "iout_045_ua", "ibias_pin_v")
 
 
 class ViewError(Exception):
@@ -94,8 +99,15 @@ def parameters(snapshot, design, analysis):
         conductance = float(elements["gm1"]) + float(elements["gds1"])
     except (OSError, ValueError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
         raise ViewError(f"design or analysis set: {error}") from None
+    row, where, vdd = HEADROOM
+    if (row, where) not in values:
+        raise ViewError(f"{snapshot}: no {row} at {where}")
+    headroom, printed = values[row, where]
+    if printed != "V" or not 0 < headroom < vdd:
+        raise ViewError(f"{snapshot}: {row} at {where} is {headroom:g} {printed}")
     result = {name: found[row] for row, (_, name, _) in FIGURES.items() if name}
-    result.update(gin=conductance, ibias=reference, isupply=max(0.0, found["ibias_b"] - reference))
+    result.update(gin=conductance, ibias=reference, isupply=max(0.0, found["ibias_b"] - reference),
+                  vbias=vdd - headroom)
     if result["isupply"] <= 0:
         raise ViewError(f"bias-branch current {found['ibias_b']:g} A is not above IBIAS {reference:g} A")
     return result
@@ -107,6 +119,27 @@ def model_card(values, source):
 
 
 # MODEL AGAINST THE BLOCK
+def reference_mirror(settings=SETTINGS):
+    """The die's reference mirror: its model, W and L (um) and a pfet's instance parameters, one finger alone."""
+    try:
+        device = tomllib.loads(Path(settings).read_text())["conditions"]["reference"]
+        model, width, length = device["model"], float(device["w"]), float(device["l"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ViewError(f"reference mirror of {settings}: {error}") from None
+    if model != "pfet_01v8" or not (width > 0 and length > 0):
+        raise ViewError(f"reference mirror of {settings}: {model} {width:g}/{length:g} um, expected a pfet_01v8")
+    area, perimeter = tables.junction(width, "outer")
+    return model, width, length, (f"w={width:g} l={length:g} nf=1 ad={area:.6g} as={area:.6g} pd={perimeter:.6g} "
+                                  f"ps={perimeter:.6g}")
+
+
+def design_bias(design=DESIGN):
+    try:
+        return float(json.loads(Path(design).read_text())["bias"]["ibias_ua"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ViewError(f"{design}: {error}") from None
+
+
 DECK = """\
 views check {label}
 {osdi}.lib {library} {process}
@@ -117,7 +150,9 @@ Vdd vdd 0 1.8
 Vdd_dut vdd vdd_dut 0
 Iin vdd nin dc 50u ac 1
 Viin nin iin 0
-Ibias vdd nbias 4.5u
+Iref nref 0 {ibias}u
+Xref_in nref nref vdd vdd sky130_fd_pr__{reference_model} {reference}
+Xref_out nbias nref vdd vdd sky130_fd_pr__{reference_model} {reference}
 Vibias nbias ibias 0
 Vout iout 0 0.9
 Cin iin 0 50f
@@ -126,7 +161,8 @@ Cin iin 0 50f
 set num_threads=1
 op
 let gain = -i(vout)/i(viin)
-print gain
+let ibias_pin_v = v(ibias)
+print gain ibias_pin_v
 ac dec 100 1meg 5g
 let relative = abs(i(vout)/i(viin))/abs(i(vout)[0]/i(viin)[0])
 meas ac corner when relative=0.70710678 cross=1
@@ -148,10 +184,12 @@ print gsup_1meg_us
 """
 
 
-def simulate(label, include, instance, osdi="", kit=kit_facts.KIT):
+def simulate(label, include, instance, osdi="", kit=kit_facts.KIT, design=DESIGN, settings=SETTINGS):
     library = kit_facts.model_library(kit)
+    model, _, _, reference = reference_mirror(settings)
     deck = DECK.format(label=label, osdi=osdi, library=library, process=PROCESS, temp=TEMP, include=include,
-                       instance=instance)
+                       instance=instance, ibias=f"{design_bias(design):g}", reference_model=model,
+                       reference=reference)
     with tempfile.TemporaryDirectory(prefix="wilgm_views_") as folder:
         try:
             text = ngspice.run(folder, "deck.sp", deck, timeout=600, kit=kit)
