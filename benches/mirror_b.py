@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from wilgm import junction, kit, ngspice, pocket, sizer, tables  # noqa: E402
+from wilgm import junction, kit, ngspice, pocket, sizer, views  # noqa: E402
 
 CELL = "mirror_b"
 GDS = ROOT / "build" / "gds" / "mirror_b.gds"
@@ -187,15 +187,9 @@ def layout_of(design_path):
 def reference_device(path=SIZER_SETTINGS):
     """The pfet of the die's reference mirror as the sizer takes it, drawn alone as Magic draws a finger."""
     try:
-        reference = sizer.settings(path)["conditions"]["reference"]
-        model, width, length = reference["model"], float(reference["w"]), float(reference["l"])
-    except (sizer.SizerError, KeyError, TypeError, ValueError) as error:
-        raise BenchError(f"reference mirror of {Path(path).name}: {error}") from None
-    if model != "pfet_01v8" or not (width > 0 and length > 0):
-        raise BenchError(f"reference mirror of {Path(path).name}: {model} {width:g}/{length:g} um, "
-                         "expected a pfet_01v8")
-    area, perimeter = tables.junction(width, "outer")
-    return f"w={width:g} l={length:g} nf=1 ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
+        return views.reference_mirror(path)[3]
+    except views.ViewError as error:
+        raise BenchError(str(error)) from None
 
 
 def pocket_outline(kind, design_path, tied):
@@ -359,6 +353,9 @@ def run(bench, design_path=None):
     figures = simulate(folder, bench, dict(fields, netlist=f"{CELL}.spice"), FIGURES[bench])
     if abs(figures["vcas_v"] - vcas) > 1e-4:
         raise BenchError(f"VCAS moved from {vcas:.6f} V to {figures['vcas_v']:.6f} V between runs")
+    if bench == "body":
+        # the bias branch's hold on VCAS from 50 to 250 uA (design review R2)
+        figures["vcas_shift_b_v"] = figures["vcas_v"] - figures["vcas_250_v"]
     if bench not in ("dc", "body"):
         del figures["vcas_v"]
     figures["cpocket_ff"] = capacitance * 1e15

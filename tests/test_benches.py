@@ -19,7 +19,7 @@ POCKET = (300.0, 70.0)  # um2, um; stands in for the drawn p-well, and typed aga
 CORNER = ("ss", 85)
 NPN = "Xnpn VDD VCAS X VSS sky130_fd_pr__npn_05v5_W1p00L1p00 m=12\n"
 DC_REFERENCES = ("vcas", "gain", "ibias_ua", "ibody_250_ua", "flat_pct", "gain_1", "gain_250", "cpocket_ff",
-                 "rout_mohm", "vmin_v")
+                 "rout_mohm", "vmin_v", "vcas_250")
 AC_REFERENCES = ("bw_hz", "gsup_1hz_us", "gsup_10mhz_us")
 TIED = " X VCAS sky130_fd_pr__nfet_01v8_lvt"
 TIED_DEVICE = next(device for device in json.loads((CASES / "mirror_b.json").read_text())["devices"]
@@ -141,6 +141,14 @@ def test_figure_matches_hand_deck(compared, figure, reference, scale, tolerance)
     figures, values, _ = compared
     assert reference in values, f"hand deck printed no {reference}"
     assert figures[figure] == pytest.approx(values[reference] * scale, abs=tolerance)
+
+
+def test_vcas_shift_matches_hand_deck(compared):
+    # design review R2: VCAS at 50 uA less VCAS at 250 uA, from the body bench against the hand deck's two points
+    figures, values, _ = compared
+    assert figures["vcas_250_v"] == pytest.approx(values["vcas_250"], abs=1e-4)
+    assert figures["vcas_shift_b_v"] == pytest.approx(values["vcas"] - values["vcas_250"], abs=2e-4)
+    assert figures["vcas_shift_b_v"] > 0
 
 
 def test_supply_peak_matches_hand_deck(compared):

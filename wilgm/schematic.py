@@ -3,7 +3,6 @@
 import argparse
 import json
 import sys
-import tomllib
 from pathlib import Path
 
 XSCHEM_VERSION = "xschem version=3.4.5 file_version=1.2"
@@ -149,14 +148,12 @@ BLOCK_NETS = {"IIN": "iin", "IOUT": "iout", "IBIAS": "ibias", "VDD": "vdd_block"
 
 
 def reference_mirror(settings=SETTINGS):
-    """The two pfets of the die's reference mirror, diode and output, from the sizer's conditions."""
+    """The two pfets of the die's reference mirror, input and output, from the sizer's conditions."""
+    from wilgm.views import ViewError, reference_mirror as mirror
     try:
-        device = tomllib.loads(Path(settings).read_text())["conditions"]["reference"]
-        model, width, length = device["model"], float(device["w"]), float(device["l"])
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
-        raise DesignError(f"reference mirror of {settings}: {error}") from None
-    if model != "pfet_01v8" or not (width > 0 and length > 0):
-        raise DesignError(f"reference mirror of {settings}: {model} {width:g}/{length:g} um, expected a pfet_01v8")
+        model, width, length, _ = mirror(settings)
+    except ViewError as error:
+        raise DesignError(str(error)) from None
     common = {"model": model, "w": width, "l": length, "fingers": 1, "s": "vdd", "b": "vdd"}
     return [dict(common, name="Mref_in", d="nref", g="nref"), dict(common, name="Mref_out", d="nbias", g="nref")]
 

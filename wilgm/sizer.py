@@ -66,19 +66,25 @@ class Infeasible(SizerError):
 
 
 # SPECIFICATION
-def specification(limits=LIMITS, cell="mirror_b"):
+def corner_entries(path):
+    """The document of a TOML file and its [[corner]] entries as (name, process, temp, vdd)."""
     try:
-        document = tomllib.loads(Path(limits).read_text())
+        document = tomllib.loads(Path(path).read_text())
     except OSError as error:
-        raise SizerError(f"{limits}: {error.strerror}") from None
+        raise SizerError(f"{path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
-        raise SizerError(f"{limits}: garbled ({error})") from None
+        raise SizerError(f"{path}: garbled ({error})") from None
     corners = []
     for entry in document.get("corner", []):
         try:
             corners.append((entry["name"], entry["process"], int(entry["temp"]), float(entry["vdd"])))
         except (KeyError, TypeError, ValueError):
-            raise SizerError(f"{limits}: corner without name, process, temp or vdd: {entry}") from None
+            raise SizerError(f"{path}: corner without name, process, temp or vdd: {entry}") from None
+    return document, corners
+
+
+def specification(limits=LIMITS, cell="mirror_b"):
+    document, corners = corner_entries(limits)
     if not corners:
         raise SizerError(f"{limits}: no corners")
     rows = []
@@ -104,18 +110,7 @@ def specification(limits=LIMITS, cell="mirror_b"):
 
 def crossings(config=CONFIG, known=()):
     """The supply crossings: corners of the sign-off configuration beside the specification's."""
-    try:
-        document = tomllib.loads(Path(config).read_text())
-    except OSError as error:
-        raise SizerError(f"{config}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizerError(f"{config}: garbled ({error})") from None
-    corners = []
-    for entry in document.get("corner", []):
-        try:
-            corners.append((entry["name"], entry["process"], int(entry["temp"]), float(entry["vdd"])))
-        except (KeyError, TypeError, ValueError):
-            raise SizerError(f"{config}: corner without name, process, temp or vdd: {entry}") from None
+    _, corners = corner_entries(config)
     names = [corner[0] for corner in corners] + list(known)
     if len(set(names)) != len(names):
         raise SizerError(f"{config}: a corner name is used twice")
@@ -1374,7 +1369,8 @@ class Evaluator:
         for corner, figures in per_corner.items():
             if "vcas_shift_250_v" in figures:
                 own = {"name": "vcas_shift_250 (R2)", "stretch": False, "kind": "binding",
-                       "figure": "vcas_shift_250_v", "max": conditions["vcas_shift_v"], "min": None}
+                       "figure": "vcas_shift_250_v", "max": conditions["vcas_shift_v"] - conditions["vcas_shift_margin_v"],
+                       "min": None}
                 value = figures["vcas_shift_250_v"]
                 entries.append((own, corner, value, (value - own["max"]) / own["max"], "max"))
             if "ibias_pin_v" in figures:

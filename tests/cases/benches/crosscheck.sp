@@ -62,7 +62,8 @@ let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_13.msky130_fd_pr__nfet_01v8_lvt[ib
 let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_14.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_14.msky130_fd_pr__nfet_01v8_lvt[ibd]
 let ibody_250_ua = ibody_250_ua + @m.xdut.xm3_15.msky130_fd_pr__nfet_01v8_lvt[ibs] + @m.xdut.xm3_15.msky130_fd_pr__nfet_01v8_lvt[ibd]
 let ibody_250_ua = 1e6*ibody_250_ua
-print ibody_250_ua
+let vcas_250 = v(xdut.vcas)
+print ibody_250_ua vcas_250
 alter iin dc=50u
 
 * INPUT RANGE ON A QUARTER MICROAMP GRID
