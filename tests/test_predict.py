@@ -97,8 +97,7 @@ def case(name, figure, corner, miss=None):
 
 
 @pytest.mark.parametrize("name, figure, corner", [
-    case(name, figure, corner, {("sizer-draw-r05", "gain_error", "fs_85"): "wilgm:miss:review_r05_gain",
-                                ("sizer-draw-r10", "gain_error", "fs_85"): "wilgm:miss:review_r10_gain"}
+    case(name, figure, corner, {("sizer-draw-r10", "gain_error", "fs_85"): "wilgm:miss:review_r10_gain"}
          .get((name, figure, corner)))
     for name in REVIEW_CASES for corner in predict.CORNERS for figure in predict.FIGURES
 ])

@@ -242,7 +242,9 @@ def test_r2_bias_branch_supplies_the_body_current_at_250_ua_and_125_c(evaluator,
     figures = hand["fs_85"]
     assert figures["ibody_250_b_ua"] > 3 * figures["ibody_b_ua"] > 0
     assert 0 < figures["vcas_shift_250_v"] < 0.05
-    limit = evaluator.setting["conditions"]["vcas_shift_v"]
+    conditions = evaluator.setting["conditions"]
+    limit = conditions["vcas_shift_v"] - conditions["vcas_shift_margin_v"]
+    assert limit == pytest.approx(0.048)
     for value, missed in ((limit * 1.002, True), (limit * 0.998, False)):
         entries = evaluator.violations(HAND, {"fs_85": dict(figures, vcas_shift_250_v=value)})
         excess = [entry[3] for entry in entries if entry[0]["name"].startswith("vcas_shift_250")]
@@ -590,12 +592,13 @@ def test_reference_meets_its_own_rows(evaluator):
     names = {row["name"] for row in evaluator.reference}
     # every binding row, and the stretch rows the hand-sized block meets, less those released; never area, never
     # a row it misses
-    assert {"gain_sigma_b reference", "bw_b reference", "vmin_b reference", "supply_b reference"} == names
+    assert {"gain_sigma_b reference", "bw_b reference", "vmin_b reference", "supply_b reference",
+            "ibias_b reference"} == names
 
 
 def test_released_rows_are_not_held(evaluator, every_row_held):
     released = set(evaluator.setting["reference"]["released"])
-    assert released == {"gain_b", "rout_b", "ibias_b"}
+    assert released == {"gain_b", "rout_b"}
     held = {row["name"] for row in every_row_held.reference}
     assert {f"{name} reference" for name in released} <= held
     assert not {f"{name} reference" for name in released} & {row["name"] for row in evaluator.reference}
@@ -684,9 +687,14 @@ def test_reference_starts_the_search_exactly(evaluator):
     rebuilt = sizer.build(decode(sizer.encode(evaluator.reference_design, search)))
     # the follower is always native in the search, at its one length (design review U1)
     native = {"model": sizer.FOLLOWER, "l": search["follower_length"]}
-    assert rebuilt["devices"] == [dict(device, **({"strips": "shared"} if device["name"] == "M3" else {}),
-                                       **(native if device["name"] in ("MG", "MF") else {}))
-                                  for device in evaluator.reference_design["devices"]]
+    expected = [dict(device, **({"strips": "shared"} if device["name"] == "M3" else {}),
+                     **(native if device["name"] in ("MG", "MF") else {}))
+                for device in evaluator.reference_design["devices"]]
+    # the hand-sized block has no bypass, and the search's least is ten fingers (the ripple bench)
+    assert "MC" not in {device["name"] for device in expected}
+    bypass = [device for device in rebuilt["devices"] if device["name"] == "MC"]
+    assert len(bypass) == 1 and bypass[0]["fingers"] == search["bypass_fingers"][0] == 10
+    assert [device for device in rebuilt["devices"] if device["name"] != "MC"] == expected
     assert rebuilt["bias"]["ibias_ua"] == evaluator.reference_design["bias"]["ibias_ua"]
 
 
@@ -897,7 +905,8 @@ def test_pin_against_the_signed_off_headroom(evaluator):
 
 
 def test_hand_sized_pin_leaves_the_reference_no_room(evaluator):
-    # its lvt follower puts IBIAS at 1.54 V at fs_m40 on the extracted block (issue 23's review run)
+    # its lvt follower puts IBIAS at 1.54 V at fs_m40 on the extraction of the block built before issue 23, whose
+    # bias branch is the hand-sized one
     pin = evaluator.figures(HAND, ("fs_m40",))["fs_m40"]["ibias_pin_v"]
     assert 1.45 < pin < 1.65
     assert any(entry[3] > 0 for entry in evaluator.violations(HAND, {"fs_m40": {"ibias_pin_v": pin}})
