@@ -44,6 +44,57 @@ build/gds/mirror_b.layout.json names the SHA-256 of the same design file and of 
 netlist they come from the sizer's pocket rule (design/sizer_b.toml), which gives the built block's drawn
 108.555 um2 and 44.1 um. Each bench writes the source it took on its standard error.
 
+IBIAS from the die's reference
+------------------------------
+
+Since issue 23 every block B bench, the views check and the xschem testbench feed IBIAS as the die's reference
+does: a pfet_01v8 mirror of 4/1 um a side on VDD, the design's IBIAS into its input device, its output into the
+pin. The sizes come from design/sizer_b.toml (conditions, reference), and each pfet is one finger with whole
+0.29 um strips. The corners of signoff/mirror.toml add the supply crossings ss_m40, fs_m40 and fs_85 at 1.62 V and
+ff_85 and fs_m40 at 1.98 V, with the res and cap of their process and temperature. Two own rows join:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - bench and figure
+     - limit
+     - built block (issue 23's signoff run)
+   * - ibias_headroom_b
+     - dc, VDD less the pin at VDD 1.62 V, at every corner
+     - at least 0.3 V
+     - 0.579 to 0.912 V, least at fs_m40 (pin 1.04 V)
+   * - vcas_shift_b
+     - body, VCAS at 50 uA less VCAS at 250 uA, at 125 C
+     - at most 50 mV (design review R2)
+     - 18.7 to 47.1 mV, greatest at fs
+
+The dc bench also prints the pin itself (ibias_pin_v) at each corner's own VDD. At 1.62 V the pin at each crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - pin at 1.62 V
+     - headroom
+   * - ss_m40_1v62
+     - 0.999 V
+     - 0.621 V
+   * - fs_m40_1v62
+     - 1.041 V
+     - 0.579 V
+   * - fs_85_1v62
+     - 0.876 V
+     - 0.744 V
+   * - ff_85_1v98
+     - 0.740 V
+     - 0.880 V
+   * - fs_m40_1v98
+     - 1.041 V
+     - 0.579 V
+
+The 1.98 V crossings are run at 1.62 V by this row, as every corner is.
+
 Results
 -------
 

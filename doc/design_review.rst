@@ -3,8 +3,8 @@ Design review
 
 Findings R1 to R11 come from the design review of the plan, S1 to S3 from a second reading of it, T1 to T5
 from a review of the plan and the work items that follow block B, B1 and B2 from a seeded random draw of sizing
-points inside the sizer's search (seed 20261226), whose designs the benches could not measure, and U3 from the
-third review of the plan. Each finding has the case that fails, its
+points inside the sizer's search (seed 20261226), whose designs the benches could not measure, and C1, U1 to U3
+from the third review of the plan. Each finding has the case that fails, its
 severity, the fix we made and what covers it now. Where nothing covers it yet, the row of ``signoff/pending`` that
 lists it is named.
 
@@ -23,22 +23,23 @@ lists it is named.
        (gain 0.918), against 0.25 and 0.49 uA for the nfet_01v8_lvt of 80/0.5 um in 16 fingers
        (``python3 benches/sizing/tied_body.py``, M1 = M2 = 20/1 um, single strips).
      - high
-     - M3 is nfet_01v8_lvt, 16 fingers of 5/0.5 um, with sources on the inner strips only; W2/W1 = 21/20 centres
-       the gain between fs_m40 and sf_85.
+     - M3 is nfet_01v8_lvt, 22 fingers of 5/0.35 um in the built block, with sources on the inner strips only;
+       W2/W1 = 21/20 centres the gain between fs_m40 at 1.62 V and sf_85.
      - gain_b at all 15 corners on the extracted netlist (``signoff run``). The sizer takes the body current
        out of Iout and predicts gain_b within 0.3 % of the signed-off figure at fs_m40 and sf_85
        (tests/test_sizer.py, test_prediction_against_signed_off_block).
    * - R2
      - Body current at 250 uA or 125 C approaches IBIAS and starves VCAS.
      - high
-     - VCAS is driven by an nfet_01v8_lvt source follower (MF) from VDD, so the body current is not taken from
-       IBIAS. At 125 C and 250 uA on the schematic it supplies 4.9 to 16.3 uA over the five processes (Sizer and
-       the built block B, Hand-sized reference, from ``signoff sim signoff/mirror.toml dc --schematic --samples 0
-       --corner tt_27,ss_27,ff_27,sf_27,fs_27 --at temp=125``).
-     - body bench at 125 C on the extracted netlist: ibody_b (stretch row, missed at 2.57 uA at fs, listed in
-       ``signoff/pending``) and ibody_250_b_ua (4.9 to 16.2 uA); tests/test_benches.py holds the bench's body
-       current to the tied fingers simulated alone. The sizer holds VCAS within 50 mV of its 50 uA value at
-       250 uA and 125 C as a binding constraint (tests/test_sizer.py,
+     - VCAS is driven by a source follower (MF, native nfet_03v3_nvt since C1) from VDD, so the body current is
+       not taken from IBIAS. At 125 C and 250 uA on the extracted built block it supplies 3.5 to 12.7 uA over
+       the 20 corners, and VCAS drops at most 47.1 mV from its 50 uA value (``signoff run`` at issue 23, body
+       bench).
+     - body bench at 125 C on the extracted netlist: the own row vcas_shift_b (at most 50 mV, binding, since
+       issue 23), ibody_b (stretch row, missed at 2.38 uA at fs, listed in ``signoff/pending``) and
+       ibody_250_b_ua; tests/test_benches.py holds the bench's body current to the tied fingers simulated alone.
+       The sizer holds VCAS within 48 mV (the 50 mV less a 2 mV margin for its model, whose first native design
+       came out 0.2 mV over on extraction) as a binding constraint (tests/test_sizer.py,
        test_r2_bias_branch_supplies_the_body_current_at_250_ua_and_125_c and test_r2_weak_follower_misses).
    * - R3
      - Compliance taken as Vds2 + Vdsat3 + knee pushes Vds2 too low.
@@ -96,9 +97,9 @@ lists it is named.
    * - R10
      - M2 in triode at IIN = 250 uA.
      - medium
-     - Not fixed in this sizing; flat_b is a stretch row and misses at 7.21 % (sf_85, set by the 1 uA end,
-       gain_1_b 1.072); at fs_85 the 250 uA end sets it (gain_250_b 0.937, 6.33 %). Whether M2 is in triode at
-       250 uA has not been checked.
+     - Not fixed in this sizing; flat_b is a stretch row and misses at 8.02 % (fs_85 at 1.62 V, set by the
+       250 uA end, gain_250_b 0.920); at sf_85 the 1 uA end sets it (gain_1_b 1.072, 7.22 %) (``signoff run`` at
+       issue 23). Whether M2 is in triode at 250 uA has not been checked on the extracted netlist.
      - flat_b, gain_1_b and gain_250_b printed by the dc bench; listed as ``wilgm:stretch:flat_b``. The
        sizer compares M2's Vds at 250 uA with 2 ID/gm and weighs a shortfall as a stretch row: the hand-sized
        block falls 6 mV short at ss_85 by that measure (computed in tests/test_sizer.py by
@@ -216,3 +217,37 @@ lists it is named.
        solve in closed form; another design accepted only at the same cost on the checking host.
      - tests/test_sizer.py: test_tables_perturbed_in_their_last_bits_size_the_same_design (every tabled value
        moved by 1e-12 of itself), test_figure_agrees_at_its_written_digits and the test_check cases.
+   * - C1
+     - IBIAS from the die's reference, a 4/1 um pfet_01v8 mirror output on VDD, at VDD 1.62 V: with the lvt
+       follower the pin sits at 1.54 V at fs_m40, the pfet keeps 83 mV and leaves saturation, and |dIout/dVDD|
+       reaches 3.18 uS against the 2 uS limit (``signoff run --only drc,lvs,pex,spec`` of the block built before
+       issue 23, with the benches and corners below).
+     - high
+     - Every block B bench feeds IBIAS from that pfet mirror. The supply crossings ss_m40, fs_m40 and fs_85 at
+       1.62 V and ff_85 and fs_m40 at 1.98 V are corners of signoff/mirror.toml, where every row is held, and
+       the own row ibias_headroom_b holds VDD less the pin to at least 0.3 V at 1.62 V at every corner. The
+       sizer holds the same headroom as a hard row.
+     - ibias_headroom_b (0.579 V at worst, fs_m40) and every block B row at the 20 corners (``signoff run`` at
+       issue 23); tests/test_benches.py (every bench drives IBIAS from the pfet mirror, and a hand-written deck
+       with the same mirror agrees with the bench driver at ss_85); tests/test_sizer.py
+       (test_just_past_the_pin_headroom, test_pin_against_the_signed_off_headroom within 20 mV,
+       test_hand_sized_pin_leaves_the_reference_no_room).
+   * - U1
+     - No nfet_01v8_lvt follower reaches that headroom: the pin is VCAS plus the follower's VGS, 1.40 V at
+       ss_m40 even a hundred times wider (review run).
+     - high
+     - MG and MF are native nfet_03v3_nvt, 5/0.8 um (L at least 0.8 um, because at 0.5 um barrier lowering lifts
+       VCAS by 0.25 V at ff_85). The device tables add the native device at every corner, with its own
+       second-simulation point, and the sizer re-centres VCAS with MB. The built block: MG one finger, MF two,
+       MB and MS 2/1.5 um, IBIAS 3.17 uA; at 1.62 V the pin sits at 0.71 to 1.04 V over the 20 corners.
+     - ``python -m wilgm.tablecheck`` (nfet_03v3_nvt 5/0.8 um at the follower's bias, within 0.84 %);
+       tests/test_tables.py (the native deck, every model in one deck); the layout's oxide spacing
+       (tests/test_layout.py, native_bias case) and DRC and LVS of the built block in ``signoff run``. Not covered:
+       nothing stops a design file from drawing a native device longer than the model's 0.908 um bin, which the
+       sizer cannot choose (its one follower length is 0.8 um).
+   * - U2
+     - A flipped-voltage follower for VCAS rings on the 1.7 pF load (11 degrees of phase margin); compensated, it
+       crosses below the supply row's 10 MHz edge.
+     - medium
+     - Not used; the native source follower is the plan's way.
+     - by reading: no flipped-voltage follower is drawn in design/ or the sizer's search (design/sizer_b.toml).

@@ -2,15 +2,17 @@ Sizer and the built block B
 ===========================
 
 The sizer chooses the device sizes and bias current of block B from the specification, the device tables and the
-circuit equations, and predicts every row at all 15 corners. It kept the devices of the hand-sized block
-(design/mirror_b.hand.json), added a bypass capacitor of ten 5/4 um nfet_01v8 fingers from VCAS to VSS and set
-IBIAS to 4.5 uA. That design was built through schematic, layout and extraction, compared row by row with the
-hand-sized block and, no worse on any binding row, became design/mirror_b.json (design review, T3). This note
-replaces the hand sizing note, and the hand-sized block's choices are kept below because they are the sizer's
-reference.
+circuit equations, and predicts every row at the 15 corners of the specification and at the five supply crossings
+of signoff/mirror.toml. Its first design kept the devices of the hand-sized block (design/mirror_b.hand.json),
+added a bypass capacitor of ten 5/4 um nfet_01v8 fingers from VCAS to VSS and set IBIAS to 4.5 uA. That design was
+built through schematic, layout and extraction, compared row by row with the hand-sized block and, no worse on any
+binding row, became design/mirror_b.json (design review, T3). Since issue 23 IBIAS comes from the die's pfet
+reference on a rail that droops to 1.62 V, the bias branch's follower is native, and the sizer's present design
+is built (Bias input from the die's reference, below). The hand-sized block's choices are kept below because they
+are the sizer's reference.
 
 ``make size`` runs the sizer and writes design/mirror_b.sized.json. The file names the command that made it and
-holds the design in the form of design/mirror_b.json, its estimated area and its predicted figures at all 15
+holds the design in the form of design/mirror_b.json, its estimated area and its predicted figures at all 20
 corners. ``make size-check``, part of ``make``, sizes again and compares the result with the committed file.
 
 Regeneration on another host
@@ -64,7 +66,12 @@ times are the sizer's own (its ``size:`` lines); starting Python and importing s
      - 9.5 and 9.4 s
 
 Every run ends on the same design. The same check with every core free took 9.9 and 10.3 s, and ``make
-size-check`` 10.6 s of wall time on core 0. What changed:
+size-check`` 10.6 s of wall time on core 0.
+
+Issue 23 added the native follower, the pfet reference and five corners, and released the gain and Rout reference
+rows, so far more of the search's designs reach the operating point solve. The same command on core 0, with tests
+running on four other cores, took 14.7 and 15.2 s (search 4.1 s, polish of 227 designs 4.7 s, refinement 3.5 s),
+past the plan's 10 s, which ``wilgm:sizer_time`` lists. What changed before it:
 
 - a lookup gathers the eight corners of each point's cell directly from a flat grid and takes many requests and
   corners in one pass, bit for bit as alone (``wilgm.tables.lookups``);
@@ -80,17 +87,20 @@ size-check`` 10.6 s of wall time on core 0. What changed:
 Inputs
 ------
 
-The corners and every limit are read from signoff/mirror.limits.toml. design/sizer_b.toml holds what the
-specification does not: the benches' conditions, the search space, the weights of the objective, the plan's design
-targets and the figures taken from the hand-sized layout.
+The corners and every limit are read from signoff/mirror.limits.toml, and the supply crossings from the
+[[corner]] entries of signoff/mirror.toml (``--config``). design/sizer_b.toml holds what the specification does
+not: the benches' conditions (among them the die's reference mirror, the rail's low end and the pin's headroom),
+the search space, the weights of the objective, the plan's design targets and the figures taken from the
+hand-sized layout.
 
 .. list-table::
    :header-rows: 1
 
    * - input
      - from
-   * - device quantities of nfet_01v8 and nfet_01v8_lvt
-     - the device tables (doc/tables.rst), at every corner and at 125 C
+   * - device quantities of nfet_01v8, nfet_01v8_lvt, the native nfet_03v3_nvt and the reference's pfet_01v8
+     - the device tables (doc/tables.rst), at every corner and at 125 C; a supply crossing reads the tables of its
+       process and temperature
    * - collector and base current of the vertical NPN
      - the NPN table of npn_05v5_W1p00L1p00 (``python -m wilgm.npn``, part of ``make tables``), one instance a
        um2 of M3's source, as the dc bench adds it
@@ -108,7 +118,8 @@ Model
 -----
 
 At each corner the sizer solves the DC operating point from the tables: VGS1 from IIN, VB and the IBIAS node from
-IBIAS, then VCAS and node X together by Newton's method. At X, M2's current equals M3's channel current, M3's
+IBIAS (the native MG may sit at VGS 0 or below, so the IBIAS node is sought from VB up), then VCAS and node X
+together by Newton's method. At X, M2's current equals M3's channel current, M3's
 source junction current and the NPN's emitter current. At VCAS, the follower MF supplies the sink MS, both of M3's
 junctions and the NPN's base. Iout is M3's channel current less its drain junction current.
 
@@ -133,7 +144,8 @@ junctions and the NPN's base. Iout is M3's channel current less its drain juncti
        every eighth step first and then the steps inside the one where Iout leaves the band
    * - supply_b
      - VDD driving VCAS through the pocket junction, the VCAS wiring and MF's gds, and through the IBIAS node,
-       which MF follows: MF's Cgd and the IBIAS wiring into the diodes MG and MB; up to 10 MHz
+       which MF follows: MF's Cgd, the IBIAS wiring and the reference pfet's gds and Cgd + Cdb at its VSD (VDD
+       less the pin, its VSG set by IBIAS) into the diodes MG and MB; up to 10 MHz
    * - ibias_b
      - IBIAS, MF's current and the NPN's collector current, all drawn from VDD (T5)
    * - flat_b
@@ -141,8 +153,11 @@ junctions and the NPN's base. Iout is M3's channel current less its drain juncti
    * - ibody_b
      - M3's junction currents at 125 C, at each process's hottest corner
 
-The bias branch must hold VCAS within 50 mV of its 50 uA value at 250 uA and 125 C (R2), and M2's Vds at 250 uA is
-compared with the square law's 2 ID/gm (R10).
+The bias branch must hold VCAS within 48 mV of its 50 uA value at 250 uA and 125 C (R2's 50 mV less a 2 mV
+margin for the model, whose first native design came out at 49.99 mV against 50.2 mV on extraction), the IBIAS pin
+must sit at most 1.32 V, 0.3 V below the rail's 1.62 V (C1), at every corner, and M2's Vds at 250 uA is compared
+with the square law's 2 ID/gm (R10). The 125 C figures are taken at each process's hottest corner of the
+specification, not at a crossing.
 
 Search
 ------
@@ -173,13 +188,26 @@ specification ends with ``size: infeasible:`` and every row missed, each with it
 Reference rows
 ~~~~~~~~~~~~~~
 
-``[reference]`` in design/sizer_b.toml names the hand-sized block. The sizer predicts it at every corner and holds
-each binding row, and each stretch row it meets (ibias_b; never area), at the reference's own margin to its limit
-at its worst corner: gain_b within 0.9895 to 1.0105, sigma at most 0.0159, bw_b at least 176.7 MHz, rout_b at least
-3.97 Mohm, vmin_b at most 0.440 V, ibias_b at most 14.04 uA. A design within 0.01 % of a limit of the reference
-counts as no worse. supply_b is held 0.04 uS (2 % of its limit) below the reference's 0.347 uS, because its 10 MHz
-figure is set by femtofarads of wiring that the model holds at the hand-sized layout's values (Attempts below).
-The reference also starts the search and the polish, with its own sizes added to the search's lists.
+``[reference]`` in design/sizer_b.toml names the hand-sized block. The sizer predicts it at the 15 corners of the
+specification, with IBIAS from the pfet reference, and holds each binding row, and each stretch row it meets
+(ibias_b; never area), at the reference's own margin to its limit at its worst corner, at those corners only:
+sigma at most 0.0159, bw_b at least 176.7 MHz, vmin_b at most 0.440 V, ibias_b at most 14.04 uA. A design within
+0.01 % of a limit of the reference counts as no worse. supply_b is held 0.04 uS (2 % of its limit) below the
+reference's 0.746 uS, because its 10 MHz figure is set by femtofarads of wiring that the model holds at the
+hand-sized layout's values (Attempts below).
+
+The hand-sized block is no design at the rail's low end: its lvt follower puts the pin at 1.59 V at fs_m40 by the
+model (1.54 V on the extraction of the block built before issue 23, which has the same bias branch), past the
+headroom row. No design with native followers reaches its gain and Rout
+margins, so ``[reference.released]`` releases gain_b (0.9895 to 1.0105) and rout_b (3.966 Mohm), each with its
+reason. With them held, ``make size`` ends ``size: infeasible:`` with gain 0.9889 at fs_m40 and 1.014 at sf_85 and
+Rout 3.965 Mohm at fs_85 at best (``python -m wilgm.sizer --settings`` with the table removed). The native MG
+sits near the edge of saturation at VDS = VGS, so VCAS tracks X less closely over temperature and the gain spreads
+further. Each row stays held at its limit at every corner.
+
+The reference also starts the search and the polish, with its own sizes added to the search's lists, its follower
+made native at the search's one length and a bypass of the search's least ten fingers, because the hand-sized
+block has none.
 
 The weights were set by sizing with them. In a one-off run with 5 MHz for a unit of stretch excess
 (``python -m wilgm.sizer`` with mhz_per_stretch = 5, not kept) the sizer bought bandwidth with flat_b (16.98 % at
@@ -191,7 +219,11 @@ Result
 From ``make size`` at dde881d (140 s on one core of this machine, ``taskset -c 4 python -m wilgm.sizer``; 32 s of
 search, 104 s of polish over 274 designs): the hand-sized block with a bypass capacitor of ten 5/4 um nfet_01v8
 fingers from VCAS to VSS, about 1.4 pF (ngspice's cgg of one finger is 142 fF at fs_85, in a probe of the supply
-deck), and IBIAS 4.5 uA.
+deck), and IBIAS 4.5 uA. That block is compared with the hand-sized one below (Comparison).
+
+From ``make size`` in issue 23, with the native follower, the pfet reference and the supply crossings: M3 22
+fingers of 5/0.35 um, MB and MS 2/1.5 um, MG and MF native 5/0.8 um, ten bypass fingers and IBIAS 3.17 uA, built
+as design/mirror_b.json. The tables below are of this design.
 
 Ports
 ~~~~~
@@ -210,7 +242,7 @@ Ports
      - mirrored current, sunk by the block; the load holds it near 0.9 V
    * - IBIAS
      - input
-     - bias reference current, 4.5 uA, sunk by the block at about 1.3 to 1.6 V
+     - bias reference current, 3.17 uA from the die's pfet mirror on VDD, sunk by the block at about 0.7 to 1.1 V
    * - VDD
      - supply
      - 1.8 V; drain of the follower MF, deep n-well and its n-well ring
@@ -240,23 +272,23 @@ Every finger is its own instance in the schematic, as in the layout.
      - output device, W2/W1 = 1.05
    * - M3
      - nfet_01v8_lvt
-     - 16 x 5 / 0.5
-     - tied cascode in the pocket; drains on both outer strips, sources on the 8 inner strips
+     - 22 x 5 / 0.35
+     - tied cascode in the pocket; drains on both outer strips, sources on the 11 inner strips
    * - MB
      - nfet_01v8
-     - 1 x 1.125 / 1.3
+     - 1 x 2 / 1.5
      - bias diode, sets VCAS
    * - MS
      - nfet_01v8
-     - 2 x 1.125 / 1.3
+     - 2 x 2 / 1.5
      - sink under the follower, 2 x IBIAS
    * - MG
-     - nfet_01v8_lvt
-     - 1 x 4 / 0.5
+     - nfet_03v3_nvt
+     - 1 x 5 / 0.8
      - level shift, replica of MF
    * - MF
-     - nfet_01v8_lvt
-     - 2 x 4 / 0.5
+     - nfet_03v3_nvt
+     - 2 x 5 / 0.8
      - source follower from VDD that drives VCAS
    * - MC
      - nfet_01v8
@@ -267,7 +299,8 @@ Every finger is its own instance in the schematic, as in the layout.
 Comparison
 ~~~~~~~~~~
 
-Worst corner of every binding row: the sizer's prediction of its design (design/mirror_b.sized.json), that design
+This comparison is of the first sizing (dde881d), with an ideal IBIAS; Bias input from the die's reference, below,
+compares the present block with it. Worst corner of every binding row: the sizer's prediction of its design (design/mirror_b.sized.json), that design
 extracted (``signoff run signoff/mirror.toml -j 6`` at dde881d, committed as views/values.csv) and the hand-sized
 block extracted (signoff run at fdf9ac8, the views/values.csv of that commit).
 
@@ -348,6 +381,75 @@ The sized design is no worse on any binding row, so it is the built block:
 The hand-sized run was made before the block's ports moved to its edge, and no later run of it is recorded. Both
 runs are described in Block B: step, body-current and ripple benches, and make mc (Monte Carlo, 500 samples).
 
+Bias input from the die's reference
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Issue 23 drives IBIAS from a 4/1 um pfet_01v8 mirror output on VDD in every bench and adds the five supply
+crossings. The block built before it (lvt follower, c2ad9f6) and the present one, each extracted and run with the
+same benches and corners (``signoff run signoff/mirror.toml --only drc,lvs,pex,spec -j 4`` on each, before and
+after the sizing), worst corner of each row over the 20 corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - before (lvt follower)
+     - after (native follower)
+   * - gain_b
+     - 0.98 to 1.02
+     - 0.9857 (fs_m40 at 1.62 V)
+     - 0.9841 (fs_m40 at 1.62 V)
+   * - gain_sigma_b
+     - at most 0.02
+     - 0.0144
+     - 0.0120
+   * - bw_b
+     - at least 150 MHz
+     - 205.1 (fs_85 at 1.62 V)
+     - 204.0 (fs_85 at 1.62 V)
+   * - rout_b
+     - at least 1 Mohm
+     - 3.82 (fs_85 at 1.62 V)
+     - 2.98 (fs_85 at 1.62 V)
+   * - vmin_b
+     - at most 0.5 V
+     - 0.423 (fs_85)
+     - 0.395 (fs_85)
+   * - supply_b
+     - at most 2 uS
+     - 3.18 (fs_m40 at 1.62 V), missed
+     - 0.546 (fs_85 at 1.62 V)
+   * - ibias_headroom_b, at 1.62 V
+     - at least 0.3 V
+     - 0.083 (fs_m40), missed
+     - 0.579 (fs_m40)
+   * - vcas_shift_b, 125 C
+     - at most 50 mV
+     - 48.2 (fs at 1.62 V; no row yet)
+     - 47.1 (fs_m40 at 1.98 V)
+   * - ibias_b (stretch)
+     - at most 15 uA
+     - 13.59 (fs_85)
+     - 10.00 (fs_85)
+   * - flat_b (stretch)
+     - at most 3 %
+     - 7.31 (fs_85 at 1.62 V)
+     - 8.02 (fs_85 at 1.62 V)
+   * - ripple_b (no limit)
+     - none
+     - 1.71 at tt_27, 2.48 at most
+     - 2.22 at tt_27, 3.25 at most
+   * - area_b (stretch)
+     - at most 2500 um2
+     - 1613
+     - 1674
+
+Gain and Rout, whose reference rows are released, move toward their limits and hold them. Two sizings before this
+one were signed off the same way and not kept: without a floor on the bypass the sizer dropped it (ripple 11.1 uA
+at tt_27), and with a floor of eight fingers ripple was 2.95 uA; the floor is now the earlier block's ten fingers.
+The first native sizing, before the R2 margin, came out at 50.2 mV of VCAS drop on extraction.
+
 Attempts
 ~~~~~~~~
 
@@ -396,13 +498,13 @@ Testbench
 ---------
 
 ``python -m wilgm.schematic`` writes beside each block's schematic and symbol a testbench, xschem/mirror_b_tb.sch:
-VDD 1.8 V, IIN 50 uA with an ac source and 50 fF to VSS, IOUT held at the design's 0.9 V, IBIAS from VDD at the
-design's value through an ideal source, as the benches have it until a pfet mirror output replaces it
-(``wilgm:miss:ibias_headroom``), the kit's corner library at tt and a control block that prints gain, ibias_ua and
-bw_mhz. The schematic holds neither the pocket junction nor the vertical NPN, which signoff's benches add to the
-extracted netlist. ``make testbench`` netlists it with xschem and runs ngspice. At dde881d it gives gain 1.00486,
-ibias_ua 13.51 and bw_mhz 265.4 for the built block's schematic, against 1.00463, 13.51 uA and 230.3 MHz extracted
-at tt_27 in the signoff run at dde881d. The test (tests/test_schematic.py) holds the gain within 0.3 %, the bias
+VDD 1.8 V, IIN 50 uA with an ac source and 50 fF to VSS, IOUT held at the design's 0.9 V, IBIAS at the design's
+value from the die's reference (two 4/1 um pfet_01v8 of the kit's symbol on VDD, the reference current into the
+input one), the kit's corner library at tt and a control block that prints gain, ibias_ua and bw_mhz. The
+schematic holds neither the pocket junction nor the vertical NPN, which signoff's benches add to the extracted
+netlist. ``make testbench`` netlists it with xschem and runs ngspice. For the block of issue 23 it gives gain
+1.00049, ibias_ua 9.494 and bw_mhz 265.1, against 1.00041, 9.494 uA and 230.0 MHz extracted at tt_27 in that
+issue's signoff run. The test (tests/test_schematic.py) holds the gain within 0.3 %, the bias
 current within 2 % and the bandwidth within 25 % above the extracted block's.
 
 Hand-sized reference
@@ -498,7 +600,8 @@ Review cases
 Two designs from a seeded random draw inside the sizer's search (seed 20261226), both with M3 as nfet_01v8, are
 kept in tests/fixtures/. ``python -m wilgm.predict tests/fixtures/sizer-draw-r05.json
 tests/fixtures/sizer-draw-r10.json`` netlists each design's schematic with xschem, runs the dc, ac and rout
-benches on it at tt_27 and fs_85 (pocket junction from the sizer's rule, vertical NPN in the DC benches) and
+benches on it at tt_27 and fs_85 (pocket junction from the sizer's rule, vertical NPN in the DC benches, IBIAS
+from the pfet reference since issue 23) and
 compares the sizer's figures, predicted without wiring because a schematic has none. The gain is compared as its
 signed error Iout/Iin - 1. tests/test_predict.py holds each figure within 25 %.
 
@@ -512,28 +615,33 @@ signed error Iout/Iin - 1. tests/test_predict.py holds each figure within 25 %.
      - Rout (Mohm)
    * - r05
      - tt_27
-     - 0.06576 / 0.06696 (-1.8 %)
-     - 224.0 / 256.1 (-12.5 %)
-     - 12.74 / 13.30 (-4.2 %)
+     - 0.06576 / 0.06556 (+0.3 %)
+     - 224.0 / 255.9 (-12.5 %)
+     - 12.74 / 13.23 (-3.7 %)
    * - r05
      - fs_85
-     - -0.01478 / -0.01175 (-25.8 %, miss)
-     - 205.1 / 233.0 (-12.0 %)
-     - 1.540 / 1.444 (+6.7 %)
+     - -0.01478 / -0.01376 (+7.4 %)
+     - 205.1 / 232.7 (-11.8 %)
+     - 1.540 / 1.466 (+5.0 %)
    * - r10
      - tt_27
-     - 0.08507 / 0.09147 (-7.0 %)
-     - 566.2 / 690.0 (-17.9 %)
-     - 6.236 / 6.923 (-9.9 %)
+     - 0.08507 / 0.08915 (-4.6 %)
+     - 566.2 / 689.1 (-17.8 %)
+     - 6.236 / 6.725 (-7.3 %)
    * - r10
      - fs_85
-     - 0.00349 / 0.01097 (-68.2 %, miss)
-     - 513.1 / 623.9 (-17.8 %)
-     - 1.709 / 1.607 (+6.3 %)
+     - 0.00349 / 0.00774 (-54.9 %, miss)
+     - 513.1 / 623.3 (-17.7 %)
+     - 1.709 / 1.596 (+7.1 %)
 
-The two gain misses are listed (``wilgm:miss:review_r05_gain``, ``wilgm:miss:review_r10_gain``). The review's
-first figures, 0.0040 and 0.0210 simulated, were taken without the vertical NPN, which moves both by about 1 %.
-For r10 at fs_85 the prediction misses by 0.75 % of the ratio while VCAS agrees within 1.5 mV and X within 1 mV.
+The table is of ``python -m wilgm.predict`` in issue 23. With an ideal IBIAS (before issue 23) r05's gain error at
+fs_85 simulated -0.01175 (25.8 % off, listed as a miss then) and r10's 0.01097 (68.2 % off). The pfet reference
+moved both simulated figures while the predictions stayed. The sizer takes IBIAS as the reference current at DC,
+while the pfet's output current follows its VSD, which with these designs' lvt followers is small; the current
+delivered was not measured here. r05 now holds; r10's gain miss
+stays listed (``wilgm:miss:review_r10_gain``). The review's first figures, 0.0040 and 0.0210 simulated, were taken
+without the vertical NPN, which moves both by about 1 %. For r10 at fs_85 with an ideal IBIAS the prediction
+missed by 0.75 % of the ratio while VCAS agreed within 1.5 mV and X within 1 mV.
 At the bias ngspice finds there, the tables give M1's current (1/0.5 um fingers, VDS = VGS = 0.799 V) 0.46 % high
 and M2's (VDS = 0.232 V) 0.20 % low, 0.66 % of the ratio, which is nearly all of the gap. These lookups were a
 one-off probe of the dc bench's run folder, not kept as a test. Removing the model's wiring takes r10's bandwidth

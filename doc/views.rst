@@ -47,7 +47,7 @@ Model against the extracted block
 ``make views-check`` simulates the compiled model and the extracted block (the cells signoff's rout and ac benches
 ran at tt_27) in the same deck, at one point per figure, with IBIAS from the die's reference, a 4/1 um pfet_01v8
 mirror on VDD, as in the benches. For the built block, after ``signoff run signoff/mirror.toml --only
-drc,lvs,pex,spec -j 4`` on the native-follower design of issue 23, whose values are views/values.csv:
+drc,lvs,pex,spec -j 6`` on the native-follower design of issue 23, whose values are views/values.csv:
 
 .. list-table::
    :header-rows: 1
@@ -58,37 +58,37 @@ drc,lvs,pex,spec -j 4`` on the native-follower design of issue 23, whose values 
      - difference
      - tolerance
    * - Iout/Iin at 50 uA
-     - 1.0029
-     - 1.0029
+     - 1.0004
+     - 1.0004
      - 0.00 %
      - 0.2 %
    * - -3 dB frequency
-     - 234.22 MHz
-     - 234.22 MHz
+     - 230.01 MHz
+     - 230.01 MHz
      - 0.00 %
      - 5 %
    * - Rout at 0.9 V
-     - 7.345 Mohm
-     - 7.224 Mohm
-     - 1.65 %
+     - 7.050 Mohm
+     - 6.978 Mohm
+     - 1.03 %
      - 5 %
    * - Iout at 0.45 V
-     - 50.058 uA
-     - 49.995 uA
-     - 0.12 %
+     - 49.932 uA
+     - 49.886 uA
+     - 0.09 %
      - 0.5 %
    * - abs(dIout/dVDD) at 1 MHz
-     - 0.3505 uS
-     - 0.3502 uS
-     - 0.07 %
+     - 0.3547 uS
+     - 0.3544 uS
+     - 0.10 %
      - 10 %
    * - IBIAS pin
-     - 0.8832 V
-     - 0.8774 V
-     - 0.65 %
+     - 0.8588 V
+     - 0.8538 V
+     - 0.57 %
      - 2 %
 
-The model's Rout is 2 % low because the knee's own slope at 0.9 V adds to 1/rout. tests/test_views.py compiles the
+The model's Rout is 1 % low because the knee's own slope at 0.9 V adds to 1/rout. tests/test_views.py compiles the
 model and holds each of its figures to a hand calculation from its parameters, and tests the snapshot reader and
 comparison.
 
