@@ -69,9 +69,10 @@ Every run ends on the same design. The same check with every core free took 9.9 
 size-check`` 10.6 s of wall time on core 0.
 
 Issue 23 added the native follower, the pfet reference and five corners, and released the gain and Rout reference
-rows, so far more of the search's designs reach the operating point solve. The same command on core 0, with tests
-running on four other cores, took 14.7 and 15.2 s (search 4.1 s, polish of 227 designs 4.7 s, refinement 3.5 s),
-past the plan's 10 s, which ``wilgm:sizer_time`` lists. What changed before it:
+rows, so far more of the search's designs reach the operating point solve. The same command on core 0 took 12.3
+and 13.5 s with every core free and 14.7 and 15.2 s with tests on four other cores (search about 4 s, polish of 227
+designs about 4 s, refinement about 3 s), and CI's ``make size-check`` on a clean clone of 1f7edc9 took 10.2 s, past
+the plan's 10 s, which ``wilgm:sizer_time`` lists. What changed before it:
 
 - a lookup gathers the eight corners of each point's cell directly from a flat grid and takes many requests and
   corners in one pass, bit for bit as alone (``wilgm.tables.lookups``);

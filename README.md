@@ -27,9 +27,9 @@ two review cases in tests/fixtures/.
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
 `make test`, `make tables` and `make`, and prints `signoff/pending`. `make test` builds the device tables first,
-because the sizer's tests read them. On 2 cores it took 18 min 24 s (clean clone of commit f7d94ef,
-`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`): install 26 s, device tables and tests 10 min 17 s, the table check
-11 s, the rest of `make` 7 min 30 s, in which the sizer's check sized block B in 11.6 s.
+because the sizer's tests read them. On 2 cores it took 13 min 46 s (clean clone of commit 1f7edc9,
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`): install 22 s, device tables and tests 7 min 20 s, the table check
+4 s, the rest of `make` 6 min 0 s, in which the sizer's check sized block B in 10.2 s.
 
 ## Tools
 
