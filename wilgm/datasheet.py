@@ -35,16 +35,20 @@ class DatasheetError(Exception):
 
 
 # ROWS
-def rows(cell=CELL, limits=LIMITS):
+def entries(limits, kind):
+    """(file, entry) of every [[kind]] table of the files."""
     found = []
     for path in limits:
         try:
             document = tomllib.loads(Path(path).read_text())
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise DatasheetError(f"{path}: {error}") from None
-        for spec in document.get("spec", []):
-            if spec.get("cell") == cell:
-                found.append(spec)
+        found += [(path, entry) for entry in document.get(kind, [])]
+    return found
+
+
+def rows(cell=CELL, limits=LIMITS):
+    found = [spec for _, spec in entries(limits, "spec") if spec.get("cell") == cell]
     if not found:
         raise DatasheetError(f"no row of {', '.join(limits)} is about {cell}")
     return found
@@ -53,16 +57,11 @@ def rows(cell=CELL, limits=LIMITS):
 def corners(limits=LIMITS):
     """Process, temperature and VDD of every corner, by name."""
     found = {}
-    for path in limits:
+    for path, corner in entries(limits, "corner"):
         try:
-            document = tomllib.loads(Path(path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise DatasheetError(f"{path}: {error}") from None
-        for corner in document.get("corner", []):
-            try:
-                found[corner["name"]] = (corner["process"], float(corner["temp"]), float(corner["vdd"]))
-            except (KeyError, TypeError, ValueError) as error:
-                raise DatasheetError(f"{path}: corner {corner.get('name')!r} lacks {error}") from None
+            found[corner["name"]] = (corner["process"], float(corner["temp"]), float(corner["vdd"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise DatasheetError(f"{path}: corner {corner.get('name')!r} lacks {error}") from None
     return found
 
 
