@@ -59,7 +59,7 @@ ff_85 and fs_m40 at 1.98 V, with the res and cap of their process and temperatur
    * - row
      - bench and figure
      - limit
-     - built block (issue 23's signoff run)
+     - built block (``make`` at 1f7edc9)
    * - ibias_headroom_b
      - dc, VDD less the pin at VDD 1.62 V, at every corner
      - at least 0.3 V

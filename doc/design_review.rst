@@ -33,8 +33,7 @@ lists it is named.
      - high
      - VCAS is driven by a source follower (MF, native nfet_03v3_nvt since C1) from VDD, so the body current is
        not taken from IBIAS. At 125 C and 250 uA on the extracted built block it supplies 3.5 to 12.7 uA over
-       the 20 corners, and VCAS drops at most 47.1 mV from its 50 uA value (``signoff run`` at issue 23, body
-       bench).
+       the 20 corners, and VCAS drops at most 47.1 mV from its 50 uA value (body bench in ``make`` at 1f7edc9).
      - body bench at 125 C on the extracted netlist: the own row vcas_shift_b (at most 50 mV, binding, since
        issue 23), ibody_b (stretch row, missed at 2.38 uA at fs, listed in ``signoff/pending``) and
        ibody_250_b_ua; tests/test_benches.py holds the bench's body current to the tied fingers simulated alone.
@@ -98,8 +97,8 @@ lists it is named.
      - M2 in triode at IIN = 250 uA.
      - medium
      - Not fixed in this sizing; flat_b is a stretch row and misses at 8.02 % (fs_85 at 1.62 V, set by the
-       250 uA end, gain_250_b 0.920); at sf_85 the 1 uA end sets it (gain_1_b 1.072, 7.22 %) (``signoff run`` at
-       issue 23). Whether M2 is in triode at 250 uA has not been checked on the extracted netlist.
+       250 uA end, gain_250_b 0.920); at sf_85 the 1 uA end sets it (gain_1_b 1.072, 7.22 %) (``make`` at
+       1f7edc9). Whether M2 is in triode at 250 uA has not been checked on the extracted netlist.
      - flat_b, gain_1_b and gain_250_b printed by the dc bench; listed as ``wilgm:stretch:flat_b``. The
        sizer compares M2's Vds at 250 uA with 2 ID/gm and weighs a shortfall as a stretch row: the hand-sized
        block falls 6 mV short at ss_85 by that measure (computed in tests/test_sizer.py by
@@ -219,7 +218,7 @@ lists it is named.
        moved by 1e-12 of itself), test_figure_agrees_at_its_written_digits and the test_check cases.
    * - C1
      - IBIAS from the die's reference, a 4/1 um pfet_01v8 mirror output on VDD, at VDD 1.62 V: with the lvt
-       follower the pin sits at 1.54 V at fs_m40, the pfet keeps 83 mV and leaves saturation, and |dIout/dVDD|
+       follower the pin sits at 1.54 V at fs_m40, the pfet keeps 83 mV, and |dIout/dVDD|
        reaches 3.18 uS against the 2 uS limit (``signoff run --only drc,lvs,pex,spec`` of the block built before
        issue 23, with the benches and corners below).
      - high
@@ -227,8 +226,8 @@ lists it is named.
        1.62 V and ff_85 and fs_m40 at 1.98 V are corners of signoff/mirror.toml, where every row is held, and
        the own row ibias_headroom_b holds VDD less the pin to at least 0.3 V at 1.62 V at every corner. The
        sizer holds the same headroom as a hard row.
-     - ibias_headroom_b (0.579 V at worst, fs_m40) and every block B row at the 20 corners (``signoff run`` at
-       issue 23); tests/test_benches.py (every bench drives IBIAS from the pfet mirror, and a hand-written deck
+     - ibias_headroom_b (0.579 V at worst, fs_m40) and every block B row at the 20 corners (``make`` at
+       1f7edc9); tests/test_benches.py (every bench drives IBIAS from the pfet mirror, and a hand-written deck
        with the same mirror agrees with the bench driver at ss_85); tests/test_sizer.py
        (test_just_past_the_pin_headroom, test_pin_against_the_signed_off_headroom within 20 mV,
        test_hand_sized_pin_leaves_the_reference_no_room).

@@ -96,7 +96,7 @@ only by its own widths, so the row also places each device by the rules:
 tests/test_layout.py draws tests/cases/layout/native_bias.json (MB, MG and MF native, so thin to thick, thick to
 thin and thick to thick) and holds both clearances, also with the metal gap set to zero, where the riser alone
 leaves the HVI 0.6 um apart. With that case as the design, ``signoff run signoff/mirror.toml --only drc,lvs`` passes
-for block B (1651.5 um2).
+for block B (1651.5 um2; a scratch clone of 11d95ff with the case copied to design/mirror_b.json).
 
 Cases and faults
 ----------------

@@ -202,9 +202,9 @@ model (1.54 V on the extraction of the block built before issue 23, which has th
 headroom row. No design with native followers reaches its gain and Rout
 margins, so ``[reference.released]`` releases gain_b (0.9895 to 1.0105) and rout_b (3.966 Mohm), each with its
 reason. With them held, ``make size`` ends ``size: infeasible:`` with gain 0.9889 at fs_m40 and 1.014 at sf_85 and
-Rout 3.965 Mohm at fs_85 at best (``python -m wilgm.sizer --settings`` with the table removed). The native MG
-sits near the edge of saturation at VDS = VGS, so VCAS tracks X less closely over temperature and the gain spreads
-further. Each row stays held at its limit at every corner.
+Rout 3.965 Mohm at fs_85 at best (``python -m wilgm.sizer --settings`` with the table removed). A diode-connected
+native MG sits near the edge of saturation (VDS = VGS with a threshold near 0 V), which may be why VCAS tracks X
+less closely over temperature; no run here isolates that. Each row stays held at its limit at every corner.
 
 The reference also starts the search and the polish, with its own sizes added to the search's lists, its follower
 made native at the search's one length and a bypass of the search's least ten fingers, because the hand-sized
@@ -387,8 +387,8 @@ Bias input from the die's reference
 
 Issue 23 drives IBIAS from a 4/1 um pfet_01v8 mirror output on VDD in every bench and adds the five supply
 crossings. The block built before it (lvt follower, c2ad9f6) and the present one, each extracted and run with the
-same benches and corners (``signoff run signoff/mirror.toml --only drc,lvs,pex,spec -j 4`` on each, before and
-after the sizing), worst corner of each row over the 20 corners:
+same benches and corners (``signoff run signoff/mirror.toml --only drc,lvs,pex,spec`` on each; the present block's
+values equal those of ``make`` at 1f7edc9), worst corner of each row over the 20 corners:
 
 .. list-table::
    :header-rows: 1
@@ -503,9 +503,9 @@ VDD 1.8 V, IIN 50 uA with an ac source and 50 fF to VSS, IOUT held at the design
 value from the die's reference (two 4/1 um pfet_01v8 of the kit's symbol on VDD, the reference current into the
 input one), the kit's corner library at tt and a control block that prints gain, ibias_ua and bw_mhz. The
 schematic holds neither the pocket junction nor the vertical NPN, which signoff's benches add to the extracted
-netlist. ``make testbench`` netlists it with xschem and runs ngspice. For the block of issue 23 it gives gain
-1.00049, ibias_ua 9.494 and bw_mhz 265.1, against 1.00041, 9.494 uA and 230.0 MHz extracted at tt_27 in that
-issue's signoff run. The test (tests/test_schematic.py) holds the gain within 0.3 %, the bias
+netlist. ``make testbench`` netlists it with xschem and runs ngspice. For the block built at 1f7edc9 it gives gain
+1.00049, ibias_ua 9.494 and bw_mhz 265.1, against 1.00041, 9.494 uA and 230.0 MHz extracted at tt_27 in the signoff run of
+``make`` at 1f7edc9. The test (tests/test_schematic.py) holds the gain within 0.3 %, the bias
 current within 2 % and the bandwidth within 25 % above the extracted block's.
 
 Hand-sized reference
