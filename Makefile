@@ -17,7 +17,7 @@ export OPENBLAS_CORETYPE := Nehalem
 
 CELLS := mirror_b
 
-.PHONY: all install tables size size-check analysis netlist schematic testbench layout layout-check lef views views-check datasheet-plots signoff substrate mc test clean
+.PHONY: all install tables size size-check analysis predict unit netlist schematic testbench layout layout-check lef views views-check datasheet-plots signoff substrate mc test clean
 
 all: tables size-check analysis layout-check signoff views-check substrate
 
@@ -168,8 +168,21 @@ mc: netlist layout | $(VENV)/installed
 	  status=$$?; [ $$status -le 1 ] || exit $$status
 	$(PYTHON) -m wilgm.montecarlo build/mc/spec/dc --samples $(MC_SAMPLES) --out build/mc
 
-# the sizer's tests read the device tables
+# PREDICTION TEST
+# the sizer's bandwidth, Rout and gain error at block B's twelve sizing points against ngspice on their
+# schematics, at tt_27 and fs_85 (doc/prediction.rst); the tables are taken as built, since a fault's copy
+# holds them
+PREDICT_POINTS := tests/cases/predict/points_b.toml
+
+predict: | build/tables/built $(VENV)/installed
+	$(PYTHON) -m wilgm.predict --points $(PREDICT_POINTS) --out build/predict/points_b
+
+# TESTS
+# pytest runs one process, so the prediction test shares the cores with it; the sizer's tests read the tables
 test: build/tables/built | $(VENV)/installed
+	$(MAKE) --no-print-directory --output-sync=target -j 2 unit predict
+
+unit: build/tables/built | $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -333,26 +333,36 @@ def run(bench, design_path=None):
     npn = source if bench in DC_BENCHES else None
     fields["source"] = source[0].lower()
 
-    # OPERATING POINT
-    # The junction's value depends on VCAS, so a first run without it finds the bias. Both runs draw the
-    # same mismatch from the header's seed, and the bench run must land on the same VCAS.
-    write_cell(folder / f"{CELL}_op.spice", lines, start, end, ports, fingers, pocket_net, npn=npn)
-    op_nodes = " ".join(op_nets[port.upper()] for port in ports)
-    vcas = simulate(folder, "op", dict(fields, netlist=f"{CELL}_op.spice", nodes=op_nodes), ("vcas_v",))["vcas_v"]
+    # DC BENCHES
+    # A DC solution opens every capacitor, so dc, rout and body run once, without the junction, and print its
+    # value at their own VCAS.
+    if bench in DC_BENCHES:
+        write_cell(folder / f"{CELL}.spice", lines, start, end, ports, fingers, pocket_net, npn=npn)
+        figures = simulate(folder, bench, dict(fields, netlist=f"{CELL}.spice"), FIGURES[bench])
+        capacitance = junction.pocket_capacitance(area, perimeter, reverse_v=vdd - figures["vcas_v"],
+                                                  process=setting["PROCESS"], temp_c=temp)
+    else:
+        # OPERATING POINT
+        # The junction's value depends on VCAS, so a first run without it finds the bias. Both runs draw the
+        # same mismatch from the header's seed, and the bench run must land on the same VCAS.
+        write_cell(folder / f"{CELL}_op.spice", lines, start, end, ports, fingers, pocket_net, npn=npn)
+        op_nodes = " ".join(op_nets[port.upper()] for port in ports)
+        vcas = simulate(folder, "op", dict(fields, netlist=f"{CELL}_op.spice", nodes=op_nodes),
+                        ("vcas_v",))["vcas_v"]
 
-    # BENCH WITH THE JUNCTION
-    capacitance = junction.pocket_capacitance(area, perimeter, reverse_v=vdd - vcas,
-                                              process=setting["PROCESS"], temp_c=temp)
-    write_cell(folder / f"{CELL}.spice", lines, start, end, ports, fingers, pocket_net, capacitance, npn)
-    if bench == "substrate":
-        deep = pocket.deep_nwell(str(GDS), CELL)
-        if len(deep) != 1:
-            raise BenchError(f"{GDS.name}: {len(deep)} deep n-wells, expected one")
-        fields["cdnw"] = f"{junction.pocket_capacitance(*deep[0], reverse_v=vdd, process=setting['PROCESS'], temp_c=temp, model=junction.SUBSTRATE_MODEL):.6e}"
-        fields["ring"] = f"{RING_OHM:g}"
-    figures = simulate(folder, bench, dict(fields, netlist=f"{CELL}.spice"), FIGURES[bench])
-    if abs(figures["vcas_v"] - vcas) > 1e-4:
-        raise BenchError(f"VCAS moved from {vcas:.6f} V to {figures['vcas_v']:.6f} V between runs")
+        # BENCH WITH THE JUNCTION
+        capacitance = junction.pocket_capacitance(area, perimeter, reverse_v=vdd - vcas,
+                                                  process=setting["PROCESS"], temp_c=temp)
+        write_cell(folder / f"{CELL}.spice", lines, start, end, ports, fingers, pocket_net, capacitance, npn)
+        if bench == "substrate":
+            deep = pocket.deep_nwell(str(GDS), CELL)
+            if len(deep) != 1:
+                raise BenchError(f"{GDS.name}: {len(deep)} deep n-wells, expected one")
+            fields["cdnw"] = f"{junction.pocket_capacitance(*deep[0], reverse_v=vdd, process=setting['PROCESS'], temp_c=temp, model=junction.SUBSTRATE_MODEL):.6e}"
+            fields["ring"] = f"{RING_OHM:g}"
+        figures = simulate(folder, bench, dict(fields, netlist=f"{CELL}.spice"), FIGURES[bench])
+        if abs(figures["vcas_v"] - vcas) > 1e-4:
+            raise BenchError(f"VCAS moved from {vcas:.6f} V to {figures['vcas_v']:.6f} V between runs")
     if bench == "body":
         # the bias branch's hold on VCAS from 50 to 250 uA (design review R2)
         figures["vcas_shift_b_v"] = figures["vcas_v"] - figures["vcas_250_v"]

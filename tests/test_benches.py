@@ -181,7 +181,7 @@ def instances(text):
     return found
 
 
-@pytest.mark.parametrize("bench", ["dc", "ac", "rout", "supply", "step", "body"])
+@pytest.mark.parametrize("bench", ["ac", "supply", "step"])
 def test_bench_adds_one_pocket_capacitor_and_no_diode(compared, bench):
     _, _, written = compared
     files = written[bench]
@@ -194,6 +194,15 @@ def test_bench_adds_one_pocket_capacitor_and_no_diode(compared, bench):
     capacitors = [words for words in instances(files["mirror_b.spice"]) if words[0][0].lower() == "c"]
     assert [words[:3] for words in capacitors] == [["Cpocket", "VCAS", "VDD"]]
     assert not [words for words in instances(files["mirror_b_op.spice"]) if words[0][0].lower() == "c"]
+
+
+@pytest.mark.parametrize("bench", ["dc", "rout", "body"])
+def test_dc_bench_carries_no_junction(compared, bench):
+    # a DC solution opens the capacitor; cpocket_ff is printed at the bench's own VCAS (held to the hand deck)
+    _, _, written = compared
+    files = written[bench]
+    assert f"{bench}.sp" in files
+    assert not [words for words in instances(files["mirror_b.spice"]) if words[0][0].lower() in "cd"]
 
 
 # STEP AND BODY

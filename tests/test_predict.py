@@ -1,9 +1,11 @@
+import json
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from wilgm import predict, sizer
+from wilgm import predict, schematic, sizer
 
 REPO = Path(__file__).resolve().parents[1]
 FIXTURES = REPO / "tests" / "fixtures"
@@ -70,6 +72,131 @@ def test_schematic_prediction_leaves_the_wiring_out():
     bare = sizer.Evaluator(root=REPO / "build" / "tables", schematic=True).figures(design, ("tt_27",))["tt_27"]
     assert bare["bw_b_mhz"] > 1.05 * laid["bw_b_mhz"]
     assert bare["gain_b"] == laid["gain_b"]
+
+
+# SIZING POINTS
+
+def test_points_file_gives_twelve_distinct_designs(tmp_path):
+    found = predict.points()
+    assert len(found) == 12 and len({name for name, _ in found}) == 12
+    assert len({json.dumps(design["devices"], sort_keys=True) for _, design in found}) == 12
+    for name, design in found:
+        path = tmp_path / f"{name}.json"
+        path.write_text(json.dumps(design))
+        assert schematic.load(path)["cell"] == "mirror_b"
+        assert name in design["method"]
+
+
+def test_point_takes_base_values_it_does_not_set():
+    text = (predict.POINTS).read_text()
+    base = tomllib.loads(text)["base"]
+    first = dict(predict.points()[0][1]["bias"])
+    assert first["ibias_ua"] == base["ibias_ua"]
+
+
+def points_file(tmp_path, text):
+    path = tmp_path / "points.toml"
+    path.write_text(text)
+    return path
+
+
+BASE = predict.POINTS.read_text().split("[[point]]")[0]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[base\n", "garbled"),
+    ("[base]\narray_w = 1.0\n", "needs a \\[base\\] table and at least one"),
+    (BASE, "needs a \\[base\\] table and at least one"),
+    (BASE.replace("ibias_ua = 3.17\n", "") + '[[point]]\nname = "p"\n', "point p lacks ibias_ua"),
+    (BASE + '[[point]]\nname = "p"\nwidth = 2.0\n', "unknown key width"),
+    (BASE + '[[point]]\nname = "p"\n[[point]]\nname = "p"\n', "without a name of its own"),
+    (BASE + '[[point]]\narray_w = 2.0\n', "without a name of its own"),
+    (BASE + '[[point]]\nname = "p"\nn1 = 20.5\n', "n1 = 20.5"),
+    (BASE + '[[point]]\nname = "p"\nn1 = true\n', "n1 = True"),
+    (BASE + '[[point]]\nname = "p"\narray_l = -1.0\n', "array_l = -1.0"),
+    (BASE + '[[point]]\nname = "p"\nibias_ua = "3"\n', "ibias_ua = '3'"),
+])
+def test_garbled_points_file_fails(tmp_path, text, message):
+    with pytest.raises(predict.PredictError, match=message):
+        predict.points(points_file(tmp_path, text))
+
+
+def test_missing_points_file_fails(tmp_path):
+    with pytest.raises(predict.PredictError, match="No such file"):
+        predict.points(tmp_path / "none.toml")
+
+
+# COUNT
+
+def rows_of(errors):
+    """Rows of points named by their index, each {(figure, corner): relative error}; 1.0 simulated."""
+    return [(f"p{index}", figure, corner, 1.0 + error, 1.0, *predict.compare(1.0 + error, 1.0))
+            for index, point in enumerate(errors) for (figure, corner), error in point.items()]
+
+
+def point(gain=0.0, bw=0.0, rout=0.0, corner="tt_27"):
+    return {("gain_error", corner): gain, ("bw_b_mhz", corner): bw, ("rout_b_mohm", corner): rout}
+
+
+def test_point_counts_only_when_every_figure_hits():
+    rows = rows_of([point(), point(bw=-0.26), point(gain=0.26, rout=-0.3), point(rout=0.2499)])
+    hits, total, missed = predict.counts(rows)["tt_27"]
+    assert (hits, total) == (2, 4)
+    assert [(row[0], row[1]) for row in missed] == [("p1", "bw_b_mhz"), ("p2", "gain_error"), ("p2", "rout_b_mohm")]
+
+
+def test_counts_are_kept_apart_by_corner():
+    rows = rows_of([{**point(), **point(bw=0.3, corner="fs_85")}, {**point(gain=0.3), **point(corner="fs_85")}])
+    found = predict.counts(rows)
+    assert found["tt_27"][:2] == (1, 2) and found["fs_85"][:2] == (1, 2)
+    assert [row[0] for row in found["fs_85"][2]] == ["p0"]
+
+
+@pytest.mark.parametrize("misses, short", [(0, False), (2, False), (3, True), (12, True)])
+def test_at_least_ten_of_twelve(misses, short):
+    rows = rows_of([point(bw=-0.3 if index < misses else -0.1) for index in range(12)])
+    assert predict.shortfall(rows) == ([("tt_27", 12 - misses, 12)] if short else [])
+
+
+@pytest.mark.parametrize("order", [(-0.3, 0.2), (0.2, -0.3)])
+def test_worst_error_by_size_in_either_order(order):
+    rows = rows_of([point(rout=order[0]), point(rout=order[1])])
+    worst = predict.worst(rows)[("rout_b_mohm", "tt_27")]
+    assert worst[5] == pytest.approx(-0.3) and worst[0] == f"p{order.index(-0.3)}"
+
+
+def run_main(monkeypatch, capsys, rows):
+    monkeypatch.setattr(predict, "run_points", lambda path, out, jobs=None: rows)
+    try:
+        predict.main(["--points", str(predict.POINTS)])
+        status = 0
+    except SystemExit as error:
+        status = error.code
+    return status, capsys.readouterr().out
+
+
+def test_main_prints_each_miss_and_passes_with_two(monkeypatch, capsys):
+    rows = rows_of([point(bw=-0.3), point(gain=0.4)] + [point()] * 10)
+    status, out = run_main(monkeypatch, capsys, rows)
+    assert status == 0
+    assert "tt_27: 10 of 12 points within 25% in every figure (at least 10)" in out
+    assert "miss: p0 bw_b_mhz at tt_27 (predicted 0.7, simulated 1, -30.0 %)" in out
+    assert "miss: p1 gain_error at tt_27" in out
+
+
+def test_main_fails_with_three_misses(monkeypatch, capsys):
+    rows = rows_of([point(bw=-0.3), point(gain=0.4), point(rout=0.26)] + [point()] * 9)
+    status, out = run_main(monkeypatch, capsys, rows)
+    assert status == "predict: 9 of 12 points within 25% at tt_27, at least 10 needed"
+    assert "miss: p2 rout_b_mohm at tt_27" in out
+
+
+def test_main_fails_on_a_missing_simulation(monkeypatch, capsys):
+    def broken(path, out, jobs=None):
+        raise predict.PredictError("p1: no simulated bw_b_mhz at fs_85")
+    monkeypatch.setattr(predict, "run_points", broken)
+    with pytest.raises(SystemExit, match="no simulated bw_b_mhz"):
+        predict.main(["--points", str(predict.POINTS)])
 
 
 # REVIEW CASES

@@ -1169,7 +1169,8 @@ class Evaluator:
         self.cache = {}
         self.groups = {}  # Corners of the corners solved together
         self.reference, self.reference_design = [], None
-        if "reference" in self.setting:
+        # a schematic's figures are compared, never sized, so they take no reference rows
+        if "reference" in self.setting and not schematic:
             self.reference, self.reference_design = reference_rows(self, self.setting["reference"])
             include(self.setting["search"], self.reference_design)
 
