@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from wilgm import junction, kit, ngspice, pocket, sizer, views  # noqa: E402
+from wilgm import junction, kit, ngspice, pocket, views  # noqa: E402
 
 CELL = "mirror_b"
 GDS = ROOT / "build" / "gds" / "mirror_b.gds"
@@ -35,6 +35,8 @@ FIGURES = {
     "ripple": ("vcas_v", "ripple_b_ua", "vdd_ripple_mv"),
     "substrate": ("vcas_v", "sub_1meg_b_us", "sub_10meg_b_us", "sub_100meg_b_us", "sub_1g_b_us"),
 }
+PLACEHOLDER_F = 1e-15  # Cpocket until the deck sets it
+JUNCTION_TOLERANCE = 1e-5  # the deck's Cpocket against the card at the printed VCAS, which has seven digits
 # STEP TIMING
 # The step starts at 2 ns and the settling is read where the 1 % error last crosses, interpolated between
 # points at most 5 ps apart; a run ten times finer moves it by well under 0.1 ns (tests/test_benches.py).
@@ -195,6 +197,7 @@ def reference_device(path=SIZER_SETTINGS):
 def pocket_outline(kind, design_path, tied):
     """Area (um2) and perimeter (um) of the pocket's p-well, and where they come from."""
     if kind == "schematic":
+        from wilgm import sizer  # with scipy and sympy, a second a run; an extracted netlist needs none
         try:
             rule = sizer.settings(SIZER_SETTINGS)["layout"]
             area, perimeter = sizer.pocket_geometry(tied, rule)
@@ -227,6 +230,18 @@ def emitter(lines, fingers, ports):
     if len(nets) != 1 or area <= 0:
         raise BenchError(f"tied fingers have source nets {sorted(nets)} and area {area:g} um2")
     return nets.pop(), area
+
+
+def junction_lines(area, perimeter, vdd, process, temp):
+    """Control lines that set Cpocket from vcas_v, the deck's first operating point."""
+    bottom, pb, mj, sidewall, php, mjsw, _ = junction.pocket_terms(area, perimeter, process=process, temp_c=temp)
+    return "\n".join([
+        "* POCKET JUNCTION at this VCAS: the kit's pw2dn depletion capacitance (wilgm.junction)",
+        f"let pocket_reverse_v = {vdd!r} - vcas_v",
+        f"let cpocket_f = {bottom!r}*(1+pocket_reverse_v/{pb!r})^(-{mj!r})"
+        f" + {sidewall!r}*(1+pocket_reverse_v/{php!r})^(-{mjsw!r})",
+        "alter c.xdut.cpocket = $&cpocket_f",
+        "print cpocket_f"])
 
 
 def write_cell(path, lines, start, end, ports, fingers, pocket_net, capacitance=None, npn=None):
@@ -302,12 +317,12 @@ def run(bench, design_path=None):
     folder = Path(setting["DIR"])
     design_path = Path(design_path or DESIGN)
     _, ibias, tied = read_design(design_path)
-    nets, op_nets, extra = BENCH_NETS, BENCH_NETS, ()
+    nets, extra = BENCH_NETS, ()
     kind = None
     if bench == "substrate":
         # a flat extraction with the substrate apart from VSS (make layout), run by benches/outside.py
         setting["NETLIST"] = substrate_cell(setting["NETLIST"], folder / f"{CELL}_substrate_source.spice")
-        nets, op_nets, extra, kind = dict(BENCH_NETS, SUB="sub"), dict(BENCH_NETS, SUB="0"), ("SUB",), "layout"
+        nets, extra, kind = dict(BENCH_NETS, SUB="sub"), ("SUB",), "layout"
     lines, start, end, ports = read_cell(setting["NETLIST"], extra)
     kind = kind or netlist_kind(setting["NETLIST"], lines, start, end)
     fingers, pocket_net = tied_fingers(lines, start, end, ports)
@@ -333,36 +348,24 @@ def run(bench, design_path=None):
     npn = source if bench in DC_BENCHES else None
     fields["source"] = source[0].lower()
 
-    # DC BENCHES
-    # A DC solution opens every capacitor, so dc, rout and body run once, without the junction, and print its
-    # value at their own VCAS.
-    if bench in DC_BENCHES:
-        write_cell(folder / f"{CELL}.spice", lines, start, end, ports, fingers, pocket_net, npn=npn)
-        figures = simulate(folder, bench, dict(fields, netlist=f"{CELL}.spice"), FIGURES[bench])
-        capacitance = junction.pocket_capacitance(area, perimeter, reverse_v=vdd - figures["vcas_v"],
-                                                  process=setting["PROCESS"], temp_c=temp)
-    else:
-        # OPERATING POINT
-        # The junction's value depends on VCAS, so a first run without it finds the bias. Both runs draw the
-        # same mismatch from the header's seed, and the bench run must land on the same VCAS.
-        write_cell(folder / f"{CELL}_op.spice", lines, start, end, ports, fingers, pocket_net, npn=npn)
-        op_nodes = " ".join(op_nets[port.upper()] for port in ports)
-        vcas = simulate(folder, "op", dict(fields, netlist=f"{CELL}_op.spice", nodes=op_nodes),
-                        ("vcas_v",))["vcas_v"]
-
-        # BENCH WITH THE JUNCTION
-        capacitance = junction.pocket_capacitance(area, perimeter, reverse_v=vdd - vcas,
-                                                  process=setting["PROCESS"], temp_c=temp)
-        write_cell(folder / f"{CELL}.spice", lines, start, end, ports, fingers, pocket_net, capacitance, npn)
-        if bench == "substrate":
-            deep = pocket.deep_nwell(str(GDS), CELL)
-            if len(deep) != 1:
-                raise BenchError(f"{GDS.name}: {len(deep)} deep n-wells, expected one")
-            fields["cdnw"] = f"{junction.pocket_capacitance(*deep[0], reverse_v=vdd, process=setting['PROCESS'], temp_c=temp, model=junction.SUBSTRATE_MODEL):.6e}"
-            fields["ring"] = f"{RING_OHM:g}"
-        figures = simulate(folder, bench, dict(fields, netlist=f"{CELL}.spice"), FIGURES[bench])
-        if abs(figures["vcas_v"] - vcas) > 1e-4:
-            raise BenchError(f"VCAS moved from {vcas:.6f} V to {figures['vcas_v']:.6f} V between runs")
+    # POCKET JUNCTION
+    # Its value depends on VCAS, so the cell carries a placeholder that each deck's control section sets from
+    # the kit's pw2dn terms at the VCAS of its first operating point, before any analysis that sees it.
+    write_cell(folder / f"{CELL}.spice", lines, start, end, ports, fingers, pocket_net, PLACEHOLDER_F, npn)
+    fields["junction"] = junction_lines(area, perimeter, vdd, setting["PROCESS"], temp)
+    if bench == "substrate":
+        deep = pocket.deep_nwell(str(GDS), CELL)
+        if len(deep) != 1:
+            raise BenchError(f"{GDS.name}: {len(deep)} deep n-wells, expected one")
+        fields["cdnw"] = f"{junction.pocket_capacitance(*deep[0], reverse_v=vdd, process=setting['PROCESS'], temp_c=temp, model=junction.SUBSTRATE_MODEL):.6e}"
+        fields["ring"] = f"{RING_OHM:g}"
+    figures = simulate(folder, bench, dict(fields, netlist=f"{CELL}.spice"), FIGURES[bench] + ("cpocket_f",))
+    capacitance = figures.pop("cpocket_f")
+    expected = junction.pocket_capacitance(area, perimeter, reverse_v=vdd - figures["vcas_v"],
+                                           process=setting["PROCESS"], temp_c=temp)
+    if not math.isclose(capacitance, expected, rel_tol=JUNCTION_TOLERANCE):
+        raise BenchError(f"the deck set the pocket junction to {capacitance:.6e} F, the kit's card gives "
+                         f"{expected:.6e} F at VCAS {figures['vcas_v']:.6f} V")
     if bench == "body":
         # the bias branch's hold on VCAS from 50 to 250 uA (design review R2)
         figures["vcas_shift_b_v"] = figures["vcas_v"] - figures["vcas_250_v"]

@@ -21,6 +21,7 @@ Cin iin 0 50f
 set num_threads=1
 op
 let vcas_v = v(xdut.$pocket)
+$junction
 print vcas_v
 
 * CURRENT GAIN

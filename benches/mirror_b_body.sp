@@ -23,6 +23,7 @@ set num_threads=1
 * AT 50 UA
 op
 let vcas_v = v(xdut.$pocket)
+$junction
 let vx_v = v(xdut.$source)
 let ibody_b_ua = 1e6*i(v.xdut.vbody)
 print vcas_v vx_v ibody_b_ua

@@ -23,6 +23,7 @@ set num_threads=1
 * AT 50 UA
 op
 let vcas_v = v(xdut.$pocket)
+$junction
 let gain_b = -i(vout)/i(viin)
 * The follower MF draws its current from VDD, so that is bias current too
 let ibias_b_ua = 1e6*(i(vibias) + i(vdd_dut))

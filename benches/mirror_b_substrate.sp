@@ -27,6 +27,7 @@ Vsub sub 0 dc 0 ac 1
 set num_threads=1
 op
 let vcas_v = v(xdut.$pocket)
+$junction
 print vcas_v
 
 * IOUT PER VOLT OF SUBSTRATE

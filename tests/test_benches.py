@@ -181,11 +181,11 @@ def instances(text):
     return found
 
 
-@pytest.mark.parametrize("bench", ["ac", "supply", "step"])
+@pytest.mark.parametrize("bench", ["dc", "ac", "rout", "supply", "step", "body"])
 def test_bench_adds_one_pocket_capacitor_and_no_diode(compared, bench):
     _, _, written = compared
     files = written[bench]
-    assert {"mirror_b.spice", "mirror_b_op.spice", f"{bench}.sp"} <= set(files)
+    assert {"mirror_b.spice", f"{bench}.sp"} <= set(files)
     for name, text in files.items():
         for words in instances(text):
             assert words[0][0].lower() != "d", f"{name}: diode {words[0]}"
@@ -193,16 +193,19 @@ def test_bench_adds_one_pocket_capacitor_and_no_diode(compared, bench):
                 f"{name}: {words[0]} uses a kit diode"
     capacitors = [words for words in instances(files["mirror_b.spice"]) if words[0][0].lower() == "c"]
     assert [words[:3] for words in capacitors] == [["Cpocket", "VCAS", "VDD"]]
-    assert not [words for words in instances(files["mirror_b_op.spice"]) if words[0][0].lower() == "c"]
+    # set from the first operating point, before any other analysis
+    control = files[f"{bench}.sp"].split(".control", 1)[1]
+    between = control[control.index("\nop\n") + 4:control.index("alter c.xdut.cpocket")]
+    assert not [word for word in ("\nop\n", "\nac ", "\ndc ", "\ntran ") if word in between]
 
 
-@pytest.mark.parametrize("bench", ["dc", "rout", "body"])
-def test_dc_bench_carries_no_junction(compared, bench):
-    # a DC solution opens the capacitor; cpocket_ff is printed at the bench's own VCAS (held to the hand deck)
-    _, _, written = compared
-    files = written[bench]
-    assert f"{bench}.sp" in files
-    assert not [words for words in instances(files["mirror_b.spice"]) if words[0][0].lower() in "cd"]
+def test_bench_fails_when_the_deck_sets_another_junction(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, NETLIST)
+    lines = driver.junction_lines
+    monkeypatch.setattr(driver, "junction_lines", lambda *arguments: lines(*arguments).replace(
+        "alter c.xdut.cpocket = $&cpocket_f", "let cpocket_f = 1.01*cpocket_f\nalter c.xdut.cpocket = $&cpocket_f"))
+    with pytest.raises(driver.BenchError, match="the deck set the pocket junction to"):
+        driver.run("ac")
 
 
 # STEP AND BODY
@@ -235,7 +238,9 @@ def test_ripple_comes_from_the_switching_logic(monkeypatch, tmp_path):
 def test_ripple_comes_through_the_pocket(monkeypatch, tmp_path):
     driver = prepare(monkeypatch, tmp_path, NETLIST, process="fs", temp=85)
     coupled = bench_figures(driver, "ripple")
-    monkeypatch.setattr(driver.junction, "pocket_capacitance", lambda *arguments, **keywords: 1e-18)
+    terms = driver.junction.pocket_terms
+    monkeypatch.setattr(driver.junction, "pocket_terms", lambda *arguments, **keywords: (
+        1e-21, *terms(*arguments, **keywords)[1:3], 1e-21, *terms(*arguments, **keywords)[4:]))
     alone = bench_figures(driver, "ripple")
     assert alone["vdd_ripple_mv"] == pytest.approx(coupled["vdd_ripple_mv"], rel=0.1)
     assert alone["ripple_b_ua"] < 0.1 * coupled["ripple_b_ua"]

@@ -206,8 +206,20 @@ def parameters(process="tt", kit=KIT, model=MODEL):
 def pocket_capacitance(area_um2, perimeter_um, reverse_v, process="tt", temp_c=27.0, kit=KIT, model=MODEL,
                        values=None):
     """values, the model's parameters() where the caller holds them, saves reading the kit again."""
-    for name, value in (("area", area_um2), ("perimeter", perimeter_um),
-                        ("reverse bias", reverse_v), ("temperature", temp_c)):
+    if not math.isfinite(reverse_v):
+        raise ValueError(f"reverse bias must be finite, got {reverse_v}")
+    bottom, pb, mj, sidewall, php, mjsw, limit = pocket_terms(area_um2, perimeter_um, process, temp_c, kit, model,
+                                                              values)
+    forward = -reverse_v
+    if forward >= limit:
+        raise ValueError(f"forward bias {forward:g} V is at or past the depletion limit {limit:.4g} V")
+    return bottom * (1 - forward / pb) ** -mj + sidewall * (1 - forward / php) ** -mjsw
+
+
+def pocket_terms(area_um2, perimeter_um, process="tt", temp_c=27.0, kit=KIT, model=MODEL, values=None):
+    """(bottom F, pb V, mj, sidewall F, php V, mjsw, forward limit V) at the temperature: at a reverse bias VR the
+    capacitance is bottom (1 + VR/pb)^-mj + sidewall (1 + VR/php)^-mjsw."""
+    for name, value in (("area", area_um2), ("perimeter", perimeter_um), ("temperature", temp_c)):
         if not math.isfinite(value):
             raise ValueError(f"{name} must be finite, got {value}")
     if area_um2 < 0 or perimeter_um < 0:
@@ -228,14 +240,8 @@ def pocket_capacitance(area_um2, perimeter_um, reverse_v, process="tt", temp_c=2
     mj = model["mj"] * (1 + model["tm1"] * drift + model["tm2"] * drift * drift)
     if min(cj, cjsw, pb, php) <= 0:
         raise ValueError(f"{temp_c} C is outside the range of the {process} junction model")
-
-    forward = -reverse_v
     limit = min(model["fc"] * pb, model["fcs"] * php)
-    if forward >= limit:
-        raise ValueError(f"forward bias {forward:g} V is at or past the depletion limit {limit:.4g} V")
-    bottom = area_um2 * cj * (1 - forward / pb) ** -mj
-    sidewall = perimeter_um * cjsw * (1 - forward / php) ** -model["mjsw"]
-    return bottom + sidewall
+    return area_um2 * cj, pb, mj, perimeter_um * cjsw, php, model["mjsw"], limit
 
 
 def main(argv=None):

@@ -19,8 +19,10 @@ ALLOWED_MISSES = 2  # points of a block missing at one corner (the plan, Sizer: 
 # a point's choice, as the sizer's search decodes it (wilgm.sizer.build)
 CHOICE_KEYS = ("array_w", "array_l", "n1", "n2", "tied_model", "tied_w", "tied_l", "n3", "bias_w", "bias_l", "k",
                "follower_w", "follower_l", "nc", "bypass", "ibias_ua")
-# figure: (bench, printed name); the gain is compared as its error Iout/Iin - 1 with its sign, design review R4
-FIGURES = {"gain_error": ("dc", "gain_b"), "bw_b_mhz": ("ac", "bw_b_mhz"), "rout_b_mohm": ("rout", "rout_b_mohm")}
+# figure: (bench, printed name); the gain is compared as its error Iout/Iin - 1 with its sign (design review R4),
+# and the compliance beside the plan's three figures (design review R3), from the same rout run
+FIGURES = {"gain_error": ("dc", "gain_b"), "bw_b_mhz": ("ac", "bw_b_mhz"), "rout_b_mohm": ("rout", "rout_b_mohm"),
+           "vmin_b_v": ("rout", "vmin_b_v")}
 
 
 class PredictError(Exception):
