@@ -131,7 +131,8 @@ Not covered
 - The capacitances are reciprocal except M1's diode. M2's drain-to-gate transcapacitance (Cdg) and
   M3's drain-to-source one are left out. The schematic's ac bench gives 235.5 MHz for block B at tt_27
   (``signoff sim signoff/mirror.toml ac --schematic --samples 0 --corner tt_27``), 5 % above the model's 224.1 MHz.
-  The prediction test will hold the model to transistor-level ngspice at twelve sizing points.
+  At block B's twelve sizing points of the prediction test the model's bandwidth is 4.8 to 17.4 % below the
+  schematic's (doc/prediction.rst).
 - Wiring capacitance of the layout is not in the parameter sets.
 - lcapy was tried for the nodal solve. lcapy 1.26 took 64 s for block A's Iout/Iin and 141 s for its Rout, and
   did not finish block B's two in 300 s each (``python3 benches/analysis/lcapy_probe.py``, one core). The model

@@ -44,6 +44,14 @@ build/gds/mirror_b.layout.json names the SHA-256 of the same design file and of 
 netlist they come from the sizer's pocket rule (design/sizer_b.toml), which gives the built block's drawn
 108.555 um2 and 44.1 um. Each bench writes the source it took on its standard error.
 
+The pocket capacitor's value depends on VCAS. Since issue 11 each bench is one ngspice run: the cell carries
+Cpocket at 1 fF, and the deck's control section sets it from the kit's pw2dn terms (``junction.pocket_terms``) at
+the VCAS of its first operating point, before any other analysis. The driver then computes the same capacitance
+from the printed VCAS and fails when the two differ by more than 1e-5. Until then a first run without the
+capacitor found VCAS; each ngspice start reads the combined SKY130 library for about 6 s. On the built block's
+schematic the dc, ac, rout, supply, step, body and ripple benches printed the same figures both ways at fs_85 and
+ss_m40 (every printed digit, a comparison of the two drivers in issue 11, not kept).
+
 IBIAS from the die's reference
 ------------------------------
 

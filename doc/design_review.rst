@@ -47,14 +47,18 @@ lists it is named.
        drain junction (R6); the finger ratio takes the larger Vds error.
      - vmin_b at all corners. The sizer solves Iout down from 0.9 V to the first point 1 % off, within 5 % of
        an ngspice sweep of the hand-sized schematic at fs_85 (tests/test_sizer.py,
-       test_r3_compliance_against_ngspice); the prediction test not yet (``wilgm:prediction``).
+       test_r3_compliance_against_ngspice); ``make predict`` compares vmin_b at block B's twelve sizing points,
+       within 9.4 % at tt_27 and 4.6 % at fs_85 (doc/prediction.rst, ``make test`` at 5d09ba8); block A's points
+       wait for block A (``wilgm:prediction``).
    * - R4
      - Gain error predicted as a small-signal gain, while the rows measure a DC ratio.
      - high
      - Hand sizing used DC operating points only; the sizer takes Iout/IIN from the DC operating point with
        the body and NPN currents taken out.
      - tests/test_sizer.py, test_r4_gain_is_the_dc_ratio_against_ngspice (a 20/20 array, gain error within
-       10 % of ngspice's at tt_27); the prediction test not yet (``wilgm:prediction``).
+       10 % of ngspice's at tt_27); ``make predict`` compares the signed DC gain error at block B's twelve
+       sizing points, within 4.0 % at tt_27 and 11.6 % at fs_85 (doc/prediction.rst, ``make test`` at 5d09ba8);
+       block A's points wait for block A (``wilgm:prediction``).
    * - R5
      - Pocket junction modelled with the wrong kit diode, and missing from most benches.
      - medium

@@ -604,7 +604,9 @@ tests/fixtures/sizer-draw-r10.json`` netlists each design's schematic with xsche
 benches on it at tt_27 and fs_85 (pocket junction from the sizer's rule, vertical NPN in the DC benches, IBIAS
 from the pfet reference since issue 23) and
 compares the sizer's figures, predicted without wiring because a schematic has none. The gain is compared as its
-signed error Iout/Iin - 1. tests/test_predict.py holds each figure within 25 %.
+signed error Iout/Iin - 1. tests/test_predict.py holds each figure within 25 %, and since issue 11 the compliance
+vmin_b_v from the same rout run as well (its figures are not in the table below). The prediction test at twelve
+sizing points uses the same command (doc/prediction.rst).
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,193 @@
+Prediction test: the sizer against ngspice at twelve sizing points
+===================================================================
+
+``make predict`` holds the sizer's bandwidth, Rout and gain error, and its compliance, to transistor-level
+ngspice at block B's twelve sizing points (the plan, Sizer; design review R3 and R4). ``make test`` runs it beside
+pytest, and signoff runs it twice more as the table_swap fault. Block A's twelve points wait for block A
+(``wilgm:prediction``).
+
+Points
+------
+
+tests/cases/predict/points_b.toml holds the points as choices of the sizer's search (``sizer.build``): a base, the
+built design's choice with W2/W1 = 1, and each point's own values over it. They were chosen from the sizer's
+prediction alone, with \|Iout/Iin - 1\| of at least 2 % at both corners (the plan asks for 1 %), and written
+before the first comparison (commit e7b2049). W2/W1 is 1 except at p06, p10 and p12. Every point has MG and MF of
+nfet_03v3_nvt at 0.8 um and MC of 5/4 um fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - M1, M2 finger W/L (um)
+     - fingers M1/M2
+     - M3 W/L (um) x fingers
+     - MB, MS W/L (um), MS/MB
+     - MG, MF W (um)
+     - IBIAS (uA)
+     - MC fingers
+   * - p01
+     - 1/0.5
+     - 40/40
+     - lvt 5/0.35 x 22
+     - 2/1.5, 2
+     - 5
+     - 3.17
+     - 10
+   * - p02
+     - 2/0.5
+     - 16/16
+     - nfet_01v8 4/0.5 x 16
+     - 2/1.5, 2
+     - 5
+     - 3.17
+     - 10
+   * - p03
+     - 4/0.75
+     - 10/10
+     - lvt 2/0.5 x 24
+     - 2/2, 2
+     - 5
+     - 3.17
+     - 10
+   * - p04
+     - 5/0.75
+     - 8/8
+     - nfet_01v8 5/0.75 x 12
+     - 2/3, 2
+     - 5
+     - 3.17
+     - 10
+   * - p05
+     - 2/1
+     - 20/20
+     - nfet_01v8 5/1 x 12
+     - 2/4, 2
+     - 5
+     - 3.17
+     - 10
+   * - p06
+     - 1/1
+     - 30/33
+     - lvt 4/0.75 x 20
+     - 2/1.5, 2
+     - 5
+     - 5
+     - 10
+   * - p07
+     - 4/1.5
+     - 12/12
+     - lvt 4/0.75 x 20
+     - 1/1, 2
+     - 5
+     - 3.17
+     - 10
+   * - p08
+     - 5/1.5
+     - 8/8
+     - nfet_01v8 2/0.75 x 24
+     - 2/3, 3
+     - 5
+     - 3.17
+     - 10
+   * - p09
+     - 2/2
+     - 24/24
+     - lvt 5/1 x 8
+     - 2/2, 2
+     - 2
+     - 3.17
+     - 10
+   * - p10
+     - 4/2
+     - 16/15
+     - nfet_01v8 5/0.5 x 10
+     - 2/3, 2
+     - 5
+     - 6
+     - 10
+   * - p11
+     - 1/1.5
+     - 36/36
+     - lvt 2/0.35 x 24
+     - 1.125/1.5, 1
+     - 5
+     - 4
+     - 10
+   * - p12
+     - 5/0.5
+     - 10/12
+     - nfet_01v8 4/0.5 x 10
+     - 2/2, 2
+     - 4
+     - 3.17
+     - 0
+
+Method
+------
+
+- Predicted: ``sizer.Evaluator(schematic=True)``, the sizer's model without the layout's wiring, which a
+  schematic does not have, and without the reference rows, which only the search needs.
+- Simulated: ``python -m wilgm.predict --points`` writes each point's design file, schematic and xschem netlist
+  (kit symbols with their area and perimeter expressions) under build/predict/points_b/, and runs the dc, ac and
+  rout benches of benches/mirror_b.py on it at tt_27 and fs_85: pocket junction from the sizer's pocket rule,
+  vertical NPN in the DC benches, IBIAS from the pfet_01v8 reference. All 72 bench runs share one pool, a worker
+  a core, one ngspice thread a run.
+- Figures: the gain as its signed error Iout/Iin - 1 at 50 uA (R4), bw_b_mhz, rout_b_mohm and vmin_b_v. The plan
+  counts three figures; the compliance comes from the same rout run and is counted too (R3).
+- Count: a point is within 25 % at a corner when every figure is, the error taken against the simulated figure.
+  At least 10 of 12 at each corner, or the command fails. Every miss is printed, with the worst error of each
+  figure. A missing or garbled simulated figure fails the command; it never counts as a hit.
+
+Results
+-------
+
+``make test`` at 5d09ba8 (``taskset -c 0,1``, the predict part of its output):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - within 25 %
+     - within 10 %
+     - worst gain error
+     - worst bandwidth
+     - worst Rout
+     - worst vmin
+   * - tt_27
+     - 12 of 12
+     - 6 of 12
+     - -4.0 % (p08)
+     - -17.4 % (p05)
+     - -6.7 % (p08)
+     - +9.4 % (p09)
+   * - fs_85
+     - 12 of 12
+     - 4 of 12
+     - -11.6 % (p12)
+     - -17.4 % (p05)
+     - +11.1 % (p04)
+     - +4.6 % (p08)
+
+Our own goal is 12 of 12 within 10 % at both corners. Bandwidth keeps 6 points out at each corner: the model
+gives 4.8 to 17.4 % less than the schematic at every point, never more. At fs_85 Rout is over 10 % high at p04,
+p05 and p10 (10.1 to 11.1 %, all with nfet_01v8 as M3) and the gain error of p12 is 11.6 % low (0.02187 against
+0.02475). The cause of the bandwidth's bias was not probed here; doc/analysis.rst lists what the model leaves out
+(the transcapacitances Cdg of M2 and Cds of M3). Against the extracted built block, with the wiring, the sizer's
+bandwidth is held within 10 % (tests/test_sizer.py).
+
+Planted fault
+-------------
+
+tests/faults/table_swap.patch swaps gm and gmb as a table is read. In the ``make`` run at 9d364de, before vmin
+joined the figures, signoff caught it: every point's bandwidth missed (p01 at tt_27 predicted 118 MHz against 431.2
+simulated, the worst -76.5 % at p10 at both corners), so 0 of 12 points at each corner, while every gain error and
+Rout row printed as in the clean run. That fits the model: the gain error comes from the tables' ID, and with the
+tied device's gate and bulk on one node its gm and gmb enter Rout only as their sum.
+
+Time
+----
+
+The test makes 72 ngspice runs, each of which reads the combined SKY130 library for about 6 s. ``make test`` at
+5d09ba8 took 8 min 42 s on 2 cores (``taskset -c 0,1``, pytest and the prediction test side by side; 983 s user).
+The plan's budget for unit tests and prediction points is 10 min.

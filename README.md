@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine of the `chip` kind:
 | command | what it does |
 |---|---|
 | `make` | the main job: device tables, the sizer's check that design/mirror_b.sized.json is what it writes now, the small-signal model against ngspice, schematics, netlists (xschem), layouts (Magic and klayout.db), the own layout check, the LEF, `signoff run signoff/mirror.toml`, then the substrate bench |
-| `make test` | the tests (pytest), after the device tables that the sizer's tests read |
+| `make test` | the tests (pytest) and, beside them, the prediction test (`make predict`), after the device tables that both read |
 
 `make tables` (device tables, doc/tables.rst), `make size-check` (the sizer, doc/sizer.rst; `make size` writes
 design/mirror_b.sized.json), `make analysis` (small-signal model, doc/analysis.rst) and
@@ -22,7 +22,9 @@ nor is `make testbench`, which netlists each block's xschem testbench (xschem/mi
 ngspice, as a designer would from xschem (doc/sizer.rst). `build/venv/bin/python -m wilgm.predict DESIGN.json ...`
 netlists the schematic of any design file the sizer can write, runs the dc, ac and rout benches on it at tt_27 and
 fs_85 and prints the sizer's figures beside them (doc/sizer.rst, Review cases); tests/test_predict.py runs it on the
-two review cases in tests/fixtures/.
+two review cases in tests/fixtures/. `make predict` runs it on block B's twelve sizing points
+(tests/cases/predict/points_b.toml) and fails when fewer than 10 of 12 agree within 25 % at tt_27 or fs_85
+(doc/prediction.rst).
 
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
