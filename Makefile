@@ -169,12 +169,12 @@ mc: netlist layout | $(VENV)/installed
 	$(PYTHON) -m wilgm.montecarlo build/mc/spec/dc --samples $(MC_SAMPLES) --out build/mc
 
 # PREDICTION TEST
-# the sizer's bandwidth, Rout and gain error at block B's twelve sizing points against ngspice on their
-# schematics, at tt_27 and fs_85 (doc/prediction.rst); the tables are taken as built, since a fault's copy
-# holds them
+# the sizer's bandwidth, Rout, gain error and compliance at block B's twelve sizing points against ngspice on
+# their schematics, at tt_27 and fs_85 (doc/prediction.rst); the table_swap fault runs the same command by
+# python, since its patched table reader would have make sweep the tables again
 PREDICT_POINTS := tests/cases/predict/points_b.toml
 
-predict: | build/tables/built $(VENV)/installed
+predict: build/tables/built | $(VENV)/installed
 	$(PYTHON) -m wilgm.predict --points $(PREDICT_POINTS) --out build/predict/points_b
 
 # TESTS

@@ -50,7 +50,10 @@ the VCAS of its first operating point, before any other analysis. The driver the
 from the printed VCAS and fails when the two differ by more than 1e-5. Until then a first run without the
 capacitor found VCAS; each ngspice start reads the combined SKY130 library for about 6 s. On the built block's
 schematic the dc, ac, rout, supply, step, body and ripple benches printed the same figures both ways at fs_85 and
-ss_m40 (every printed digit, a comparison of the two drivers in issue 11, not kept).
+ss_m40 (every printed digit, a comparison of the two drivers in issue 11, not kept). On the extracted block four
+of signoff's values moved in their sixth digit (ripple_b at sf_27 and ss_27, supply_b at sf_85 and sf_m40), a
+change of the size that setting the capacitor from ngspice's own VCAS, not from a printed one of seven digits,
+can make; views/values.csv was renewed with it (signoff run at c00034b).
 
 IBIAS from the die's reference
 ------------------------------
