@@ -142,7 +142,7 @@ Method
 Results
 -------
 
-``make test`` at 5d09ba8 (``taskset -c 0,1``, the predict part of its output):
+``make test`` at 5d09ba8 (``taskset -c 0,1``, the predict part of its output; CI at 5245b3e printed the same rows):
 
 .. list-table::
    :header-rows: 1
@@ -179,15 +179,19 @@ bandwidth is held within 10 % (tests/test_sizer.py).
 Planted fault
 -------------
 
-tests/faults/table_swap.patch swaps gm and gmb as a table is read. In the ``make`` run at 9d364de, before vmin
-joined the figures, signoff caught it: every point's bandwidth missed (p01 at tt_27 predicted 118 MHz against 431.2
-simulated, the worst -76.5 % at p10 at both corners), so 0 of 12 points at each corner, while every gain error and
-Rout row printed as in the clean run. That fits the model: the gain error comes from the tables' ID, and with the
-tied device's gate and bulk on one node its gm and gmb enter Rout only as their sum.
+tests/faults/table_swap.patch swaps gm and gmb as a table is read. In CI at 5245b3e signoff caught it (faults 7 of
+7): every point's bandwidth missed (p01 at tt_27 predicted 118 MHz against 431.2 simulated, the worst -76.5 % at p10
+at both corners), so 0 of 12 points at each corner, while every gain error, Rout and vmin row printed as in the
+clean run. That fits the model: the gain error comes from the tables' ID, and with the tied device's gate and bulk
+on one node its gm and gmb enter Rout only as their sum. The fault's command calls python, not make: in the copy
+make took the patched reader for a changed prerequisite of the tables and swept them again (``make`` at 9d364de,
+CI at c00034b).
 
 Time
 ----
 
-The test makes 72 ngspice runs, each of which reads the combined SKY130 library for about 6 s. ``make test`` at
-5d09ba8 took 8 min 42 s on 2 cores (``taskset -c 0,1``, pytest and the prediction test side by side; 983 s user).
-The plan's budget for unit tests and prediction points is 10 min.
+The test makes 72 ngspice runs, each of which reads the combined SKY130 library for about 6 s. Until 5d09ba8 a
+bench made two, a first to find VCAS (doc/benches_b.rst). On 2 cores (``taskset -c 0,1``), pytest and the prediction
+test side by side took 8 min 42 s in ``make test`` at 5d09ba8 (983 s user) and 8 min 37 s in CI at 5245b3e, inside
+the plan's 10 min. Signoff's clean and table_swap runs of it took 7 min 53 s and 7 min 33 s of that CI run's
+41 min 54 s.
