@@ -199,13 +199,19 @@ def test_bench_adds_one_pocket_capacitor_and_no_diode(compared, bench):
     assert not [word for word in ("\nop\n", "\nac ", "\ndc ", "\ntran ") if word in between]
 
 
-def test_bench_fails_when_the_deck_sets_another_junction(monkeypatch, tmp_path):
+@pytest.mark.parametrize("factor, fails", [(1.00002, True), (0.99998, True), (1.000005, False)])
+def test_bench_fails_when_the_deck_sets_another_junction(monkeypatch, tmp_path, factor, fails):
+    # the tolerance is 1e-5; the printed VCAS of seven digits moves the card's value by about 1e-7
     driver = prepare(monkeypatch, tmp_path, NETLIST)
     lines = driver.junction_lines
     monkeypatch.setattr(driver, "junction_lines", lambda *arguments: lines(*arguments).replace(
-        "alter c.xdut.cpocket = $&cpocket_f", "let cpocket_f = 1.01*cpocket_f\nalter c.xdut.cpocket = $&cpocket_f"))
-    with pytest.raises(driver.BenchError, match="the deck set the pocket junction to"):
-        driver.run("ac")
+        "alter c.xdut.cpocket = $&cpocket_f",
+        f"let cpocket_f = {factor}*cpocket_f\nalter c.xdut.cpocket = $&cpocket_f"))
+    if fails:
+        with pytest.raises(driver.BenchError, match="the deck set the pocket junction to"):
+            driver.run("ac")
+    else:
+        assert driver.run("ac")["cpocket_ff"] > 0
 
 
 # STEP AND BODY
