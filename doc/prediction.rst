@@ -194,4 +194,5 @@ The test makes 72 ngspice runs, each of which reads the combined SKY130 library 
 bench made two, a first to find VCAS (doc/benches_b.rst). On 2 cores (``taskset -c 0,1``), pytest and the prediction
 test side by side took 8 min 42 s in ``make test`` at 5d09ba8 (983 s user) and 8 min 37 s in CI at 5245b3e, inside
 the plan's 10 min. Signoff's clean and table_swap runs of it took 7 min 53 s and 7 min 33 s of that CI run's
-41 min 54 s. With them, signoff's checks took 21 min 13 s against the plan's 20 min (``wilgm:ci_signoff_time``).
+41 min 54 s. With them, signoff's checks took 21 min 13 s there and 19 min 13 s in CI at d803d99, against the
+plan's 20 min (``wilgm:ci_step_times``).

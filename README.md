@@ -29,12 +29,12 @@ two review cases in tests/fixtures/. `make predict` runs it on block B's twelve 
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
 `make test`, `make tables` and `make`, and prints `signoff/pending`. `make test` builds the device tables first,
-because the sizer's tests and the prediction test read them. On 2 cores it took 41 min 54 s (clean clone of commit
-5245b3e, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`): install 34 s, device tables 9 min 37 s, pytest and the
-prediction test side by side 8 min 37 s, the table check 12 s, the rest of `make` 22 min 54 s. In that, the sizer's
-check sized block B in 28.5 s, and signoff's faults took 16 min 13 s, of which 15 min 26 s were the prediction
+because the sizer's tests and the prediction test read them. On 2 cores it took 40 min 37 s (clean clone of commit
+d803d99, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`): install 37 s, device tables 10 min 22 s, pytest and the
+prediction test side by side 8 min 40 s, the table check 12 s, the rest of `make` 20 min 47 s. In that, the sizer's
+check sized block B in 27.8 s, and signoff's faults took 14 min 20 s, of which 6 min 47 s and 6 min 50 s were the prediction
 test's clean and table_swap runs. The machine of that run sized block B in 26.6 s on a free core at fa62a68 as
-well, where the machine of issue 23 took 12.3 to 13.5 s (`wilgm:sizer_time`).
+well, where the machine of issue 23 took 12.3 to 13.5 s (`wilgm:sizer_time`, `wilgm:ci_step_times`).
 
 ## Tools
 
