@@ -48,7 +48,8 @@ The pocket capacitor's value depends on VCAS. Since issue 11 each bench is one n
 Cpocket at 1 fF, and the deck's control section sets it from the kit's pw2dn terms (``junction.pocket_terms``) at
 the VCAS of its first operating point, before any other analysis. The driver then computes the same capacitance
 from the printed VCAS and fails when the two differ by more than 1e-5. Until then a first run without the
-capacitor found VCAS; each ngspice start reads the combined SKY130 library for about 6 s. On the built block's
+capacitor found VCAS; each ngspice start reads the combined SKY130 library for about 6 s (5.6 to 6.4 s for a deck
+of the library and one resistor, ``ngspice -b`` on one core in issue 11). On the built block's
 schematic the dc, ac, rout, supply, step, body and ripple benches printed the same figures both ways at fs_85 and
 ss_m40 (every printed digit, a comparison of the two drivers in issue 11, not kept). On the extracted block four
 of signoff's values moved in their sixth digit (ripple_b at sf_27 and ss_27, supply_b at sf_85 and sf_m40), a

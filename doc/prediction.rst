@@ -190,7 +190,7 @@ CI at c00034b).
 Time
 ----
 
-The test makes 72 ngspice runs, each of which reads the combined SKY130 library for about 6 s. Until 5d09ba8 a
+The test makes 72 ngspice runs, each of which reads the combined SKY130 library for about 6 s (doc/benches_b.rst). Until 5d09ba8 a
 bench made two, a first to find VCAS (doc/benches_b.rst). On 2 cores (``taskset -c 0,1``), pytest and the prediction
 test side by side took 8 min 42 s in ``make test`` at 5d09ba8 (983 s user) and 8 min 37 s in CI at 5245b3e, inside
 the plan's 10 min. Signoff's clean and table_swap runs of it took 7 min 53 s and 7 min 33 s of that CI run's

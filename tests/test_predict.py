@@ -134,15 +134,17 @@ def rows_of(errors):
             for index, point in enumerate(errors) for (figure, corner), error in point.items()]
 
 
-def point(gain=0.0, bw=0.0, rout=0.0, corner="tt_27"):
-    return {("gain_error", corner): gain, ("bw_b_mhz", corner): bw, ("rout_b_mohm", corner): rout}
+def point(gain=0.0, bw=0.0, rout=0.0, vmin=0.0, corner="tt_27"):
+    return {("gain_error", corner): gain, ("bw_b_mhz", corner): bw, ("rout_b_mohm", corner): rout,
+            ("vmin_b_v", corner): vmin}
 
 
 def test_point_counts_only_when_every_figure_hits():
-    rows = rows_of([point(), point(bw=-0.26), point(gain=0.26, rout=-0.3), point(rout=0.2499)])
+    rows = rows_of([point(), point(bw=-0.26), point(gain=0.26, rout=-0.3), point(rout=0.2499), point(vmin=0.2501)])
     hits, total, missed = predict.counts(rows)["tt_27"]
-    assert (hits, total) == (2, 4)
-    assert [(row[0], row[1]) for row in missed] == [("p1", "bw_b_mhz"), ("p2", "gain_error"), ("p2", "rout_b_mohm")]
+    assert (hits, total) == (2, 5)
+    assert [(row[0], row[1]) for row in missed] == [("p1", "bw_b_mhz"), ("p2", "gain_error"), ("p2", "rout_b_mohm"),
+                                                    ("p4", "vmin_b_v")]
 
 
 def test_counts_are_kept_apart_by_corner():

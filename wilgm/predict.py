@@ -6,7 +6,6 @@ import math
 import os
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 from wilgm import kit, schematic, sizer
@@ -54,11 +53,9 @@ def compare(predicted, simulated, tolerance=TOLERANCE):
 def points(path=POINTS):
     """[(name, design)] of a points file: its [base] choice with each [[point]]'s own values over it."""
     try:
-        found = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise PredictError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PredictError(f"{path}: garbled ({error})") from None
+        found = sizer.settings(path)
+    except sizer.SizerError as error:
+        raise PredictError(str(error)) from None
     base, entries = found.get("base"), found.get("point")
     if not isinstance(base, dict) or not isinstance(entries, list) or not entries:
         raise PredictError(f"{path}: needs a [base] table and at least one [[point]]")
@@ -125,12 +122,10 @@ def simulated(design_path, path, folder, corners=CORNERS, jobs=None):
 
 
 def simulated_all(items, corners=CORNERS, jobs=None):
-    """simulated() of each (design file, netlist, run folder), every bench run in one pool, the longest first."""
+    """simulated() of each (design file, netlist, run folder), every bench run in one pool."""
     runner = outside()
     found = runner.select(runner.corners(), ",".join(corners))
-    benches = ("rout", "dc", "ac")  # by run time
-    if sorted(benches) != sorted({bench for bench, _ in FIGURES.values()}):
-        raise PredictError("the benches of the figures changed")
+    benches = sorted({bench for bench, _ in FIGURES.values()})
     jobs = jobs or len(os.sched_getaffinity(0))
     tasks = [(index, bench, corner) for bench in benches for corner in found for index in range(len(items))]
 
