@@ -1,4 +1,4 @@
-# Runs a bench of benches/mirror_b.py at the corners of the specification without signoff, for the substrate
+# Runs a bench of benches/mirror.py at the corners of the specification without signoff, for the substrate
 # bench, whose netlist is not signoff's extraction (doc/benches_b.rst), and for schematics of design files other
 # than the built one.
 import argparse
@@ -49,7 +49,7 @@ def run(bench, name, process, vdd, temp, netlist, out, design=None):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(Path(netlist).resolve()),
                        SIGNOFF_PROCESS=process, SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_SEED="",
                        SIGNOFF_CORNER=name)
-    command = [sys.executable, str(ROOT / "benches" / "mirror_b.py"), bench]
+    command = [sys.executable, str(ROOT / "benches" / "mirror.py"), bench]
     if design is not None:
         command += ["--design", str(Path(design).resolve())]
     result = subprocess.run(command, cwd=ROOT,
@@ -80,7 +80,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="a bench at every corner, outside signoff")
     parser.add_argument("bench")
     parser.add_argument("--netlist", required=True)
-    parser.add_argument("--design", help="design file of the netlist (default: the bench's, design/mirror_b.json)")
+    parser.add_argument("--design", help="design file of the netlist (default: design/CELL.json)")
     parser.add_argument("--corner", help="these corners, with commas between them (default: every corner)")
     parser.add_argument("--out", default=str(ROOT / "build" / "outside"))
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))

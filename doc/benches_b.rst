@@ -2,7 +2,7 @@ Block B: step, body-current and ripple benches, and make mc
 ===========================================================
 
 Three benches join dc, ac, rout and supply. Each is a [[bench]] of signoff/mirror.toml that runs
-``benches/mirror_b.py`` on the extracted netlist at every corner, with the pocket capacitor and, for the DC ones,
+``benches/mirror.py`` on the extracted netlist at every corner, with the pocket capacitor and, for the DC ones,
 the vertical NPN, as the others do. They hold block B only, so settle_a and ripple_a wait for block A
 (``wilgm:bench_step``, ``wilgm:bench_ripple``). The figures below come from ``make`` (``signoff run``) on the
 extracted netlist of the hand-sized block with its ports at the edge (Block B layout), before the sized design with

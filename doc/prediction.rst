@@ -130,7 +130,7 @@ Method
   schematic does not have, and without the reference rows, which only the search needs.
 - Simulated: ``python -m wilgm.predict --points`` writes each point's design file, schematic and xschem netlist
   (kit symbols with their area and perimeter expressions) under build/predict/points_b/, and runs the dc, ac and
-  rout benches of benches/mirror_b.py on it at tt_27 and fs_85: pocket junction from the sizer's pocket rule,
+  rout benches of benches/mirror.py on it at tt_27 and fs_85: pocket junction from the sizer's pocket rule,
   vertical NPN in the DC benches, IBIAS from the pfet_01v8 reference. All 72 bench runs share one pool, a worker
   a core, one ngspice thread a run.
 - Figures: the gain as its signed error Iout/Iin - 1 at 50 uA (R4), bw_b_mhz, rout_b_mohm and vmin_b_v. The plan

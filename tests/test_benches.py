@@ -28,7 +28,7 @@ REVIEW = REPO / "tests" / "fixtures" / "sizer-draw-r05.json"  # M3 as nfet_01v8,
 
 
 def load_driver():
-    spec = importlib.util.spec_from_file_location("mirror_b_bench", REPO / "benches" / "mirror_b.py")
+    spec = importlib.util.spec_from_file_location("mirror_b_bench", REPO / "benches" / "mirror.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -58,8 +58,8 @@ def prepare(monkeypatch, folder, netlist, vdd="1.8", process="tt", temp=27, desi
     folder.mkdir(parents=True, exist_ok=True)
     driver = load_driver()
     if outline:
-        monkeypatch.setattr(driver, "pocket_outline", lambda kind, design, tied: (*POCKET, "the tests' pocket"))
-    monkeypatch.setattr(driver, "DESIGN", design)
+        monkeypatch.setattr(driver, "pocket_outline", lambda kind, design, tied, cell="mirror_b": (*POCKET, "the tests' pocket"))
+    monkeypatch.setitem(driver.DESIGNS, "mirror_b", design)
     values = {"DIR": folder, "HEADER": write_header(folder / "header.spice", process, temp), "NETLIST": netlist,
               "PROCESS": process, "VDD": vdd, "TEMP": str(temp), "SEED": ""}
     for name, value in values.items():
@@ -125,14 +125,14 @@ def compared(tmp_path_factory):
 
 
 @pytest.mark.parametrize("figure, reference, scale, tolerance", [
-    ("vcas_v", "vcas", 1, 1e-4),
+    ("vcas_b_v", "vcas", 1, 1e-4),
     ("gain_b", "gain", 1, 2e-5),
     ("ibias_b_ua", "ibias_ua", 1, 1e-3),
     ("ibody_250_b_ua", "ibody_250_ua", 1, 2e-3),
     ("flat_b_pct", "flat_pct", 1, 0.02),
     ("gain_1_b", "gain_1", 1, 1e-4),
     ("gain_250_b", "gain_250", 1, 1e-4),
-    ("cpocket_ff", "cpocket_ff", 1, 0.01),
+    ("cpocket_b_ff", "cpocket_ff", 1, 0.01),
     ("rout_b_mohm", "rout_mohm", 1, 0.05),
     ("vmin_b_v", "vmin_v", 1, 1e-3),
     ("bw_b_mhz", "bw_hz", 1e-6, 0.5),
@@ -146,7 +146,7 @@ def test_figure_matches_hand_deck(compared, figure, reference, scale, tolerance)
 def test_vcas_shift_matches_hand_deck(compared):
     # design review R2: VCAS at 50 uA less VCAS at 250 uA, from the body bench against the hand deck's two points
     figures, values, _ = compared
-    assert figures["vcas_250_v"] == pytest.approx(values["vcas_250"], abs=1e-4)
+    assert figures["vcas_250_b_v"] == pytest.approx(values["vcas_250"], abs=1e-4)
     assert figures["vcas_shift_b_v"] == pytest.approx(values["vcas"] - values["vcas_250"], abs=2e-4)
     assert figures["vcas_shift_b_v"] > 0
 
@@ -195,7 +195,7 @@ def test_bench_adds_one_pocket_capacitor_and_no_diode(compared, bench):
     assert [words[:3] for words in capacitors] == [["Cpocket", "VCAS", "VDD"]]
     # set from the first operating point, before any other analysis
     control = files[f"{bench}.sp"].split(".control", 1)[1]
-    between = control[control.index("\nop\n") + 4:control.index("alter c.xdut.cpocket")]
+    between = control[control.index("\nop\n") + 4:control.index("alter c.xdut_b.cpocket")]
     assert not [word for word in ("\nop\n", "\nac ", "\ndc ", "\ntran ") if word in between]
 
 
@@ -205,13 +205,13 @@ def test_bench_fails_when_the_deck_sets_another_junction(monkeypatch, tmp_path, 
     driver = prepare(monkeypatch, tmp_path, NETLIST)
     lines = driver.junction_lines
     monkeypatch.setattr(driver, "junction_lines", lambda *arguments: lines(*arguments).replace(
-        "alter c.xdut.cpocket = $&cpocket_f",
-        f"let cpocket_f = {factor}*cpocket_f\nalter c.xdut.cpocket = $&cpocket_f"))
+        "alter c.xdut_b.cpocket = $&cpocket_b_f",
+        f"let cpocket_b_f = {factor}*cpocket_b_f\nalter c.xdut_b.cpocket = $&cpocket_b_f"))
     if fails:
-        with pytest.raises(driver.BenchError, match="the deck set the pocket junction to"):
+        with pytest.raises(driver.BenchError, match="the deck set mirror_b's pocket junction to"):
             driver.run("ac")
     else:
-        assert driver.run("ac")["cpocket_ff"] > 0
+        assert driver.run("ac")["cpocket_b_ff"] > 0
 
 
 # STEP AND BODY
@@ -233,8 +233,8 @@ def test_ripple_comes_from_the_switching_logic(monkeypatch, tmp_path):
     switching = bench_figures(driver, "ripple")
     monkeypatch.setattr(driver, "CLOCK_V", 0.0)
     still = bench_figures(driver, "ripple")
-    assert switching["vdd_ripple_mv"] > 10
-    assert still["vdd_ripple_mv"] < 0.01 * switching["vdd_ripple_mv"]
+    assert switching["vdd_ripple_b_mv"] > 10
+    assert still["vdd_ripple_b_mv"] < 0.01 * switching["vdd_ripple_b_mv"]
     assert still["ripple_b_ua"] < 0.01 * switching["ripple_b_ua"]
     deck = (tmp_path / "ripple.sp").read_text()
     assert ".include " + str(kit.root() / "libs.ref" / driver.CELLS) in deck
@@ -248,14 +248,14 @@ def test_ripple_comes_through_the_pocket(monkeypatch, tmp_path):
     monkeypatch.setattr(driver.junction, "pocket_terms", lambda *arguments, **keywords: (
         1e-21, *terms(*arguments, **keywords)[1:3], 1e-21, *terms(*arguments, **keywords)[4:]))
     alone = bench_figures(driver, "ripple")
-    assert alone["vdd_ripple_mv"] == pytest.approx(coupled["vdd_ripple_mv"], rel=0.1)
+    assert alone["vdd_ripple_b_mv"] == pytest.approx(coupled["vdd_ripple_b_mv"], rel=0.1)
     assert alone["ripple_b_ua"] < 0.1 * coupled["ripple_b_ua"]
 
 
 def test_ripple_matches_its_waveform(monkeypatch, tmp_path):
     driver = prepare(monkeypatch, tmp_path, NETLIST)
     figures = bench_figures(driver, "ripple")
-    rows = [[float(field) for field in line.split()] for line in (tmp_path / "ripple.txt").read_text().splitlines()]
+    rows = [[float(field) for field in line.split()] for line in (tmp_path / "ripple_b.txt").read_text().splitlines()]
     window = [current for time, current in rows if 25e-9 <= time <= 65e-9]
     assert len(window) > 1000
     assert figures["ripple_b_ua"] == pytest.approx(1e6 * (max(window) - min(window)), rel=0.01)
@@ -266,7 +266,7 @@ def test_body_current_matches_the_fingers_alone(compared, tmp_path):
     figures, _, _ = compared
     fingers = [line for line in NETLIST.read_text().splitlines() if line.startswith("XM3_")]
     assert len(fingers) == 16 and all(TIED in line for line in fingers)
-    lines = [f"vg vcas 0 {figures['vcas_v']}", f"vs x 0 {figures['vx_v']}", "vd iout 0 0.9", "vb vcas body 0"]
+    lines = [f"vg vcas 0 {figures['vcas_b_v']}", f"vs x 0 {figures['vx_b_v']}", "vd iout 0 0.9", "vb vcas body 0"]
     lines += [line.replace(TIED, " X body sky130_fd_pr__nfet_01v8_lvt") for line in fingers]
     write_header(tmp_path / "header.spice", *CORNER)
     deck = ["body of the tied fingers", ".include header.spice"] + lines + [
@@ -315,8 +315,8 @@ def test_substrate_figures_rise_with_frequency(monkeypatch, tmp_path):
     assert values == sorted(values)
     deck = (tmp_path / "substrate.sp").read_text()
     expected = junction.pocket_capacitance(*DEEP_NWELL, 1.8, "tt", 27.0, model=junction.SUBSTRATE_MODEL)
-    assert f"Cdnw sub vdd_dut {expected:.6e}" in deck
-    assert "Xdut 0 vdd_dut iin ibias iout sub mirror_b" in deck
+    assert f"Cdnw_b sub_b vdd_dut_b {expected:.6e}" in deck
+    assert "Xdut_b 0 vdd_dut_b iin_b ibias_b iout_b sub_b mirror_b" in deck
 
 
 def test_substrate_figures_match_the_schematic(monkeypatch, tmp_path):
@@ -400,7 +400,7 @@ def test_missing_or_garbled_figure(text):
 
 def test_exit_status(tmp_path):
     environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)}
-    run = subprocess.run([sys.executable, "benches/mirror_b.py", "dc"], cwd=REPO, env=environment,
+    run = subprocess.run([sys.executable, "benches/mirror.py", "dc"], cwd=REPO, env=environment,
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "is not set" in run.stderr
@@ -476,10 +476,10 @@ def test_design_without_one_pocket_device_fails(tmp_path):
         device["place"] = "bias"
     path = tmp_path / "design.json"
     path.write_text(json.dumps(design))
-    with pytest.raises(driver.BenchError, match="0 devices placed in a pocket"):
+    with pytest.raises(driver.BenchError, match="mirror_b with no device placed in a pocket"):
         driver.read_design(path)
     path.write_text("{")
-    with pytest.raises(driver.BenchError, match="no bias.ibias_ua"):
+    with pytest.raises(driver.BenchError, match="not valid JSON"):
         driver.read_design(path)
     with pytest.raises(driver.BenchError, match="design"):
         driver.read_design(tmp_path / "absent.json")
@@ -509,8 +509,8 @@ def built_layout(monkeypatch, driver, folder):
     report = folder / "mirror_b.layout.json"
     report.write_text(json.dumps({"built": {"design": str(design), "design_sha256": driver.digest(design),
                                             "gds_sha256": driver.digest(gds)}}))
-    monkeypatch.setattr(driver, "GDS", gds)
-    monkeypatch.setattr(driver, "REPORT", report)
+    monkeypatch.setitem(driver.GDS, "mirror_b", gds)
+    monkeypatch.setitem(driver.REPORTS, "mirror_b", report)
     return design
 
 
@@ -533,7 +533,7 @@ def test_stale_layout_is_refused(monkeypatch, tmp_path):
 def test_gds_rebuilt_without_its_report_is_refused(monkeypatch, tmp_path):
     driver = load_driver()
     design = built_layout(monkeypatch, driver, tmp_path)
-    driver.GDS.write_bytes(b"another GDS")
+    driver.GDS["mirror_b"].write_bytes(b"another GDS")
     with pytest.raises(driver.BenchError, match="is not the GDS"):
         driver.pocket_outline("layout", design, TIED_DEVICE)
 
@@ -544,9 +544,9 @@ def test_layout_report_missing_or_garbled(monkeypatch, tmp_path, report, message
     driver = load_driver()
     design = built_layout(monkeypatch, driver, tmp_path)
     if report is None:
-        driver.REPORT.unlink()
+        driver.REPORTS["mirror_b"].unlink()
     else:
-        driver.REPORT.write_text(report)
+        driver.REPORTS["mirror_b"].write_text(report)
     with pytest.raises(driver.BenchError, match=message):
         driver.pocket_outline("layout", design, TIED_DEVICE)
 
@@ -565,15 +565,15 @@ def test_nfet_01v8_tied_design_on_its_schematic(monkeypatch, tmp_path, capsys):
     # a design the sizer can write with M3 as nfet_01v8, netlisted by xschem, with no layout of it
     netlist = predict.netlist(REVIEW, tmp_path / "schematic")
     driver = prepare(monkeypatch, tmp_path / "run", netlist, design=REVIEW, outline=False)
-    monkeypatch.setattr(driver, "REPORT", tmp_path / "no_layout.json")
+    monkeypatch.setitem(driver.REPORTS, "mirror_b", tmp_path / "no_layout.json")
     figures = bench_figures(driver, "dc")
     assert "pocket 134.2 um2, 69.58 um from the sizer's pocket rule" in capsys.readouterr().err
     assert 0.9 < figures["gain_b"] < 1.1 and figures["ibody_250_b_ua"] > 0
     design = json.loads(REVIEW.read_text())
     tied = next(device for device in design["devices"] if device["place"] == "pocket")
     rule = sizer.settings(driver.SIZER_SETTINGS)["layout"]
-    expected = junction.pocket_capacitance(*sizer.pocket_geometry(tied, rule), 1.8 - figures["vcas_v"], "tt", 27.0)
-    assert figures["cpocket_ff"] == pytest.approx(expected * 1e15, rel=1e-5)
+    expected = junction.pocket_capacitance(*sizer.pocket_geometry(tied, rule), 1.8 - figures["vcas_b_v"], "tt", 27.0)
+    assert figures["cpocket_b_ff"] == pytest.approx(expected * 1e15, rel=1e-5)
     cell = (tmp_path / "run" / "mirror_b.spice").read_text()
     npn = [line.split() for line in cell.splitlines() if line.startswith("Xnpn")]
     assert npn == [["Xnpn", "VDD", "VCAS", "X", "VSS", driver.NPN_MODEL, f"m={sizer.npn_count(design)}"]]
@@ -610,9 +610,122 @@ def test_reference_mirror_missing_or_wrong_fails(tmp_path, text):
 
 
 def test_every_bench_drives_ibias_from_the_reference():
-    for deck in sorted((REPO / "benches").glob("mirror_b_*.sp")):
+    decks = sorted((REPO / "benches").glob("mirror_*.sp"))
+    assert len(decks) == len(load_driver().FIGURES)
+    for deck in decks:
         lines = [line.split() for line in deck.read_text().splitlines() if line and line[0] not in "*."]
-        assert not any(words[0].lower().startswith("i") and "ibias" in words[1:3] or "nbias" in words[1:3] and
-                       words[0].lower().startswith("i") for words in lines), deck.name
-        assert any(words[:2] == ["Xref_out", "nbias"] and "sky130_fd_pr__pfet_01v8" in words for words in lines), \
-            deck.name
+        assert not any(words[0].lower().startswith("i") and {"ibias_${s}", "nbias_${s}"} & set(words[1:3])
+                       for words in lines), deck.name
+        assert any(words[:2] == ["Xref_out_${s}", "nbias_${s}"] and "sky130_fd_pr__pfet_01v8" in words
+                   for words in lines), deck.name
+
+
+# BLOCK A AND BOTH BLOCKS
+
+NETLIST_A = CASES / "mirror_a.spice"
+DESIGN_A = CASES / "mirror_a.json"
+
+
+def both_blocks(folder):
+    path = folder / "both.spice"
+    path.write_text(NETLIST_A.read_text() + NETLIST.read_text())
+    return path
+
+
+def prepare_both(monkeypatch, folder, netlist, **keywords):
+    driver = prepare(monkeypatch, folder, netlist, **keywords)
+    monkeypatch.setitem(driver.DESIGNS, "mirror_a", DESIGN_A)
+    return driver
+
+
+def hand_figures(folder, lines):
+    # block A's schematic under the bench's conditions, written out without the driver's template
+    write_header(folder / "header.spice")
+    deck = ["block a by hand", ".include header.spice", f".include {NETLIST_A}",
+            "Xdut iin iout ibias vdd 0 mirror_a", "Vdd vdd 0 1.8", "Iin vdd nin 50u ac 1", "Viin nin iin 0",
+            "Iref nref 0 3.17u", f"Xref_in nref nref vdd vdd sky130_fd_pr__pfet_01v8 {load_driver().reference_device()}",
+            f"Xref_out nbias nref vdd vdd sky130_fd_pr__pfet_01v8 {load_driver().reference_device()}",
+            "Vibias nbias ibias 0", "Vout iout 0 0.9", "Cin iin 0 50f", ".control", "set num_threads=1"]
+    (folder / "hand.sp").write_text("\n".join(deck + lines + [".endc", ".end"]) + "\n")
+    shutil.copy(kit.combined() / "spinit", folder / ".spiceinit")
+    run = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M)}
+
+
+def test_block_a_matches_hand_deck(monkeypatch, tmp_path):
+    driver = prepare_both(monkeypatch, tmp_path / "driver", NETLIST_A)
+    figures = {**bench_figures(driver, "dc"), **bench_figures(driver, "ac")}
+    hand = hand_figures(tmp_path, [
+        "op", "let gain = -i(vout)/i(viin)", "let vcas = v(ibias)", "let ibias_ua = 1e6*i(vibias)", "print gain",
+        "print vcas", "print ibias_ua", "ac dec 100 1 100g", "let relative = abs(i(vout)/i(viin))/abs(i(vout)[0]/i(viin)[0])",
+        "meas ac corner when relative=0.70710678 cross=1", "let bw_mhz = corner/1e6", "print bw_mhz"])
+    assert figures["gain_a"] == pytest.approx(hand["gain"], abs=1e-6)
+    assert figures["vcas_a_v"] == pytest.approx(hand["vcas"], abs=1e-6)
+    assert figures["ibias_a_ua"] == pytest.approx(hand["ibias_ua"], rel=1e-4)
+    assert figures["bw_a_mhz"] == pytest.approx(hand["bw_mhz"], rel=1e-4)
+    # IBIAS alone: block A draws nothing else from VDD
+    assert figures["ibias_a_ua"] == pytest.approx(3.17, rel=0.02)
+    assert not any(name.endswith("_b") or "_b_" in name or "cpocket" in name for name in figures)
+    cell = (tmp_path / "driver" / "mirror_a.spice").read_text()
+    assert not [line for line in cell.splitlines() if line.split()[:1] in (["Cpocket"], ["Vbody"], ["Xnpn"])]
+
+
+def test_both_blocks_in_one_run_match_each_alone(monkeypatch, tmp_path):
+    alone = {}
+    for name, netlist in (("a", NETLIST_A), ("b", NETLIST)):
+        driver = prepare_both(monkeypatch, tmp_path / name, netlist)
+        alone.update(bench_figures(driver, "ac"))
+    driver = prepare_both(monkeypatch, tmp_path / "both", both_blocks(tmp_path))
+    both = bench_figures(driver, "ac")
+    for figure in ("bw_a_mhz", "bw_b_mhz", "cpocket_b_ff"):
+        assert both[figure] == pytest.approx(alone[figure], rel=1e-5)
+    assert alone["bw_a_mhz"] != pytest.approx(alone["bw_b_mhz"], rel=1e-3)
+    assert both["bw_ratio"] == pytest.approx(alone["bw_b_mhz"] / alone["bw_a_mhz"], rel=1e-5)
+    assert "bw_ratio" not in alone
+
+
+def test_ratio_only_with_both_blocks(monkeypatch, tmp_path):
+    driver = prepare_both(monkeypatch, tmp_path, both_blocks(tmp_path))
+    assert "bw_ratio" not in bench_figures(driver, "rout")
+
+
+def test_body_bench_refuses_block_a(monkeypatch, tmp_path):
+    driver = prepare_both(monkeypatch, tmp_path, NETLIST_A)
+    assert "measures a tied device, which mirror_a has not" in failure(driver, "body")
+
+
+def test_block_a_with_a_tied_device_is_refused(monkeypatch, tmp_path):
+    text = NETLIST_A.read_text().replace(" X VSS sky130_fd_pr__nfet_01v8_lvt", " X IBIAS sky130_fd_pr__nfet_01v8_lvt")
+    assert text != NETLIST_A.read_text()
+    path = tmp_path / "tied_a.spice"
+    path.write_text(text)
+    driver = prepare_both(monkeypatch, tmp_path, path)
+    assert "a block without a pocket has fingers with their bulk on" in failure(driver, "dc")
+
+
+def test_design_of_another_block_is_refused(monkeypatch, tmp_path):
+    driver = prepare_both(monkeypatch, tmp_path, NETLIST_A)
+    monkeypatch.setitem(driver.DESIGNS, "mirror_a", CASES / "mirror_b.json")
+    assert "is of mirror_b, not mirror_a" in failure(driver, "dc")
+
+
+def test_netlist_without_a_block_fails(monkeypatch, tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(NETLIST.read_text().replace("mirror_b", "mirror_c"))
+    driver = prepare_both(monkeypatch, tmp_path, path)
+    assert "none of mirror_a, mirror_b" in failure(driver, "dc")
+
+
+def test_deck_parts_for_each_block():
+    driver = load_driver()
+    template = ("title\n.include $header\n* EACH BLOCK\nX_${s} $cell\n.control\nop\n* EACH BLOCK\nprint a_${s}\n"
+                "*@tied print b_${s}\n.endc\n.end\n")
+    blocks = [{"s": "a", "cell": "mirror_a", "tied": False}, {"s": "b", "cell": "mirror_b", "tied": True}]
+    deck = driver.compose(template, {"header": "h.spice"}, blocks)
+    assert deck == ("title\n.include h.spice\n* EACH BLOCK\nX_a mirror_a\n* EACH BLOCK\nX_b mirror_b\n.control\nop\n"
+                    "* EACH BLOCK\nprint a_a\n* EACH BLOCK\nprint a_b\nprint b_b\n.endc\n.end\n")
+    with pytest.raises(driver.BenchError, match="EACH BLOCK"):
+        driver.compose(template.replace("* EACH BLOCK\nprint", "print"), {"header": "h"}, blocks)
+    with pytest.raises(driver.BenchError, match="no field"):
+        driver.compose(template, {}, blocks)
