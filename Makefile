@@ -15,7 +15,10 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export OPENBLAS_CORETYPE := Nehalem
 
-CELLS := mirror_b
+# block A and block B: netlists, layouts, the own layout check and LEF; block B alone has benches, a testbench,
+# a Verilog-A view and the substrate extraction
+CELLS := mirror_a mirror_b
+BENCHED := mirror_b
 
 .PHONY: all install tables size size-check analysis predict unit netlist schematic testbench layout layout-check lef views views-check datasheet-plots signoff substrate mc test clean
 
@@ -65,7 +68,7 @@ analysis: | $(VENV)/installed
 
 # SCHEMATICS
 # each block's schematic, symbol and testbench (the dc and ac conditions of the bench table)
-schematic: $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%_tb.sch)
+schematic: $(BENCHED:%=xschem/%.sch) $(BENCHED:%=xschem/%_tb.sch)
 
 # committed views, never intermediate files
 .PRECIOUS: xschem/%.sch xschem/%.sym xschem/%_tb.sch
@@ -74,7 +77,7 @@ xschem/%.sch xschem/%.sym xschem/%_tb.sch: design/%.json wilgm/schematic.py | $(
 	$(PYTHON) -m wilgm.schematic $<
 
 # the testbench as a designer runs it from xschem: the schematic's gain, bias current and bandwidth at tt
-testbench: $(CELLS:%=build/testbench/%_tb.log)
+testbench: $(BENCHED:%=build/testbench/%_tb.log)
 
 build/testbench/%_tb.log: xschem/%_tb.sch xschem/%.sch xschem/%.sym
 	mkdir -p $(@D) $${HOME:-/tmp}/.xschem
@@ -93,17 +96,21 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	test -s $@
 
 # LAYOUT
-layout: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/substrate/%.spice)
+# one script draws both blocks; the substrate extraction is block B's alone
+layout: $(CELLS:%=build/gds/%.gds) $(BENCHED:%=build/substrate/%.spice)
 
-build/gds/%.gds: design/%.json $(wildcard layout/*) | $(VENV)/installed
-	mkdir -p build/layout $(@D)
-	DESIGN=$< magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
-	$(PYTHON) layout/mirror.py $< $@
+# each block's device cells in a folder of its own, since both blocks generate some of the same kinds
+build/gds/%.gds: design/%.json $(wildcard layout/*) wilgm/design.py | $(VENV)/installed
+	mkdir -p build/layout/$* $(@D)
+	DESIGN=$< LAYOUT_DIR=build/layout/$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
+	$(PYTHON) layout/mirror.py $< $@ --devices build/layout/$*
 
 # OWN LAYOUT CHECK
-# guard ring, tied devices in their pockets, VDD to each pocket's n-well ring, ports at the edge
+# guard ring, tied devices in their pockets, VDD to each pocket's n-well ring, ports at the edge; every block is
+# checked before the target fails
 layout-check: $(CELLS:%=build/gds/%.gds) | $(VENV)/installed
-	for cell in $(CELLS); do $(PYTHON) -m wilgm.layoutcheck build/gds/$$cell.gds design/$$cell.json || exit 1; done
+	status=0; for cell in $(CELLS); do \
+	  $(PYTHON) -m wilgm.layoutcheck build/gds/$$cell.gds design/$$cell.json || status=1; done; exit $$status
 
 # LEF
 # Magic's abstract, with a first line naming its maker; lef/ holds the committed copy that [[rebuilt]] compares
@@ -118,7 +125,7 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 # VIEWS
 # The Verilog-A model's card comes from views/values.csv, a snapshot of signoff's spec/values.csv that is renewed
 # with the change that moves it; views-check holds the snapshot to the run and the model to the extracted block.
-views: $(CELLS:%=build/veriloga/%.osdi) build/views/mirror_b.model.spice build/views/datasheet_mirror_b.rst
+views: $(BENCHED:%=build/veriloga/%.osdi) build/views/mirror_b.model.spice build/views/datasheet_mirror_b.rst
 
 build/veriloga/%.osdi: veriloga/%.va
 	mkdir -p $(@D)

@@ -45,10 +45,13 @@ proc generate {kind spec out_dir} {
         w [dict get $spec w] l [dict get $spec l] nf [dict get $spec nf] m 1]]
 
     # Array and bias devices get their gate contact on top only, so the strips
-    # can run down to the tracks without meeting a gate contact.
+    # can run down to the tracks without meeting a gate contact. The pocket's
+    # device brings its own p-tap ring; the cascode in the substrate has none,
+    # the block's guard ring being its bulk, and gate contacts at both ends.
     switch -- [dict get $spec place] {
         array - bias {dict set parameters guard 0; dict set parameters topc 1; dict set parameters botc 0}
         pocket {dict set parameters guard 1}
+        cascode {dict set parameters guard 0; dict set parameters topc 1; dict set parameters botc 1}
     }
     set checked [sky130::${generator}_check $parameters]
     foreach key {w l nf} {
@@ -104,7 +107,7 @@ proc main {} {
         set fingers [dict get $device fingers]
         switch -- [dict get $device place] {
             array {set nf 1}
-            pocket - bias {set nf $fingers}
+            pocket - cascode - bias {set nf $fingers}
             default {fail "device $name has unknown place '[dict get $device place]'"}
         }
         dict set names $name [add_kind kinds [dict get $device model] [dict get $device w] \

@@ -9,6 +9,7 @@ from wilgm.layoutcheck import LayoutCheckError
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "layoutcheck"
 DESIGN = CASES / "design.json"
+SUBSTRATE = CASES / "design_substrate.json"  # no device in a pocket, as block A
 sys.path.insert(0, str(CASES))
 
 import blocks  # noqa: E402
@@ -93,3 +94,35 @@ def test_command_fails_and_prints(tmp_path, capsys):
 def test_command_passes_on_the_clean_block(tmp_path, capsys):
     layoutcheck.main([str(blocks.write(tmp_path / "mini.gds")), str(DESIGN)])
     assert "pass" in capsys.readouterr().out
+
+
+# A BLOCK WITHOUT A POCKET (block A)
+# the pocket and supply checks have nothing to judge, and say so; they still judge a deep n-well or a tied device
+
+def test_block_without_pocket_passes_with_notes(tmp_path):
+    notes = []
+    assert layoutcheck.check(blocks.write(tmp_path / "mini.gds", "substrate"), "mini", SUBSTRATE, notes) == []
+    assert [note.split(":")[0] for note in notes] == ["pockets", "supply"]
+    assert all(note.endswith("nothing to judge") for note in notes)
+
+
+def test_block_with_pocket_has_no_notes(tmp_path):
+    notes = []
+    assert layoutcheck.check(blocks.write(tmp_path / "mini.gds"), "mini", DESIGN, notes) == []
+    assert notes == []
+
+
+def test_deep_nwell_without_tied_device_fails(tmp_path):
+    found = layoutcheck.check(blocks.write(tmp_path / "mini.gds"), "mini", SUBSTRATE)
+    assert "pocket: a deep n-well holds no tied device of the design" in found
+
+
+def test_tied_device_without_pocket_fails(tmp_path):
+    assert any("MT has 0 fingers" in failure for failure in failures(tmp_path, "substrate"))
+
+
+def test_command_says_nothing_to_judge(tmp_path, capsys):
+    layoutcheck.main([str(blocks.write(tmp_path / "mini.gds", "substrate")), str(SUBSTRATE)])
+    out = capsys.readouterr().out
+    assert "mini: note: pockets: the design places no device in a pocket" in out
+    assert "pockets and supply to the pockets had nothing to judge" in out

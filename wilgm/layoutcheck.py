@@ -1,10 +1,9 @@
 import argparse
-import json
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
+from wilgm import design as designs
 from wilgm import pocket
 
 LAYERS = {
@@ -35,16 +34,12 @@ def read(gds_path, cell_name):
 
 
 def design_facts(design_path):
+    """The design's cell, its ports and its devices in a pocket, read by wilgm.design."""
     try:
-        design = json.loads(Path(design_path).read_text())
-        ports = list(design["ports"])
-        tied = [device for device in design["devices"] if device.get("place") == "pocket"]
-        for device in tied:
-            device["w"], device["l"], device["fingers"] = float(device["w"]), float(device["l"]), int(device["fingers"])
-            device["model"] = str(device["model"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise LayoutCheckError(f"design {design_path}: {error}") from None
-    return ports, tied
+        design = designs.load(design_path)
+    except designs.DesignError as error:
+        raise LayoutCheckError(str(error)) from None
+    return design["cell"], design["ports"], designs.placed(design, "pocket")
 
 
 class Shapes:
@@ -237,14 +232,21 @@ def ports_at_edge(shapes, ports, hull, failures):
                 failures.append(f"ports: {port}'s pin is not on {metal}")
 
 
-def check(gds_path, cell_name, design_path):
+def check(gds_path, cell_name, design_path, notes=None):
+    """The failures of a block; notes, when given a list, takes what had nothing to judge."""
     layout, cell = read(gds_path, cell_name)
-    ports, tied = design_facts(design_path)
+    _, ports, tied = design_facts(design_path)
     shapes = Shapes(layout, cell)
     failures = []
     hull = guard_ring(shapes, failures)
-    pockets(shapes, tied, failures)
-    supply_reaches_pockets(layout, cell, shapes, failures)
+    if tied or not shapes("dnwell").is_empty():
+        pockets(shapes, tied, failures)
+        supply_reaches_pockets(layout, cell, shapes, failures)
+    elif notes is not None:
+        # a block in the substrate alone (block A): no tied device and no deep n-well, so no via to a ring either
+        notes.append("pockets: the design places no device in a pocket and the layout has no deep n-well, "
+                     "nothing to judge")
+        notes.append(f"supply: no pocket's n-well ring for the {SUPPLY} pin to reach, nothing to judge")
     ports_at_edge(shapes, ports, hull, failures)
     return failures
 
@@ -256,16 +258,22 @@ def main(argv=None):
     parser.add_argument("design", help="the block's design JSON")
     parser.add_argument("--cell", help="default: the design's cell")
     arguments = parser.parse_args(argv)
+    notes = []
     try:
-        cell = arguments.cell or json.loads(Path(arguments.design).read_text())["cell"]
-        failures = check(arguments.gds, cell, arguments.design)
-    except (LayoutCheckError, OSError, ValueError, KeyError) as error:
+        cell = arguments.cell or design_facts(arguments.design)[0]
+        failures = check(arguments.gds, cell, arguments.design, notes)
+    except LayoutCheckError as error:
         sys.exit(f"layout check: {error}")
+    for note in notes:
+        print(f"layout check: {cell}: note: {note}")
     for failure in failures:
         print(f"layout check: {cell}: {failure}")
     if failures:
         sys.exit(f"layout check: {cell}: {len(failures)} failures")
-    print(f"layout check: {cell}: guard ring, pockets, supply to the pockets and ports pass")
+    if notes:
+        print(f"layout check: {cell}: guard ring and ports pass; pockets and supply to the pockets had nothing to judge")
+    else:
+        print(f"layout check: {cell}: guard ring, pockets, supply to the pockets and ports pass")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 # Small blocks for the layout check: a substrate device and a dummy inside a p-tap guard ring, a tied device in a
-# deep n-well pocket, VDD on met2 from the east edge to the pocket's n-well ring. Each fault changes one thing.
+# deep n-well pocket, VDD on met2 from the east edge to the pocket's n-well ring. Each fault changes one thing. The
+# variant "substrate" leaves the pocket and its tied device out, as block A stands in the substrate alone, its VDD
+# a met2 stub at the east edge that reaches no device.
 import klayout.db as db
 
 LAYERS = {
@@ -12,6 +14,7 @@ CONTACT = 0.17
 PITCH = 0.5
 FAULTS = ("ring_contact", "ring_open", "pocket_small", "no_pocket", "vdd_via", "stranger", "pin_inside",
           "tied_outside")
+VARIANTS = ("substrate",)
 
 
 class Drawing:
@@ -71,7 +74,7 @@ class Drawing:
 
 
 def block(fault=None):
-    if fault not in (None,) + FAULTS:
+    if fault not in (None,) + FAULTS + VARIANTS:
         raise ValueError(f"fault {fault!r} unknown")
     drawing = Drawing()
 
@@ -83,6 +86,13 @@ def block(fault=None):
     drawing.transistor(8, 6, 2, 1)
     if fault == "tied_outside":
         drawing.transistor(5, 12, 5, 0.5, lvt=True)
+
+    # NO POCKET: VDD a met2 stub over the ring's east side that reaches no device
+    if fault == "substrate":
+        drawing.box("met2", 29.0, 9.84, 31.0, 10.16)
+        drawing.pin("met2", "VDD", 30.7, 9.84, 31.0, 10.16)
+        west_and_south_ports(drawing)
+        return drawing.layout
 
     # POCKET
     # p-well opening (13.5, 3.5) to (25.5, 16.5): the first tied finger's diffusion keeps 0.6 um from the n-well
@@ -114,11 +124,16 @@ def block(fault=None):
         drawing.pin("met2", "VDD", 27.0, 9.84, 27.3, 10.16)
     else:
         drawing.pin("met2", "VDD", 30.7, 9.84, 31.0, 10.16)
+    west_and_south_ports(drawing)
+    return drawing.layout
+
+
+def west_and_south_ports(drawing):
+    """IN on met2 at the west edge, VSS on met1 off the guard ring at the south edge."""
     drawing.box("met2", -1.0, 9.84, 3.0, 10.16)
     drawing.pin("met2", "IN", -1.0, 9.84, -0.7, 10.16)
     drawing.box("met1", 14.84, -1.0, 15.16, 0.41)
     drawing.pin("met1", "VSS", 14.84, -1.0, 15.16, -0.7)
-    return drawing.layout
 
 
 def write(path, fault=None):
