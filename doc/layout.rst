@@ -108,12 +108,72 @@ open, a pocket 0.34 um too small, no deep n-well, the VDD trace one via short, a
 inside the ring, a third tied finger outside the pocket, and a garbled, truncated or missing GDS.
 
 Three planted faults of signoff/mirror.toml run the check on the real block: the guard ring left out
-(``guard_ring``), the pocket's deep n-well left out (``pocket_removed``), and the via between the VDD track and the
-n-well ring left out (``ring_via``).
+(``guard_ring``, layout/mirror.py, which leaves block A without its ring too), the pocket's deep n-well left out
+(``pocket_removed``, layout/pocket.py), and the via between the VDD track and the n-well ring left out (``ring_via``,
+layout/pocket.py). ``make layout-check`` checks every block before it fails, so each fault's message is printed for
+block B even where block A fails as well.
 
 LEF
 ---
 
-``make lef`` writes build/lef/mirror_b.lef with Magic's ``lef write -hide`` from the GDS, whose pin labels become
-the ports. lef/mirror_b.lef is the committed copy; the [[rebuilt]] entry holds it equal to the one just built, and
+``make lef`` writes build/lef/mirror_a.lef and build/lef/mirror_b.lef with Magic's ``lef write -hide`` from the GDS,
+whose pin labels become the ports. lef/mirror_a.lef and lef/mirror_b.lef are the committed copies; the [[rebuilt]] entry holds it equal to the one just built, and
 signoff's lef check holds it to the layout.
+
+Block A
+-------
+
+Block A (design/mirror_a.json, cell mirror_a) is the conventional mirror, drawn by the same script as block B:
+``python layout/mirror.py design/mirror_a.json build/gds/mirror_a.gds``, which ``make build/gds/mirror_a.gds`` runs
+after layout/devices.tcl. It has block B's common-centroid array of M1 and M2 (the same rows, order and pitch), its
+dummies and its p-tap guard ring to VSS. What differs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - block A
+   * - M3
+     - 22 fingers of nfet_01v8_lvt 5/0.35 um with shared strips, drains on the outer strips as in B, but in the
+       p-substrate (place ``cascode``): no deep n-well, no n-well ring and no p-tap of its own, the guard ring being
+       its bulk. Its gate pads are joined on metal 1 at both ends of the fingers, and a riser east of them takes the
+       top bar down to the IBIAS track.
+   * - bias row
+     - MC (10 x nfet_01v8 5/4 um, gate on IBIAS) first, as B's capacitor, then MG (3 x nfet_01v8_lvt 5/0.35 um,
+       drain and gate on IBIAS, source VB) and MB (16 x nfet_01v8_lvt 5/0.35 um, diode on VB); tracks IBIAS, VB and
+       VSS, VSS next to the array.
+   * - ports
+     - IIN and IOUT west on met2 and VSS south on met1, as in B; IBIAS east on met2 from its track. No device uses
+       VDD: its port is a met2 stub from the east edge over the ring's east side, one track above IBIAS, that
+       reaches nothing. The schematic's VDD is a port with nothing on it too, and signoff's lvs matches the two as a
+       port on a net of its own; with the stub joined to the ring by one via, in a scratch copy of the GDS, lvs
+       failed with "the ports VDD and VSS are shorted".
+   * - own layout check
+     - Guard ring closed round every transistor and every port at the edge. With no device in a pocket and no deep
+       n-well, the pocket and supply checks have nothing to judge and print a note saying so; a deep n-well in a
+       block whose design places nothing in a pocket still fails (tests/test_layoutcheck.py).
+
+Block A measures 80.03 by 16.925 um, 1354.51 um2 (block B: 83.53 by 20.045 um, 1674.36 um2), the bounding box of
+the top cell in build/gds/mirror_a.gds as built at 55ea1a1, measured with::
+
+    build/venv/bin/python -c "import klayout.db as db; l = db.Layout(); l.read('build/gds/mirror_a.gds'); \
+      b = l.cell('mirror_a').dbbox(); print(b.width(), b.height(), b.width() * b.height())"
+
+``signoff run signoff/mirror.toml --only drc,lvs,pex -j 2`` at 55ea1a1 gives the same mirror_a.area_um2 (1354.5), and
+drc, lvs and pex pass for both cells (wiring 146.8 fF for block A, 185.7 fF for block B).
+
+tests/test_layout.py draws block A and holds that it has no deep n-well and no n-well, one p-tap (the guard ring),
+block B's array rows with a dummy at each end, a report without p-well, and passes the layout check with its two
+notes; a missing, truncated or garbled design file, or one the script cannot draw, fails and writes nothing.
+
+The script
+----------
+
+layout/mirror.py reads the design through wilgm.design and keeps only the checks of what it can draw (two array
+devices alike, one output device in a pocket or in the substrate with an even finger count, a pocket device's body on
+its gate, a substrate cascode's and the bias devices' bodies on VSS). It places, routes and writes the report; the
+parts it draws are in layout/centroid.py (the common-centroid array; not array.py, which would hide Python's own
+module of that name, since the script runs with layout/ first on its path), layout/cascode.py (the output device's
+gate bars and straps, and block A's cascode in the substrate), layout/pocket.py (block B's pocket), layout/bias.py
+(the bias row) and layout/canvas.py (layers, rules and drawing helpers). Each block's device cells are generated into
+build/layout/CELL. Block B's GDS is the same shape for shape and label for label as before the split.
