@@ -6,11 +6,12 @@ from wilgm import montecarlo
 from wilgm.montecarlo import MonteCarloError
 
 
-def runs(folder, values, corner="tt_27"):
+def runs(folder, values, corner="tt_27", values_a=None):
     for number, value in enumerate(values, start=1):
         run = folder / f"{corner}_sample_{number}"
         run.mkdir(parents=True)
-        (run / "command.log").write_text(f"vcas_v = 0.79\ngain_b = {value}\nibias_b_ua = 13.5\n")
+        block_a = 1.0 if values_a is None else values_a[number - 1]
+        (run / "command.log").write_text(f"gain_a = {block_a}\nvcas_b_v = 0.79\ngain_b = {value}\nibias_b_ua = 13.5\n")
     return folder
 
 
@@ -18,7 +19,7 @@ def test_reads_every_sample(tmp_path):
     assert montecarlo.read(runs(tmp_path, [1.01, 0.99, 1.0]), 3) == [1.01, 0.99, 1.0]
 
 
-@pytest.mark.parametrize("text", ["gain_b = nan\n", "gain_b = x\n", "vcas_v = 0.79\n", "gain_b = 1\ngain_b = 1\n"])
+@pytest.mark.parametrize("text", ["gain_b = nan\n", "gain_b = x\n", "vcas_b_v = 0.79\n", "gain_b = 1\ngain_b = 1\n"])
 def test_garbled_sample_fails(tmp_path, text):
     folder = runs(tmp_path, [1.0, 1.0])
     (folder / "tt_27_sample_2" / "command.log").write_text(text)
@@ -82,7 +83,18 @@ def test_command_fails_on_a_missing_folder(tmp_path):
 
 
 def test_command_writes_the_histogram(tmp_path, capsys):
-    folder = runs(tmp_path / "dc", [1.0, 1.01, 0.98, 1.02])
+    folder = runs(tmp_path / "dc", [1.0, 1.01, 0.98, 1.02], values_a=[1.0, 0.995, 1.0, 1.03])
     montecarlo.main([str(folder), "--samples", "4", "--out", str(tmp_path / "out")])
     assert (tmp_path / "out" / "gain_b.png").stat().st_size > 1000
-    assert "worst sample 3 at 0.98000" in capsys.readouterr().out
+    assert (tmp_path / "out" / "gain_a.png").stat().st_size > 1000
+    printed = capsys.readouterr().out
+    assert "gain_b at tt_27, 4 samples" in printed and "worst sample 3 at 0.98000" in printed
+    assert "gain_a at tt_27, 4 samples" in printed and "worst sample 4 at 1.03000" in printed
+
+
+def test_command_fails_without_block_a(tmp_path):
+    folder = runs(tmp_path / "dc", [1.0, 1.01, 0.98])
+    (folder / "tt_27_sample_2" / "command.log").write_text("gain_b = 1.01\n")
+    with pytest.raises(SystemExit) as stop:
+        montecarlo.main([str(folder), "--samples", "3", "--out", str(tmp_path / "out")])
+    assert "gain_a" in str(stop.value.code)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from wilgm import ngspice
 
-FIGURE = "gain_b"
+FIGURES = {"gain_a": "block A", "gain_b": "block B"}
 CORNER = "tt_27"
 Z_975 = 1.959963984540054  # standard normal, 97.5 %
 
@@ -14,7 +14,7 @@ class MonteCarloError(Exception):
     pass
 
 
-def read(folder, samples, figure=FIGURE, corner=CORNER):
+def read(folder, samples, figure="gain_b", corner=CORNER):
     """The figure of every sample run that signoff sim left in folder (one command.log a sample)."""
     values = []
     for number in range(1, samples + 1):
@@ -77,18 +77,18 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--out", default="build/mc")
     arguments = parser.parse_args(argv)
-    try:
-        values = read(arguments.folder, arguments.samples)
-        result = statistics(values)
-    except MonteCarloError as error:
-        sys.exit(f"montecarlo: {error}")
-    Path(arguments.out).mkdir(parents=True, exist_ok=True)
-    file = Path(arguments.out) / f"{FIGURE}.png"
-    histogram(values, file, f"block B {FIGURE} at {CORNER}, {result['count']} mismatch samples")
-    print(f"montecarlo: {FIGURE} at {CORNER}, {result['count']} samples: mean {result['mean']:.5f}, sigma "
-          f"{result['sigma']:.5f} (95 % interval {result['sigma_low']:.5f} to {result['sigma_high']:.5f}), worst "
-          f"sample {result['worst_sample']} at {result['worst']:.5f}; histogram {file}")
-
+    for figure, block in FIGURES.items():
+        try:
+            values = read(arguments.folder, arguments.samples, figure)
+            result = statistics(values)
+        except MonteCarloError as error:
+            sys.exit(f"montecarlo: {error}")
+        Path(arguments.out).mkdir(parents=True, exist_ok=True)
+        file = Path(arguments.out) / f"{figure}.png"
+        histogram(values, file, f"{block} {figure} at {CORNER}, {result['count']} mismatch samples")
+        print(f"montecarlo: {figure} at {CORNER}, {result['count']} samples: mean {result['mean']:.5f}, sigma "
+              f"{result['sigma']:.5f} (95 % interval {result['sigma_low']:.5f} to {result['sigma_high']:.5f}), "
+              f"worst sample {result['worst_sample']} at {result['worst']:.5f}; histogram {file}")
 
 if __name__ == "__main__":
     main()
