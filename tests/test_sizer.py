@@ -3,6 +3,7 @@ import csv
 import io
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -551,8 +552,11 @@ def test_schematic_emitter_draws_the_sized_design():
     design = schematic.load(sized)
     text = schematic.schematic(design, sized)
     for device in design["devices"]:
-        drawn = [line for line in text.splitlines() if f"name={device['name']}_" in line and "model=" in line]
-        assert len(drawn) == device["fingers"], device["name"]
+        drawn = [line for line in text.splitlines() if f"name={device['name']}[" in line and "model=" in line]
+        fingers = [part for line in drawn for part in line.split("name=")[1].split()[0].split(",")]
+        count = sum(int(high) - int(low or high) + 1 for high, low in
+                    (re.fullmatch(r"\w+\[(\d+)(?::(\d+))?\]", part).groups() for part in fingers))
+        assert count == device["fingers"], device["name"]
         assert all(f"W={device['w']:g}" in line and f"L={device['l']:g}" in line for line in drawn)
     assert {"M1", "M2", "M3", "MB", "MS", "MG", "MF"} <= {device["name"] for device in design["devices"]}
 

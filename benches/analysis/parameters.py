@@ -20,6 +20,8 @@ BYPASS = 175e-15
 SAVED = ("gm", "gmbs", "gds", "gbs", "cgg", "cgs", "cgd", "cgb", "cdg", "cdd", "cdb", "csb", "cgso", "cgdo", "cgbo",
          "capbd", "capbs")
 INSTANCE = re.compile(r"^X(M\w+?)_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__\w+)", re.I | re.M)
+# ngspice reads a bracket in an @m path as an index, so xschem's finger names M1[3] become M1_3
+FINGER = re.compile(r"^X(M\w+?)\[(\d+)\]", re.I | re.M)
 
 DECK = """\
 {title}
@@ -143,7 +145,7 @@ def main(argv=None):
     temp = -float(temp[1:]) if temp.startswith("m") else float(temp)
     command = f"python3 benches/analysis/parameters.py --corner {arguments.corner} (after make netlist layout)"
     try:
-        text = NETLIST.read_text()
+        text = FINGER.sub(r"X\1_\2", NETLIST.read_text())
         pockets = pocket.measure(str(GDS), "mirror_b")
         if len(pockets) != 1:
             raise RunError(f"{GDS}: {len(pockets)} pockets, expected one")
