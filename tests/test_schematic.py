@@ -299,26 +299,39 @@ def signed_off(row, corner):
     raise AssertionError(f"{row} at {corner} not in views/values.csv")
 
 
-def test_testbench_netlists_and_runs(tmp_path):
-    # xschem netlists the emitted bench with the block beside it; ngspice runs it at tt
-    assert schematic.main([str(REPO / "design" / "mirror_b.json"), "--out", str(tmp_path)]) == 0
+def bench(tmp_path, cell):
+    """The emitted bench of a block netlisted by xschem beside the block and run by ngspice at tt."""
+    assert schematic.main([str(REPO / "design" / f"{cell}.json"), "--out", str(tmp_path)]) == 0
     home = tmp_path / "home"
     (home / ".xschem").mkdir(parents=True)
     subprocess.run(["xschem", "-q", "-x", "-n", "-s", "--rcfile", str(XSCHEMRC), "-o", str(tmp_path),
-                    "-N", "mirror_b_tb.spice", "mirror_b_tb.sch"],
+                    "-N", f"{cell}_tb.spice", f"{cell}_tb.sch"],
                    cwd=tmp_path, env=dict(os.environ, HOME=str(home)), check=True, capture_output=True, timeout=120)
-    deck = (tmp_path / "mirror_b_tb.spice").read_text()
+    deck = (tmp_path / f"{cell}_tb.spice").read_text()
+    run = subprocess.run(["ngspice", "-b", f"{cell}_tb.spice"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=300)
+    return deck, ngspice.printed(run.stdout, ["gain", "ibias_ua", "bw_mhz"], "testbench")
+
+
+def test_testbench_netlists_and_runs(tmp_path):
+    deck, figures = bench(tmp_path, "mirror_b")
     assert "x1 iin iout ibias vdd_block 0 mirror_b" in deck
     assert "xmref_out[0] nbias nref vdd vdd sky130_fd_pr__pfet_01v8" in deck.lower()
-    run = subprocess.run(["ngspice", "-b", "mirror_b_tb.spice"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=300)
-    figures = ngspice.printed(run.stdout, ["gain", "ibias_ua", "bw_mhz"], "testbench")
     # the schematic has no wiring, pocket junction or NPN: gain within 0.3 % of the extracted block at tt_27,
     # bandwidth above the extracted one and within 25 % of it
     assert figures["gain"] == pytest.approx(signed_off("gain_b", "tt_27"), rel=0.003)
     assert figures["ibias_ua"] == pytest.approx(signed_off("ibias_b", "tt_27"), rel=0.02)
     extracted = signed_off("bw_b", "tt_27")
     assert extracted < figures["bw_mhz"] < 1.25 * extracted
+
+
+def test_testbench_runs_block_a(tmp_path):
+    # block A draws no current from VDD, so the bench's bias current is the reference's alone
+    deck, figures = bench(tmp_path, "mirror_a")
+    assert "x1 iin iout ibias vdd_block 0 mirror_a" in deck
+    design = json.loads((REPO / "design" / "mirror_a.json").read_text())
+    assert figures["ibias_ua"] == pytest.approx(design["bias"]["ibias_ua"], rel=0.02)
+    assert 0.98 < figures["gain"] < 1.02 and figures["bw_mhz"] > 0
 
 
 def test_testbench_without_bias_fails(tmp_path):

@@ -132,34 +132,42 @@ class Sheet:
         return root
 
     def nets(self, where):
-        """Each drawn group's net, named where the drawing leaves it unnamed; a short or open pin is refused."""
+        """Each wire's net, with a wire label on each group the drawing leaves unnamed."""
+        for members, net in self.check(where):
+            self.name(members, net)
+        if self.check(where):
+            raise DesignError(f"{where}: wires left unnamed")
+        root = self.groups()
+        names = {root((x, y)): net for x, y, net, *_ in self.labels}
+        return {segment: names.get(root(segment[:2])) for segment in self.segments}
+
+    def check(self, where):
+        """The unnamed groups of wires and their nets; a pin drawn open or a group joining two nets is refused."""
         self.split()
         root = self.groups()
         ends = {(x, y) for x1, y1, x2, y2 in self.segments for x, y in ((x1, y1), (x2, y2))}
+        places = {(x, y) for x, y, *_ in self.labels}
         named = {}
         for x, y, net, *_ in self.labels:
             named.setdefault(root((x, y)), set()).add(net)
         wanted = {}
         for x, y, net, pin in self.pins:
-            if (x, y) not in ends and not any((x, y) == (lx, ly) for lx, ly, *_ in self.labels):
+            if (x, y) not in ends and (x, y) not in places:
                 raise DesignError(f"{where}: pin {pin} drawn open")
             wanted.setdefault(root((x, y)), set()).add(net)
+        unnamed = []
         for group, nets in wanted.items():
-            if len(nets | named.get(group, set())) != 1:
-                raise DesignError(f"{where}: drawing joins {', '.join(sorted(nets | named.get(group, set())))}")
+            found = nets | named.get(group, set())
+            if len(found) != 1:
+                raise DesignError(f"{where}: drawing joins {', '.join(sorted(found))}")
             if group not in named:
-                self.name(group, nets.pop(), root)
-        self.split()
-        root = self.groups()
-        names = {root((x, y)): net for x, y, net, *_ in self.labels}
-        return {segment: names.get(root(segment[:2])) for segment in self.segments}
+                unnamed.append(([segment for segment in self.segments if root(segment[:2]) == group], found.pop()))
+        return unnamed
 
-    def name(self, group, net, root):
+    def name(self, members, net):
         """A wire label on the group's longest wire, at a grid point inside it."""
-        members = [segment for segment in self.segments if root(segment[:2]) == group]
         x1, y1, x2, y2 = max(members, key=lambda segment: abs(segment[2] - segment[0]) + abs(segment[3] - segment[1]))
-        x, y = 10 * round((x1 + x2) / 20), 10 * round((y1 + y2) / 20)
-        self.label(x, y, net, "lab_wire.sym")
+        self.label(10 * round((x1 + x2) / 20), 10 * round((y1 + y2) / 20), net, "lab_wire.sym")
 
     def text(self, where):
         wires = self.nets(where)
