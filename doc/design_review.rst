@@ -87,7 +87,7 @@ lists it is named.
    * - R8
      - Narrow fingers raise the kit's per-instance mismatch.
      - medium
-     - Unit fingers of 2 um; the schematic draws every finger as its own instance, as the layout does. The
+     - Unit fingers of 2 um; the netlist holds every finger as its own instance, as the layout does. The
        sizer takes each finger's threshold sigma from the kit's delvto expression at the drawn W and L.
      - gain_sigma_b on the extracted netlist; tests/test_sizer.py (test_r8_narrow_fingers_raise_the_mismatch
        against a hand calculation from the kit's factors, test_r8_sigma_against_the_monte_carlo against ``make mc``).

@@ -254,7 +254,8 @@ Ports
 Devices
 ~~~~~~~
 
-Every finger is its own instance in the schematic, as in the layout.
+Every finger is its own instance in the netlist, as in the layout; the schematic draws each device once as an
+instance array of its fingers (Schematic, below).
 
 .. list-table::
    :header-rows: 1
@@ -494,6 +495,48 @@ holds supply_b 2 % of its limit below the reference, and the bias row's tracks r
 That order lowers the sized design's supply_b from 0.278 to 0.266 uS but raises the hand-sized block's from 0.277
 to 0.287 uS (a scratch signoff run of design/mirror_b.hand.json with the layout script of d02bc89); the comparison
 above takes the hand-sized block as it was signed off.
+
+Schematic
+---------
+
+``python -m wilgm.schematic`` draws each block from its design file, read through ``wilgm.design``. Each device is
+drawn once, as an xschem instance array of its fingers (``M1[19:0]``), which xschem netlists as one instance a
+finger (``XM1[19]`` to ``XM1[0]``). Devices stacked drain on source through a net that is no port share a column
+(M2 and M3 on X; in block B MB and MG on VB, MS and MF on VCAS; in block A MB and MG on VB). A diode-connected
+bottom device is mirrored to face its partner in the next column and their gates share one wire. Bottom sources drop
+to a ground rail that ends at the VSS pin; bulks and drains on VSS tie to the source beside the device. Drains on IOUT
+and VDD run up to a wire of their own to the pin at the right; IIN and IBIAS are input pins at the left. Gates and
+bulks whose wire would cross the sheet carry a label (VCAS at M3 and MC in block B, IBIAS at M3 and MC in block A,
+VSS at the bulks of stacked devices); a wired net with no pin or label gets one wire label with its name. The emitter
+refuses a drawing in which a pin lands on no wire end or label, or one group of wires holds two nets.
+
+M3 has shared strips, so its outer fingers own whole drain strips and their ad, as, pd and ps differ from the inner
+fingers'. An instance array carries one attribute set, so M3 is drawn as two arrays side by side, ``M3[20:1]`` and
+``M3[21],M3[0]``; an odd finger count gives three, its two outer fingers differing too. A text beside each device
+gives fingers x W/L in um.
+
+ngspice reads a bracket in an ``@m`` path as an index, so benches/analysis/parameters.py renames xschem's finger
+names (``XM1[3]`` to ``XM1_3``) before it prints device parameters.
+
+The views of 1215b92, built on that tree (``make netlist``, ``make build/netlist/mirror_a.spice``, ``make
+build/gds/mirror_b.gds``, ``signoff run signoff/mirror.toml --only lvs -j 1``, ``make testbench`` for each block),
+against the per-finger schematic of a1b1f7f:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - block A
+     - block B
+   * - netlist device lines, sorted, instance names left out
+     - 92, the same as at a1b1f7f
+     - 79, the same as at a1b1f7f
+   * - LVS against the layout
+     - no layout in signoff/mirror.toml
+     - 79 devices and 5 ports match
+   * - testbench: gain, ibias_ua, bw_mhz
+     - 1.00725, 3.147, 271.8
+     - 1.00049, 9.494, 265.1, the same as at a1b1f7f
 
 Testbench
 ---------
