@@ -15,10 +15,9 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export OPENBLAS_CORETYPE := Nehalem
 
-# block A and block B: netlists, layouts, the own layout check and LEF; block B alone has benches, a testbench,
-# a Verilog-A view and the substrate extraction
+# block B alone has a Verilog-A view, a datasheet and the substrate extraction
 CELLS := mirror_a mirror_b
-BENCHED := mirror_b
+POCKETED := mirror_b
 
 .PHONY: all install tables size size-check analysis predict unit netlist schematic testbench layout layout-check lef views views-check datasheet-plots signoff substrate mc test clean
 
@@ -68,7 +67,7 @@ analysis: | $(VENV)/installed
 
 # SCHEMATICS
 # each block's schematic, symbol and testbench (the dc and ac conditions of the bench table)
-schematic: $(BENCHED:%=xschem/%.sch) $(BENCHED:%=xschem/%_tb.sch)
+schematic: $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%_tb.sch)
 
 # committed views, never intermediate files
 .PRECIOUS: xschem/%.sch xschem/%.sym xschem/%_tb.sch
@@ -77,7 +76,7 @@ xschem/%.sch xschem/%.sym xschem/%_tb.sch: design/%.json wilgm/schematic.py | $(
 	$(PYTHON) -m wilgm.schematic $<
 
 # the testbench as a designer runs it from xschem: the schematic's gain, bias current and bandwidth at tt
-testbench: $(BENCHED:%=build/testbench/%_tb.log)
+testbench: $(CELLS:%=build/testbench/%_tb.log)
 
 build/testbench/%_tb.log: xschem/%_tb.sch xschem/%.sch xschem/%.sym
 	mkdir -p $(@D) $${HOME:-/tmp}/.xschem
@@ -97,7 +96,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 # LAYOUT
 # one script draws both blocks; the substrate extraction is block B's alone
-layout: $(CELLS:%=build/gds/%.gds) $(BENCHED:%=build/substrate/%.spice)
+layout: $(CELLS:%=build/gds/%.gds) $(POCKETED:%=build/substrate/%.spice)
 
 # each block's device cells in a folder of its own, since both blocks generate some of the same kinds
 build/gds/%.gds: design/%.json $(wildcard layout/*) wilgm/design.py | $(VENV)/installed
@@ -125,7 +124,7 @@ build/lef/%.lef: build/gds/%.gds layout/lef.tcl
 # VIEWS
 # The Verilog-A model's card comes from views/values.csv, a snapshot of signoff's spec/values.csv that is renewed
 # with the change that moves it; views-check holds the snapshot to the run and the model to the extracted block.
-views: $(BENCHED:%=build/veriloga/%.osdi) build/views/mirror_b.model.spice build/views/datasheet_mirror_b.rst
+views: $(POCKETED:%=build/veriloga/%.osdi) build/views/mirror_b.model.spice build/views/datasheet_mirror_b.rst
 
 build/veriloga/%.osdi: veriloga/%.va
 	mkdir -p $(@D)
