@@ -150,7 +150,11 @@ lists it is named.
      - high
      - One [[bench]] per locked name holds both cells (``cell = ["mirror_a", "mirror_b"]``), and one driver prints
        both blocks' figures and bw_ratio in the same corner run.
-     - not yet (``wilgm:block_a``).
+     - The dc, ac, rout and supply benches hold both cells (benches/mirror.py, doc/block_a.rst). In the signoff
+       run at 835ab3b (``--only drc,lvs,pex,spec``, both extracted cells) every block A row was measured at all 20
+       corners and bw_ratio printed at each (0.965 to 0.989); tests/test_benches.py holds each block's figures in
+       the joint run to a run of that block alone and bw_ratio to their quotient. Step and ripple still hold
+       block B only (``wilgm:bench_step``, ``wilgm:bench_ripple``).
    * - T2
      - A layout check that takes every nfet with its bulk on its gate net for a tied device finds the array's
        dummies (gate and bulk on VSS) outside any pocket, and fails on the clean block.
@@ -186,7 +190,9 @@ lists it is named.
      - medium
      - The dc bench counts IBIAS plus the block's current from VDD (ibias_b_ua).
      - block B: ibias_b at all 15 corners, and tests/test_benches.py, which holds ibias_b_ua to the current
-       balance at the block's terminals in a second deck. Block A: not yet (``wilgm:block_a``). The sizer counts
+       balance at the block's terminals in a second deck. Block A: ibias_a_ua is IBIAS plus its current from VDD, which
+       has no device on it, 3.09 to 3.18 uA over the 20 corners (signoff run at 835ab3b), held within 1e-4 of the
+       pin current of a deck written out by hand (tests/test_benches.py). The sizer counts
        IBIAS, MF's current and the NPN's collector current (tests/test_sizer.py,
        test_bias_current_counts_the_follower_and_the_npn, within 1 % of the signed-off ibias_b at fs_85).
    * - B1

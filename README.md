@@ -2,7 +2,8 @@
 
 wilgm sizes current-mode sensor inputs on SKY130 at 1.8 V and ships the sized blocks as signed-off layouts. The first
 release is a 50 uA NMOS cascode current mirror in two variants. Block B has its cascode in a deep n-well pocket with the
-cascode's gate tied to its p-well; block A is the conventional mirror and is not built yet.
+cascode's gate tied to its p-well; block A is the conventional mirror with block B's devices and a bias branch of
+its own (doc/block_a.rst).
 
 ## Set-up
 
