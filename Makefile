@@ -46,15 +46,20 @@ build/tables/built: wilgm/sweep.py wilgm/tables.py wilgm/npn.py wilgm/raw.py wil
 	touch $@
 
 # SIZER
-# block B from the specification, the tables and design/sizer_b.toml; design/mirror_b.json stays the built design
-SIZER_INPUTS := wilgm/sizer.py wilgm/analysis.py wilgm/mismatch.py wilgm/junction.py design/sizer_b.toml \
+# block B from the specification, the tables and design/sizer_b.toml, then block A's bias branch under the built
+# block B's M1, M2, M3 and MC from design/sizer_a.toml; design/mirror_a.json and design/mirror_b.json stay the
+# built designs
+SIZER_INPUTS := wilgm/sizer.py wilgm/sizer_a.py wilgm/analysis.py wilgm/mismatch.py wilgm/junction.py \
+  wilgm/design.py design/sizer_b.toml design/sizer_a.toml design/mirror_b.json design/mirror_a.json \
   signoff/mirror.limits.toml signoff/mirror.toml
 
 size: build/tables/built $(SIZER_INPUTS) | $(VENV)/installed
 	$(PYTHON) -m wilgm.sizer
+	$(PYTHON) -m wilgm.sizer --settings design/sizer_a.toml
 
 size-check: build/tables/built $(SIZER_INPUTS) | $(VENV)/installed
 	$(PYTHON) -m wilgm.sizer --check
+	$(PYTHON) -m wilgm.sizer --settings design/sizer_a.toml --check
 
 # SMALL-SIGNAL MODEL
 # parameter sets from benches/analysis/parameters.py, held to ngspice's .ac

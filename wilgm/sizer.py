@@ -83,7 +83,9 @@ def corner_entries(path):
     return document, corners
 
 
-def specification(limits=LIMITS, cell="mirror_b"):
+def specification(limits=LIMITS, cell="mirror_b", figures=None, sigma_figure="sigma_b"):
+    """The corners and the rows of one cell; figures names each row's predicted figure (ROW_FIGURES by default)."""
+    figures = ROW_FIGURES if figures is None else figures
     document, corners = corner_entries(limits)
     if not corners:
         raise SizerError(f"{limits}: no corners")
@@ -94,7 +96,7 @@ def specification(limits=LIMITS, cell="mirror_b"):
         name, figure = entry.get("name"), entry.get("figure")
         if not isinstance(name, str) or not isinstance(figure, str):
             raise SizerError(f"{limits}: a row without name or figure: {entry}")
-        predicted = "sigma_b" if entry.get("statistic") == "sigma" else ROW_FIGURES.get(figure)
+        predicted = sigma_figure if entry.get("statistic") == "sigma" else figures.get(figure)
         for bound in ("min", "max"):
             if bound in entry and (isinstance(entry[bound], bool) or not isinstance(entry[bound], (int, float))):
                 raise SizerError(f"{limits}: {name} {bound} = {entry[bound]!r} is not a number")
@@ -1778,22 +1780,30 @@ def keep_freed_memory():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m wilgm.sizer", description="size block B from the tables")
+    parser = argparse.ArgumentParser(prog="python -m wilgm.sizer", description="size block A or B from the tables")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--config", default=str(CONFIG), help="the sign-off configuration, for its supply crossings")
     parser.add_argument("--settings", default=str(SETTINGS))
-    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--out", help=f"the sized file, {OUT} for block B")
     parser.add_argument("--kit", default=KIT)
     parser.add_argument("--tables", default=str(tables.ROOT))
     parser.add_argument("--evaluate", help="predict the figures of this design file instead of sizing")
     parser.add_argument("--schematic", action="store_true", help="with --evaluate, predict without the wiring")
     parser.add_argument("--check", action="store_true", help="size, and fail unless --out holds the same")
     arguments = parser.parse_args(argv)
+    if arguments.schematic and not arguments.evaluate:
+        sys.exit("size: --schematic predicts a design file given with --evaluate")
+    try:
+        cell = settings(arguments.settings).get("cell")
+    except SizerError as error:
+        sys.exit(f"size: {error}")
+    if cell == "mirror_a":
+        from wilgm import sizer_a
+        return sizer_a.main(arguments)
+    arguments.out = arguments.out or str(OUT)
 
     started = time.monotonic()
     try:
-        if arguments.schematic and not arguments.evaluate:
-            raise SizerError("--schematic predicts a design file given with --evaluate")
         evaluator = Evaluator(arguments.limits, arguments.settings, arguments.kit, arguments.tables,
                               arguments.schematic, arguments.config)
         if arguments.evaluate:
