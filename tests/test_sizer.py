@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from wilgm import mismatch, ngspice, npn, sizer, tables
+from wilgm import mismatch, ngspice, npn, sizer, sizer_a, tables
 from wilgm.kit import model_library
 
 REPO = Path(__file__).resolve().parents[1]
@@ -932,3 +932,261 @@ def test_reference_output_by_hand(evaluator):
 def optimize_root(function):
     from scipy import optimize
     return optimize.brentq(function, 0.2, 1.8, xtol=1e-9)
+
+
+# BLOCK A
+SETTINGS_A = REPO / "design" / "sizer_a.toml"
+BLOCK_A = json.loads((REPO / "design" / "mirror_a.json").read_text())
+SIZED_A = REPO / "design" / "mirror_a.sized.json"
+# ngspice on block A's schematic devices at tt_27, IIN 50 uA, Vout 0.9 V, IBIAS 3.17 uA from the pfet reference
+# (the runs behind design/mirror_a.json's hand sizing, doc/sizer.rst)
+SIMULATED_A = {"gain_a": 1.0072, "vcas_v": 0.937, "vx_v": 0.374, "vb_v": 0.403, "vgs1_v": 0.672, "vmin_a_v": 0.340}
+
+
+@pytest.fixture(scope="module")
+def evaluator_a():
+    return sizer_a.Evaluator(LIMITS, SETTINGS_A, root=REPO / "build" / "tables")
+
+
+@pytest.fixture(scope="module")
+def schematic_a():
+    return sizer_a.Evaluator(LIMITS, SETTINGS_A, root=REPO / "build" / "tables", schematic=True)
+
+
+@pytest.fixture(scope="module")
+def hand_a(schematic_a):
+    return schematic_a.figures(BLOCK_A)
+
+
+def test_block_a_rows_and_corners(evaluator_a):
+    names = {row["name"]: row for row in evaluator_a.rows}
+    assert names["gain_a"]["figure"] == "gain_a" and names["gain_sigma_a"]["figure"] == "sigma_a"
+    assert names["ibias_a"]["kind"] == "stretch" and names["ibias_a"]["max"] == 15
+    assert not any(name.endswith("_b") for name in names)
+    assert len(evaluator_a.corners) == 20
+
+
+@pytest.mark.parametrize("figure, tolerance", [("vcas_v", 0.005), ("vx_v", 0.005), ("vb_v", 0.005),
+                                               ("vgs1_v", 0.005)])
+def test_block_a_operating_point_against_ngspice(hand_a, figure, tolerance):
+    assert hand_a["tt_27"][figure] == pytest.approx(SIMULATED_A[figure], abs=tolerance)
+
+
+def test_block_a_gain_error_against_ngspice(hand_a):
+    # the error Iout/Iin - 1 within 0.1 % of the ratio, its sign included
+    assert hand_a["tt_27"]["gain_a"] - 1 == pytest.approx(SIMULATED_A["gain_a"] - 1, abs=0.001)
+
+
+def test_block_a_compliance_errs_high(hand_a):
+    # the tables' 0.1 V steps of VDS in M3's triode region put vmin 15 mV above ngspice at tt_27
+    assert 0 <= hand_a["tt_27"]["vmin_a_v"] - SIMULATED_A["vmin_a_v"] <= 0.03
+
+
+def test_block_a_operating_point_by_hand(schematic_a, hand_a):
+    # each node's currents from the tables directly: MB and MG carry IBIAS, M2 and M3 the same current
+    corner = schematic_a.corners["tt_27"]
+    parts = {device["name"]: device for device in BLOCK_A["devices"]}
+    found = hand_a["tt_27"]
+    vb, vcas, x, vgs1 = found["vb_v"], found["vcas_v"], found["vx_v"], found["vgs1_v"]
+
+    def current(name, vgs, vds, vbs):
+        device = parts[name]
+        table = corner.table(device["model"])
+        return device["fingers"] * table.lookup("id", device["w"], device["l"], vgs, vds, vbs)
+    assert current("MB", vb, vb, 0.0) == pytest.approx(3.17e-6, rel=1e-4)
+    assert current("MG", vcas - vb, vcas - vb, -vb) == pytest.approx(3.17e-6, rel=1e-4)
+    assert current("M1", vgs1, vgs1, 0.0) == pytest.approx(50e-6, rel=1e-4)
+    output = current("M3", vcas - x, 0.9 - x, -x)
+    assert current("M2", vgs1, x, 0.0) == pytest.approx(output, rel=1e-4)
+    assert output / 50e-6 == pytest.approx(found["gain_a"], rel=1e-4)
+    # with M3's body on X instead of VSS the same X would pass more current
+    assert current("M3", vcas - x, 0.9 - x, 0.0) > 1.02 * output
+
+
+def test_block_a_substrate_table_covers_the_bias(schematic_a, hand_a):
+    # M3's VBS is -X and MG's -VB, both inside the substrate range of the nfet_01v8_lvt tables
+    axis = schematic_a.corners["fs_m40"].table("nfet_01v8_lvt").axes["vbs"]
+    deepest = max(max(figures["vx_v"], figures["vb_v"]) for figures in hand_a.values())
+    assert axis[0] < -deepest < 0 <= axis[-1]
+
+
+def test_block_a_has_no_body_current_and_draws_ibias_only(schematic_a, hand_a):
+    for corner, figures in hand_a.items():
+        assert figures["ibias_a_ua"] == 3.17
+        assert not any(name.startswith("ibody") for name in figures)
+        assert figures["ibias_headroom_a_v"] == schematic_a.corners[corner].vdd - figures["vcas_v"]
+    assert hand_a["fs_m40_1v62"]["ibias_headroom_a_v"] == pytest.approx(1.62 - 1.143, abs=0.005)
+
+
+@pytest.mark.parametrize("text, message", [(None, "No such file"), ("[search\n", "garbled"),
+                                           ('cell = "mirror_c"\n', "expected 'mirror_a'"),
+                                           ('cell = "mirror_a"\n', r"no \[conditions\]")])
+def test_broken_block_a_settings_fail(tmp_path, text, message):
+    path = tmp_path / "sizer_a.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sizer.SizerError, match=message):
+        sizer_a.Evaluator(LIMITS, path, root=REPO / "build" / "tables")
+
+
+@pytest.mark.parametrize("text, message", [(None, "No such file"), ("[search\n", "garbled")])
+def test_command_line_broken_block_a_settings_fail(tmp_path, text, message):
+    path = tmp_path / "sizer_a.toml"
+    if text is not None:
+        path.write_text(text)
+    result = subprocess.run([sys.executable, "-m", "wilgm.sizer", "--settings", str(path), "--evaluate",
+                             str(REPO / "design" / "mirror_a.json")], cwd=REPO, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode != 0 and message in result.stderr
+
+
+def test_block_a_design_without_its_bias_branch_fails(schematic_a):
+    broken = copy.deepcopy(BLOCK_A)
+    broken["devices"] = [device for device in broken["devices"] if device["name"] != "MG"]
+    with pytest.raises(sizer.SizerError, match="lacks MG"):
+        schematic_a.figures(broken)
+
+
+def test_block_a_keeps_block_b_main_path(tmp_path):
+    built = {device["name"]: device for device in BUILT["devices"]}
+    main = sizer_a.main_path(REPO / "design" / "mirror_b.json")
+    choice = {"mg_model": "nfet_01v8_lvt", "mg_w": 5.0, "mg_l": 0.35, "mg_n": 3, "mb_model": "nfet_01v8_lvt",
+              "mb_w": 5.0, "mb_l": 0.35, "mb_n": 16, "ibias_ua": 3.17}
+    design = sizer_a.build(main, choice)
+    parts = {device["name"]: device for device in design["devices"]}
+    for name in ("M1", "M2", "M3", "MC"):
+        for key in ("model", "w", "l", "fingers", "d", "s"):
+            assert parts[name][key] == built[name][key], (name, key)
+    assert (parts["M3"]["g"], parts["M3"]["b"], parts["M3"]["place"], parts["MC"]["g"]) == \
+        ("IBIAS", "VSS", "cascode", "IBIAS")
+    # the hand-sized block A is that design
+    assert {key: value for key, value in design.items() if key != "method"} == \
+        {key: value for key, value in BLOCK_A.items() if key != "method"}
+
+    # a changed block B changes block A's main path
+    changed = copy.deepcopy(BUILT)
+    next(device for device in changed["devices"] if device["name"] == "M2")["fingers"] = 22
+    path = tmp_path / "mirror_b.json"
+    path.write_text(json.dumps(changed))
+    parts = {device["name"]: device for device in sizer_a.build(sizer_a.main_path(path), choice)["devices"]}
+    assert parts["M2"]["fingers"] == 22
+
+
+def test_block_a_main_path_missing_or_incomplete_fails(tmp_path):
+    with pytest.raises(sizer.SizerError, match="cannot read"):
+        sizer_a.main_path(tmp_path / "none.json")
+    changed = copy.deepcopy(BUILT)
+    changed["devices"] = [device for device in changed["devices"] if device["name"] != "MC"]
+    path = tmp_path / "mirror_b.json"
+    path.write_text(json.dumps(changed))
+    with pytest.raises(sizer.SizerError, match="lacks MC"):
+        sizer_a.main_path(path)
+
+
+def test_sized_block_a_holds_the_built_block_b_devices():
+    sized = json.loads(SIZED_A.read_text())
+    assert sized["generated"].startswith("generated by make size")
+    assert list(sized)[0] == "generated"
+    built = {device["name"]: device for device in BUILT["devices"]}
+    parts = {device["name"]: device for device in sized["devices"]}
+    for name in ("M1", "M2", "M3", "MC"):
+        assert all(parts[name][key] == built[name][key] for key in ("model", "w", "l", "fingers")), name
+    assert 5.0 <= sized["bias"]["ibias_ua"] <= 10.0
+    assert round(sized["bias"]["ibias_ua"], 2) == sized["bias"]["ibias_ua"]
+
+
+@pytest.mark.parametrize("first, second", [(160.0, 190.0), (190.0, 160.0)])
+def test_block_a_worst_bandwidth_in_both_orders(evaluator_a, first, second):
+    figures = {"tt_27": {"bw_a_mhz": first}, "fs_85": {"bw_a_mhz": second}}
+    entries = [entry for entry in evaluator_a.violations(BLOCK_A, figures) if entry[0]["kind"] != "target"]
+    found = sizer_a.cost(evaluator_a, BLOCK_A, entries, min(value["bw_a_mhz"] for value in figures.values()))
+    area = sizer.area(BLOCK_A, evaluator_a.setting["layout"])
+    assert found == pytest.approx(-160.0 + 0.01 * area, abs=1e-5)
+
+
+@pytest.mark.parametrize("first, second", [(0.975, 1.0), (1.0, 0.975)])
+def test_block_a_worst_gain_in_both_orders(evaluator_a, first, second):
+    figures = {"tt_27": {"gain_a": first, "bw_a_mhz": 200.0}, "fs_85": {"gain_a": second, "bw_a_mhz": 200.0}}
+    found = sizer_a.cost(evaluator_a, BLOCK_A, evaluator_a.violations(BLOCK_A, figures), 200.0)
+    assert found == pytest.approx(sizer.INFEASIBLE_COST * (1 + 0.005 / 0.98), rel=1e-6)
+
+
+@pytest.mark.parametrize("name, bound, limit", [("gain_a", "min", 0.98), ("gain_a", "max", 1.02),
+                                                ("gain_sigma_a", "max", 0.02), ("bw_a", "min", 150),
+                                                ("rout_a", "min", 1), ("vmin_a", "max", 0.5),
+                                                ("supply_a", "max", 2), ("ibias_a", "max", 15),
+                                                ("flat_a", "max", 3)])
+def test_block_a_just_past_each_limit(evaluator_a, name, bound, limit):
+    row = next(row for row in evaluator_a.rows if row["name"] == name)
+    assert row[bound] == limit
+    for scale, missed in ((1.001, True), (0.999, False)):
+        value = limit * (scale if bound == "max" else 2 - scale)
+        entries = [entry for entry in evaluator_a.violations(BLOCK_A, {"tt_27": {row["figure"]: value}})
+                   if entry[0] is row and entry[4] == bound]
+        assert len(entries) == 1 and (entries[0][3] > 0) == missed
+
+
+@pytest.mark.parametrize("scale, missed", [(1.002, True), (0.998, False)])
+def test_block_a_just_past_the_pin_headroom(evaluator_a, scale, missed):
+    entries = [entry for entry in evaluator_a.violations(BLOCK_A, {"fs_m40_1v62": {"ibias_pin_v": 1.32 * scale}})
+               if entry[0]["name"] == "ibias_headroom (C1)"]
+    assert len(entries) == 1 and entries[0][0]["kind"] == "binding" and (entries[0][3] > 0) == missed
+
+
+@pytest.fixture(scope="module")
+def sized_a_figures(evaluator_a):
+    design = sizer.design_file(SIZED_A)
+    return design, evaluator_a.figures(design)
+
+
+def test_block_a_screen_agrees_with_the_full_model(evaluator_a, sized_a_figures):
+    design, full = sized_a_figures
+    screen = sizer_a.Screen(evaluator_a, sizer_a.main_path(REPO / "design" / "mirror_b.json"))
+    parts = {device["name"]: device for device in design["devices"]}
+    choice = {f"{role}_{key}": parts[name][size] for role, name in (("mg", "MG"), ("mb", "MB"))
+              for key, size in (("model", "model"), ("w", "w"), ("l", "l"), ("n", "fingers"))}
+    choice["ibias_ua"] = design["bias"]["ibias_ua"]
+    screened = screen.figures([choice])[0]
+    for corner, figures in full.items():
+        assert screened[corner]["vcas_v"] == pytest.approx(figures["vcas_v"], abs=1e-3), corner
+        assert screened[corner]["gain_a"] == pytest.approx(figures["gain_a"], abs=1e-3), corner
+        assert screened[corner]["vmin_a_v"] == pytest.approx(figures["vmin_a_v"], abs=5e-3), corner
+        assert screened[corner]["bw_a_mhz"] == pytest.approx(figures["bw_a_mhz"], rel=0.01), corner
+
+
+def test_block_a_check_passes_on_the_committed_file(evaluator_a, sized_a_figures, tmp_path):
+    design, figures = sized_a_figures
+    path = tmp_path / "sized.json"
+    path.write_text(SIZED_A.read_text())
+    sizer_a.check(path, evaluator_a, design, figures)
+
+
+def test_block_a_check_fails_on_a_figure_off_in_its_last_digit(evaluator_a, sized_a_figures, tmp_path):
+    design, figures = sized_a_figures
+    committed = json.loads(SIZED_A.read_text())
+    value = committed["predicted"]["tt_27"]["vcas_v"]
+    committed["predicted"]["tt_27"]["vcas_v"] = round(value + 0.001, 3)
+    path = tmp_path / "sized.json"
+    path.write_text(json.dumps(committed))
+    with pytest.raises(sizer.SizerError, match=r"predicted.tt_27.vcas_v"):
+        sizer_a.check(path, evaluator_a, design, figures)
+
+
+@pytest.mark.parametrize("text, message", [(None, "No such file"), ("{", "garbled"),
+                                           ('{"cell": "mirror_a"}', "lacks")])
+def test_block_a_check_fails_on_a_missing_or_garbled_file(evaluator_a, sized_a_figures, tmp_path, text, message):
+    design, figures = sized_a_figures
+    path = tmp_path / "sized.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sizer.SizerError, match=message):
+        sizer_a.check(path, evaluator_a, design, figures)
+
+
+def test_block_a_check_fails_on_another_design(evaluator_a, sized_a_figures, tmp_path, capsys):
+    design, figures = sized_a_figures
+    other = copy.deepcopy(design)
+    other["bias"]["ibias_ua"] = round(design["bias"]["ibias_ua"] + 1.0, 2)
+    with pytest.raises(sizer.SizerError, match="another design"):
+        sizer_a.check(SIZED_A, evaluator_a, other, figures)
+    assert "cost" in capsys.readouterr().out

@@ -489,13 +489,19 @@ class Screen:
 
 
 # DESIGN
+def read_design(path, what="design"):
+    """A design file through the emitter's reader, refused when garbled."""
+    try:
+        found = design_reader.load(path)
+    except design_reader.DesignError as error:
+        raise SizerError(f"{what}: {error}") from None
+    return {key: found[key] for key in sizer.DESIGN_KEYS if key in found}
+
+
 def main_path(path):
     """Block B's M1, M2, M3 and MC and its dummies, as block A takes them: M3's gate on the IBIAS pin, its body on
     VSS, outside any pocket, and MC on the pin."""
-    try:
-        built = design_reader.load(path)
-    except design_reader.DesignError as error:
-        raise SizerError(str(error)) from None
+    built = read_design(path, "main path")
     parts = devices(built)
     missing = [name for name in KEPT if name not in parts]
     if missing:
@@ -565,7 +571,7 @@ def size(evaluator, log=sys.stdout):
           f"{time.monotonic() - started:.1f} s", file=log)
 
     # GLOBAL, on the screened figures
-    start = encode(sizer.design_file(search["start"], "start"), search) if search.get("start") else None
+    start = encode(read_design(search["start"], "start"), search) if search.get("start") else None
     judged = []
 
     def costs(vectors):
@@ -681,7 +687,7 @@ def main(arguments):
         evaluator = Evaluator(arguments.limits, arguments.settings, arguments.kit, arguments.tables,
                               arguments.schematic, arguments.config)
         if arguments.evaluate:
-            design = sizer.design_file(arguments.evaluate)
+            design = read_design(arguments.evaluate)
         else:
             design = size(evaluator)
         per_corner = evaluator.figures(design)
@@ -709,8 +715,8 @@ def main(arguments):
         return
     start = evaluator.setting["search"].get("start")
     if start:
-        print(f"size: cost {score(evaluator, design)[0]:.3f} against {score(evaluator, sizer.design_file(start))[0]:.3f} "
-              f"for {start}")
+        own = score(evaluator, read_design(start, "start"))[0]
+        print(f"size: cost {score(evaluator, design)[0]:.3f} against {own:.3f} for {start}")
     if arguments.check:
         try:
             check(out, evaluator, design, per_corner)
