@@ -1190,3 +1190,23 @@ def test_block_a_check_fails_on_another_design(evaluator_a, sized_a_figures, tmp
     with pytest.raises(sizer.SizerError, match="another design"):
         sizer_a.check(SIZED_A, evaluator_a, other, figures)
     assert "cost" in capsys.readouterr().out
+
+
+def test_block_a_screened_cost_is_the_cost_of_its_figures(evaluator_a):
+    screen = sizer_a.Screen(evaluator_a, sizer_a.main_path(REPO / "design" / "mirror_b.json"))
+    base = {"mg_model": "nfet_01v8_lvt", "mg_w": 5.0, "mg_l": 0.35, "mg_n": 3, "mb_model": "nfet_01v8_lvt",
+            "mb_w": 5.0, "mb_l": 0.35, "mb_n": 16, "ibias_ua": 5.0}
+    # met, a stretch row's figure moved, a binding row missed (VCAS too high for vmin and the pin), no node
+    choices = [base, dict(base, mb_n=9, mg_l=0.75, mg_n=6, ibias_ua=5.07),
+               dict(base, mb_model="nfet_01v8", mb_l=4.0, mb_n=1, ibias_ua=10.0),
+               dict(base, mg_model="nfet_01v8", mg_w=1.0, mg_l=4.0, mg_n=1, mb_model="nfet_01v8", mb_w=1.0,
+                    mb_l=4.0, mb_n=1, ibias_ua=10.0)]
+    found = screen.costs(choices)
+    assert found[2] > sizer.INFEASIBLE_COST and found[3] == 1e6
+    for choice, screened, figures in zip(choices, found, screen.figures(choices)):
+        if figures is None:
+            continue
+        design = sizer_a.build(screen.main, choice)
+        expected = sizer_a.cost(evaluator_a, design, evaluator_a.violations(design, figures),
+                                min(value["bw_a_mhz"] for value in figures.values()))
+        assert screened == pytest.approx(expected, abs=1e-5)

@@ -391,11 +391,11 @@ class Screen:
         columns, elements = path_figures(main, group, setting, member[good], vcas[good], wiring)
         elements["r_b"] = numpy.full(int(good.sum()), SCREEN_R_B)
         columns.update(small_signal_figures(elements, {}, setting))
-        self.columns = {}
+        self.columns_grid = {}
         for name, values in columns.items():
             whole = numpy.full(member.size, numpy.nan)
             whole[good] = values
-            self.columns[name] = whole.reshape(corners, self.levels.size)
+            self.columns_grid[name] = whole.reshape(corners, self.levels.size)
         self.curves = {}
 
     def curve(self, model, width, length):
@@ -450,42 +450,81 @@ class Screen:
             found[here] = numpy.where(inside, voltage, numpy.nan)
         return found
 
-    def figures(self, choices):
-        """Per choice, its screened figures at each corner, or None where a node has no solution."""
+    def columns(self, choices):
+        """Each screened figure of the choices, (choices, corners), and whether each choice has every node."""
         ibias = numpy.array([choice["ibias_ua"] for choice in choices]) * 1e-6
         vb = self.voltages(choices, "mb", ibias / numpy.array([choice["mb_n"] for choice in choices]))
         shift = self.voltages(choices, "mg", ibias / numpy.array([choice["mg_n"] for choice in choices]), -vb)
         vcas = vb + shift
+        inside = numpy.isfinite(vcas) & (vcas >= self.levels[0]) & (vcas <= self.levels[-1])
+        level = numpy.where(inside, vcas, self.levels[0])
+        found = {name: numpy.stack([numpy.interp(level[:, corner], self.levels, values[corner])
+                                    for corner in range(values.shape[0])], axis=1)
+                 for name, values in self.columns_grid.items()}
+        found.update(vcas_v=vcas, ibias_pin_v=vcas, ibias_a_ua=numpy.broadcast_to(ibias[:, None] * 1e6, vcas.shape))
+        valid = numpy.all(inside, axis=1) & numpy.all([numpy.all(numpy.isfinite(values), axis=1)
+                                                       for values in found.values()], axis=0)
+        return found, valid
+
+    def figures(self, choices):
+        """Per choice, its screened figures at each corner, or None where a node has no solution."""
+        found, valid = self.columns(choices)
         names = [member.name for member in self.evaluator.group.members]
-        result = []
-        for row, choice in enumerate(choices):
-            levels = vcas[row]
-            if not numpy.all(numpy.isfinite(levels)) or numpy.any(levels < self.levels[0]) or \
-                    numpy.any(levels > self.levels[-1]):
-                result.append(None)
-                continue
-            per_corner = {}
-            for corner, (name, level) in enumerate(zip(names, levels)):
-                figures = {key: float(numpy.interp(level, self.levels, values[corner]))
-                           for key, values in self.columns.items()}
-                figures.update(vcas_v=float(level), ibias_pin_v=float(level), ibias_a_ua=choice["ibias_ua"])
-                per_corner[name] = figures
-            if any(not math.isfinite(value) for figures in per_corner.values() for value in figures.values()):
-                result.append(None)
-                continue
-            result.append(per_corner)
-        return result
+        return [{name: {key: float(values[row, corner]) for key, values in found.items()}
+                 for corner, name in enumerate(names)} if valid[row] else None for row in range(len(choices))]
 
     def costs(self, choices):
-        designs = [build(self.main, choice) for choice in choices]
-        found = []
-        for design, per_corner in zip(designs, self.figures(choices)):
-            if per_corner is None:
-                found.append(1e6)
+        """cost() of each choice's screened figures, on arrays."""
+        found, valid = self.columns(choices)
+        layout = self.evaluator.setting["layout"]
+        areas = numpy.array([sizer.area(build(self.main, choice), layout) for choice in choices])
+        costs = screened_costs(self.evaluator, found, areas)
+        return numpy.where(valid, costs, 1e6)
+
+
+def screened_costs(evaluator, found, areas):
+    """cost() of many designs at once: found holds each figure as (designs, corners) at the evaluator's corners,
+    areas each design's area."""
+    names = list(evaluator.corners)
+    worst = {}
+
+    def add(key, excess):
+        worst[key] = numpy.maximum(worst.get(key, 0.0), numpy.max(excess, axis=1))
+
+    def values_of(figure):
+        return areas[:, None] if figure == "area_um2" else found.get(figure)
+    for row in evaluator.rows:
+        values = None if row["figure"] is None else values_of(row["figure"])
+        if values is None:
+            continue
+        for bound, sense in (("min", -1), ("max", 1)):
+            if row[bound] is not None:
+                add((row["name"], bound, row["kind"]), sense * (values - row[bound]) / abs(row[bound]))
+    for target in evaluator.targets:
+        values = values_of(target["figure"])
+        if values is None:
+            continue
+        if target["corners"] != "all":
+            values = values[:, [index for index, name in enumerate(names) if name in target["corners"]]]
+            if values.shape[1] == 0:
                 continue
-            found.append(cost(self.evaluator, design, self.evaluator.violations(design, per_corner),
-                              min(figures["bw_a_mhz"] for figures in per_corner.values())))
-        return numpy.array(found)
+        for bound, sense in (("min", -1), ("max", 1)):
+            if target[bound] is not None:
+                add((target["name"], bound, "target"), sense * (values - target[bound]) / target["room"][bound])
+    conditions = evaluator.setting["conditions"]
+    if "ibias_pin_v" in found:
+        limit = conditions["rail_low_v"] - conditions["pin_headroom_v"]
+        add(("ibias_headroom (C1)", "max", "binding"), (found["ibias_pin_v"] - limit) / limit)
+    if "m2_margin_250_v" in found:
+        add(("m2_saturated_250 (R10)", "min", "stretch"), -found["m2_margin_250_v"] / sizer.M2_MARGIN_SCALE)
+    objective = evaluator.setting["objective"]
+    binding = sum((excess for (_, _, kind), excess in worst.items() if kind in sizer.HARD), numpy.zeros(len(areas)))
+    weight = {"stretch": objective["mhz_per_stretch"], "target": objective["mhz_per_target"]}
+    soft = sum((weight[kind] * excess for (_, _, kind), excess in worst.items() if kind not in sizer.HARD),
+               numpy.zeros(len(areas)))
+    total = -numpy.min(found["bw_a_mhz"], axis=1) + objective["mhz_per_um2"] * areas + soft
+    total = numpy.where(binding > 0, sizer.INFEASIBLE_COST * (1 + binding), total)
+    return numpy.round(total / sizer.COST_RESOLUTION) * sizer.COST_RESOLUTION
 
 
 # DESIGN
