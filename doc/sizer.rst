@@ -13,7 +13,8 @@ are the sizer's reference.
 
 ``make size`` runs the sizer and writes design/mirror_b.sized.json. The file names the command that made it and
 holds the design in the form of design/mirror_b.json, its estimated area and its predicted figures at all 20
-corners. ``make size-check``, part of ``make``, sizes again and compares the result with the committed file.
+corners. ``make size-check``, part of ``make``, sizes again and compares the result with the committed file. Both
+targets then do the same for block A's bias branch (Block A: bias branch and sizing, at the end of this note).
 
 Regeneration on another host
 ----------------------------
@@ -649,3 +650,238 @@ At the bias ngspice finds there, the tables give M1's current (1/0.5 um fingers,
 and M2's (VDS = 0.232 V) 0.20 % low, 0.66 % of the ratio, which is nearly all of the gap. These lookups were a
 one-off probe of the dc bench's run folder, not kept as a test. Removing the model's wiring takes r10's bandwidth
 at tt_27 from the review's 32 % low (469 against 690 MHz) to 18 % low.
+
+Block A: bias branch and sizing
+-------------------------------
+
+Block A (design/mirror_a.json) is the conventional low-voltage cascode mirror against which block B is judged. It
+keeps the built block B's M1, M2, M3 and MC, with M3's body on VSS and no pocket, and has a bias branch of its own:
+MG, gate and drain on the IBIAS pin and source on VB, stacked on the diode MB. The IBIAS pin is M3's gate, VCAS.
+IBIAS comes from the die's pfet_01v8 4/1 um mirror output, so ibias_a is IBIAS and no body current is drawn.
+``python -m wilgm.sizer --settings design/sizer_a.toml`` runs the block A path of the sizer (wilgm.sizer_a);
+design/sizer_a.toml holds what the specification does not.
+
+Model
+~~~~~
+
+At each of the 20 corners, with n fingers of each device and its table's current per finger:
+
+.. math::
+
+   n_B\,I_{MB}(V_B, V_B, 0) = I_{BIAS}, \qquad
+   n_G\,I_{MG}(V_{CAS} - V_B,\; V_{CAS} - V_B,\; -V_B) = I_{BIAS}
+
+.. math::
+
+   I_{M2}(V_{GS1}, X, 0) = I_{M3}(V_{CAS} - X,\; V_{out} - X,\; -X), \qquad I_{out} = I_{M3}
+
+VGS1 comes from IIN as in block B. X is found by Newton's method inside a bracket that each step narrows. Each
+argument list is (VGS, VDS, VBS), and M3 is read from the tables' substrate range (VBS from -1.2 to 0 V; the designs
+here need -0.53 V at most, VB of the sized design at fs_m40). There is no junction, NPN or body current. Since X = V_GS,MB + (V_GS,MG -
+V_GS3), MG run at about M3's current density and at about M3's body bias (-VB against -X) cancels most of the bracket,
+so X follows MB's diode over process and temperature.
+
+The small-signal figures use the block A form of doc/analysis.rst (body on VSS). The bias branch and the reference
+give VCAS its resistance to AC ground and its capacitance:
+
+.. math::
+
+   r_b = \left(\frac{1}{Z} + g_{ref}\right)^{-1}, \qquad
+   Z = \frac{1}{g_B} + \frac{1 + g_{mb,G}/g_B}{g_{m,G} + g_{ds,G}}, \qquad g_B = g_{m,B} + g_{ds,B}
+
+c_vcas holds MC, M3's Cgb, MG's Cgs, Cgb and Cdb (its Cgs taken to ground, as VB sits at MB's 1/gm), the
+reference's Cgd + Cdb at its VSD (VDD less the pin) and the wiring. VDD drives VCAS through g_ref + s (C_ref +
+C_ibias,vdd), and X and IIN through their wiring to VDD; supply_a is the largest |dIout/dVDD| up to 10 MHz. The
+pin must sit at most 1.32 V, 0.3 V below the rail's 1.62 V, at every corner, as block B's hard row
+ibias_headroom_b; M2's margin at 250 uA is weighed as for block B (R10). Block A has no layout yet, so its wiring
+is block B's hand-sized layout's without the pocket, and its area is block B's estimate.
+
+Against the hand sizing's ngspice runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The schematic runs behind the hand sizing (M1, M2, M3, MG, MB and the pfet reference, IIN 50 uA, Vout 0.9 V,
+VDD 1.8 V, no MC and no wiring; the hand sizing's numbers) against ``python -m wilgm.sizer --settings
+design/sizer_a.toml --evaluate design/mirror_a.json --schematic`` at c41d730, which prints every corner's figures.
+Each cell is predicted / simulated; voltages in V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain
+     - VCAS
+     - X
+     - VB
+     - VGS1
+     - vmin_a
+   * - tt_27
+     - 1.0065 / 1.0072
+     - 0.938 / 0.937
+     - 0.374 / 0.374
+     - 0.403 / 0.403
+     - 0.673 / 0.672
+     - 0.355 / 0.340
+   * - ss_m40
+     - 1.0127 / 1.0127
+     - 1.119 / 1.117
+     - 0.467 / 0.465
+     - 0.494 / 0.493
+     - 0.730 / 0.729
+     - 0.426 / 0.415
+   * - ff_85
+     - 0.9951 / 0.9969
+     - 0.776 / 0.776
+     - 0.292 / 0.292
+     - 0.322 / 0.322
+     - 0.626 / 0.625
+     - 0.322 / 0.287
+   * - fs_85
+     - 1.0037 / 1.0048
+     - 0.918 / 0.918
+     - 0.355 / 0.355
+     - 0.388 / 0.387
+     - 0.677 / 0.676
+     - 0.342 / 0.331
+   * - sf_m40
+     - 1.0081 / 1.0084
+     - 0.978 / 0.977
+     - 0.402 / 0.402
+     - 0.428 / 0.427
+     - 0.680 / 0.679
+     - 0.379 / 0.361
+   * - fs_m40
+     - 1.0129 / 1.0130
+     - 1.144 / 1.143
+     - 0.477 / 0.476
+     - 0.506 / 0.505
+     - 0.742 / 0.741
+     - 0.437 / 0.426
+   * - sf_85
+     - 0.9932 / 0.9953
+     - 0.750 / 0.750
+     - 0.280 / 0.280
+     - 0.310 / 0.310
+     - 0.613 / 0.613
+     - 0.315 / 0.280
+   * - ss_85
+     - 1.0034 / 1.0039
+     - 0.893 / 0.892
+     - 0.344 / 0.343
+     - 0.376 / 0.376
+     - 0.664 / 0.664
+     - 0.338 / 0.323
+   * - ff_m40
+     - 1.0083 / 1.0089
+     - 1.004 / 1.002
+     - 0.415 / 0.414
+     - 0.440 / 0.439
+     - 0.692 / 0.691
+     - 0.389 / 0.371
+
+Every node is within 2 mV. The gain is within 0.07 % of the ratio at -40 and 27 C and 0.05 to 0.21 % low at 85 C.
+vmin_a comes out 11 to 35 mV high, on the safe side of its max row, most at ff_85 and sf_85. Near vmin M3 sits in
+triode with a VDS of tens of mV, inside the first 0.1 V step of the tables' VDS axis, which would explain an error
+of this sign; no run here isolates it, nor the gain's gap at 85 C. The ngspice runs have no MC, which draws no DC
+current, so the DC figures compare directly; the runs measured no bandwidth, Rout or supply figure.
+tests/test_sizer.py holds the tt_27 nodes within 5 mV and the gain error within 0.1 % of the ratio, vmin_a within
+0 to 30 mV above, and the solved nodes to the tables' own currents (MB and MG carry IBIAS, M2 and M3 the same
+current).
+
+Search
+~~~~~~
+
+M1, M2, M3 and MC are read from the built block B (design/mirror_b.json, ``[search] main_path``), so a change to
+block B moves block A's main path with it. The search chooses MG's and MB's model (nfet_01v8 or nfet_01v8_lvt),
+finger W (1, 2, 4, 5 um) and L (the tables' 11 lengths, 0.15 to 4 um), MG's 1 to 8 fingers, MB's 1 to 24 and
+IBIAS from 5 to 10 uA, the plan's bias budget, well inside ibias_a's 15 uA. The cost is block B's: the worst
+corner's bandwidth less 0.01 MHz a um2, less the stretch rows' and targets' excess, and any design missing a binding
+row or the pin's headroom costs more than every design that meets them.
+
+The main path's figures depend on the bias branch only through VCAS, and its bandwidth hardly at all through r_b
+(0.23 % at the worst corner from 3 kohm to 1 Mohm, 0.1 % for 200 fF more on VCAS, hand-sized block). The search
+therefore screens its designs: the main path is solved once at 91 levels of VCAS (0.5 to 1.4 V in 10 mV) at every
+corner and interpolated, and VB and VCAS come from each diode's current on a 5 mV grid of VGS at each of the
+tables' VBS. Screening leaves out the supply coupling. A fixed-seed differential evolution (20 generations, 2688
+designs in all, as scipy's Sobol start rounds the population of 90 up to 128; deferred updating; started at the
+hand-sized block with IBIAS at 5 uA) and a discrete polish run on
+the screened costs, then IBIAS is scanned in 10 nA steps and the six best screened are solved in full at every
+corner; the lowest full cost is the design. With a 20 mV screening grid the same search ended on a worse design
+(cost -126.26 against -128.18 MHz), so the grid stays at 10 mV.
+
+Result
+~~~~~~
+
+``make size`` at 05fe2c3 sized MG as 6 fingers of nfet_01v8_lvt 5/0.75 um, MB as 9 fingers of nfet_01v8_lvt
+4/0.75 um and IBIAS 5.07 uA (design/mirror_a.sized.json), and the check at 347e480 regenerates the same file. Worst
+corner of each row with the wiring, ``python -m wilgm.sizer --settings design/sizer_a.toml --evaluate`` on each file
+at c41d730:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - hand-sized (design/mirror_a.json)
+     - sized
+   * - gain_a, least
+     - 0.98
+     - 0.9932 (sf_85)
+     - 1.007 (ff_85)
+   * - gain_a, greatest
+     - 1.02
+     - 1.013 (fs_m40)
+     - 1.015 (ss_m40)
+   * - gain_sigma_a
+     - 0.02
+     - 0.0159 (ff_m40)
+     - 0.0159 (ff_m40)
+   * - bw_a
+     - 150 MHz
+     - 196.4 (ss_85)
+     - 197.5 (ss_85)
+   * - rout_a
+     - 1 Mohm
+     - 5.18 (sf_85)
+     - 6.43 (ff_85)
+   * - vmin_a
+     - 0.5 V
+     - 0.437 (fs_m40)
+     - 0.446 (fs_m40)
+   * - supply_a
+     - 2 uS
+     - 0.058 (sf_85)
+     - 0.050 (ss_85)
+   * - pin headroom at 1.62 V
+     - at least 0.3 V
+     - 0.476 (fs_m40)
+     - 0.465 (fs_m40)
+   * - ibias_a (stretch)
+     - 15 uA
+     - 3.17
+     - 5.07
+   * - flat_a (stretch)
+     - 3 %
+     - 11.21 (sf_85)
+     - 6.78 (sf_85)
+   * - M2's margin at 250 uA (R10)
+     - at least 0 V
+     - -0.091 (sf_85)
+     - -0.017 (sf_85)
+   * - area_a, estimate (stretch)
+     - 2500 um2
+     - 1653
+     - 1682
+   * - cost
+     -
+     - -84.39 MHz
+     - -128.18 MHz
+
+The sized branch holds VCAS higher at hot corners (0.819 against 0.750 V at sf_85), which lifts X there: flat_a
+and M2's margin at 250 uA improve, while the gain moves up to the target's 1.015 and vmin_a rises by 9 mV. Its lower
+cost comes from the two stretch rows; it is not better on every binding row, and IBIAS 3.17 uA of the hand-sized
+block lies below the search's 5 uA. design/mirror_a.json stays the built design.
+
+One sizing of block A, ``OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 OPENBLAS_CORETYPE=Nehalem taskset -c 7 python -m
+wilgm.sizer --settings design/sizer_a.toml --check`` at 347e480 on core 7 of this machine (AMD EPYC): 6.0 s by the
+sizer's own ``size:`` lines (the main path's grid, reading the tables included, 3.4 s; search and polish 1.9 s; the
+six finalists 0.7 s) and 7.9 s of wall time.
