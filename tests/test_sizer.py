@@ -1210,3 +1210,18 @@ def test_block_a_screened_cost_is_the_cost_of_its_figures(evaluator_a):
         expected = sizer_a.cost(evaluator_a, design, evaluator_a.violations(design, figures),
                                 min(value["bw_a_mhz"] for value in figures.values()))
         assert screened == pytest.approx(expected, abs=1e-5)
+
+
+@pytest.mark.parametrize("first, second", [((160.0, 0.975), (190.0, 1.0)), ((190.0, 1.0), (160.0, 0.975))])
+def test_block_a_screened_worst_in_both_orders(evaluator_a, first, second, monkeypatch):
+    # the targets left out, as the bandwidth's is at tt_27 only
+    monkeypatch.setattr(evaluator_a, "targets", [])
+    corners = len(evaluator_a.corners)
+    bandwidth = numpy.full((2, corners), 200.0)
+    gain = numpy.ones((2, corners))
+    (bandwidth[:, 0], gain[:, 0]), (bandwidth[:, 1], gain[:, 1]) = first, second
+    # the first design's gain stays inside its limits, the second's misses at one corner
+    gain[0, :2] = 1.0
+    found = sizer_a.screened_costs(evaluator_a, {"bw_a_mhz": bandwidth, "gain_a": gain}, numpy.array([1000.0] * 2))
+    assert found[0] == pytest.approx(-160.0 + 10.0, abs=1e-5)
+    assert found[1] == pytest.approx(sizer.INFEASIBLE_COST * (1 + 0.005 / 0.98), rel=1e-6)

@@ -127,8 +127,9 @@ def path_figures(design, group, setting, member, vcas, wiring):
                               numpy.full(count * span.size, vout), numpy.repeat(vcas, span.size))
     sweep = {key: value.reshape(count, span.size) for key, value in points.items()}
     ratio = sweep["iout"] / span
-    columns = {"gain_a": ratio[:, nominal], "vx_v": sweep["x"][:, nominal], "flat_a_pct": numpy.max(
-        numpy.abs(ratio - 1), axis=1) * 100, "gain_1_a": ratio[:, 0], "gain_250_a": ratio[:, -1]}
+    columns = {"gain_a": ratio[:, nominal], "vx_v": sweep["x"][:, nominal],
+               "flat_a_pct": numpy.max(numpy.abs(ratio - 1), axis=1) * 100,
+               "gain_1_a": ratio[:, 0], "gain_250_a": ratio[:, -1]}
     place = group.place(member)
     parts = devices(design)
     gm, = sizer.totals(group, [(parts["M2"], "gm", sweep["vgs1"][:, -1], sweep["x"][:, -1], 0.0, "substrate")], place)
@@ -259,7 +260,6 @@ class Evaluator:
                         for name, process, temp, vdd in self.corner_list}
         self.group = sizer.Corners(list(self.corners.values()))
         self.cache = {}
-        self.screen = None
 
     def figures(self, design):
         """Figures at every corner, or Infeasible naming what could not be solved."""
