@@ -540,19 +540,24 @@ def read_design(path, what="design"):
 def main_path(path):
     """Block B's M1, M2, M3 and MC and its dummies, as block A takes them: M3's gate on the IBIAS pin, its body on
     VSS, outside any pocket, and MC on the pin."""
-    built = read_design(path, "main path")
+    return main_of(read_design(path, "main path"), path)
+
+
+def main_of(built, where="block B's design", bypass=True):
+    """main_path() of a design of block B; without bypass, a design with no MC is taken as it is."""
     parts = devices(built)
-    missing = [name for name in KEPT if name not in parts]
+    missing = [name for name in KEPT if name not in parts and (bypass or name != "MC")]
     if missing:
-        raise SizerError(f"{path} lacks {', '.join(missing)}")
-    kept = [dict(parts["M1"]), dict(parts["M2"]), dict(parts["M3"], g="IBIAS", b="VSS", place="cascode"),
-            dict(parts["MC"], g="IBIAS")]
+        raise SizerError(f"{where} lacks {', '.join(missing)}")
+    kept = [dict(parts["M1"]), dict(parts["M2"]), dict(parts["M3"], g="IBIAS", b="VSS", place="cascode")]
+    if "MC" in parts:
+        kept.append(dict(parts["MC"], g="IBIAS"))
     return {"devices": kept, "dummies": dict(built["dummies"])}
 
 
 def build(main, choice, method=COMMAND):
     """A design of block A from the main path and a choice of its bias branch."""
-    first, output, cascode, bypass = (dict(device) for device in main["devices"])
+    first, output, cascode, *bypass = (dict(device) for device in main["devices"])
     branch = [
         {"name": "MG", "model": choice["mg_model"], "w": choice["mg_w"], "l": choice["mg_l"],
          "fingers": choice["mg_n"], "d": "IBIAS", "g": "IBIAS", "s": "VB", "b": "VSS", "place": "bias"},
@@ -561,7 +566,7 @@ def build(main, choice, method=COMMAND):
     ]
     return {"cell": CELL, "method": method, "ports": list(sizer.PORTS),
             "bias": {"iin_ua": 50, "ibias_ua": round(choice["ibias_ua"], sizer.IBIAS_DIGITS), "vout_v": 0.9},
-            "devices": [first, output, cascode] + branch + [bypass], "dummies": dict(main["dummies"])}
+            "devices": [first, output, cascode] + branch + bypass, "dummies": dict(main["dummies"])}
 
 
 def choices(search):
