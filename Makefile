@@ -180,13 +180,14 @@ mc: netlist layout | $(VENV)/installed
 	$(PYTHON) -m wilgm.montecarlo build/mc/spec/dc --samples $(MC_SAMPLES) --out build/mc
 
 # PREDICTION TEST
-# the sizer's bandwidth, Rout, gain error and compliance at block B's twelve sizing points against ngspice on
-# their schematics, at tt_27 and fs_85 (doc/prediction.rst); the table_swap fault runs the same command by
-# python, since its patched table reader would have make sweep the tables again
-PREDICT_POINTS := tests/cases/predict/points_b.toml
+# the sizer's bandwidth, Rout, gain error and compliance at each block's twelve sizing points against ngspice
+# on their schematics, at tt_27 and fs_85, point a01 and p01 in the same runs and so on (doc/prediction.rst); the
+# table_swap fault runs block B's points by python, since its patched table reader would have make sweep the
+# tables again
+PREDICT_POINTS := tests/cases/predict/points_a.toml tests/cases/predict/points_b.toml
 
 predict: build/tables/built | $(VENV)/installed
-	$(PYTHON) -m wilgm.predict --points $(PREDICT_POINTS) --out build/predict/points_b
+	$(PYTHON) -m wilgm.predict $(PREDICT_POINTS:%=--points %) --out build/predict/points
 
 # TESTS
 # pytest runs one process, so the prediction test shares the cores with it; the sizer's tests read the tables

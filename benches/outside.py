@@ -50,8 +50,9 @@ def run(bench, name, process, vdd, temp, netlist, out, design=None):
                        SIGNOFF_PROCESS=process, SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_SEED="",
                        SIGNOFF_CORNER=name)
     command = [sys.executable, str(ROOT / "benches" / "mirror.py"), bench]
-    if design is not None:
-        command += ["--design", str(Path(design).resolve())]
+    # one design file, or one for each block in the netlist
+    for path in [] if design is None else [design] if isinstance(design, (str, Path)) else design:
+        command += ["--design", str(Path(path).resolve())]
     result = subprocess.run(command, cwd=ROOT,
                             capture_output=True, text=True, env=environment, timeout=600)
     if result.returncode:

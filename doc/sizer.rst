@@ -736,14 +736,15 @@ c_vcas holds MC, M3's Cgb, MG's Cgs, Cgb and Cdb (its Cgs taken to ground, as VB
 reference's Cgd + Cdb at its VSD (VDD less the pin) and the wiring. VDD drives VCAS through g_ref + s (C_ref +
 C_ibias,vdd), and X and IIN through their wiring to VDD; supply_a is the largest |dIout/dVDD| up to 10 MHz. The
 pin must sit at most 1.32 V, 0.3 V below the rail's 1.62 V, at every corner, as block B's hard row
-ibias_headroom_b; M2's margin at 250 uA is weighed as for block B (R10). Block A has no layout yet, so its wiring
-is block B's hand-sized layout's without the pocket, and its area is block B's estimate.
+ibias_headroom_b; M2's margin at 250 uA is weighed as for block B (R10). The wiring is block B's hand-sized
+layout's without the pocket, and the area is block B's estimate; block A's own layout (1354.5 um2) is not yet
+measured into design/sizer_a.toml.
 
 Against the hand sizing's ngspice runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The schematic runs behind the hand sizing (M1, M2, M3, MG, MB and the pfet reference, IIN 50 uA, Vout 0.9 V,
-VDD 1.8 V, no MC and no wiring; the hand sizing's numbers) against ``python -m wilgm.sizer --settings
+VDD 1.8 V, no MC and no wiring; ``python benches/sizing/bias_a.py`` at 3955e4b, doc/block_a.rst) against ``python -m wilgm.sizer --settings
 design/sizer_a.toml --evaluate design/mirror_a.json --schematic`` at c41d730, which prints every corner's figures.
 Each cell is predicted / simulated; voltages in V.
 
@@ -765,14 +766,14 @@ Each cell is predicted / simulated; voltages in V.
      - 0.673 / 0.672
      - 0.355 / 0.340
    * - ss_m40
-     - 1.0127 / 1.0127
+     - 1.0127 / 1.0131
      - 1.119 / 1.117
      - 0.467 / 0.465
      - 0.494 / 0.493
      - 0.730 / 0.729
      - 0.426 / 0.415
    * - ff_85
-     - 0.9951 / 0.9969
+     - 0.9951 / 0.9963
      - 0.776 / 0.776
      - 0.292 / 0.292
      - 0.322 / 0.322
@@ -807,21 +808,21 @@ Each cell is predicted / simulated; voltages in V.
      - 0.613 / 0.613
      - 0.315 / 0.280
    * - ss_85
-     - 1.0034 / 1.0039
-     - 0.893 / 0.892
+     - 1.0034 / 1.0043
+     - 0.893 / 0.893
      - 0.344 / 0.343
      - 0.376 / 0.376
-     - 0.664 / 0.664
-     - 0.338 / 0.323
+     - 0.664 / 0.663
+     - 0.338 / 0.322
    * - ff_m40
-     - 1.0083 / 1.0089
+     - 1.0083 / 1.0084
      - 1.004 / 1.002
      - 0.415 / 0.414
      - 0.440 / 0.439
      - 0.692 / 0.691
      - 0.389 / 0.371
 
-Every node is within 2 mV. The gain is within 0.07 % of the ratio at -40 and 27 C and 0.05 to 0.21 % low at 85 C.
+Every node is within 2 mV. The gain is within 0.07 % of the ratio at -40 and 27 C and 0.09 to 0.21 % low at 85 C.
 vmin_a comes out 11 to 35 mV high, on the safe side of its max row, most at ff_85 and sf_85. Near vmin M3 sits in
 triode with a VDS of tens of mV, inside the first 0.1 V step of the tables' VDS axis, which would explain an error
 of this sign; no run here isolates it, nor the gain's gap at 85 C. The ngspice runs have no MC, which draws no DC

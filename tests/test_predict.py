@@ -168,7 +168,7 @@ def test_worst_error_by_size_in_either_order(order):
 
 
 def run_main(monkeypatch, capsys, rows):
-    monkeypatch.setattr(predict, "run_points", lambda path, out, jobs=None: rows)
+    monkeypatch.setattr(predict, "run_points", lambda paths, out, jobs=None: [(predict.POINTS, rows)])
     try:
         predict.main(["--points", str(predict.POINTS)])
         status = 0
@@ -189,16 +189,72 @@ def test_main_prints_each_miss_and_passes_with_two(monkeypatch, capsys):
 def test_main_fails_with_three_misses(monkeypatch, capsys):
     rows = rows_of([point(bw=-0.3), point(gain=0.4), point(rout=0.26)] + [point()] * 9)
     status, out = run_main(monkeypatch, capsys, rows)
-    assert status == "predict: 9 of 12 points within 25% at tt_27, at least 10 needed"
+    assert status == "predict: points_b.toml: 9 of 12 points within 25% at tt_27, at least 10 needed"
     assert "miss: p2 rout_b_mohm at tt_27" in out
 
 
 def test_main_fails_on_a_missing_simulation(monkeypatch, capsys):
-    def broken(path, out, jobs=None):
+    def broken(paths, out, jobs=None):
         raise predict.PredictError("p1: no simulated bw_b_mhz at fs_85")
     monkeypatch.setattr(predict, "run_points", broken)
     with pytest.raises(SystemExit, match="no simulated bw_b_mhz"):
         predict.main(["--points", str(predict.POINTS)])
+
+
+def test_main_counts_each_block_apart(monkeypatch, capsys):
+    # block A's file holds three misses and fails alone; block B's two pass
+    block_a = [(f"a{row[0][1:]}", *row[1:]) for row in rows_of([point(bw=-0.3)] * 3 + [point()] * 9)]
+    block_b = rows_of([point(bw=-0.3), point(gain=0.4)] + [point()] * 10)
+    monkeypatch.setattr(predict, "run_points", lambda paths, out, jobs=None: [(predict.POINTS_A, block_a),
+                                                                              (predict.POINTS, block_b)])
+    with pytest.raises(SystemExit) as stop:
+        predict.main(["--points", str(predict.POINTS_A), "--points", str(predict.POINTS)])
+    assert stop.value.code == "predict: points_a.toml: 9 of 12 points within 25% at tt_27, at least 10 needed"
+    out = capsys.readouterr().out
+    assert "points_b.toml:\ntt_27: 10 of 12 points" in out
+
+
+# BLOCK A'S POINTS
+
+def test_block_a_points_take_block_b_points_main_path():
+    found = predict.points(predict.POINTS_A)
+    mains = dict(predict.points())
+    assert len(found) == 12 and len({name for name, _ in found}) == 12
+    for (name, design), (main_name, main) in zip(found, mains.items()):
+        assert design["cell"] == "mirror_a" and name[1:] == main_name[1:]
+        kept = {device["name"]: device for device in main["devices"]}
+        parts = {device["name"]: device for device in design["devices"]}
+        for device in ("M1", "M2"):
+            assert parts[device] == kept[device]
+        assert {key: parts["M3"][key] for key in ("model", "w", "l", "fingers")} == \
+            {key: kept["M3"][key] for key in ("model", "w", "l", "fingers")}
+        assert (parts["M3"]["g"], parts["M3"]["b"]) == ("IBIAS", "VSS")
+        assert ("MC" in parts) == ("MC" in kept)
+
+
+A_POINT = ('[[point]]\nname = "a"\nmain = "p01"\nmg_model = "nfet_01v8"\nmg_w = 5.0\nmg_l = 1.0\nmg_n = 8\n'
+           'mb_model = "nfet_01v8"\nmb_w = 5.0\nmb_l = 2.0\nmb_n = 19\nibias_ua = 3.0\n')
+
+
+@pytest.mark.parametrize("text, message", [
+    (A_POINT.replace('main = "p01"', 'main = "p99"'), "no point p99"),
+    (A_POINT.replace("mg_n = 8", "mg_n = 8.5"), "mg_n = 8.5"),
+    (A_POINT.replace("mb_w = 5.0", "mb_w = 0.0"), "mb_w = 0.0"),
+    (A_POINT.replace('mg_model = "nfet_01v8"', "mg_model = 1"), "mg_model = 1"),
+    (A_POINT.replace("ibias_ua = 3.0\n", ""), "lacks ibias_ua"),
+    (A_POINT + "width = 1.0\n", "unknown width"),
+    (A_POINT + A_POINT, "without a name of its own"),
+])
+def test_garbled_block_a_points_fail(tmp_path, text, message):
+    with pytest.raises(predict.PredictError, match=message):
+        predict.points(points_file(tmp_path, text))
+
+
+def test_points_of_one_block_twice_or_of_unequal_length_are_refused(tmp_path):
+    with pytest.raises(predict.PredictError, match="same block"):
+        predict.run_points([predict.POINTS, predict.POINTS], tmp_path)
+    with pytest.raises(predict.PredictError, match="unequal length"):
+        predict.run_points([points_file(tmp_path, A_POINT), predict.POINTS], tmp_path)
 
 
 # REVIEW CASES
