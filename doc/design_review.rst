@@ -192,7 +192,7 @@ lists it is named.
      - block B: ibias_b at all 15 corners, and tests/test_benches.py, which holds ibias_b_ua to the current
        balance at the block's terminals in a second deck. Block A: ibias_a_ua is IBIAS plus its current from VDD, which
        has no device on it, 3.09 to 3.18 uA over the 20 corners (signoff run at 835ab3b), held within 1e-4 of the
-       pin current of a deck written out by hand (tests/test_benches.py). The sizer counts
+       pin current of a deck written apart from the driver's template (tests/test_benches.py). The sizer counts
        IBIAS, MF's current and the NPN's collector current (tests/test_sizer.py,
        test_bias_current_counts_the_follower_and_the_npn, within 1 % of the signed-off ibias_b at fs_85).
    * - B1

@@ -641,7 +641,7 @@ def prepare_both(monkeypatch, folder, netlist, **keywords):
 def hand_figures(folder, lines):
     # block A's schematic under the bench's conditions, written out without the driver's template
     write_header(folder / "header.spice")
-    deck = ["block a by hand", ".include header.spice", f".include {NETLIST_A}",
+    deck = ["block a apart from the template", ".include header.spice", f".include {NETLIST_A}",
             "Xdut iin iout ibias vdd 0 mirror_a", "Vdd vdd 0 1.8", "Iin vdd nin 50u ac 1", "Viin nin iin 0",
             "Iref nref 0 3.17u", f"Xref_in nref nref vdd vdd sky130_fd_pr__pfet_01v8 {load_driver().reference_device()}",
             f"Xref_out nbias nref vdd vdd sky130_fd_pr__pfet_01v8 {load_driver().reference_device()}",

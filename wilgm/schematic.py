@@ -216,7 +216,7 @@ def pin(x, y, side, terminal):
 
 
 def schematic(design, source):
-    """The block wired as drawn by hand: stacks in columns, mirror gates joined, sources on a ground rail."""
+    """The block wired as a designer draws it: stacks in columns, mirror gates joined, sources on a ground rail."""
     for device in design["devices"]:
         if not device["model"].startswith("nfet"):
             raise DesignError(f"{source}: device {device['name']} is a {device['model']}; the sheet draws nfets only")
