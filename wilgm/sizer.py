@@ -1148,6 +1148,34 @@ def screening_place(name):
 
 
 # EVALUATION
+def limit_entries(rows, targets, per_corner, design_area):
+    """(row, corner, figure, relative excess, bound) of every row's limits and every design target, a target's
+    excess in units of the room between it and its limit."""
+    entries = []
+    for row in rows:
+        if row["figure"] is None:
+            continue
+        for corner, figures in per_corner.items():
+            value = design_area if row["figure"] == "area_um2" else figures.get(row["figure"])
+            if value is None:
+                continue
+            for bound, sense in (("min", -1), ("max", 1)):
+                if row[bound] is not None:
+                    entries.append((row, corner, value, sense * (value - row[bound]) / abs(row[bound]), bound))
+    for target in targets:
+        for corner, figures in per_corner.items():
+            if target["corners"] != "all" and corner not in target["corners"]:
+                continue
+            value = design_area if target["figure"] == "area_um2" else figures.get(target["figure"])
+            if value is None:
+                continue
+            for bound, sense in (("min", -1), ("max", 1)):
+                if target[bound] is not None:
+                    entries.append((target, corner, value, sense * (value - target[bound]) / target["room"][bound],
+                                    bound))
+    return entries
+
+
 class Evaluator:
     def __init__(self, limits=LIMITS, setting_path=SETTINGS, kit=KIT, root=tables.ROOT, schematic=False,
                  config=CONFIG):
@@ -1331,33 +1359,7 @@ class Evaluator:
 
     def violations(self, design, per_corner):
         """(row, corner, figure, relative excess) of every limit, binding and stretch, and the design's own ones."""
-        entries = []
-        design_area = area(design, self.setting["layout"])
-        for row in self.rows:
-            if row["figure"] is None:
-                continue
-            for corner, figures in per_corner.items():
-                value = design_area if row["figure"] == "area_um2" else figures.get(row["figure"])
-                if value is None:
-                    continue
-                for bound, sense in (("min", -1), ("max", 1)):
-                    limit = row[bound]
-                    if limit is None:
-                        continue
-                    excess = sense * (value - limit) / abs(limit)
-                    entries.append((row, corner, value, excess, bound))
-        for target in self.targets:
-            for corner, figures in per_corner.items():
-                if target["corners"] != "all" and corner not in target["corners"]:
-                    continue
-                value = design_area if target["figure"] == "area_um2" else figures.get(target["figure"])
-                if value is None:
-                    continue
-                for bound, sense in (("min", -1), ("max", 1)):
-                    if target[bound] is not None:
-                        # in units of the room between the target and the limit
-                        entries.append((target, corner, value,
-                                        sense * (value - target[bound]) / target["room"][bound], bound))
+        entries = limit_entries(self.rows, self.targets, per_corner, area(design, self.setting["layout"]))
         for held in self.reference:
             for corner, figures in per_corner.items():
                 if corner not in held["corners"]:

@@ -300,30 +300,7 @@ class Evaluator:
 
     def violations(self, design, per_corner):
         """(row, corner, figure, relative excess, bound) of every limit, target and own row."""
-        entries = []
-        design_area = sizer.area(design, self.setting["layout"])
-        for row in self.rows:
-            if row["figure"] is None:
-                continue
-            for corner, figures in per_corner.items():
-                value = design_area if row["figure"] == "area_um2" else figures.get(row["figure"])
-                if value is None:
-                    continue
-                for bound, sense in (("min", -1), ("max", 1)):
-                    if row[bound] is not None:
-                        entries.append((row, corner, value, sense * (value - row[bound]) / abs(row[bound]), bound))
-        for target in self.targets:
-            for corner, figures in per_corner.items():
-                if target["corners"] != "all" and corner not in target["corners"]:
-                    continue
-                value = design_area if target["figure"] == "area_um2" else figures.get(target["figure"])
-                if value is None:
-                    continue
-                for bound, sense in (("min", -1), ("max", 1)):
-                    if target[bound] is not None:
-                        # in units of the room between the target and the limit
-                        entries.append((target, corner, value,
-                                        sense * (value - target[bound]) / target["room"][bound], bound))
+        entries = sizer.limit_entries(self.rows, self.targets, per_corner, sizer.area(design, self.setting["layout"]))
         conditions = self.setting["conditions"]
         for corner, figures in per_corner.items():
             if "ibias_pin_v" in figures:
