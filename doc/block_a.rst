@@ -143,3 +143,71 @@ The dc, ac, rout and supply benches hold both cells, and the ac bench prints bw_
 block A's, whenever both are present. Block B's figures in the joint run equal those of a run of block B alone
 (tests/test_benches.py, which also holds block A's gain, VCAS, bias current and bandwidth to a deck written out by
 hand). The step, body and ripple benches still hold block B only.
+
+Results
+-------
+
+Both blocks on their extracted netlists at the 15 corners and the 5 supply crossings, from the signoff run in
+``make`` at 7103db0 (SIGNOFF PASS, faults 7 of 7). Each figure is the worst over the 20 corners, with its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - block A
+     - block B
+   * - gain
+     - 0.98 to 1.02
+     - 0.9953 to 1.0131 (fs_m40 at 1.98 V)
+     - 0.9841 (fs_m40 at 1.62 V) to 1.0123
+   * - gain sigma, 40 samples at tt_27
+     - at most 0.02
+     - 0.0118
+     - 0.0137
+   * - bandwidth (MHz)
+     - at least 150
+     - 210.7 (ss_85)
+     - 204.0 (fs_85 at 1.62 V)
+   * - Rout (MOhm)
+     - at least 1
+     - 5.48 (sf_85)
+     - 2.98 (fs_85 at 1.62 V)
+   * - compliance (V)
+     - at most 0.5
+     - 0.426 (fs_m40 at 1.98 V)
+     - 0.395 (fs_85)
+   * - \|dIout/dVDD\| to 10 MHz (uS)
+     - at most 2
+     - 0.030 (fs_85 at 1.62 V)
+     - 0.546 (fs_85 at 1.62 V)
+   * - IBIAS headroom at 1.62 V (V), own row
+     - at least 0.3
+     - 0.478 (fs_m40)
+     - 0.579 (fs_m40)
+   * - bias current (uA), stretch
+     - at most 15
+     - 3.18 (ff_85 at 1.98 V)
+     - 10.00 (fs_85)
+   * - flatness 1 to 250 uA (%), stretch
+     - at most 3
+     - 10.3 (sf_85), missed
+     - 8.02 (fs_85 at 1.62 V), missed
+   * - area (um2), stretch
+     - at most 2500
+     - 1354.5
+     - 1674.4
+   * - bw_ratio, B over A, stretch
+     - at least 1.2
+     - 0.965 (fs_85 at 1.62 V) to 0.989 (sf_85), missed
+     -
+
+Block A holds every binding row. Its supply coupling is a twentieth of block B's, because nothing ties VDD to its
+VCAS but the reference's output, while block B's pocket junction and native follower do. At equal current and
+gate area the tie does not widen the bandwidth here: block B is 1 to 3.5 % slower than block A at every corner. Block
+A's flatness misses the stretch row as block B's does, with the 21/20 finger ratio that centres the gain at 50 uA,
+and by more at sf_85; no run here took that difference apart.
+
+With both blocks in one netlist, the 40 mismatch samples draw their values across both blocks' devices, so block
+B's gain sigma moved from 0.0120 to 0.0137 against the run before block A joined; block B's other figures moved at
+most in their sixth digit.

@@ -151,8 +151,8 @@ lists it is named.
      - One [[bench]] per locked name holds both cells (``cell = ["mirror_a", "mirror_b"]``), and one driver prints
        both blocks' figures and bw_ratio in the same corner run.
      - The dc, ac, rout and supply benches hold both cells (benches/mirror.py, doc/block_a.rst). In the signoff
-       run at 835ab3b (``--only drc,lvs,pex,spec``, both extracted cells) every block A row was measured at all 20
-       corners and bw_ratio printed at each (0.965 to 0.989); tests/test_benches.py holds each block's figures in
+       run in ``make`` at 7103db0 (SIGNOFF PASS, faults 7 of 7) every block A row was measured on the extracted
+       netlist at all 20 corners and bw_ratio printed at each (0.965 to 0.989); tests/test_benches.py holds each block's figures in
        the joint run to a run of that block alone and bw_ratio to their quotient. Step and ripple still hold
        block B only (``wilgm:bench_step``, ``wilgm:bench_ripple``).
    * - T2

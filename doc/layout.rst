@@ -60,8 +60,9 @@ bias track, which is the via that the supply check traces.
      - the guard ring
 
 With the ports at the edge the hand-sized block measured 36.17 by 22.96 um (830.3 um2, signoff run at fdf9ac8).
-The built block, the same devices with a bypass capacitor of ten 5/4 um fingers in the bias row, measures 80.47 by
-20.05 um (1613 um2, area_b of the signoff run at dde881d, as at d02bc89). drc, lvs and pex pass, and every binding
+The built block, the same devices with a bypass capacitor of ten 5/4 um fingers in the bias row, measured 80.47 by
+20.05 um (1613 um2, area_b of the signoff run at dde881d, as at d02bc89); with the native followers of issue 23 it
+measures 83.53 by 20.045 um (1674.4 um2, area_b of the signoff run in make at 7103db0). drc, lvs and pex pass, and every binding
 row of block B holds at all 15 corners on the extracted netlist.
 
 Bias row

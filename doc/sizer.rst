@@ -533,7 +533,7 @@ against the per-finger schematic of a1b1f7f:
      - 92, the same as at a1b1f7f
      - 79, the same as at a1b1f7f
    * - LVS against the layout
-     - no layout in signoff/mirror.toml
+     - 92 devices and 5 ports match (signoff run in make at 7103db0)
      - 79 devices and 5 ports match
    * - testbench: gain, ibias_ua, bw_mhz
      - 1.00725, 3.147, 271.8

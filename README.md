@@ -11,21 +11,21 @@ Two commands do all the set-up on a fresh machine of the `chip` kind:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: device tables, the sizer's check that design/mirror_b.sized.json is what it writes now, the small-signal model against ngspice, schematics, netlists (xschem), layouts (Magic and klayout.db), the own layout check, the LEF, `signoff run signoff/mirror.toml`, then the substrate bench |
+| `make` | the main job: device tables, the sizer's check that design/mirror_a.sized.json and design/mirror_b.sized.json are what it writes now, the small-signal model against ngspice, schematics, netlists (xschem), layouts (Magic and klayout.db), the own layout check, the LEF, `signoff run signoff/mirror.toml`, then the substrate bench |
 | `make test` | the tests (pytest) and, beside them, the prediction test (`make predict`), after the device tables that both read |
 
 `make tables` (device tables, doc/tables.rst), `make size-check` (the sizer, doc/sizer.rst; `make size` writes
-design/mirror_b.sized.json), `make analysis` (small-signal model, doc/analysis.rst) and
+design/mirror_a.sized.json and design/mirror_b.sized.json), `make analysis` (small-signal model, doc/analysis.rst) and
 `make substrate` (the substrate bench, which runs outside signoff, doc/benches_b.rst), `make layout-check` (the own
 layout check, doc/layout.rst), `make lef` and `make views` with `make views-check` (the Verilog-A model, doc/views.rst) are
 parts of `make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.rst) is not, and CI does not run it;
-nor is `make testbench`, which netlists each block's xschem testbench (xschem/mirror_b_tb.sch) and runs it in
+nor is `make testbench`, which netlists each block's xschem testbench (xschem/mirror_a_tb.sch, xschem/mirror_b_tb.sch) and runs it in
 ngspice, as a designer would from xschem (doc/sizer.rst). `build/venv/bin/python -m wilgm.predict DESIGN.json ...`
 netlists the schematic of any design file the sizer can write, runs the dc, ac and rout benches on it at tt_27 and
 fs_85 and prints the sizer's figures beside them (doc/sizer.rst, Review cases); tests/test_predict.py runs it on the
-two review cases in tests/fixtures/. `make predict` runs it on block B's twelve sizing points
-(tests/cases/predict/points_b.toml) and fails when fewer than 10 of 12 agree within 25 % at tt_27 or fs_85
-(doc/prediction.rst).
+two review cases in tests/fixtures/. `make predict` runs it on each block's twelve sizing points
+(tests/cases/predict/points_a.toml, points_b.toml) and fails when fewer than 10 of a block's 12 agree within 25 %
+at tt_27 or fs_85 (doc/prediction.rst).
 
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
@@ -57,13 +57,13 @@ item is listed in `signoff/pending`, which holds every figure not met yet and ev
 | path | contents |
 |---|---|
 | wilgm/ | Python package: device tables (sweep, reader, check, charts, NPN), sizer, kit mismatch, small-signal model, own layout check, schematic emitter, kit facts, pocket junction, layout measurement |
-| design/ | the built design of each block (one JSON file a block, block B the sizer's design), the sizer's inputs (sizer_b.toml), its reference (mirror_b.hand.json, the hand-sized block) and its output (mirror_b.sized.json) |
+| design/ | the built design of each block (one JSON file a block; block B the sizer's design, block A hand-sized, doc/block_a.rst), the sizer's inputs (sizer_a.toml, sizer_b.toml), block B's reference (mirror_b.hand.json, the hand-sized block) and its output (mirror_a.sized.json, mirror_b.sized.json) |
 | xschem/ | schematics, symbols and testbenches, generated from design/ |
 | layout/ | Magic Tcl device generation, the klayout.db placement and wiring script, the substrate extraction and the LEF writer |
 | lef/ | the committed LEF of each block, held equal to the rebuilt one |
 | veriloga/ | Verilog-A models of the blocks, compiled by OpenVAF |
 | views/ | the snapshot of signoff's values.csv and the model cards written from it |
-| benches/ | command benches that sign-off runs on the extracted netlists |
+| benches/ | the bench driver (mirror.py) and its decks, which sign-off runs on both blocks' extracted netlists |
 | signoff/ | mirror.toml, the locked mirror.limits.toml, pending |
 | doc/ | sizing notes, device tables, the small-signal model, the design review table |
 | tests/ | pytest tests; tests/cases/ holds our inputs, tests/fixtures/ files taken from elsewhere, tests/faults/ planted faults |
