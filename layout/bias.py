@@ -1,5 +1,3 @@
-"""The bias row: the bias devices in one row beside the output device, capacitors first, each gate brought down a
-riser to its track on metal 2."""
 import math
 
 from layout.canvas import GROUND, METAL_GAP, TRACK_PITCH, VIA_PAD, snap

@@ -1,5 +1,3 @@
-"""Shared drawing of the mirror blocks: layers, rules, the canvas that draws on the top cell, and the geometry of
-one generated device cell."""
 import math
 
 import klayout.db as db

@@ -1,6 +1,3 @@
-"""The output cascode: its gate pads joined on metal 1 and its drain and source straps on metal 2, which block A and
-block B share, and block A's cascode in the substrate (place "cascode"): no deep n-well, no n-well ring and no p-tap
-of its own, the block's guard ring being its bulk. pocket.py puts block B's in its deep n-well pocket."""
 import klayout.db as db
 
 from layout.canvas import METAL_GAP, STRAP_WIDTH, VIA_PAD, DesignError, snap

@@ -1,4 +1,3 @@
-"""The common-centroid array of the two mirror devices, with dummies at both ends of every row."""
 import itertools
 import math
 

@@ -1,10 +1,3 @@
-"""Block A or block B of the mirror, placed and wired from the device cells that layout/devices.tcl generated:
-
-    python layout/mirror.py design/mirror_b.json build/gds/mirror_b.gds
-
-The output cascode stands at the origin, in its deep n-well pocket (block B, pocket.py) or in the substrate (block A,
-cascode.py), the bias row to its right (bias.py) and the common-centroid array below both (centroid.py), all inside
-one p-tap guard ring to VSS with every port at the edge."""
 import argparse
 import hashlib
 import json

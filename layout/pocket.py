@@ -1,5 +1,3 @@
-"""Block B's tied cascode in its deep n-well pocket: the device with its own p-tap ring, which the gate pads join on
-li, inside a deep n-well whose n-well ring VDD holds."""
 from layout.canvas import CONTACT, NWELL_TAP_ENCLOSURE, SUPPLY, TAP_WIDTH, VIA_PAD, DesignError, snap
 from layout.cascode import gate_bars, straps
 
