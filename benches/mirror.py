@@ -3,6 +3,7 @@ import hashlib
 import json
 import math
 import os
+import re
 import string
 import sys
 from pathlib import Path
@@ -369,33 +370,36 @@ def read_figures(text, names, source):
 
 
 def compose(template, common, blocks):
-    """The deck from its template: the parts under '* EACH BLOCK' once for each block, with its fields."""
-    parts = template.split(EACH_BLOCK)
-    if len(parts) != 3 or ".control\n" not in parts[1] or ".endc" not in parts[2]:
+    """The deck from its template: the circuit under '* EACH BLOCK' once for each block with its fields, and the
+    control lines under '* EACH BLOCK' once for each block, those under '* ALL BLOCKS' once."""
+    if template.count(".control\n") != 1 or ".endc" not in template:
+        raise BenchError("deck template needs one .control and its .endc")
+    circuit_part, control_part = template.split(".control\n", 1)
+    parts = circuit_part.split(EACH_BLOCK)
+    control, tail = control_part.split(".endc", 1)
+    segments = re.split(r"^(\* EACH BLOCK|\* ALL BLOCKS)\n", control, flags=re.M)
+    if len(parts) != 2 or EACH_BLOCK.strip() not in segments[1::2]:
         raise BenchError("deck template needs '* EACH BLOCK' once before and once inside .control")
-    circuit, control_head = parts[1].split(".control\n", 1)
-    control, tail = parts[2].split(".endc", 1)
 
-    def each(text, fields):
-        kept = []
-        for line in text.splitlines(keepends=True):
-            if line.startswith(TIED_LINE):
-                if not fields["tied"]:
-                    continue
-                line = line[len(TIED_LINE):]
-            kept.append(line)
+    def fill(text, fields=None):
         try:
-            return string.Template("".join(kept)).substitute(common, **fields)
+            return string.Template(text).substitute(common, **(fields or {}))
         except (KeyError, ValueError) as error:
             raise BenchError(f"deck template: no field {error}") from None
 
-    try:
-        head = string.Template(parts[0]).substitute(common)
-        rest = string.Template(control_head).substitute(common)
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"deck template: no field {error}") from None
-    return (head + "".join(each(EACH_BLOCK + circuit, fields) for fields in blocks) + ".control\n" + rest
-            + "".join(each(EACH_BLOCK + control, fields) for fields in blocks) + ".endc" + tail)
+    def each(text):
+        found = ""
+        for fields in blocks:
+            kept = [line[len(TIED_LINE):] if line.startswith(TIED_LINE) else line
+                    for line in text.splitlines(keepends=True)
+                    if fields["tied"] or not line.startswith(TIED_LINE)]
+            found += fill("".join(kept), fields)
+        return found
+
+    deck = fill(parts[0]) + each(EACH_BLOCK + parts[1]) + ".control\n" + fill(segments[0])
+    for marker, text in zip(segments[1::2], segments[2::2]):
+        deck += each(marker + "\n" + text) if marker == EACH_BLOCK.strip() else fill(marker + "\n" + text)
+    return deck + ".endc" + fill(tail)
 
 
 def simulate(folder, bench, common, blocks, names):

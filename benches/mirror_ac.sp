@@ -19,15 +19,18 @@ Cin_${s} iin_${s} 0 50f
 
 .control
 set num_threads=1
+op
 
 * EACH BLOCK
-op
 let vcas_${s}_v = v($vcas)
 $junction
 print vcas_${s}_v
 
+* ALL BLOCKS
 * CURRENT GAIN
 ac dec 100 1 100g
+
+* EACH BLOCK
 let gain = abs(i(vout_${s})/i(viin_${s}))
 let relative = gain/gain[0]
 meas ac corner when relative=0.70710678 cross=1

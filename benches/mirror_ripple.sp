@@ -48,16 +48,19 @@ Cin_${s} iin_${s} 0 50f
 
 .control
 set num_threads=1
+op
 
 * EACH BLOCK
-op
 let vcas_${s}_v = v($vcas)
 $junction
 print vcas_${s}_v
 
+* ALL BLOCKS
 * RIPPLE
 * the window holds eight clock edges, after the supply has settled from the first ones
 tran 10p 65n 0 10p
+
+* EACH BLOCK
 let iout = -i(vout_${s})
 meas tran high max iout from=25n to=65n
 meas tran low min iout from=25n to=65n

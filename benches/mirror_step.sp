@@ -20,15 +20,18 @@ Cin_${s} iin_${s} 0 50f
 
 .control
 set num_threads=1
+op
 
 * EACH BLOCK
-op
 let vcas_${s}_v = v($vcas)
 $junction
 print vcas_${s}_v
 
+* ALL BLOCKS
 * STEP
 tran $step $stop 0 $step
+
+* EACH BLOCK
 let iout = -i(vout_${s})
 let final = iout[length(iout) - 1]
 let error = abs(iout/final - 1)

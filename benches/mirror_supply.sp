@@ -19,16 +19,19 @@ Cin_${s} iin_${s} 0 50f
 
 .control
 set num_threads=1
+op
 
 * EACH BLOCK
-op
 let vcas_${s}_v = v($vcas)
 $junction
 print vcas_${s}_v
 
+* ALL BLOCKS
 * SUPPLY TO OUTPUT
-* every block has its own VDD source, so each analysis sees one block's coupling
+* every block has its own VDD source, so one analysis gives each block's coupling apart
 ac dec 100 1 10meg
+
+* EACH BLOCK
 let coupling = abs(i(vout_${s}))
 let gsup_${s}_us = 1e6*vecmax(coupling)
 let gsup_dc_${s}_us = 1e6*coupling[0]

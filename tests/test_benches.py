@@ -729,3 +729,28 @@ def test_deck_parts_for_each_block():
         driver.compose(template.replace("* EACH BLOCK\nprint", "print"), {"header": "h"}, blocks)
     with pytest.raises(driver.BenchError, match="no field"):
         driver.compose(template, {}, blocks)
+
+
+def test_block_a_settling_is_resolved_by_the_time_step(monkeypatch, tmp_path):
+    driver = prepare_both(monkeypatch, tmp_path, both_blocks(tmp_path))
+    coarse = bench_figures(driver, "step")
+    monkeypatch.setitem(driver.STEP, "step", driver.STEP["step"] / 10)
+    fine = bench_figures(driver, "step")
+    for block in "ab":
+        assert coarse[f"settle_{block}_ns"] == pytest.approx(fine[f"settle_{block}_ns"], abs=0.1)
+        assert 0.5 < coarse[f"settle_{block}_ns"] < 10
+        assert coarse[f"final_{block}_ua"] == pytest.approx(175, rel=0.05)
+    # one transient for both blocks
+    assert (tmp_path / "step.sp").read_text().count("\ntran ") == 1
+
+
+def test_block_a_ripple_comes_from_the_switching_logic(monkeypatch, tmp_path):
+    driver = prepare_both(monkeypatch, tmp_path, both_blocks(tmp_path))
+    switching = bench_figures(driver, "ripple")
+    rows = [[float(field) for field in line.split()] for line in (tmp_path / "ripple_a.txt").read_text().splitlines()]
+    window = [current for time, current in rows if 25e-9 <= time <= 65e-9]
+    assert switching["ripple_a_ua"] == pytest.approx(1e6 * (max(window) - min(window)), rel=0.01)
+    monkeypatch.setattr(driver, "CLOCK_V", 0.0)
+    still = bench_figures(driver, "ripple")
+    assert switching["vdd_ripple_a_mv"] > 10
+    assert still["ripple_a_ua"] < 0.01 * switching["ripple_a_ua"]
