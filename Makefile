@@ -15,9 +15,10 @@ export OPENBLAS_NUM_THREADS := 1
 export OMP_NUM_THREADS := 1
 export OPENBLAS_CORETYPE := Nehalem
 
-# block B alone has a Verilog-A view, a datasheet and the substrate extraction
+# block B alone has a Verilog-A view and a datasheet
 CELLS := mirror_a mirror_b
 POCKETED := mirror_b
+SPACE := $(subst ,, )
 
 .PHONY: all install tables size size-check analysis predict unit netlist schematic testbench layout layout-check lef views views-check datasheet-plots signoff substrate mc test clean
 
@@ -100,8 +101,8 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	test -s $@
 
 # LAYOUT
-# one script draws both blocks; the substrate extraction is block B's alone
-layout: $(CELLS:%=build/gds/%.gds) $(POCKETED:%=build/substrate/%.spice)
+# one script draws both blocks
+layout: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/substrate/%.spice)
 
 # each block's device cells in a folder of its own, since both blocks generate some of the same kinds
 build/gds/%.gds: design/%.json $(wildcard layout/*) wilgm/design.py | $(VENV)/installed
@@ -167,7 +168,7 @@ signoff: netlist layout lef views
 # SUBSTRATE BENCH
 # outside signoff, on an extraction of its own with the substrate apart from VSS; no row judges its figures
 substrate: layout | $(VENV)/installed
-	$(PYTHON) benches/outside.py substrate --netlist build/substrate/mirror_b.spice
+	$(PYTHON) benches/outside.py substrate --netlist $(subst $(SPACE),:,$(CELLS:%=build/substrate/%.spice))
 
 # MONTE CARLO
 # 500 fixed-seed mismatch samples of the dc bench on the extracted block at tt_27; CI runs the rows' 40

@@ -24,7 +24,7 @@ BODY = "pocket_body"
 NPN_MODEL = "sky130_fd_pr__npn_05v5_W1p00L1p00"
 NPN_EMITTER_UM2 = 1.0
 DC_BENCHES = ("dc", "rout", "body")
-TIED_ONLY = ("body", "substrate")  # benches of the tied device, which block A has not
+TIED_ONLY = ("body",)  # benches of the tied device, which block A has not
 BENCH_NETS = {"IIN": "iin", "IOUT": "iout", "IBIAS": "ibias", "VDD": "vdd_dut", "VSS": "0"}
 # printed by each block, {s} its suffix; vcas and the junction's value are checked here and not passed on
 FIGURES = {
@@ -332,7 +332,8 @@ def cell_files(folder, lines, cells):
 
 
 def substrate_cell(path, target):
-    """The flat extraction as cell mirror_b with the substrate as port SUB: the net under M1, the diode."""
+    """A flat extraction (layout/substrate.tcl names it CELL_flat) as the block's cell with the substrate as port
+    SUB: the net under M1, the diode; returns the block."""
     try:
         lines = ngspice.logical_lines(Path(path).read_text())
     except OSError as error:
@@ -341,6 +342,10 @@ def substrate_cell(path, target):
     if len(headers) != 1:
         raise BenchError(f"substrate netlist {path}: {len(headers)} subcircuits, expected one")
     header = lines[headers[0]].split()
+    cell = next((name for name in SUFFIX if header[1:2] == [f"{name}_flat"]), None)
+    if cell is None:
+        raise BenchError(f"substrate netlist {path}: subcircuit {' '.join(header[1:2])} is no block's flat "
+                         f"extraction ({', '.join(name + '_flat' for name in SUFFIX)})")
     ports = header[2:]
     if sorted(port.upper() for port in ports) != sorted(BENCH_NETS):
         raise BenchError(f"substrate netlist {path}: ports {' '.join(ports)}")
@@ -355,8 +360,22 @@ def substrate_cell(path, target):
     if any(word == "SUB" for line in lines for word in line.split()):
         raise BenchError(f"substrate netlist {path}: net name SUB is already used")
     renamed = [" ".join("SUB" if word == substrate else word for word in line.split()) for line in lines]
-    renamed[headers[0]] = " ".join([".subckt", "mirror_b"] + ports + ["SUB"])
+    renamed[headers[0]] = " ".join([".subckt", cell] + ports + ["SUB"])
     Path(target).write_text("\n".join(renamed) + "\n")
+    return cell
+
+
+def substrate_cells(paths, target):
+    """The flat extractions of the blocks, each as its cell with port SUB, in one netlist."""
+    found, text = [], ""
+    for index, path in enumerate(paths):
+        part = Path(target).with_suffix(f".{index}.spice")
+        cell = substrate_cell(path, part)
+        if cell in found:
+            raise BenchError(f"substrate netlists: two flat extractions of {cell}")
+        found.append(cell)
+        text += part.read_text()
+    Path(target).write_text(text)
     return target
 
 
@@ -468,8 +487,8 @@ def run(bench, designs=None):
     designs = dict(DESIGNS, **(designs or {}))
     extra, kind = (), None
     if bench == "substrate":
-        # a flat extraction with the substrate apart from VSS (make layout), run by benches/outside.py
-        setting["NETLIST"] = substrate_cell(setting["NETLIST"], folder / "mirror_b_substrate_source.spice")
+        # flat extractions with the substrate apart from VSS (make layout), run by benches/outside.py
+        setting["NETLIST"] = substrate_cells(setting["NETLIST"].split(os.pathsep), folder / "substrate_source.spice")
         extra, kind = ("SUB",), "layout"
     cells = cells_in(setting["NETLIST"])
     lines, start, end, _ = read_cell(setting["NETLIST"], extra, cells[0])
@@ -482,15 +501,17 @@ def run(bench, designs=None):
             raise BenchError(f"standard cells missing: {library}")
         common.update(cells=str(library), clock=f"{vdd if CLOCK_V is None else CLOCK_V:g}")
     if bench == "substrate":
-        deep = pocket.deep_nwell(str(GDS["mirror_b"]), "mirror_b")
-        if len(deep) != 1:
-            raise BenchError(f"{GDS['mirror_b'].name}: {len(deep)} deep n-wells, expected one")
-        common["cdnw"] = f"{junction.pocket_capacitance(*deep[0], reverse_v=vdd, process=setting['PROCESS'], temp_c=temp, model=junction.SUBSTRATE_MODEL):.6e}"
         common["ring"] = f"{RING_OHM:g}"
 
     blocks, names, checks = [], [], {}
     for cell in cells:
         fields, lines, wanted, check = prepare(bench, cell, designs[cell], setting, lines, vdd, temp, extra, kind)
+        if bench == "substrate" and fields["tied"]:
+            # the deep n-well to substrate junction at VDD
+            deep = pocket.deep_nwell(str(GDS[cell]), cell)
+            if len(deep) != 1:
+                raise BenchError(f"{GDS[cell].name}: {len(deep)} deep n-wells, expected one")
+            fields["cdnw"] = f"{junction.pocket_capacitance(*deep[0], reverse_v=vdd, process=setting['PROCESS'], temp_c=temp, model=junction.SUBSTRATE_MODEL):.6e}"
         blocks.append(fields)
         names += wanted
         checks[cell] = check

@@ -18,9 +18,9 @@ Vout_${s} iout_${s} 0 0.9
 Cin_${s} iin_${s} 0 50f
 
 * SUBSTRATE
-* ring to VSS, the deep n-well's ps2dn junction at VDD, and 1 V ac on the substrate
+* ring to VSS, block B's deep n-well's ps2dn junction at VDD, and 1 V ac on the substrate
 Rring_${s} sub_${s} 0 $ring
-Cdnw_${s} sub_${s} vdd_dut_${s} $cdnw
+*@tied Cdnw_${s} sub_${s} vdd_dut_${s} $cdnw
 Vsub_${s} sub_${s} 0 dc 0 ac 1
 
 .control

@@ -46,7 +46,7 @@ def run(bench, name, process, vdd, temp, netlist, out, design=None):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f".lib {kit.model_library()} {process}\n.temp {temp:g}\n")
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(Path(netlist).resolve()),
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=os.pathsep.join(str(Path(path).resolve()) for path in str(netlist).split(os.pathsep)),
                        SIGNOFF_PROCESS=process, SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_SEED="",
                        SIGNOFF_CORNER=name)
     command = [sys.executable, str(ROOT / "benches" / "mirror.py"), bench]

@@ -16,7 +16,8 @@ def cut_substrate_contacts(source, target, cell):
         raise ValueError(f"cell {cell!r} not in {source}")
     layout.flatten(top.cell_index(), -1, True)
     index = {name: layout.find_layer(*pair) for name, pair in LAYERS.items()}
-    if any(value is None for name, value in index.items() if name != "dnwell"):
+    # block A has no deep n-well and no n-well
+    if any(value is None for name, value in index.items() if name not in ("dnwell", "nwell")):
         raise ValueError(f"{source} lacks one of the layers {sorted(LAYERS)}")
 
     def region(name):

@@ -11,8 +11,8 @@ if {[catch {gds read $::env(GDS)} error]} {fail "cannot read $::env(GDS): $error
 if {[lsearch [cellname list allcells] $::env(CELL)] < 0} {fail "no cell $::env(CELL) in $::env(GDS)"}
 load $::env(CELL)
 select top cell
-flatten substrate_flat
-load substrate_flat
+flatten $::env(CELL)_flat
+load $::env(CELL)_flat
 set out [file normalize $::env(OUT)]
 set folder [file dirname $out]
 cd $folder

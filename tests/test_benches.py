@@ -294,16 +294,16 @@ def substrate_figures(monkeypatch, folder, netlist):
     return driver, bench_figures(driver, "substrate")
 
 
-def schematic_with_substrate(folder):
-    # the frozen schematic with every bulk on VSS moved to its own net, as the flat extraction has it
+def schematic_with_substrate(folder, netlist=NETLIST, cell="mirror_b"):
+    # the frozen schematic with every bulk on VSS moved to its own net, named as the flat extraction is
     lines = []
-    for line in NETLIST.read_text().splitlines():
+    for line in netlist.read_text().replace(f".subckt {cell} ", f".subckt {cell}_flat ").splitlines():
         words = line.split()
         if line.startswith("X") and len(words) > 5 and words[4] == "VSS":
             words[4] = "substrate"
             line = " ".join(words)
         lines.append(line)
-    path = folder / "schematic_substrate.spice"
+    path = folder / f"schematic_substrate_{cell}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -328,8 +328,43 @@ def test_substrate_figures_match_the_schematic(monkeypatch, tmp_path):
 
 
 def test_substrate_still_on_vss_fails(monkeypatch, tmp_path):
-    driver = prepare(monkeypatch, tmp_path, NETLIST)
+    path = tmp_path / "flat.spice"
+    path.write_text(NETLIST.read_text().replace(".subckt mirror_b ", ".subckt mirror_b_flat "))
+    driver = prepare(monkeypatch, tmp_path, path)
     assert "still port VSS" in failure(driver, "substrate")
+
+
+def test_substrate_netlist_of_no_block_fails(monkeypatch, tmp_path):
+    driver = prepare(monkeypatch, tmp_path, NETLIST)
+    assert "no block's flat extraction" in failure(driver, "substrate")
+
+
+SUBSTRATE_A = CASES / "mirror_a_substrate.spice"
+
+
+def test_substrate_of_both_blocks(monkeypatch, tmp_path):
+    # both flat extractions in one run; block A has no deep n-well, so no junction to the substrate but its bulks
+    driver = prepare_both(monkeypatch, tmp_path, f"{SUBSTRATE_A}:{SUBSTRATE}")
+    monkeypatch.setattr(driver.pocket, "deep_nwell", lambda gds, cell: [DEEP_NWELL])
+    both = bench_figures(driver, "substrate")
+    deck = (tmp_path / "substrate.sp").read_text()
+    assert "Cdnw_b sub_b vdd_dut_b" in deck and "Cdnw_a" not in deck
+    values = [both[name.replace("_b_", "_a_")] for name in SUBSTRATE_FIGURES]
+    assert all(value > 0 for value in values) and values == sorted(values)
+    _, alone = substrate_figures(monkeypatch, tmp_path / "b", SUBSTRATE)
+    for name in SUBSTRATE_FIGURES:
+        assert both[name] == pytest.approx(alone[name], rel=1e-5)
+
+
+def test_block_a_substrate_figures_match_the_schematic(monkeypatch, tmp_path):
+    # a second simulation, as for block B: block A's schematic with its bulks on their own net
+    figures = {}
+    for name, netlist in (("extracted", SUBSTRATE_A), ("schematic", schematic_with_substrate(tmp_path, NETLIST_A,
+                                                                                           "mirror_a"))):
+        driver = prepare_both(monkeypatch, tmp_path / name, netlist)
+        figures[name] = bench_figures(driver, "substrate")
+    for name in ("sub_10meg_a_us", "sub_100meg_a_us"):
+        assert figures["extracted"][name] == pytest.approx(figures["schematic"][name], rel=0.3)
 
 
 def test_substrate_netlist_missing_fails(monkeypatch, tmp_path):
