@@ -18,11 +18,10 @@ export OPENBLAS_CORETYPE := Nehalem
 # block B alone has a Verilog-A view and a datasheet
 CELLS := mirror_a mirror_b
 POCKETED := mirror_b
-SPACE := $(subst ,, )
 
-.PHONY: all install tables size size-check analysis predict unit netlist schematic testbench layout layout-check lef views views-check datasheet-plots signoff substrate mc test clean
+.PHONY: all install tables size size-check analysis predict unit netlist schematic testbench layout layout-check lef views views-check datasheet-plots signoff mc test clean
 
-all: tables size-check analysis layout-check signoff views-check substrate
+all: tables size-check analysis layout-check signoff views-check
 
 # PYTHON ENVIRONMENT
 install: $(VENV)/installed
@@ -154,7 +153,8 @@ datasheet-plots: | $(VENV)/installed
 	$(PYTHON) -m wilgm.datasheet plots
 
 # SUBSTRATE EXTRACTION
-# the substrate bench's own netlist: substrate taps outside the deep n-well without contacts, extracted flat
+# the substrate bench's own netlist: substrate taps outside the deep n-well without contacts, extracted flat; the
+# bench takes it for the GDS its report names
 build/substrate/%.spice: build/gds/%.gds layout/substrate.py layout/substrate.tcl | $(VENV)/installed
 	$(PYTHON) layout/substrate.py $< build/substrate/$*.gds $*
 	GDS=$(CURDIR)/build/substrate/$*.gds CELL=$* OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) \
@@ -164,11 +164,6 @@ build/substrate/%.spice: build/gds/%.gds layout/substrate.py layout/substrate.tc
 # SIGN-OFF
 signoff: netlist layout lef views
 	signoff run signoff/mirror.toml
-
-# SUBSTRATE BENCH
-# outside signoff, on an extraction of its own with the substrate apart from VSS; no row judges its figures
-substrate: layout | $(VENV)/installed
-	$(PYTHON) benches/outside.py substrate --netlist $(subst $(SPACE),:,$(CELLS:%=build/substrate/%.spice))
 
 # MONTE CARLO
 # 500 fixed-seed mismatch samples of the dc bench on the extracted block at tt_27; CI runs the rows' 40

@@ -17,6 +17,7 @@ SUFFIX = {"mirror_a": "a", "mirror_b": "b"}  # the blocks in the order the bench
 DESIGNS = {cell: ROOT / "design" / f"{cell}.json" for cell in SUFFIX}
 GDS = {cell: ROOT / "build" / "gds" / f"{cell}.gds" for cell in SUFFIX}
 REPORTS = {cell: path.with_suffix(".layout.json") for cell, path in GDS.items()}  # written with each GDS
+FLAT = {cell: ROOT / "build" / "substrate" / f"{cell}.spice" for cell in SUFFIX}  # make layout, substrate taps cut
 SIZER_SETTINGS = ROOT / "design" / "sizer_b.toml"  # the pocket rule of a schematic run, and the reference
 NFET = "sky130_fd_pr__nfet_"
 EXTRACTED = "extracted by magic"  # Magic's title line, which signoff keeps in the cells it hands a bench
@@ -365,6 +366,27 @@ def substrate_cell(path, target):
     return cell
 
 
+def flat_extractions(cells, designs):
+    """The flat extractions with the substrate apart of the blocks signoff hands the bench, each refused unless
+    made from the GDS that signoff extracted, which in turn must be of the design file."""
+    paths = []
+    for cell in cells:
+        layout_of(designs[cell], cell)
+        report = FLAT[cell].with_suffix(".json")
+        try:
+            found = json.loads(report.read_text())["source_sha256"]
+        except OSError:
+            raise BenchError(f"substrate report {report} missing (make layout)") from None
+        except (ValueError, KeyError, TypeError):
+            raise BenchError(f"substrate report {report} does not name its GDS") from None
+        if found != digest(GDS[cell]):
+            raise BenchError(f"{FLAT[cell].name} was not extracted from {GDS[cell].name} as it is now (make layout)")
+        if not FLAT[cell].is_file():
+            raise BenchError(f"flat extraction {FLAT[cell]} missing (make layout)")
+        paths.append(str(FLAT[cell]))
+    return paths
+
+
 def substrate_cells(paths, target):
     """The flat extractions of the blocks, each as its cell with port SUB, in one netlist."""
     found, text = [], ""
@@ -487,8 +509,13 @@ def run(bench, designs=None):
     designs = dict(DESIGNS, **(designs or {}))
     extra, kind = (), None
     if bench == "substrate":
-        # flat extractions with the substrate apart from VSS (make layout), run by benches/outside.py
-        setting["NETLIST"] = substrate_cells(setting["NETLIST"].split(os.pathsep), folder / "substrate_source.spice")
+        # Signoff's extraction joins the substrate to VSS through the guard ring, so the bench takes the flat
+        # extractions of make layout, whose substrate taps have no contacts, for the blocks in signoff's netlist
+        sources = setting["NETLIST"].split(os.pathsep)
+        if not any(f".subckt {cell}_flat " in Path(path).read_text().lower() for path in sources
+                   for cell in SUFFIX if Path(path).is_file()):
+            sources = flat_extractions(cells_in(setting["NETLIST"]), designs)
+        setting["NETLIST"] = substrate_cells(sources, folder / "substrate_source.spice")
         extra, kind = ("SUB",), "layout"
     cells = cells_in(setting["NETLIST"])
     lines, start, end, _ = read_cell(setting["NETLIST"], extra, cells[0])

@@ -1,6 +1,5 @@
-# Runs a bench of benches/mirror.py at the corners of the specification without signoff, for the substrate
-# bench, whose netlist is not signoff's extraction (doc/benches_b.rst), and for schematics of design files other
-# than the built one.
+# Runs a bench of benches/mirror.py at the corners of the specification without signoff: on schematics of design
+# files other than the built one (the prediction test), or on flat substrate extractions given by --netlist.
 import argparse
 import concurrent.futures
 import os

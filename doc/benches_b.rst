@@ -1,10 +1,10 @@
-Block B: step, body-current and ripple benches, and make mc
-===========================================================
+Step, body-current, ripple and substrate benches, and make mc
+=============================================================
 
 Three benches join dc, ac, rout and supply. Each is a [[bench]] of signoff/mirror.toml that runs
-``benches/mirror.py`` on the extracted netlist at every corner, with the pocket capacitor and, for the DC ones,
-the vertical NPN, as the others do. They hold block B only, so settle_a and ripple_a wait for block A
-(``wilgm:bench_step``, ``wilgm:bench_ripple``). The figures below come from ``make`` (``signoff run``) on the
+``benches/mirror.py`` on the extracted netlist at every corner, with block B's pocket capacitor and, for the DC
+ones, its vertical NPN, as the others do. Step and ripple hold both blocks (Both blocks, below); body measures block
+B's tied device, which block A has not. The figures below come from ``make`` (``signoff run``) on the
 extracted netlist of the hand-sized block with its ports at the edge (Block B layout), before the sized design with
 its bypass capacitor replaced it (Sizer and the built block B); doc/datasheet_mirror_b.rst holds the built block's.
 The Monte Carlo section is of the built block.
@@ -191,9 +191,9 @@ the GDS, and ``layout/substrate.tcl`` extracts that copy flat with Magic, capaci
 to VSS through 10 ohm, for the ring's contacts and the substrate's spreading resistance to them, adds the deep
 n-well's ps2dn junction to VDD at the drawn area (160.8 um2) and perimeter (52.7 um), and drives it with 1 V ac.
 
-No row of the specification judges these figures, so ``make substrate`` runs the bench at the 15 corners outside
-signoff (``benches/outside.py``, with a header of the process section and the temperature only), and
-``wilgm:bench_substrate`` lists it. The figures below are of the built block, whose bypass fingers also have their
+Until block A joined, no row of the specification judged these figures, so ``make substrate`` ran the bench at the
+15 corners outside signoff (``benches/outside.py``, with a header of the process section and the temperature
+only); since then it is a [[bench]] of signoff with own rows (Both blocks, below). The figures below are of the built block, whose bypass fingers also have their
 bulk on the substrate, from ``make substrate`` at 05d88a0. The hand-sized block gave 1.32 to 1.35, 11.5 to 11.7,
 110 to 115 and 198 to 272 uS at the same four frequencies (``make substrate`` at abbd240).
 
@@ -217,6 +217,77 @@ frozen schematic with its bulks moved to a driven node within 30 %. Magic's extr
 VDD to the substrate, which the ps2dn junction (38 fF at tt_27) counts again (both from the tt_27 run folder of
 ``make substrate`` at 05d88a0, build/outside/substrate/tt_27; 24.5 fF at abbd240); with the substrate driven by an
 ideal source, neither capacitor changes Iout.
+
+Both blocks
+-----------
+
+Since block A joined, step and ripple hold both cells, as dc, ac, rout and supply do (doc/block_a.rst). Their
+control lines set each block's VCAS and junction after one operating point, run one transient for both blocks,
+and then measure each block from it, so both blocks cost about one block's run (step 11.9 s and ripple 18.2 s at
+tt_27 on one core, against 18.1 and 30.8 s with a transient for each block). Block B's settle_b and ripple_b moved
+in their sixth digit at most against the runs with a transient of their own. ac and supply share one ac analysis
+the same way. From the signoff run at acf67c8 (``--only drc,lvs,pex,spec,lef,rebuilt``), over the 20 corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - block A
+     - block B
+   * - settle (ns)
+     - at most 10 (stretch)
+     - 1.55 (ff_m40) to 2.15 (sf_85)
+     - 1.62 (ff_m40) to 2.15 (ss_85)
+   * - ripple (uA peak to peak)
+     - none (stretch)
+     - 0.023 (ff_m40) to 0.046 (ff_85 at 1.98 V)
+     - 1.17 (sf_m40) to 3.25 (fs_m40 at 1.98 V)
+   * - ibody_b at 125 C (uA)
+     - at most 0.5 (stretch)
+     -
+     - 0.61 (sf) to 2.38 (fs), missed
+
+Block A's ripple is a seventieth of block B's. Nothing but the reference's output ties VDD to block A's VCAS,
+while block B's pocket junction couples each VDD edge onto it. tests/test_benches.py holds block A's settle_a to
+a run with a ten times finer step within 0.1 ns, and its ripple_a to its own waveform within 1 % and to below a
+hundredth with the clock held low, on both blocks' frozen schematic netlists in one run.
+
+The substrate bench runs both blocks as well. ``make layout`` cuts the substrate contacts and extracts each block
+flat (layout/substrate.tcl names the flat cell CELL_flat). The substrate bench is a [[bench]] of signoff/mirror.toml
+for both cells with eight own stretch rows, unbounded until the specification sets a limit (sub_1meg_a to
+sub_1g_b). Signoff's extraction joins the substrate to VSS, so for the blocks in the netlist signoff hands it the
+driver takes the flat extractions of ``make layout`` instead, each only when its report
+(build/substrate/CELL.json) names the SHA-256 of the GDS that signoff extracted and that GDS's layout report
+names the design file. It renames each to its block with port SUB and runs both in one deck; block A has no deep
+n-well, so only block B carries the ps2dn junction. ``benches/outside.py substrate --netlist
+build/substrate/mirror_a.spice:build/substrate/mirror_b.spice`` runs the same at the 15 corners outside signoff,
+which is where these figures come from (at acf67c8):
+
+.. list-table::
+   :header-rows: 1
+
+   * - frequency
+     - block A (uS)
+     - block B (uS)
+   * - 1 MHz
+     - 1.42 (fs_m40) to 2.36 (sf_85)
+     - 1.30 to 1.54
+   * - 10 MHz
+     - 10.1 to 11.8
+     - 12.7 to 13.1
+   * - 100 MHz
+     - 89.6 to 103
+     - 107 to 114
+   * - 1 GHz
+     - 461 (sf_85) to 637 (fs_m40)
+     - 270 to 352
+
+Block A couples more at 1 MHz and 1 GHz and less at 10 and 100 MHz. Block A's cascode sits on the substrate
+while block B's deep n-well screens its own, which would fit the 1 GHz figures; no run here took the paths apart. tests/test_benches.py holds block A's extracted figures at 10 and
+100 MHz to its schematic with the bulks moved to a driven node within 30 %, a second simulation as for block B,
+and block B's figures in the joint run to a run of block B alone within 1e-5. The hand estimate from gmb and the
+ring resistance that issue 13 names was not made.
 
 Forward term
 ------------

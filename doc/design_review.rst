@@ -141,9 +141,10 @@ lists it is named.
        is its own node, with the deep n-well's ps2dn junction and 10 ohm from the ring to VSS. |Iout| per volt of
        substrate is 1.42 to 1.45 uS at 1 MHz, 12.5 to 12.7 uS at 10 MHz, 108 to 115 uS at 100 MHz and 271 to
        351 uS at 1 GHz over the 15 corners (``make substrate`` at 05d88a0, on the built block). The bench needs this extraction of its own because signoff's joins the substrate
-       to VSS through the guard ring. No row of the specification judges its figures, so it runs outside signoff.
+       to VSS through the guard ring. No row of the specification judges its figures. Since block A joined, signoff runs
+       it on both blocks' flat extractions with own unbounded stretch rows (doc/benches_b.rst, Both blocks).
      - tests/test_benches.py (the extraction against the schematic with its bulks moved, within 30 % at 10 and
-       100 MHz); no limit yet (``wilgm:bench_substrate``).
+       100 MHz), and block A's to its schematic alike; no limit in the specification.
    * - T1
      - A [[bench]] split by block needs a second name (dc_a), which no locked row reads, so every block A row
        finds no value at any corner.

@@ -1,3 +1,5 @@
+import hashlib
+import json
 import sys
 from pathlib import Path
 
@@ -32,6 +34,10 @@ def cut_substrate_contacts(source, target, cell):
     top.shapes(index["licon"]).insert(contacts - cut)
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(target))
+    # the substrate bench takes the flat extraction only of the GDS that signoff extracts
+    source_hash = hashlib.sha256(Path(source).read_bytes()).hexdigest()
+    Path(target).with_suffix(".json").write_text(json.dumps({"source": str(source), "source_sha256": source_hash,
+                                                             "cell": cell}) + "\n")
     return cut.count()
 
 

@@ -334,9 +334,14 @@ def test_substrate_still_on_vss_fails(monkeypatch, tmp_path):
     assert "still port VSS" in failure(driver, "substrate")
 
 
-def test_substrate_netlist_of_no_block_fails(monkeypatch, tmp_path):
+def test_substrate_bench_needs_a_current_flat_extraction(monkeypatch, tmp_path):
+    # signoff's netlist sends the bench to the blocks' flat extractions, refused here for a stale layout
     driver = prepare(monkeypatch, tmp_path, NETLIST)
-    assert "no block's flat extraction" in failure(driver, "substrate")
+    assert "(make layout)" in failure(driver, "substrate")
+    path = tmp_path / "other.spice"
+    path.write_text(SUBSTRATE.read_text().replace("mirror_b_flat", "mirror_c_flat"))
+    driver = prepare(monkeypatch, tmp_path, path)
+    assert "none of mirror_a, mirror_b" in failure(driver, "substrate")
 
 
 SUBSTRATE_A = CASES / "mirror_a_substrate.spice"
@@ -369,7 +374,7 @@ def test_block_a_substrate_figures_match_the_schematic(monkeypatch, tmp_path):
 
 def test_substrate_netlist_missing_fails(monkeypatch, tmp_path):
     driver = prepare(monkeypatch, tmp_path, tmp_path / "absent.spice")
-    assert "make layout" in failure(driver, "substrate")
+    assert "No such file" in failure(driver, "substrate")
 
 
 def test_substrate_net_name_taken_fails(monkeypatch, tmp_path):
@@ -789,3 +794,37 @@ def test_block_a_ripple_comes_from_the_switching_logic(monkeypatch, tmp_path):
     still = bench_figures(driver, "ripple")
     assert switching["vdd_ripple_a_mv"] > 10
     assert still["ripple_a_ua"] < 0.01 * switching["ripple_a_ua"]
+
+
+def flat_of_signoff(monkeypatch, driver, folder):
+    """Block B's layout as built_layout() writes it, with its flat extraction and the report naming its GDS."""
+    design = built_layout(monkeypatch, driver, folder)
+    flat = folder / "mirror_b_flat.spice"
+    flat.write_text(SUBSTRATE.read_text())
+    flat.with_suffix(".json").write_text(json.dumps({"source_sha256": driver.digest(driver.GDS["mirror_b"])}))
+    monkeypatch.setitem(driver.FLAT, "mirror_b", flat)
+    return design
+
+
+def test_signoff_netlist_takes_the_flat_extraction_of_its_gds(monkeypatch, tmp_path):
+    driver = load_driver()
+    design = flat_of_signoff(monkeypatch, driver, tmp_path)
+    assert driver.flat_extractions(["mirror_b"], {"mirror_b": design}) == [str(driver.FLAT["mirror_b"])]
+    driver.GDS["mirror_b"].write_bytes(b"another GDS")
+    driver.REPORTS["mirror_b"].write_text(json.dumps({"built": {
+        "design_sha256": driver.digest(design), "gds_sha256": driver.digest(driver.GDS["mirror_b"])}}))
+    with pytest.raises(driver.BenchError, match="was not extracted from mirror_b.gds as it is now"):
+        driver.flat_extractions(["mirror_b"], {"mirror_b": design})
+
+
+@pytest.mark.parametrize("report, message", [(None, "missing"), ("{", "does not name its GDS")])
+def test_flat_extraction_report_missing_or_garbled(monkeypatch, tmp_path, report, message):
+    driver = load_driver()
+    design = flat_of_signoff(monkeypatch, driver, tmp_path)
+    path = driver.FLAT["mirror_b"].with_suffix(".json")
+    if report is None:
+        path.unlink()
+    else:
+        path.write_text(report)
+    with pytest.raises(driver.BenchError, match=message):
+        driver.flat_extractions(["mirror_b"], {"mirror_b": design})

@@ -11,12 +11,12 @@ Two commands do all the set-up on a fresh machine of the `chip` kind:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: device tables, the sizer's check that design/mirror_a.sized.json and design/mirror_b.sized.json are what it writes now, the small-signal model against ngspice, schematics, netlists (xschem), layouts (Magic and klayout.db), the own layout check, the LEF, `signoff run signoff/mirror.toml`, then the substrate bench |
+| `make` | the main job: device tables, the sizer's check that design/mirror_a.sized.json and design/mirror_b.sized.json are what it writes now, the small-signal model against ngspice, schematics, netlists (xschem), layouts (Magic and klayout.db), the own layout check, the LEF, `signoff run signoff/mirror.toml` |
 | `make test` | the tests (pytest) and, beside them, the prediction test (`make predict`), after the device tables that both read |
 
 `make tables` (device tables, doc/tables.rst), `make size-check` (the sizer, doc/sizer.rst; `make size` writes
 design/mirror_a.sized.json and design/mirror_b.sized.json), `make analysis` (small-signal model, doc/analysis.rst) and
-`make substrate` (the substrate bench, which runs outside signoff, doc/benches_b.rst), `make layout-check` (the own
+`make layout-check` (the own
 layout check, doc/layout.rst), `make lef` and `make views` with `make views-check` (the Verilog-A model, doc/views.rst) are
 parts of `make`. `make mc` (500 mismatch samples of the dc bench, doc/benches_b.rst) is not, and CI does not run it;
 nor is `make testbench`, which netlists each block's xschem testbench (xschem/mirror_a_tb.sch, xschem/mirror_b_tb.sch) and runs it in
