@@ -181,6 +181,29 @@ The row's limit is 0.02. The hand-sized block's column is the run this note held
 hand-sized block, where signoff's own sigma of the same 500 samples was 0.01335371. The bypass fingers draw no DC
 current, so the two blocks share their mismatch; the intervals overlap. CI keeps running the row's 40 samples.
 
+Since block A joined, the dc bench holds both cells, and ``make mc`` reports both blocks' gain from the same 500
+samples, each sample drawing its mismatch over both blocks' devices (build/mc/gain_a.png and gain_b.png). ``make
+mc`` at 14010f8 took 7 min 49 s on 6 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - block A
+     - block B
+   * - mean gain
+     - 1.00743
+     - 1.00067
+   * - sigma of gain
+     - 0.01310 (95 % interval 0.01234 to 0.01397)
+     - 0.01406 (95 % interval 0.01324 to 0.01499)
+   * - worst sample
+     - 1.04777 (sample 261)
+     - 1.03866 (sample 297)
+
+Signoff's own sigma of the same samples was 0.01310048 and 0.01406428. Block B's sigma is 0.0006 above the built
+block's run before, inside both intervals, with the draw now spread over block A's devices too.
+
 Substrate
 ---------
 
