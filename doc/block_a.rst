@@ -141,8 +141,8 @@ suffix on every node, so one ngspice run measures both extracted cells at a corn
 no pocket capacitor, no body ammeter and no vertical NPN; lines marked ``*@tied`` are written for block B only.
 The dc, ac, rout and supply benches hold both cells, and the ac bench prints bw_ratio, block B's bandwidth over
 block A's, whenever both are present. Block B's figures in the joint run equal those of a run of block B alone
-(tests/test_benches.py, which also holds block A's gain, VCAS, bias current and bandwidth to a deck written out by
-hand). The step, ripple and substrate benches hold both cells too (doc/benches_b.rst, Both blocks); the body bench
+(tests/test_benches.py, which also holds block A's gain, VCAS, bias current and bandwidth to a deck written apart
+from the driver's template). The step, ripple and substrate benches hold both cells too (doc/benches_b.rst, Both blocks); the body bench
 measures block B's tied device only.
 
 Results
