@@ -30,13 +30,13 @@ at tt_27 or fs_85 (doc/prediction.rst).
 Both create a Python venv in build/venv with the project and its test tools on first use. `bash .ci/run` is what CI
 runs: it installs the Debian packages that are missing, checks that the EDA tools and the kit are there, runs
 `make test`, `make tables` and `make`, and prints `signoff/pending`. `make test` builds the device tables first,
-because the sizer's tests and the prediction test read them. On 2 cores it took 46 min 42 s (clean clone of commit
-3a2d95d, block A built, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, with other jobs on the machine's other
-cores): install 37 s, device tables and `make test` 20 min 29 s together (pytest 9 min 31 s beside the prediction
-test of both blocks), the rest of `make` 25 min 24 s, in which the sizer's check sized block B in 28.2 s and block A
-in 7.9 s, and signoff's spec rows took 9 min 15 s and its faults 14 min 23 s. Before block A, at d803d99, it took
-40 min 37 s. The machine of issue 11 sized block B in 26.6 s on a free core at fa62a68, where the machine of issue
-23 took 12.3 to 13.5 s (`wilgm:sizer_time`, `wilgm:ci_step_times`).
+because the sizer's tests and the prediction test read them. On 2 cores it took 46 min 20 s (clean clone of commit
+f6198f4, both blocks with every bench, `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, a local `make` on four
+other cores for its first 16 minutes): install 35 s, device tables and `make test` 20 min 15 s together (pytest
+11 min 33 s beside the prediction test of both blocks), the rest of `make` 25 min 20 s, in which the sizer's check
+sized block B in 19.7 s and block A in 6.5 s, and signoff's spec rows took 9 min 52 s and its faults 14 min 34 s.
+Before block A, at d803d99, it took 40 min 37 s. The machine of issue 11 sized block B in 26.6 s on a free core at
+fa62a68, where the machine of issue 23 took 12.3 to 13.5 s (`wilgm:sizer_time`, `wilgm:ci_step_times`).
 
 ## Tools
 
