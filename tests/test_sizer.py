@@ -1229,3 +1229,14 @@ def test_block_a_screened_worst_in_both_orders(evaluator_a, first, second, monke
     found = sizer_a.screened_costs(evaluator_a, {"bw_a_mhz": bandwidth, "gain_a": gain}, numpy.array([1000.0] * 2))
     assert found[0] == pytest.approx(-160.0 + 10.0, abs=1e-5)
     assert found[1] == pytest.approx(sizer.INFEASIBLE_COST * (1 + 0.005 / 0.98), rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.02, 0.05), (0.05, 0.02)])
+def test_infeasible_names_each_hard_row_at_its_worst(order):
+    row = {"name": "gain_b", "kind": "binding", "min": 0.98, "max": 1.02}
+    stretch = {"name": "flat_b", "kind": "stretch", "min": None, "max": 3.0}
+    entries = [(row, corner, 0.98 - excess, excess, "min") for corner, excess in zip(("tt_27", "fs_85"), order)]
+    entries += [(stretch, "fs_85", 9.0, 2.0, "max"), (row, "ss_27", 1.0, -0.01, "max")]
+    worst = "fs_85" if order[1] > order[0] else "tt_27"
+    assert sizer.infeasible(entries) == f"size: infeasible: gain_b binds at {worst}, best 0.93 (min 0.98)"
+    assert sizer.infeasible([(row, "tt_27", 1.0, -0.01, "min"), entries[2]]) is None

@@ -1749,22 +1749,40 @@ def differences(committed, whole, where=""):
     return found
 
 
-def check(path, evaluator, design, per_corner, log=None):
-    """The committed sized file against this sizing; another design passes only at the same cost on this host."""
+def infeasible(entries):
+    """The message of the hard rows a design misses, each at its worst corner and bound, or None."""
+    worst = {}
+    for entry in entries:
+        if entry[0]["kind"] in HARD and entry[3] > 0:
+            key = (entry[0]["name"], entry[4])
+            if key not in worst or entry[3] > worst[key][3]:
+                worst[key] = entry
+    if not worst:
+        return None
+    return "size: infeasible: " + "; ".join(
+        f"{row['name']} binds at {corner}, best {value:.4g} ({bound} {row[bound]:g})"
+        for row, corner, value, _, bound in sorted(worst.values(), key=lambda entry: -entry[3]))
+
+
+def check(path, evaluator, design, per_corner, log=None, cost=None, written=None):
+    """The committed sized file against this sizing; another design passes only at the same cost on this host.
+    cost and written are the block's own score and sized-file writer, block B's by default."""
     log = log or sys.stdout
+    cost = cost or (lambda candidate: score(evaluator, candidate, early=False)[0])
+    written = written or document
     committed = json_file(path, "sized file")
     built = {key: committed.get(key) for key in DESIGN_KEYS}
     if any(value is None for value in built.values()):
         raise SizerError(f"{path} lacks {', '.join(key for key, value in built.items() if value is None)}")
     if built != design:
-        new_cost = score(evaluator, design, early=False)[0]
-        old_cost = score(evaluator, built, early=False)[0]
+        new_cost = cost(design)
+        old_cost = cost(built)
         print(f"size: this host sizes another design than {path}; cost {new_cost:.6f} now against "
               f"{old_cost:.6f} for the committed one at every corner", file=log)
         if abs(new_cost - old_cost) > COST_RESOLUTION * (1 + 1e-9):
             raise SizerError(f"{path} holds another design, whose cost differs by more than {COST_RESOLUTION:g}")
         design, per_corner = built, evaluator.figures(built)
-    found = differences(committed, document(evaluator, design, per_corner, digits=None))
+    found = differences(committed, written(evaluator, design, per_corner, digits=None))
     if found:
         raise SizerError(f"{path} differs from what make size writes now: " + "; ".join(found[:5]) +
                          (f" and {len(found) - 5} more" if len(found) > 5 else ""))
@@ -1819,17 +1837,9 @@ def main(argv=None):
         sys.exit(f"size: {error}")
     seconds = time.monotonic() - started
     explain(evaluator, design, per_corner)
-    entries = evaluator.violations(design, per_corner)
-    missed = [entry for entry in entries if entry[0]["kind"] in HARD and entry[3] > 0]
-    if missed and not arguments.evaluate:
-        worst = {}
-        for entry in missed:
-            key = (entry[0]["name"], entry[4])
-            if key not in worst or entry[3] > worst[key][3]:
-                worst[key] = entry
-        reasons = [f"{row['name']} binds at {corner}, best {value:.4g} ({bound} {row[bound]:g})"
-                   for row, corner, value, excess, bound in sorted(worst.values(), key=lambda entry: -entry[3])]
-        sys.exit("size: infeasible: " + "; ".join(reasons))
+    message = infeasible(evaluator.violations(design, per_corner))
+    if message and not arguments.evaluate:
+        sys.exit(message)
     text = json.dumps(document(evaluator, design, per_corner), indent=1) + "\n"
     print(f"size: {seconds:.1f} s")
     if arguments.evaluate:

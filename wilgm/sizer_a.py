@@ -666,25 +666,9 @@ def document(evaluator, design, per_corner, digits=sizer.DIGITS):
 
 
 def check(path, evaluator, design, per_corner, log=None):
-    """The committed sized file against this sizing; another design passes only at the same cost on this host."""
-    log = log or sys.stdout
-    committed = sizer.json_file(path, "sized file")
-    built = {key: committed.get(key) for key in sizer.DESIGN_KEYS}
-    if any(value is None for value in built.values()):
-        raise SizerError(f"{path} lacks {', '.join(key for key, value in built.items() if value is None)}")
-    if built != design:
-        new_cost = score(evaluator, design)[0]
-        old_cost = score(evaluator, built)[0]
-        print(f"size: this host sizes another design than {path}; cost {new_cost:.6f} now against "
-              f"{old_cost:.6f} for the committed one at every corner", file=log)
-        if abs(new_cost - old_cost) > sizer.COST_RESOLUTION * (1 + 1e-9):
-            raise SizerError(f"{path} holds another design, whose cost differs by more than "
-                             f"{sizer.COST_RESOLUTION:g}")
-        design, per_corner = built, evaluator.figures(built)
-    found = sizer.differences(committed, document(evaluator, design, per_corner, digits=None))
-    if found:
-        raise SizerError(f"{path} differs from what make size writes now: " + "; ".join(found[:5]) +
-                         (f" and {len(found) - 5} more" if len(found) > 5 else ""))
+    """The committed sized file against this sizing, as block B's (sizer.check) with block A's cost and file."""
+    sizer.check(path, evaluator, design, per_corner, log, cost=lambda candidate: score(evaluator, candidate)[0],
+                written=document)
 
 
 TABLE = (("gain_a", "gain", "{:.4f}"), ("sigma_a", "sigma", "{:.4f}"), ("bw_a_mhz", "bw MHz", "{:.1f}"),
@@ -718,17 +702,9 @@ def main(arguments):
         sys.exit(f"size: {error}")
     seconds = time.monotonic() - started
     sizer.explain(evaluator, design, per_corner)
-    missed = [entry for entry in evaluator.violations(design, per_corner)
-              if entry[0]["kind"] in sizer.HARD and entry[3] > 0]
-    if missed and not arguments.evaluate:
-        worst = {}
-        for entry in missed:
-            key = (entry[0]["name"], entry[4])
-            if key not in worst or entry[3] > worst[key][3]:
-                worst[key] = entry
-        sys.exit("size: infeasible: " + "; ".join(
-            f"{row['name']} binds at {corner}, best {value:.4g} ({bound} {row[bound]:g})"
-            for row, corner, value, _, bound in sorted(worst.values(), key=lambda entry: -entry[3])))
+    message = sizer.infeasible(evaluator.violations(design, per_corner))
+    if message and not arguments.evaluate:
+        sys.exit(message)
     print(f"size: {seconds:.1f} s")
     if arguments.evaluate:
         corner_table(per_corner)
