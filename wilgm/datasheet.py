@@ -141,7 +141,9 @@ def text(snapshot=SNAPSHOT, design=DESIGN, cell=CELL, limits=LIMITS):
         "", "Conditions", "----------", "",
         f"VDD 1.8 V, IIN {bias['iin_ua']:g} uA, IOUT held at {bias['vout_v']:g} V, 50 fF from IIN to VSS, IBIAS "
         f"{bias['ibias_ua']:g} uA from a {model} mirror output of {width:g}/{length:g} um on VDD, as the die's",
-        "reference delivers it. Every figure is on the extracted layout, at the 15 corners of the specification",
+        "reference delivers it, its gate line carrying no capacitance to VSS beyond the two pfets: capacitance from",
+        "that line to VSS couples VDD into IBIAS and can take \\|dIout/dVDD\\| over its limit, so the line is decoupled",
+        "to VDD if at all. Every figure is on the extracted layout, at the 15 corners of the specification",
         "(tt, ss, ff, sf and fs at -40, 27 and 85 C) and at the supply crossings "
         f"({', '.join(crossings)}) unless the row says otherwise.",
         "", "Specification", "-------------", "",
