@@ -150,7 +150,8 @@ Results
 
 Both blocks on their extracted netlists at the 15 corners and the 5 supply crossings, IBIAS from the bare pfet
 mirror on VDD (capacitance from its gate line to VSS couples VDD into IBIAS and can take the supply row over its
-limit; decouple that line to VDD if at all), from the signoff run in ``make`` at 7103db0 (SIGNOFF PASS, faults 7 of 7). Each figure is the worst over the 20 corners, with its corner.
+limit; decouple that line to VDD if at all), from the signoff run in ``make`` at 7103db0 (SIGNOFF PASS, faults
+7 of 7). Each figure is the worst over the 20 corners, with its corner.
 
 .. list-table::
    :header-rows: 1

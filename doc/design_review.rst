@@ -5,8 +5,8 @@ Findings R1 to R11 come from the design review of the plan, S1 to S3 from a seco
 from a review of the plan and the work items that follow block B, B1 and B2 from a seeded random draw of sizing
 points inside the sizer's search (seed 20261226), whose designs the benches could not measure, C1, U1 to U3
 from the third review of the plan, and D1 from a reading of the datasheet's conditions. Each finding has the
-case that fails, its severity, the fix we made and what covers it now. Where nothing covers it yet, the row of ``signoff/pending`` that
-lists it is named.
+case that fails, its severity, the fix we made and what covers it now. Where nothing covers it yet, the row of
+``signoff/pending`` that lists it is named.
 
 .. list-table::
    :header-rows: 1
@@ -265,4 +265,4 @@ lists it is named.
      - Capacitance from the reference's gate line to VSS couples VDD into IBIAS and can fail the supply row.
      - medium
      - The datasheet's Conditions and block A's note require that line bare, or decoupled to VDD.
-     - by reading both documents.
+     - by reading both documents; no bench puts capacitance on that line.
